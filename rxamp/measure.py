@@ -17,7 +17,7 @@ class MeasureError(ValueError):
 # Reading
 # ------------------------------------------------------------------------------
 
-def read_columns(path, count):
+def read_columns(path, count, least_rows=2):
     """Read an ngspice wrdata file as `count` columns of floats."""
     path = pathlib.Path(path)
     if not path.exists():
@@ -33,8 +33,8 @@ def read_columns(path, count):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
+    if len(rows) < least_rows:
+        raise MeasureError(f"{path}: fewer than {least_rows} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")

@@ -1,0 +1,222 @@
+* ------------------------------------------------------------------------------
+* gain_core.sp  two-stage active-inductor gain core
+* ------------------------------------------------------------------------------
+
+.subckt gain_core vdd vss inp inn outp outn pd pdb vbn vbp vtn vtp vcm settle settleb
+
+* ------------------------------------------------------------------------------
+* Tail bias
+* ------------------------------------------------------------------------------
+
+* The tails sit at about VDsat (0.13 V at tt), where an L 0.26 mirror from the
+* vbn diode loses a quarter of its current. A replica of tail and pair half,
+* gated from vcm, sets vtail at the real tail VDS instead, so vbn is unused.
+
+* reference, 2 x the vbp diode, 20 uA
+xref_1    vtail vbp   vdd   vdd sg13_lv_pmos w=2u     l=0.5u  ng=1
+xref_2    vtail vbp   vdd   vdd sg13_lv_pmos w=2u     l=0.5u  ng=1
+
+* replica pair at pair density, 5.2 uA/um
+xrpair    vtail vcm   rtail vss sg13_lv_nmos w=3.84u  l=0.13u ng=2
+
+* replica tail, 6 % over 1/30 of tail 1 to offset the replica pair's lower VDS
+xrtail    rtail vtail vss   vss sg13_lv_nmos w=10.6u  l=0.26u ng=2
+
+* ------------------------------------------------------------------------------
+* Stage 1
+* ------------------------------------------------------------------------------
+
+* tail, 600 uA, gm/ID 19.5 at 2.0 uA/um, L 0.26
+xtail1_1  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+xtail1_2  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+xtail1_3  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+xtail1_4  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+xtail1_5  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+xtail1_6  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+
+* pair, gm/ID 16 at 5.1 uA/um, L 0.13, tt table
+xpair1p_1 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
+xpair1p_2 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
+xpair1p_3 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
+xpair1p_4 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
+xpair1n_1 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
+xpair1n_2 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
+xpair1n_3 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
+xpair1n_4 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
+
+* Neutralization devices have drain and source tied, so they carry no current
+* and show two overlaps. Width 0.43 x pair matches cgdol 0.44 fF/um of the
+* pair against 1.02 fF/um gate to drain and source.
+xneut1p_1 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+xneut1p_2 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+xneut1p_3 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+xneut1p_4 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+xneut1n_1 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+xneut1n_2 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+xneut1n_3 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+xneut1n_4 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+
+* active inductor, 75 uA at gm/ID 9, 13.1 uA/um, L 0.13
+xai1p_1   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
+xai1p_2   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
+xai1n_1   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
+xai1n_2   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
+
+* Bleed carries three quarters of the branch (225 uA, 22.5 x the vbp diode).
+* Its error moves the inductor current three times over.
+xbleed1p_1 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+xbleed1p_2 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+xbleed1p_3 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+xbleed1p_4 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+xbleed1n_1 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+
+* gyrator resistor, k1 = 2.33, 5.0 kohm at code 8
+xr1p_1    x1p   vrg1  a1p   vss sg13_lv_nmos w=7u     l=0.26u ng=2
+xr1p_2    x1p   vrg1  a1p   vss sg13_lv_nmos w=7u     l=0.26u ng=2
+xr1n_1    x1n   vrg1  a1n   vss sg13_lv_nmos w=7u     l=0.26u ng=2
+xr1n_2    x1n   vrg1  a1n   vss sg13_lv_nmos w=7u     l=0.26u ng=2
+
+* added gate capacitance, 16 fF MIM to vdd
+xcg1p     vdd   a1p   cap_cmim w=3.3u l=3.3u
+xcg1n     vdd   a1n   cap_cmim w=3.3u l=3.3u
+
+* resistor reference, Md1 at gm/ID 24, 0.8 uA/um, L 0.26
+xsrc1     vrg1  vtp   vdd   vdd sg13_lv_pmos w=12u    l=0.5u  ng=2
+xmd1_1    vrg1  vrg1  cm1   vss sg13_lv_nmos w=3u     l=0.26u ng=1
+xmd1_2    vrg1  vrg1  cm1   vss sg13_lv_nmos w=3u     l=0.26u ng=1
+xsense1p  x1p   cm1   vss   rppd w=0.5u l=192u
+xsense1n  x1n   cm1   vss   rppd w=0.5u l=192u
+
+* The sink is cascoded from vcm to hold its VDS near the vtn diode. Left bare
+* at the 0.6 V output level it sank 14 % extra, a 45 mV offset across the
+* sense resistors.
+xcasc1    cm1   vcm   sink1 vss sg13_lv_nmos w=4u     l=0.5u  ng=1
+xsink1    sink1 vtn   vss   vss sg13_lv_nmos w=2u     l=1u    ng=1
+
+* ------------------------------------------------------------------------------
+* Interstage coupling
+* ------------------------------------------------------------------------------
+
+* 1 pF, bottom plate on stage 1
+xcc2p     g2p   x1p   cap_cmim w=25.8u l=25.8u
+xcc2n     g2n   x1n   cap_cmim w=25.8u l=25.8u
+
+* 40 kohm bias
+xrb2p     g2p   vcm   vss   rppd w=0.5u l=77u
+xrb2n     g2n   vcm   vss   rppd w=0.5u l=77u
+
+* settle switches
+xsn2p     g2p   settle  vcm vss sg13_lv_nmos w=1u     l=0.13u ng=1
+xsp2p     g2p   settleb vcm vdd sg13_lv_pmos w=2u     l=0.13u ng=1
+xsn2n     g2n   settle  vcm vss sg13_lv_nmos w=1u     l=0.13u ng=1
+xsp2n     g2n   settleb vcm vdd sg13_lv_pmos w=2u     l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Stage 2
+* ------------------------------------------------------------------------------
+
+* tail, 400 uA, gm/ID 19.5
+xtail2_1  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+xtail2_2  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+xtail2_3  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+xtail2_4  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
+
+* pair, gm/ID 16 at 5.1 uA/um
+xpair2p_1 outn  g2p   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
+xpair2p_2 outn  g2p   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
+xpair2p_3 outn  g2p   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
+xpair2p_4 outn  g2p   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
+xpair2n_1 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
+xpair2n_2 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
+xpair2n_3 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
+xpair2n_4 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
+
+* neutralization, 0.43 x pair
+xneut2p_1 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+xneut2p_2 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+xneut2p_3 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+xneut2p_4 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+xneut2n_1 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+xneut2n_2 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+xneut2n_3 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+xneut2n_4 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+
+* active inductor, 50 uA at gm/ID 9
+xai2p_1   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
+xai2p_2   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
+xai2n_1   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
+xai2n_2   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
+
+* bleed, 150 uA, 15 x the vbp diode
+xbleed2p_1 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+xbleed2p_2 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+xbleed2p_3 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+xbleed2p_4 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+xbleed2n_1 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+
+* gyrator resistor, k2 = 1.5, 6.7 kohm at code 8, gate capacitance of AI only
+xr2p_1    outp  vrg2  a2p   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
+xr2p_2    outp  vrg2  a2p   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
+xr2n_1    outn  vrg2  a2n   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
+xr2n_2    outn  vrg2  a2n   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
+
+* resistor reference
+xsrc2     vrg2  vtp   vdd   vdd sg13_lv_pmos w=12u    l=0.5u  ng=2
+xmd2_1    vrg2  vrg2  cm2   vss sg13_lv_nmos w=3u     l=0.26u ng=1
+xmd2_2    vrg2  vrg2  cm2   vss sg13_lv_nmos w=3u     l=0.26u ng=1
+xsense2p  outp  cm2   vss   rppd w=0.5u l=192u
+xsense2n  outn  cm2   vss   rppd w=0.5u l=192u
+xcasc2    cm2   vcm   sink2 vss sg13_lv_nmos w=4u     l=0.5u  ng=1
+xsink2    sink2 vtn   vss   vss sg13_lv_nmos w=2u     l=1u    ng=1
+
+* ------------------------------------------------------------------------------
+* Power-down clamps
+* ------------------------------------------------------------------------------
+
+* inductor gates to vdd
+xpu1p     a1p   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xpu1n     a1n   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xpu2p     a2p   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xpu2n     a2n   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+
+* vrg and vtail to vss
+xpd1      vrg1  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpd2      vrg2  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpdt      vtail pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* MIM bottom plates, 1 %
+xbp_x1p   x1p   vss   cparasitic c=10f
+xbp_x1n   x1n   vss   cparasitic c=10f
+xbp_a1p   a1p   vss   cparasitic c=0.16f
+xbp_a1n   a1n   vss   cparasitic c=0.16f
+
+* routing
+xw_x1p    x1p   vss   cparasitic c=5f
+xw_x1n    x1n   vss   cparasitic c=5f
+xw_g2p    g2p   vss   cparasitic c=3f
+xw_g2n    g2n   vss   cparasitic c=3f
+xw_outp   outp  vss   cparasitic c=4f
+xw_outn   outn  vss   cparasitic c=4f
+xw_a1p    a1p   vss   cparasitic c=2f
+xw_a1n    a1n   vss   cparasitic c=2f
+xw_a2p    a2p   vss   cparasitic c=2f
+xw_a2n    a2n   vss   cparasitic c=2f
+xw_vrg1   vrg1  vss   cparasitic c=3f
+xw_vrg2   vrg2  vss   cparasitic c=3f
+xw_cm1    cm1   vss   cparasitic c=2f
+xw_cm2    cm2   vss   cparasitic c=2f
+xw_tail1  tail1 vss   cparasitic c=3f
+xw_tail2  tail2 vss   cparasitic c=3f
+xw_vtail  vtail vss   cparasitic c=5f
+
+.ends gain_core

@@ -1,0 +1,68 @@
+* ------------------------------------------------------------------------------
+* output_buffer.sp  Source followers driving the mixer
+* ------------------------------------------------------------------------------
+
+.subckt output_buffer vdd vss inp inn outp outn pd vbn vcmb settle settleb
+
+* ------------------------------------------------------------------------------
+* Coupling capacitors
+* ------------------------------------------------------------------------------
+* 0.5 pF against about 35 fF on the follower gate loses about 0.6 dB
+xcp       fp      inp     cap_cmim    w=18.2u   l=18.2u
+xcn       fn      inn     cap_cmim    w=18.2u   l=18.2u
+
+* ------------------------------------------------------------------------------
+* Gate bias
+* ------------------------------------------------------------------------------
+* 40 kohm with 0.5 pF puts the high-pass corner near 8 MHz
+xrp       fp      vcmb    vss         rppd      w=0.5u    l=78.5u
+xrn       fn      vcmb    vss         rppd      w=0.5u    l=78.5u
+
+* ------------------------------------------------------------------------------
+* Settle switches
+* ------------------------------------------------------------------------------
+* Half the input switch for half the capacitor, so the time constant matches.
+* Near vcmb the NMOS is off and the PMOS carries the charge.
+xsnp      fp      settle  vcmb    vss     sg13_lv_nmos    w=2u    l=0.13u   ng=2
+xspp      fp      settleb vcmb    vdd     sg13_lv_pmos    w=4u    l=0.13u   ng=2
+xsnn      fn      settle  vcmb    vss     sg13_lv_nmos    w=2u    l=0.13u   ng=2
+xspn      fn      settleb vcmb    vdd     sg13_lv_pmos    w=4u    l=0.13u   ng=2
+
+* ------------------------------------------------------------------------------
+* Followers
+* ------------------------------------------------------------------------------
+* pd switches, about 0.1 V drop at 300 uA and ss. L = 0.5 um keeps the
+* off current of the pair near 5 nA at ff and 85 C.
+* Both follower drains share one node, so the differential current cancels
+* there and the switch resistance costs no bandwidth.
+xpdp      drain   pd      vdd     vdd     sg13_lv_pmos    w=10u   l=0.5u    ng=2
+xpdn      drain   pd      vdd     vdd     sg13_lv_pmos    w=10u   l=0.5u    ng=2
+
+* gm/ID near 18 at 150 uA. The -3 dB point sits near 2.5 GHz because the sink
+* drain adds about 45 fF to the mixer load.
+xfp       drain   fp      outp    vss     sg13_lv_nmos    w=40u   l=0.13u   ng=8
+xfn       drain   fn      outn    vss     sg13_lv_nmos    w=40u   l=0.13u   ng=8
+
+* sinks, 15 fingers of the 5 um vbn reference diode for 150 uA
+xsp       outp    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
+xsn       outn    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+* bottom plates at 1 % of the MIM
+xwbp      inp     vss     cparasitic  c=5f
+xwbn      inn     vss     cparasitic  c=5f
+
+* follower gates
+xwgp      fp      vss     cparasitic  c=3f
+xwgn      fn      vss     cparasitic  c=3f
+
+* output pins toward the mixer
+xwop      outp    vss     cparasitic  c=10f
+xwon      outn    vss     cparasitic  c=10f
+
+* shared follower drain
+xwd       drain   vss     cparasitic  c=3f
+
+.ends output_buffer

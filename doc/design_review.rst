@@ -1,0 +1,104 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  review findings on the rxamp plan
+.. ------------------------------------------------------------------------------
+
+=========================
+rxamp design review table
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, and a second time later by reading the plan and the
+specification. The table below keeps each serious finding with its failing
+case, its fix and the run or test that covers it. A finding whose test is not
+built yet names the step that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A rule of "lowest code that meets the bandwidth target" picks code 0 for
+       every part that meets it at all, about 1.8 dB of peaking at 27 C and
+       2.6 dB at -20 C.
+     - high
+     - The highest code that meets the target, bounded by a predicted -20 C
+       peaking of 1.0 dB, from a committed table of bandwidth ratio and cold
+       peaking per code.
+     - ``tests/test_trim.py`` (a part just under target at code 8 gets code 7,
+       the table in both orders, parts that no code fixes); bench trimmed
+       prints the chosen code at every corner.
+   * - R2
+     - A shared replica of the output level carries about 12 mV of its own
+       mismatch and a code-dependent shift, and R follows any offset at about
+       4 % a millivolt, giving 1.3 to 2.1 dB of peaking over ten samples.
+     - high
+     - Each stage has its own Md, whose source senses that stage's output
+       common mode through two rppd, with a second trimmed I_R sunk from the
+       sense node so that the resistors carry no net current.
+     - Bench trimmed prints each stage's output level against its Md source
+       (10 mismatch samples a corner in the peaking row). The deterministic
+       10 mV offset run is pending with the corner work.
+   * - R3
+     - Without neutralization the next stage input is Cgs + (1 + A) Cgd, about
+       170 fF, and the chain falls to 0.84 to 0.88 GHz at tt.
+     - high
+     - Cross-coupled neutralization of each pair, stage currents of 600 uA and
+       400 uA, loads budgeted from sized devices, a k of its own per stage.
+     - Bench trimmed at code 8 at every corner; the block .ac run of the gain
+       core with its input capacitance (gain core notes).
+   * - R4
+     - At ss, -20 C the tail at gm/ID 18 had 0.118 V against 0.135 V of VDsat,
+       and the trim sources were in triode.
+     - high
+     - AI PMOS near gm/ID 9, tail at gm/ID 20 or more, trim sources in weak
+       inversion, every device 50 mV above VDsat.
+     - Bench headroom with the project row headroom (50 mV) at every corner;
+       the crossings (ss with bcs rppd, fast and hot at low supply) are pending
+       with the corner work.
+   * - R5
+     - The coupling networks recover in series after enable and vcm is starved,
+       so the follower settled at 159 to 170 ns.
+     - high
+     - An RC one-shot holds a settle window in which switches across every
+       coupling bias resistor tie the gates to vcm or vcmb, driven by followers
+       that source and sink 150 uA.
+     - Bench enable at every corner prints settle_ns and each coupled gate's
+       common mode 100 ns and 150 ns after pd falls.
+   * - R6
+     - The output pin sits between follower and sink, so one off device stands
+       across 1.32 V and leaks 0.5 to 1.1 uA at ff, 85 C.
+     - high
+     - A pd switch in series with the follower drains; every gate at a rail,
+       mid-nodes of off stacks may float.
+     - Bench supply at ff_1v32_85c prints the total and each block's leakage.
+   * - R7
+     - The noise estimate left out Mr, about 4 nV/rtHz referred to the input.
+     - low
+     - Stage 1 keeps R low and makes up L with added gate capacitance.
+     - Bench noise at tt_1v20_27c prints the contributions by device.
+   * - S1
+     - When no code qualifies, returning the highest code within the peaking
+       bound gives code 15, the least bandwidth. A die at 0.93 GHz at code 8
+       with 3 % a step gets about 0.75 GHz where code 5 gives 1.01 GHz.
+     - high
+     - When no code qualifies the procedure returns the code with the most
+       predicted bandwidth within the peaking bound (the lowest such code), or
+       the code with the least peaking when none is within it.
+     - ``tests/test_trim.py::test_slow_part_gets_the_most_bandwidth_within_the_bound``
+       and ``test_no_code_within_peaking_bound_gets_least_peaking``.
+   * - S2
+     - Drift taken between the end temperatures misses a bandwidth maximum at
+       27 C (915, 1050 and 910 MHz give 0.5 % against a real 13.3 %).
+     - high
+     - Drift is the highest minus the lowest bandwidth over -20, 27 and 85 C,
+       divided by the 27 C bandwidth.
+     - ``tests/test_measure.py::test_drift_counts_a_peak_at_27c``; bench
+       trimmed uses the same function.

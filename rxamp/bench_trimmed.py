@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# bench_trimmed.py  trim at 27 C, then hold the code
+# ------------------------------------------------------------------------------
+"""Bench trimmed: the production trim on the simulated part, then its figures.
+
+The part is trimmed at 27 C and 1.2 V on the corner's process and mismatch, as on
+the tester. The code is held and the part is measured at the corner's supply at
+-20, 27 and 85 C. Run by signoff with $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_DIR and $SIGNOFF_VDD set.
+"""
+
+import os
+import pathlib
+import sys
+
+from rxamp import acbench, measure, trim
+
+TRIM_TEMPERATURE = 27
+TRIM_SUPPLY = 1.2
+TEMPERATURES = (-20, 27, 85)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise acbench.BenchError(f"${name} is not set; bench trimmed runs under signoff")
+    return value
+
+
+def main():
+    header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
+    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    supply = float(environment("SIGNOFF_VDD"))
+    table = trim.load_table()
+
+    # Production trim
+    centre = acbench.run(folder / "trim", header, netlist, trim.CENTRE_CODE, TRIM_TEMPERATURE, TRIM_SUPPLY)
+    choice = trim.choose(centre.bandwidth_hz, table)
+    print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
+
+    # Held code over temperature
+    results = {}
+    for temperature in TEMPERATURES:
+        results[temperature] = acbench.run(folder / f"held_{temperature}", header, netlist,
+                                           choice.code, temperature, supply)
+        response = results[temperature]
+        print(f"held code {choice.code} at {temperature} C: gain {response.gain_db:.2f} dB, "
+              f"bandwidth {response.bandwidth_hz / 1e6:.1f} MHz, peaking {response.peaking_db:.2f} dB")
+        for stage, (output, source) in response.levels.items():
+            print(f"  {stage}: output level {output * 1e3:.1f} mV, Md source {source * 1e3:.1f} mV, "
+                  f"offset {(output - source) * 1e3:+.2f} mV")
+
+    # Figures
+    drift = measure.drift_percent({temperature: result.bandwidth_hz for temperature, result in results.items()})
+    print(f"gain_db = {min(result.gain_db for result in results.values()):.3f}")
+    print(f"bw_mhz = {min(result.bandwidth_hz for result in results.values()) / 1e6:.2f}")
+    print(f"bw_drift_pct = {drift:.3f}")
+    print(f"peaking_db = {max(result.peaking_db for result in results.values()):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (acbench.BenchError, measure.MeasureError, trim.TrimError) as problem:
+        print(f"bench trimmed failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------------------
+# headroom.py  saturation margin of every device
+# ------------------------------------------------------------------------------
+"""Bench headroom: VDS - VDsat of every MOS in the enabled macro at code 8.
+
+Run by signoff with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set. The
+netlist is read to list every sg13_lv device under the top level, so a device
+added to a block is judged without a change here. Devices that work out of
+saturation by design are named below with the reason, and devices that carry
+no current (logic, idle switches, the start-up once the bias runs) are listed as
+off; both are printed apart.
+"""
+
+import fnmatch
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "rxamp.sp"
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Devices out of saturation by design, as instance paths below xdut
+BY_DESIGN = {
+    "xdut.xcore.xr[12][pn]_*": "gyrator resistor Mr, triode at zero VDS",
+    "xdut.xcore.xneut*": "neutralization capacitor, drain tied to source",
+    "xdut.xcore.xpu*": "power-down clamp, off",
+    "xdut.xcore.xpd*": "power-down clamp, off",
+    "xdut.x*.xs[np]*": "settle switch, off after the window",
+    "xdut.xbuffer.xpd*": "power-down switch in the follower drain, on in triode",
+}
+
+
+OFF_AMPS = 10e-9
+
+
+class HeadroomError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Map each subcircuit name to its instance lines (continuations joined)."""
+    text = re.sub(r"\n\+", " ", text)
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current and keyword.startswith("x"):
+            found[current].append(words)
+    return found
+
+
+def devices(definitions, cell="rxamp", path="xdut"):
+    """Every MOS below `cell` as (instance path, model)."""
+    if cell not in definitions:
+        raise HeadroomError(f"subcircuit {cell} is not in the netlist")
+    listed = []
+    for words in definitions[cell]:
+        name = words[0].lower()
+        positional = [word for word in words[1:] if "=" not in word]
+        model = positional[-1].lower()
+        if model in MOS:
+            listed.append((f"{path}.{name}", model))
+        elif model in definitions:
+            listed += devices(definitions, model, f"{path}.{name}")
+    return listed
+
+
+def by_design(path):
+    for pattern, reason in BY_DESIGN.items():
+        if fnmatch.fnmatchcase(path, pattern):
+            return reason
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def deck(header, netlist, listed):
+    vectors = [f"@n.{path}.n{model}[{quantity}]" for path, model in listed for quantity in ("vds", "vdss", "ids")]
+    lines = ["* rxamp headroom, code 8, enabled",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {TOP}",
+             "vsupply vdd 0 {vdd}",
+             "vpd pd 0 0",
+             "vtrim3 trim3 0 {vdd}",
+             "vtrim2 trim2 0 0",
+             "vtrim1 trim1 0 0",
+             "vtrim0 trim0 0 0",
+             "rsourcep inp 0 50",
+             "rsourcen inn 0 50",
+             "cloadp outp 0 100f",
+             "cloadn outn 0 100f",
+             "xdut vdd 0 inp inn outp outn pd trim3 trim2 trim1 trim0 rxamp",
+             ".control",
+             "op"]
+    lines += [f"print {vector}" for vector in vectors]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text, listed):
+    values = {}
+    for match in re.finditer(r"^(@n\.\S+\[\w+\])\s*=\s*(\S+)", text, re.M):
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise HeadroomError(f"unreadable value {match[0]}") from None
+    table = []
+    for path, model in listed:
+        try:
+            vds, vdss, ids = (values[f"@n.{path}.n{model}[{quantity}]"] for quantity in ("vds", "vdss", "ids"))
+        except KeyError:
+            raise HeadroomError(f"no operating point printed for {path}") from None
+        table.append((path, abs(vds) - abs(vdss), vds, vdss, ids))
+    return table
+
+
+def main():
+    try:
+        header, netlist, folder = (pathlib.Path(os.environ[name]) for name in
+                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        raise HeadroomError(f"{missing} is not set; bench headroom runs under signoff") from None
+    listed = devices(subcircuits(netlist.read_text() + TOP.read_text()))
+    if not listed:
+        raise HeadroomError("no MOS device found under rxamp")
+    (folder / "headroom.sp").write_text(deck(header, netlist, listed))
+    done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "headroom.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise HeadroomError(f"ngspice exited with {done.returncode}")
+    table = parse(done.stdout, listed)
+    designed = [row for row in table if by_design(row[0])]
+    off = [row for row in table if not by_design(row[0]) and abs(row[4]) < OFF_AMPS]
+    judged = [row for row in table if not by_design(row[0]) and abs(row[4]) >= OFF_AMPS]
+    if not judged:
+        raise HeadroomError("no device is judged")
+    judged.sort(key=lambda row: row[1])
+    print(f"{len(judged)} devices judged, {len(designed)} out of saturation by design, "
+          f"{len(off)} off (under {OFF_AMPS * 1e9:.0f} nA)")
+    print("off: " + " ".join(row[0] for row in off))
+    print("least margins (VDS - VDsat, mV):")
+    for path, margin, vds, vdss, ids in judged[:8]:
+        print(f"  {path:40s} {margin * 1e3:8.1f}   vds {vds:+.3f} V  vdsat {vdss:+.3f} V  id {ids * 1e6:+.2f} uA")
+    print(f"margin_mv = {judged[0][1] * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except HeadroomError as problem:
+        print(f"bench headroom failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# test_headroom.py  device listing and reading of the headroom bench
+# ------------------------------------------------------------------------------
+
+import pathlib
+
+import pytest
+
+from rxamp import headroom
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def listed():
+    return headroom.devices(headroom.subcircuits((CASES / "headroom_netlist.sp").read_text()))
+
+
+def test_every_mos_below_the_top_is_listed():
+    assert sorted(listed()) == [("xdut.xcore.xleaf.xm1", "sg13_lv_nmos"),
+                                ("xdut.xcore.xload", "sg13_lv_pmos"),
+                                ("xdut.xcore.xr1p_1", "sg13_lv_nmos"),
+                                ("xdut.xcore.xtail", "sg13_lv_nmos")]
+
+
+def test_mr_is_excused_and_the_tail_is_not():
+    assert headroom.by_design("xdut.xcore.xr1p_1")
+    assert headroom.by_design("xdut.xcore.xtail") is None
+
+
+def test_margin_uses_magnitudes_for_pmos():
+    text = "\n".join([
+        "@n.xdut.xcore.xload.nsg13_lv_pmos[vds] = -0.500",
+        "@n.xdut.xcore.xload.nsg13_lv_pmos[vdss] = -0.200",
+        "@n.xdut.xcore.xload.nsg13_lv_pmos[ids] = -1e-05",
+        "@n.xdut.xcore.xtail.nsg13_lv_nmos[vds] = 0.120",
+        "@n.xdut.xcore.xtail.nsg13_lv_nmos[vdss] = 0.150",
+        "@n.xdut.xcore.xtail.nsg13_lv_nmos[ids] = 2e-05",
+    ])
+    table = headroom.parse(text, [("xdut.xcore.xload", "sg13_lv_pmos"), ("xdut.xcore.xtail", "sg13_lv_nmos")])
+    margins = {path: margin for path, margin, *_ in table}
+    assert margins["xdut.xcore.xload"] == pytest.approx(0.300)
+    assert margins["xdut.xcore.xtail"] == pytest.approx(-0.030)
+
+
+def test_missing_device_fails():
+    with pytest.raises(headroom.HeadroomError):
+        headroom.parse("@n.xdut.xcore.xtail.nsg13_lv_nmos[vds] = 0.1", [("xdut.xcore.xtail", "sg13_lv_nmos")])
+
+
+def test_garbled_value_fails():
+    text = "@n.xdut.xcore.xtail.nsg13_lv_nmos[vds] = nonsense"
+    with pytest.raises(headroom.HeadroomError):
+        headroom.parse(text, [("xdut.xcore.xtail", "sg13_lv_nmos")])
+
+
+def test_missing_top_fails():
+    with pytest.raises(headroom.HeadroomError):
+        headroom.devices(headroom.subcircuits(".subckt other a\n.ends\n"))
