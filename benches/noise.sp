@@ -26,10 +26,8 @@ xdut vdd 0 inp inn outp outn pd trim3 trim2 trim1 trim0 rxamp
 .control
 noise v(outp,outn) vsource lin 1 100meg 100meg 1
 setplot noise1
-let input_noise = inoise_spectrum * 1e9
-echo "input_nv = $&input_noise[0]"
-echo "largest output noise contributions (V/rtHz):"
+let input_nv = inoise_spectrum * 1e9
+echo "input_nv = $&input_nv"
 print all > contributions.txt
-shell sort -k3 -g -r contributions.txt | head -25
 .endc
 .end

@@ -53,13 +53,13 @@ meas tran run_buffer avg i(vbuffer) from=20.3u to=20.5u
 meas tran supply_volts avg v(vdd) from=20.3u to=20.5u
 let pd_current = -leak_total * 1e6
 let enabled_power = -run_total * supply_volts * 1e3
-let leak_bias_na = -leak_bias * 1e9
-let leak_input_na = -leak_input * 1e9
-let leak_core_na = -leak_core * 1e9
-let leak_buffer_na = -leak_buffer * 1e9
-let run_bias_ua = -run_bias * 1e6
-let run_core_ua = -run_core * 1e6
-let run_buffer_ua = -run_buffer * 1e6
+let leak_bias_na = leak_bias * 1e9
+let leak_input_na = leak_input * 1e9
+let leak_core_na = leak_core * 1e9
+let leak_buffer_na = leak_buffer * 1e9
+let run_bias_ua = run_bias * 1e6
+let run_core_ua = run_core * 1e6
+let run_buffer_ua = run_buffer * 1e6
 echo "power-down leakage by block (nA): bias $&leak_bias_na, input $&leak_input_na, core $&leak_core_na, buffer $&leak_buffer_na"
 echo "enabled current by block (uA): bias $&run_bias_ua, core $&run_core_ua, buffer $&run_buffer_ua"
 echo "pd_current_ua = $&pd_current"

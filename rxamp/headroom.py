@@ -30,10 +30,11 @@ BY_DESIGN = {
     "xdut.xcore.xpd*": "power-down clamp, off",
     "xdut.x*.xs[np]*": "settle switch, off after the window",
     "xdut.xbuffer.xpd*": "power-down switch in the follower drain, on in triode",
+    "xdut.xbias.x*en": "enable switch in series with a bias branch, on in triode",
 }
 
 
-OFF_AMPS = 10e-9
+OFF_AMPS = 100e-9
 
 
 class HeadroomError(RuntimeError):

@@ -33,8 +33,37 @@ def enable():
     print(f"settle_ns = {settle * 1e9:.2f}")
 
 
+def noise():
+    """Input-referred contributions by device, largest first."""
+    spectra, devices = {}, {}
+    for line in (folder() / "contributions.txt").read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        try:
+            number = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise measure.MeasureError(f"unreadable noise line: {line.strip()}") from None
+        name = name.strip()
+        if name in ("onoise_spectrum", "inoise_spectrum"):
+            spectra[name] = number
+        elif name.startswith("onoise_"):
+            devices[name.removeprefix("onoise_")] = number
+    if set(spectra) != {"onoise_spectrum", "inoise_spectrum"} or spectra["inoise_spectrum"] <= 0 or not devices:
+        raise measure.MeasureError("noise spectra or contributions missing")
+    # a device's total stands beside its parts, which carry its name and a suffix
+    parts = {name for name in devices if "_" in name and name.rsplit("_", 1)[0] in devices}
+    parts |= {name for name in devices for total in devices if name != total and name.startswith(total + "_")}
+    devices = {name: value for name, value in devices.items() if name not in parts}
+    gain = spectra["onoise_spectrum"] / spectra["inoise_spectrum"]
+    total = spectra["inoise_spectrum"] * 1e9
+    print(f"input-referred contributions at 100 MHz (nV/rtHz; total {total:.2f}):")
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:20]:
+        print(f"  {name:50s} {value / gain * 1e9:6.2f}")
+
+
 ENABLE_SECONDS = 50e-9
-FIGURES = {"function": function, "enable": enable}
+FIGURES = {"function": function, "enable": enable, "noise": noise}
 
 
 if __name__ == "__main__":
