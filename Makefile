@@ -25,6 +25,7 @@ trim-table:
 # ------------------------------------------------------------------------------
 
 blocks:
+	mkdir -p build/blocks
 	$(PYTHON) benches/blocks/gain_core.py suite | tee build/blocks/gain_core.txt
 
 # ------------------------------------------------------------------------------
