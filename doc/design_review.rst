@@ -44,16 +44,18 @@ built yet names the step that builds it.
        common mode through two rppd, with a second trimmed I_R sunk from the
        sense node so that the resistors carry no net current.
      - Bench trimmed prints each stage's output level against its Md source
-       (10 mismatch samples a corner in the peaking row). The deterministic
-       10 mV offset run is pending with the corner work.
+       (10 mismatch samples a corner in the peaking row). ``make blocks`` runs
+       the core with 10 mV added between Md's source and the output common
+       mode (R1 moves from 4.94 to 3.95 and 6.27 kohm at tt).
    * - R3
      - Without neutralization the next stage input is Cgs + (1 + A) Cgd, about
        170 fF, and the chain falls to 0.84 to 0.88 GHz at tt.
      - high
      - Cross-coupled neutralization of each pair, stage currents of 600 uA and
        400 uA, loads budgeted from sized devices, a k of its own per stage.
-     - Bench trimmed at code 8 at every corner; the block .ac run of the gain
-       core with its input capacitance (gain core notes).
+     - Bench trimmed at every corner; ``make blocks`` prints the input
+       capacitance of each stage (100 fF and 75 fF at tt) and each stage's
+       gain and bandwidth.
    * - R4
      - At ss, -20 C the tail at gm/ID 18 had 0.118 V against 0.135 V of VDsat,
        and the trim sources were in triode.
