@@ -11,6 +11,7 @@ from rxamp import measure
 
 TONE_HZ = 100e6
 TONE_VOLTS = 2e-3
+ENABLE_SECONDS = 50e-9
 
 
 def folder():
@@ -52,8 +53,7 @@ def noise():
     if set(spectra) != {"onoise_spectrum", "inoise_spectrum"} or spectra["inoise_spectrum"] <= 0 or not devices:
         raise measure.MeasureError("noise spectra or contributions missing")
     # a device's total stands beside its parts, which carry its name and a suffix
-    parts = {name for name in devices if "_" in name and name.rsplit("_", 1)[0] in devices}
-    parts |= {name for name in devices for total in devices if name != total and name.startswith(total + "_")}
+    parts = {name for name in devices for total in devices if name != total and name.startswith(total + "_")}
     devices = {name: value for name, value in devices.items() if name not in parts}
     gain = spectra["onoise_spectrum"] / spectra["inoise_spectrum"]
     total = spectra["inoise_spectrum"] * 1e9
@@ -62,7 +62,6 @@ def noise():
         print(f"  {name:50s} {value / gain * 1e9:6.2f}")
 
 
-ENABLE_SECONDS = 50e-9
 FIGURES = {"function": function, "enable": enable, "noise": noise}
 
 
