@@ -159,7 +159,7 @@ XDTN    vtn     vtn     vss     vss  sg13_lv_nmos w=2u    l=1u
 XOFFTN  vtn     pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 * ------------------------------------------------------------------------------
-* vcm level and driver
+* vcm level
 * ------------------------------------------------------------------------------
 * The pair replica (5.1 uA/um at l=0.13u, gm/ID 16, tt table) stands on an
 * rppd drop of 0.16 V in place of a saturated tail, whose VDS would be set by
@@ -168,32 +168,12 @@ XOFFTN  vtn     pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
 XCMSRC  cmlevel pgate   vdd     vdd  sg13_lv_pmos w=6u    l=1u
 XCMPAIR cmlevel cmlevel cmtail  vss  sg13_lv_nmos w=0.98u l=0.13u
 XCMTAIL cmtail  vss     vss          rppd         w=0.5u  l=60u
-XCMSHR  cmlevel cmshift cmshift vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
-XCMSHK  cmshift ngate   cmshmid vss sg13_lv_nmos w=1u    l=1u
-XCMSHEN cmshmid pdb    vss     vss  sg13_lv_nmos w=1u    l=0.5u
-
-* super source follower
-XCMFOL  cmfold  cmshift vcm     vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
-XCMFOK  cmfold  ngate   vss     vss  sg13_lv_nmos w=1u    l=1u
-XCMSNK  vcm     cmfold  vss     vss  sg13_lv_nmos w=10u   l=0.13u ng=4
-XCMSUP  vcm     pgate   cmsupmid vdd sg13_lv_pmos w=4u    l=1u
-XCMSUEN cmsupmid pd     vdd     vdd  sg13_lv_pmos w=2u    l=0.5u
-
-* window boost
-XCMBST  cmboost pgate   vdd     vdd  sg13_lv_pmos w=72u   l=0.5u  ng=12
-XCMBSW  vcm     boostb  cmboost vdd  sg13_lv_pmos w=10u   l=0.13u ng=4
-
-XCMC    vcm     vss                  cap_cmim     w=30u   l=30u
-XPCM     vcm     vss                  cparasitic   c=14f
-
-* driver off
 XCMOFF1 cmlevel pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
-XCMOFF2 cmshift pdb     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.5u
-XCMOFF3 cmfold  pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
-XCMOFF4 vcm     pd      vss     vss  sg13_lv_nmos w=2u    l=0.13u
+
+xcmdrv  vdd vss pd pdb pgate ngate boostb cmlevel vcm cmfold cmfold  level_driver
 
 * ------------------------------------------------------------------------------
-* vcmb level and driver
+* vcmb level
 * ------------------------------------------------------------------------------
 * Follower replica at the follower's own density (5.1 uA/um, l=0.13u) with
 * its source on an rppd drop of 0.30 V, so the body effect matches.
@@ -201,29 +181,9 @@ XCMOFF4 vcm     pd      vss     vss  sg13_lv_nmos w=2u    l=0.13u
 XCBSRC  cblevel pgate   vdd     vdd  sg13_lv_pmos w=6u    l=1u
 XCBFOLR cblevel cblevel cbsrc   vss  sg13_lv_nmos w=0.98u l=0.13u
 XCBRES  cbsrc   vss     vss          rppd         w=0.5u  l=115u
-XCBSHR  cblevel cbshift cbshift vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
-XCBSHK  cbshift ngate   cbshmid vss sg13_lv_nmos w=1u    l=1u
-XCBSHEN cbshmid pdb    vss     vss  sg13_lv_nmos w=1u    l=0.5u
-
-* super source follower
-XCBFOL  cbfold  cbshift vcmb    vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
-XCBFOK  cbfold  ngate   vss     vss  sg13_lv_nmos w=1u    l=1u
-XCBSNK  vcmb    cbfold  vss     vss  sg13_lv_nmos w=10u   l=0.13u ng=4
-XCBSUP  vcmb    pgate   cbsupmid vdd sg13_lv_pmos w=4u    l=1u
-XCBSUEN cbsupmid pd     vdd     vdd  sg13_lv_pmos w=2u    l=0.5u
-
-* window boost
-XCBBST  cbboost pgate   vdd     vdd  sg13_lv_pmos w=72u   l=0.5u  ng=12
-XCBBSW  vcmb    boostb  cbboost vdd  sg13_lv_pmos w=10u   l=0.13u ng=4
-
-XCBC    vcmb    vss                  cap_cmim     w=30u   l=30u
-XPCB     vcmb    vss                  cparasitic   c=14f
-
-* driver off
 XCBOFF1 cblevel pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
-XCBOFF2 cbshift pdb     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.5u
-XCBOFF3 cbfold  pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
-XCBOFF4 vcmb    pd      vss     vss  sg13_lv_nmos w=2u    l=0.13u
+
+xcbdrv  vdd vss pd pdb pgate ngate boostb cblevel vcmb cbfold cbfold  level_driver
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -238,3 +198,38 @@ XPSET    settle  vss                  cparasitic   c=10f
 XPSETB   settleb vss                  cparasitic   c=10f
 
 .ends bias
+
+* ------------------------------------------------------------------------------
+* Level driver
+* ------------------------------------------------------------------------------
+* Super source follower for vcm and vcmb. The folding node and the sink gate
+* are separate ports, tied in the bias block, so that the stability bench can
+* break the loop at the sink gate.
+
+.subckt level_driver vdd vss pd pdb pgate ngate boostb level out fold sinkgate
+
+* level shift by one PMOS VSG
+XSHR    level   shift   shift   vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
+XSHK    shift   ngate   shmid   vss  sg13_lv_nmos w=1u    l=1u
+XSHEN   shmid   pdb     vss     vss  sg13_lv_nmos w=1u    l=0.5u
+
+* super source follower
+XFOL    fold    shift   out     vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
+XFOK    fold    ngate   vss     vss  sg13_lv_nmos w=1u    l=1u
+XSNK    out     sinkgate vss    vss  sg13_lv_nmos w=10u   l=0.13u ng=4
+XSUP    out     pgate   supmid  vdd  sg13_lv_pmos w=4u    l=1u
+XSUEN   supmid  pd      vdd     vdd  sg13_lv_pmos w=2u    l=0.5u
+
+* window boost
+XBST    boost   pgate   vdd     vdd  sg13_lv_pmos w=72u   l=0.5u  ng=12
+XBSW    out     boostb  boost   vdd  sg13_lv_pmos w=10u   l=0.13u ng=4
+
+XC      out     vss                  cap_cmim     w=30u   l=30u
+XPOUT   out     vss                  cparasitic   c=14f
+
+* driver off
+XOFF2   shift   pdb     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.5u
+XOFF3   fold    pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
+XOFF4   out     pd      vss     vss  sg13_lv_nmos w=2u    l=0.13u
+
+.ends level_driver
