@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rxamp.toml
 
-.PHONY: all tables trim-table blocks pytest signoff test clean
+.PHONY: all tables trim-table blocks analysis pytest signoff test clean
 
 all: tables signoff
 
@@ -27,6 +27,10 @@ trim-table:
 blocks:
 	mkdir -p build/blocks
 	$(PYTHON) benches/blocks/gain_core.py suite | tee build/blocks/gain_core.txt
+
+analysis:
+	mkdir -p build/analysis
+	$(PYTHON) -m rxamp.core_analysis | tee build/analysis/core_analysis.txt
 
 # ------------------------------------------------------------------------------
 # Checks
