@@ -38,6 +38,7 @@ def main():
     centre = acbench.run(folder / "trim", header, netlist, trim.CENTRE_CODE, TRIM_TEMPERATURE, TRIM_SUPPLY)
     choice = trim.choose(centre.bandwidth_hz, table)
     print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
+    print(f"trim: code {choice.code} {'qualified' if choice.qualified else 'did not qualify'}")
 
     # Held code over temperature
     results = {}

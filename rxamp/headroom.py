@@ -1,9 +1,13 @@
 # ------------------------------------------------------------------------------
 # headroom.py  saturation margin of every device
 # ------------------------------------------------------------------------------
-"""Bench headroom: VDS - VDsat of every MOS in the enabled macro at code 8.
+"""Bench headroom: VDS - VDsat of every MOS in the enabled macro.
 
-Run by signoff with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set. The
+The part is first trimmed as in production (27 C, 1.2 V, the corner's process)
+and judged at that code at the corner's supply and temperature; at the slow,
+cold, low-supply corner it is also judged at code 15, the most current that the
+trim can ask for. Run by signoff with $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_DIR and $SIGNOFF_CORNER set. The
 netlist is read to list every sg13_lv device under the top level, so a device
 added to a block is judged without a change here. Devices that work out of
 saturation by design are named below with the reason, and devices that carry
@@ -17,6 +21,8 @@ import pathlib
 import re
 import subprocess
 import sys
+
+from rxamp import acbench, measure, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "rxamp.sp"
@@ -35,6 +41,7 @@ BY_DESIGN = {
 
 
 OFF_AMPS = 100e-9
+TOP_CODE_CORNER = "ss_1v08_m20c"
 
 
 class HeadroomError(RuntimeError):
@@ -91,18 +98,18 @@ def by_design(path):
 # Run
 # ------------------------------------------------------------------------------
 
-def deck(header, netlist, listed):
+def deck(header, netlist, listed, code):
+    if not 0 <= code <= 15:
+        raise HeadroomError(f"trim code {code} out of range")
     vectors = [f"@n.{path}.n{model}[{quantity}]" for path, model in listed for quantity in ("vds", "vdss", "ids")]
-    lines = ["* rxamp headroom, code 8, enabled",
+    lines = [f"* rxamp headroom, code {code}, enabled",
              f".include {header}",
              f".include {netlist}",
              f".include {TOP}",
              "vsupply vdd 0 {vdd}",
-             "vpd pd 0 0",
-             "vtrim3 trim3 0 {vdd}",
-             "vtrim2 trim2 0 0",
-             "vtrim1 trim1 0 0",
-             "vtrim0 trim0 0 0",
+             "vpd pd 0 0"]
+    lines += [f"vtrim{bit} trim{bit} 0 {{vdd * {(code >> bit) & 1}}}" for bit in (3, 2, 1, 0)]
+    lines += [
              "rsourcep inp 0 50",
              "rsourcen inn 0 50",
              "cloadp outp 0 100f",
@@ -132,20 +139,14 @@ def parse(text, listed):
     return table
 
 
-def main():
-    try:
-        header, netlist, folder = (pathlib.Path(os.environ[name]) for name in
-                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    except KeyError as missing:
-        raise HeadroomError(f"{missing} is not set; bench headroom runs under signoff") from None
-    listed = devices(subcircuits(netlist.read_text() + TOP.read_text()))
-    if not listed:
-        raise HeadroomError("no MOS device found under rxamp")
-    (folder / "headroom.sp").write_text(deck(header, netlist, listed))
+def judge_code(folder, header, netlist, listed, code):
+    """Run the operating point at one code; returns the judged rows, least margin first."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "headroom.sp").write_text(deck(header, netlist, listed, code))
     done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "headroom.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise HeadroomError(f"ngspice exited with {done.returncode}")
+        raise HeadroomError(f"ngspice exited with {done.returncode} at code {code}")
     table = parse(done.stdout, listed)
     designed = [row for row in table if by_design(row[0])]
     off = [row for row in table if not by_design(row[0]) and abs(row[4]) < OFF_AMPS]
@@ -153,19 +154,44 @@ def main():
     if not judged:
         raise HeadroomError("no device is judged")
     judged.sort(key=lambda row: row[1])
-    print(f"{len(judged)} devices judged, {len(designed)} out of saturation by design, "
+    print(f"code {code}: {len(judged)} devices judged, {len(designed)} out of saturation by design, "
           f"{len(off)} off (under {OFF_AMPS * 1e9:.0f} nA)")
-    print("off: " + " ".join(row[0] for row in off))
-    print("least margins (VDS - VDsat, mV):")
+    print("  off: " + " ".join(row[0] for row in off))
+    print("  least margins (VDS - VDsat, mV):")
     for path, margin, vds, vdss, ids in judged[:8]:
-        print(f"  {path:40s} {margin * 1e3:8.1f}   vds {vds:+.3f} V  vdsat {vdss:+.3f} V  id {ids * 1e6:+.2f} uA")
-    print(f"margin_mv = {judged[0][1] * 1e3:.2f}")
+        print(f"    {path:40s} {margin * 1e3:8.1f}   vds {vds:+.3f} V  vdsat {vdss:+.3f} V  id {ids * 1e6:+.2f} uA")
+    return judged
+
+
+def codes_to_judge(corner, trimmed):
+    return [trimmed] + ([15] if corner == TOP_CODE_CORNER and trimmed != 15 else [])
+
+
+def main():
+    try:
+        header, netlist, folder = (pathlib.Path(os.environ[name]) for name in
+                                   ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        raise HeadroomError(f"{missing} is not set; bench headroom runs under signoff") from None
+    listed = devices(subcircuits(netlist.read_text() + TOP.read_text()))
+    if not listed:
+        raise HeadroomError("no MOS device found under rxamp")
+
+    # Production trim
+    centre = acbench.run(folder / "trim", header.read_text(), netlist.read_text(), trim.CENTRE_CODE, 27, 1.2)
+    choice = trim.choose(centre.bandwidth_hz, trim.load_table())
+    print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
+
+    least = min(judge_code(folder / f"code{code}", header, netlist, listed, code)[0][1]
+                for code in codes_to_judge(corner, choice.code))
+    print(f"margin_mv = {least * 1e3:.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except HeadroomError as problem:
+    except (HeadroomError, acbench.BenchError, measure.MeasureError, trim.TrimError) as problem:
         print(f"bench headroom failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -12,6 +12,7 @@ from rxamp import measure
 TONE_HZ = 100e6
 TONE_VOLTS = 2e-3
 ENABLE_SECONDS = 50e-9
+ENABLE_CODES = (8, 0, 15)
 
 
 def folder():
@@ -28,10 +29,13 @@ def function():
 
 
 def enable():
-    time, output = measure.read_columns(folder() / "tone.txt", 2)
-    settle, final = measure.settle_time(time, output, TONE_HZ, ENABLE_SECONDS, TONE_VOLTS)
-    print(f"final gain {final:.2f} dB")
-    print(f"settle_ns = {settle * 1e9:.2f}")
+    """Settle time at each code that the deck ran; the figure is the slowest."""
+    settles = {}
+    for code in ENABLE_CODES:
+        time, output = measure.read_columns(folder() / f"tone_code{code}.txt", 2)
+        settles[code], final = measure.settle_time(time, output, TONE_HZ, ENABLE_SECONDS, TONE_VOLTS)
+        print(f"code {code}: settled in {settles[code] * 1e9:.2f} ns to {final:.2f} dB")
+    print(f"settle_ns = {max(settles.values()) * 1e9:.2f}")
 
 
 def noise():

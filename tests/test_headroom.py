@@ -56,3 +56,24 @@ def test_garbled_value_fails():
 def test_missing_top_fails():
     with pytest.raises(headroom.HeadroomError):
         headroom.devices(headroom.subcircuits(".subckt other a\n.ends\n"))
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def test_deck_sets_the_trim_pins_of_its_code():
+    text = headroom.deck("header.spice", "cells.spice", [("xdut.xcore.xtail", "sg13_lv_nmos")], 10)
+    assert "vtrim3 trim3 0 {vdd * 1}" in text and "vtrim2 trim2 0 {vdd * 0}" in text
+    assert "vtrim1 trim1 0 {vdd * 1}" in text and "vtrim0 trim0 0 {vdd * 0}" in text
+
+
+def test_deck_refuses_a_code_out_of_range():
+    with pytest.raises(headroom.HeadroomError):
+        headroom.deck("header.spice", "cells.spice", [], 16)
+
+
+def test_top_code_is_judged_only_at_the_slow_corner():
+    assert headroom.codes_to_judge("ss_1v08_m20c", 10) == [10, 15]
+    assert headroom.codes_to_judge("ss_1v08_m20c", 15) == [15]
+    assert headroom.codes_to_judge("tt_1v20_27c", 10) == [10]

@@ -28,12 +28,36 @@ def test_function_gain_known(run_folder, capsys):
     assert capsys.readouterr().out.strip() == f"gain_db = {20 * math.log10(10):.3f}"
 
 
-def test_enable_settle_known(run_folder, capsys):
-    write_tone(run_folder / "tone.txt",
-               lambda t: np.where(t > 50e-9, 0.02 * (1 - np.exp(-(t - 50e-9) / 20e-9)), 0), stop=450e-9)
-    post.enable()
+def settling(time_constant):
+    return lambda t: np.where(t > 50e-9, 0.02 * (1 - np.exp(-(t - 50e-9) / time_constant)), 0)
+
+
+def enable_figure(capsys):
     figure = [line for line in capsys.readouterr().out.splitlines() if line.startswith("settle_ns")]
-    assert 35 <= float(figure[0].split("=")[1]) <= 60
+    return float(figure[0].split("=")[1])
+
+
+def test_enable_settle_known(run_folder, capsys):
+    for code in post.ENABLE_CODES:
+        write_tone(run_folder / f"tone_code{code}.txt", settling(20e-9), stop=450e-9)
+    post.enable()
+    assert 35 <= enable_figure(capsys) <= 60
+
+
+@pytest.mark.parametrize("slow_code", [0, 15])
+def test_enable_takes_the_slowest_code(run_folder, capsys, slow_code):
+    for code in post.ENABLE_CODES:
+        write_tone(run_folder / f"tone_code{code}.txt", settling(40e-9 if code == slow_code else 10e-9),
+                   stop=450e-9)
+    post.enable()
+    assert 80 <= enable_figure(capsys) <= 120
+
+
+def test_enable_with_a_code_missing_fails(run_folder):
+    for code in post.ENABLE_CODES[:-1]:
+        write_tone(run_folder / f"tone_code{code}.txt", settling(20e-9), stop=450e-9)
+    with pytest.raises(measure.MeasureError):
+        post.enable()
 
 
 def test_missing_tone_fails(run_folder):
