@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# crossings.py  shortest block benches at the range crossings
+# ------------------------------------------------------------------------------
+"""Run the shortest bench of each block at the crossings of the ranges.
+
+These are the crossings of process, passives, supply and temperature that the
+locked corners leave out. At each one the part is trimmed as in production
+(27 C, 1.2 V, the crossing's process and passives), then the held code is
+measured at the crossing's supply and temperature: the small-signal chain with
+each stage's offset, the saturation margin, the bias start-up after a slow ramp
+and the loop gain of the level drivers. Not part of CI.
+
+    python3 -m rxamp.crossings [--jobs 2]
+"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+from rxamp import acbench, headroom, measure, stability, trim
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "crossings"
+CELLS = ("bias", "input_coupling", "gain_core", "output_buffer")
+
+# name: process, passives, supply, temperature
+CROSSINGS = {
+    "ss_wcs_1v32_m20c": ("ss", "wcs", 1.32, -20),
+    "ss_wcs_1v32_85c":  ("ss", "wcs", 1.32, 85),
+    "ff_bcs_1v08_m20c": ("ff", "bcs", 1.08, -20),
+    "ff_bcs_1v08_85c":  ("ff", "bcs", 1.08, 85),
+    "ss_bcs_1v08_m20c": ("ss", "bcs", 1.08, -20),
+    "ss_bcs_1v08_85c":  ("ss", "bcs", 1.08, 85),
+    "ff_wcs_1v32_m20c": ("ff", "wcs", 1.32, -20),
+    "ff_wcs_1v32_85c":  ("ff", "wcs", 1.32, 85),
+}
+
+
+class CrossingError(RuntimeError):
+    pass
+
+
+def models(process, passives):
+    return "\n".join([f".lib cornerMOSlv.lib mos_{process}", f".lib cornerRES.lib res_{passives}",
+                      f".lib cornerCAP.lib cap_{passives}"]) + "\n"
+
+
+def prepare(folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(init, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("set num_threads=1\n")
+
+
+def run_deck(folder, name, header):
+    """Run a bench deck as signoff would: parameters, models and cells ahead of its body."""
+    prepare(folder)
+    body = (ROOT / "benches" / f"{name}.sp").read_text()
+    title, _, rest = body.partition("\n")
+    rest = rest.replace(".include circuits/rxamp.sp", f".include {ROOT / 'circuits' / 'rxamp.sp'}")
+    (folder / f"{name}.sp").write_text(f"{title}\n{header}{rest}")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=1800, env=dict(os.environ, PDK="ihp-sg13g2"))
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if done.returncode != 0 or failed:
+        raise CrossingError(f"{name} failed in {folder}: {failed[:3] or done.returncode}")
+    return done.stdout
+
+
+def figure(text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise CrossingError(f"no {name} printed")
+    return float(found[-1])
+
+
+def run_crossing(name):
+    process, passives, supply, temperature = CROSSINGS[name]
+    folder = WORK / name
+    cells = "".join(f".include {ROOT / 'circuits' / f'{cell}.sp'}\n" for cell in CELLS)
+    header = models(process, passives)
+    result = {}
+
+    # trim at 27 C and 1.2 V, then the held code
+    centre = acbench.run(folder / "trim", header, acbench.cell_netlist(), trim.CENTRE_CODE, 27, 1.2)
+    choice = trim.choose(centre.bandwidth_hz, trim.load_table())
+    held = acbench.run(folder / "held", header, acbench.cell_netlist(), choice.code, temperature, supply)
+    result.update(code=choice.code, qualified=choice.qualified, gain_db=held.gain_db,
+                  bw_mhz=held.bandwidth_hz / 1e6, peaking_db=held.peaking_db,
+                  offset_mv=max(abs(output - source) for output, source in held.levels.values()) * 1e3)
+
+    # decks with the crossing's supply and temperature
+    deck_header = f".param vdd={supply}\n.temp {temperature}\n{header}{cells}"
+    result["startup_ua"] = figure(run_deck(folder / "startup", "startup", deck_header), "bias_ua")
+    run_deck(folder / "stability", "stability", deck_header)
+    result["phase_margin_deg"] = stability.judge(folder / "stability")
+
+    listed = headroom.devices(headroom.subcircuits(acbench.cell_netlist() + acbench.TOP.read_text()))
+    (folder / "headroom").mkdir(parents=True, exist_ok=True)
+    header_file = folder / "headroom" / "header.spice"
+    header_file.write_text(f".param vdd={supply}\n.temp {temperature}\n{header}")
+    cells_file = folder / "headroom" / "cells.spice"
+    cells_file.write_text(acbench.cell_netlist())
+    shutil.copy(folder / "startup" / ".spiceinit", folder / "headroom" / ".spiceinit")
+    judged = headroom.judge_code(folder / "headroom", header_file, cells_file, listed, choice.code)
+    result["headroom_mv"] = judged[0][1] * 1e3
+    result["headroom_device"] = judged[0][0]
+    return name, result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="shortest block benches at the range crossings")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--only", default=",".join(CROSSINGS))
+    args = parser.parse_args(argv)
+    names = args.only.split(",")
+    os.environ["PDK"] = "ihp-sg13g2"
+    unknown = [name for name in names if name not in CROSSINGS]
+    if unknown:
+        raise CrossingError(f"unknown crossings {unknown}")
+    with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
+        results = dict(pool.map(run_crossing, names))
+    columns = ("code", "qualified", "gain_db", "bw_mhz", "peaking_db", "offset_mv", "startup_ua",
+               "phase_margin_deg", "headroom_mv", "headroom_device")
+    lines = ["crossing," + ",".join(columns)]
+    for name in names:
+        values = results[name]
+        lines.append(name + "," + ",".join(f"{values[key]:.3f}" if isinstance(values[key], float)
+                                           else str(values[key]) for key in columns))
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "crossings.csv").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CrossingError, acbench.BenchError, headroom.HeadroomError, measure.MeasureError,
+            stability.StabilityError, trim.TrimError) as problem:
+        print(f"crossings failed: {problem}", file=sys.stderr)
+        sys.exit(1)
