@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/rxamp.toml
 
-.PHONY: all tables trim-table blocks pytest signoff test clean
+.PHONY: all tables trim-table blocks layout pytest signoff test clean
 
 all: tables signoff
 
@@ -19,6 +19,13 @@ tables:
 
 trim-table:
 	$(PYTHON) -m rxamp.trim_table
+
+# ------------------------------------------------------------------------------
+# Layout of the gain core
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/gain_core.py
 
 # ------------------------------------------------------------------------------
 # Block runs outside sign-off

@@ -1,0 +1,610 @@
+# ------------------------------------------------------------------------------
+# gain_core.py  placement and wiring of the drawn gain core
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rules  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Layers (IHP SG13G2 GDS numbers)
+# ------------------------------------------------------------------------------
+
+ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
+CONT     = (6, 0)
+METAL1   = (8, 0)
+METAL2   = (10, 0)
+PSD      = (14, 0)
+VIA1     = (19, 0)
+VIA2     = (29, 0)
+METAL3   = (30, 0)
+NWELL    = (31, 0)
+VIA3     = (49, 0)
+METAL4   = (50, 0)
+METAL4_PIN   = (50, 2)
+METAL4_LABEL = (50, 25)
+
+# ------------------------------------------------------------------------------
+# Wiring scheme, um
+# ------------------------------------------------------------------------------
+
+WIRE       = 0.30    # stubs, tracks and spine lines
+PITCH      = 0.70    # track and spine pitch
+VIA        = 0.19
+GAP        = 1.40    # active to active between devices of a row
+RING       = 0.40    # tap ring active width
+RING_CLEAR = 0.70    # ring to the nearest device shape
+CHANNEL    = 0.80    # ring to the first track
+ROW_SPACE  = 1.50    # between the channels of neighbouring rows
+SEGMENT    = 50.0    # longest rppd segment
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+# Rows from bottom to top. Each row is one well type; its groups are placed
+# from the centre line outward, the p side to the left, the n side mirrored
+# to the right, so the two halves are mirror images.
+ROWS = [
+    ("tail",     "nmos", ["tail"]),
+    ("pair1",    "nmos", ["pair1"]),
+    ("pair2",    "nmos", ["pair2"]),
+    ("gyrator",  "nmos", ["gyrator1", "gyrator2"]),
+    ("nsupport", "nmos", ["nsupport"]),
+    ("load1",    "pmos", ["load1"]),
+    ("load2",    "pmos", ["load2"]),
+    ("psupport", "pmos", ["psupport"]),
+    ("resistor", "rppd", ["resistor"]),
+    ("capacitor", "cap_cmim", ["capacitor"]),
+]
+
+# Instance groups, by name. Every instance of the netlist must fall in one.
+GROUPS = {
+    "tail":      [r"xtail\d_\d+"],
+    "pair1":     [r"xpair1[pn]_\d+", r"xneut1[pn]_\d+"],
+    "pair2":     [r"xpair2[pn]_\d+", r"xneut2[pn]_\d+"],
+    "gyrator1":  [r"xr1[pn]_\d+", r"xmd1_\d+"],
+    "gyrator2":  [r"xr2[pn]_\d+", r"xmd2_\d+"],
+    "nsupport":  [r"xcasc\d", r"xsink\d", r"xpd\w*", r"xrpair", r"xrtail", r"xsn2[pn]"],
+    "load1":     [r"xai1[pn]_\d+", r"xbleed1[pn]_\d+", r"xpu1[pn]"],
+    "load2":     [r"xai2[pn]_\d+", r"xbleed2[pn]_\d+", r"xpu2[pn]"],
+    "psupport":  [r"xref_\d+", r"xsrc\d", r"xsp2[pn]"],
+    "resistor":  [r"xsense\d[pn]", r"xrb2[pn]"],
+    "capacitor": [r"xcc2[pn]", r"xcg1[pn]"],
+}
+
+# Wire-load elements stand in for the drawn wiring and are not placed.
+WIRE_LOADS = {"cparasitic"}
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def parse_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", text)
+    if not match:
+        raise ValueError(f"cannot read value {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
+
+
+def read_netlist(path, name="gain_core"):
+    lines, joined = Path(path).read_text().splitlines(), []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    ports, instances, inside = None, [], False
+    for line in joined:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = [w for w in words[2:] if "=" not in w], True
+            continue
+        if words[0].lower() == ".ends" and inside:
+            break
+        if not inside:
+            continue
+        if not words[0].lower().startswith("x"):
+            raise SystemExit(f"gain_core: cannot place element {words[0]}")
+        nodes = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        model = nodes.pop()
+        instances.append({"name": words[0].lower(), "model": model,
+                          "nodes": nodes, "params": params})
+    if ports is None:
+        raise SystemExit(f"gain_core: no subcircuit {name} in {path}")
+    return ports, instances
+
+
+def group_of(instance):
+    found = [group for group, patterns in GROUPS.items()
+             if any(re.fullmatch(p, instance["name"]) for p in patterns)]
+    if len(found) != 1:
+        raise SystemExit(f"gain_core: instance {instance['name']} matches "
+                         f"{found or 'no group'}, cannot place it")
+    return found[0]
+
+
+def side_of(name):
+    match = re.search(r"\d([pn])(_\d+)?$", name)
+    return match.group(1) if match else None
+
+
+# ------------------------------------------------------------------------------
+# PCells
+# ------------------------------------------------------------------------------
+
+def um(value):
+    text = f"{value * 1e6:.4f}".rstrip("0").rstrip(".")
+    return text + "u"
+
+
+def pcell_request(instance):
+    model, params = instance["model"], instance["params"]
+    if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        return ("nmos" if "nmos" in model else "pmos",
+                {"w": um(parse_value(params["w"])), "l": um(parse_value(params["l"])),
+                 "ng": str(int(params.get("ng", "1")))})
+    if model == "rppd":
+        length = parse_value(params["l"])
+        segments = 2 * max(1, math.ceil(length * 1e6 / SEGMENT / 2))
+        return ("rppd", {"w": um(parse_value(params["w"])), "l": um(length / segments),
+                         "b": "0", "NumberOfSegments": segments,
+                         "SegmentConnection": "Serial", "Calculate": "R"})
+    if model == "cap_cmim":
+        return ("cmim", {"w": um(parse_value(params["w"])), "l": um(parse_value(params["l"])),
+                         "Calculate": "C"})
+    raise SystemExit(f"gain_core: no PCell for {instance['name']} ({model})")
+
+
+def make_pcells(requests, work):
+    """Draws every distinct request once in KLayout and returns the cells by key."""
+    keys = sorted({json.dumps(r, sort_keys=True) for r in requests})
+    entries = [[f"pc{i}", *json.loads(key)] for i, key in enumerate(keys)]
+    spec, out = work / "pcells.json", work / "pcells.gds"
+    spec.write_text(json.dumps(entries))
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
+    subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("pcells.py")),
+                    "-rd", f"spec={spec}", "-rd", f"out={out}"],
+                   check=True, env=environment)
+    library = gdstk.read_gds(str(out))
+    cells = {cell.name: cell for cell in library.cells}
+    return {key: cells[f"pc{i}"] for i, key in enumerate(keys)}
+
+
+# ------------------------------------------------------------------------------
+# Geometry helpers
+# ------------------------------------------------------------------------------
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def rect(x0, y0, x1, y1, layer):
+    return gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                           layer=layer[0], datatype=layer[1])
+
+
+def square(x, y, size, layer):
+    return rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2, layer)
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(set(found))
+
+
+class Macro:
+    """One device with its own straps, in local coordinates, and its stubs."""
+
+    def __init__(self, instance, pcell):
+        self.instance, self.pcell = instance, pcell
+        self.shapes, self.stubs = [], []          # stub: (net, x, y, direction)
+        (self.x0, self.y0), (self.x1, self.y1) = pcell.bounding_box()
+
+    def extent(self):
+        xs = [self.x0, self.x1] + [s.bounding_box()[i][0] for s in self.shapes for i in (0, 1)]
+        ys = [self.y0, self.y1] + [s.bounding_box()[i][1] for s in self.shapes for i in (0, 1)]
+        return min(xs), min(ys), max(xs), max(ys)
+
+
+def mos_macro(instance, pcell):
+    macro = Macro(instance, pcell)
+    drain, gate, source, _ = instance["nodes"]
+    active = max(boxes(pcell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    height = active[3] - active[1]
+    strips = [b for b in boxes(pcell, METAL1) if b[1] <= active[1] + 1e-3 and b[3] >= active[3] - 1e-3]
+    strips = sorted({(b[0], b[2]) for b in strips})
+    fingers = sorted({(b[0], b[2]) for b in boxes(pcell, GATPOLY)})
+    top = active[3]
+
+    # gate strap above the active area
+    centres = [(a + b) / 2 for a, b in fingers]
+    macro.shapes.append(rect(min(centres) - 0.15, top + 0.15, max(centres) + 0.15, top + 0.50, GATPOLY))
+    for x in centres:
+        macro.shapes.append(rect(x - 0.08, top + 0.25, x + 0.08, top + 0.41, CONT))
+    gate_x = active[0] - 0.40
+    macro.shapes.append(rect(gate_x - 0.20, top + 0.20, max(centres) + 0.13, top + 0.46, METAL1))
+    macro.shapes.append(square(gate_x, top + 0.33, VIA, VIA1))
+    macro.shapes.append(rect(gate_x - WIRE / 2, top + 0.18, gate_x + WIRE / 2, top + 0.50, METAL2))
+    macro.stubs.append((gate, gate_x, top + 0.50, +1))
+
+    # source strips joined below the active area
+    sources, drains = strips[0::2], strips[1::2]
+    for a, b in sources:
+        macro.shapes.append(rect(a, active[1] - 0.50, b, active[1], METAL1))
+    source_x = (sources[0][0] + sources[0][1]) / 2
+    macro.shapes.append(rect(min(sources[0][0], source_x - 0.15), active[1] - 0.50,
+                             max(sources[-1][1], source_x + 0.15), active[1] - 0.20, METAL1))
+    macro.shapes.append(square(source_x, active[1] - 0.35, VIA, VIA1))
+    macro.shapes.append(rect(source_x - WIRE / 2, active[1] - 0.50, source_x + WIRE / 2, active[1] - 0.20, METAL2))
+    macro.stubs.append((source, source_x, active[1] - 0.50, -1))
+
+    # drain strips joined on Metal2 across the middle
+    middle = snap(active[1] + height / 2)
+    for a, b in drains:
+        x = (a + b) / 2
+        macro.shapes.append(rect(x - 0.13, middle - 0.15, x + 0.13, middle + 0.15, METAL1))
+        macro.shapes.append(square(x, middle, VIA, VIA1))
+    first, last = (drains[0][0] + drains[0][1]) / 2, (drains[-1][0] + drains[-1][1]) / 2
+    macro.shapes.append(rect(first - 0.15, middle - WIRE / 2, last + 0.15, middle + WIRE / 2, METAL2))
+    macro.stubs.append((drain, last, middle - WIRE / 2, +1))
+    return macro
+
+
+def rppd_macro(instance, pcell):
+    macro = Macro(instance, pcell)
+    plus, minus, _ = instance["nodes"]
+    pads = gdstk.boolean(pcell.get_polygons(layer=METAL1[0], datatype=METAL1[1]), [], "or",
+                         layer=METAL1[0], datatype=METAL1[1])
+    ends = sorted((p.bounding_box() for p in pads if p.bounding_box()[1][0] - p.bounding_box()[0][0] < 1.0),
+                  key=lambda b: b[0][0])
+    if len(ends) != 2 or any(b[0][1] > 0 for b in ends):
+        raise SystemExit(f"gain_core: {instance['name']} terminals not found at the bottom")
+    for net, ((x0, y0), (x1, y1)) in zip((plus, minus), ends):
+        x, y = (x0 + x1) / 2, (y0 + y1) / 2
+        macro.shapes.append(square(x, y, VIA, VIA1))
+        macro.shapes.append(rect(x - WIRE / 2, y0, x + WIRE / 2, y1, METAL2))
+        macro.stubs.append((net, x, y0, -1))
+    return macro
+
+
+def cmim_macro(instance, pcell, via_stack, plate_stack):
+    """Top plate (first node) to a stack above, bottom plate to a stack below."""
+    macro = Macro(instance, pcell)
+    top_net, bottom_net = instance["nodes"]
+    plate = boxes(pcell, (67, 0))[0]
+    top_metal = boxes(pcell, (126, 0))[0]
+    (sx0, sy0), (sx1, sy1) = via_stack.bounding_box()
+    centre = snap((plate[0] + plate[2]) / 2)
+
+    # top plate strap leaves over the upper edge of the bottom plate
+    above = snap(plate[3] + 1.2 - sy0)
+    macro.shapes.append(rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, (126, 0)))
+    macro.shapes.append(gdstk.Reference(via_stack, (centre, above)))
+    for metal in ((30, 0), (50, 0)):
+        macro.shapes.append(square(centre, above, 0.70, metal))
+    macro.stubs.append((top_net, centre, above, +1))
+
+    # bottom plate strap on Metal5 down to a stack below
+    below = snap(plate[1] - 1.2 - sy1)
+    macro.shapes.append(rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, (67, 0)))
+    macro.shapes.append(gdstk.Reference(plate_stack, (centre, below)))
+    for metal in ((30, 0), (50, 0)):
+        macro.shapes.append(square(centre, below, 0.70, metal))
+    macro.stubs.append((bottom_net, centre, below, -1))
+    return macro
+
+
+# ------------------------------------------------------------------------------
+# Row order
+# ------------------------------------------------------------------------------
+
+def number(name):
+    match = re.search(r"_(\d+)$", name)
+    return int(match.group(1)) if match else 0
+
+
+def halves(names):
+    """Splits a group into left (p side) and right (n side) lists, centre first."""
+    names = sorted(names, key=lambda n: (number(n), n))
+    left = [n for n in names if side_of(n) == "p"]
+    right = [n for n in names if side_of(n) == "n"]
+    common = [n for n in names if side_of(n) is None]
+    for i, name in enumerate(common):
+        (left if i % 2 == 0 else right).append(name)
+    return left, right
+
+
+def centroid(first, second):
+    """Order A B B A A B B A ... of two equal sets, centred on the row."""
+    if len(first) != len(second) or len(first) % 2:
+        raise SystemExit(f"gain_core: cannot make a common centroid of {first} and {second}")
+    order, a, b = [], list(first), list(second)
+    while a:
+        order += [a.pop(0), b.pop(0), b.pop(0), a.pop(0)]
+    return order
+
+
+def interleave(major, minor):
+    """Spreads the shorter list evenly through the longer one."""
+    if not minor:
+        return list(major)
+    order, step = [], (len(major) + 1) / (len(minor) + 1)
+    slots = {round(step * (i + 1)) for i in range(len(minor))}
+    minor, major = list(minor), list(major)
+    for i in range(len(major) + len(minor)):
+        order.append(minor.pop(0) if (i in slots and minor) or not major else major.pop(0))
+    return order
+
+
+def row_order(group, names):
+    """Returns the row of one group left to right, with a mirror flag each."""
+    pick = lambda pattern: sorted((n for n in names if re.fullmatch(pattern, n)), key=lambda n: (number(n), n))
+
+    if group in ("pair1", "pair2"):
+        stage = group[-1]
+        pair = centroid(pick(rf"xpair{stage}p_\d+"), pick(rf"xpair{stage}n_\d+"))
+        neut = centroid(pick(rf"xneut{stage}p_\d+"), pick(rf"xneut{stage}n_\d+"))
+        half = len(neut) // 2
+        order = ["dummy"] + neut[:half] + pair + neut[half:] + ["dummy"]
+        return [(name, i >= len(order) / 2) for i, name in enumerate(order)]
+
+    if group.startswith("load"):
+        stage = group[-1]
+        left = interleave(pick(rf"xbleed{stage}p_\d+"), pick(rf"xai{stage}p_\d+")) + pick(rf"xpu{stage}p")
+        right = interleave(pick(rf"xbleed{stage}n_\d+"), pick(rf"xai{stage}n_\d+")) + pick(rf"xpu{stage}n")
+        return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
+
+    if group.startswith("gyrator"):
+        stage = group[-1]
+        md = pick(rf"xmd{stage}_\d+")
+        half = len(md) // 2
+        left = interleave(pick(rf"xr{stage}p_\d+"), md[:half])
+        right = interleave(pick(rf"xr{stage}n_\d+"), md[half:])
+        return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
+
+    left, right = halves(names)
+    return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
+
+
+def compose_row(groups, members):
+    """Groups nest from the centre outward: the first group sits in the middle."""
+    left, right = [], []
+    for group in groups:
+        names = [n for n in members if n["group"] == group]
+        if not names:
+            continue
+        order = row_order(group, [n["name"] for n in names])
+        middle = sum(1 for _, mirrored in order if not mirrored)
+        left = order[:middle] + left
+        right = right + order[middle:]
+    return left + right
+
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+def build(netlist, output, work):
+    ports, instances = read_netlist(netlist)
+    placed = [i for i in instances if i["model"] not in WIRE_LOADS]
+    skipped = len(instances) - len(placed)
+    for instance in placed:
+        instance["group"] = group_of(instance)
+
+    # one dummy at each end of a pair row, sized as the pair device
+    requests = {i["name"]: pcell_request(i) for i in placed}
+    for stage in "12":
+        pair = [i for i in placed if re.fullmatch(rf"xpair{stage}p_\d+", i["name"])]
+        if pair:
+            requests[f"dummy{stage}"] = requests[pair[0]["name"]]
+    requests["via_stack"] = ("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1",
+                                           "vn_columns": 1, "vn_rows": 1})
+    requests["plate_stack"] = ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5",
+                                             "vn_columns": 1, "vn_rows": 1})
+    cells = make_pcells(list(requests.values()), work)
+    pcell = lambda name: cells[json.dumps(requests[name], sort_keys=True)]
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell("gain_core")
+    used = {}
+    tracks = {}       # (row, side) -> {net: y}
+    stub_list = []    # (net, x, y, direction, row)
+    row_tops, y_cursor = [], 0.0
+    by_name = {i["name"]: i for i in placed}
+
+    for row_name, kind, groups in ROWS:
+        members = [i for i in placed if i["group"] in groups]
+        if not members:
+            continue
+        order = compose_row(groups, members)
+
+        # macros, left to right, centred on x = 0
+        macros = []
+        for name, mirrored in order:
+            if name == "dummy":
+                stage = row_name[-1]
+                template = dict(by_name[next(n for n, _ in order if n.startswith("xpair"))])
+                template.update(name=f"dummy{stage}", nodes=["vss", "vss", "vss", "vss"])
+                instance, cell = template, pcell(f"dummy{stage}")
+            else:
+                instance, cell = by_name[name], pcell(name)
+            if kind in ("nmos", "pmos"):
+                macro = mos_macro(instance, cell)
+            elif kind == "rppd":
+                macro = rppd_macro(instance, cell)
+            else:
+                macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"))
+            macros.append((macro, mirrored))
+
+        widths = [m.extent()[2] - m.extent()[0] for m, _ in macros]
+        total = sum(widths) + GAP * (len(macros) - 1)
+        lows = [m.extent()[1] for m, _ in macros]
+        highs = [m.extent()[3] for m, _ in macros]
+        bottom, height = min(lows), max(highs) - min(lows)
+
+        # channel below: one track per net of the downward stubs
+        down_nets = []
+        for macro, _ in macros:
+            down_nets += [s[0] for s in macro.stubs if s[3] < 0 and s[0] not in down_nets]
+        tie = {"nmos": "vss", "pmos": "vdd"}.get(kind)
+        if tie and tie not in down_nets:
+            down_nets.append(tie)
+        up_nets = []
+        for macro, _ in macros:
+            up_nets += [s[0] for s in macro.stubs if s[3] > 0 and s[0] not in up_nets]
+
+        ring = RING + RING_CLEAR if tie else 0.0
+        y_cursor = snap(y_cursor)
+        base = y_cursor + CHANNEL + PITCH * len(down_nets) + ring
+        tracks[(row_name, -1)] = {net: y_cursor + PITCH * (len(down_nets) - k) - PITCH / 2
+                                  for k, net in enumerate(down_nets)}
+        origin_y = snap(base - bottom)
+
+        x = snap(-total / 2)
+        row_box = [math.inf, math.inf, -math.inf, -math.inf]
+        for (macro, mirrored), width in zip(macros, widths):
+            x0, y0, x1, y1 = macro.extent()
+            if mirrored:
+                dx, sign = x + x1, -1
+            else:
+                dx, sign = x - x0, 1
+            # a half-turn after a reflection in x mirrors the device about its y axis
+            top.add(gdstk.Reference(macro.pcell, (dx, origin_y), rotation=math.pi if mirrored else 0,
+                                    x_reflection=mirrored))
+            for shape in macro.shapes:
+                if isinstance(shape, gdstk.Reference):
+                    (ox, oy) = shape.origin
+                    top.add(gdstk.Reference(shape.cell, (dx + sign * ox, origin_y + oy)))
+                    continue
+                copy = shape.copy()
+                if mirrored:
+                    copy.mirror((0, 0), (0, 1))
+                copy.translate(dx, origin_y)
+                top.add(copy)
+            for net, sx, sy, direction in macro.stubs:
+                stub_list.append((net, dx + sign * sx, origin_y + sy, direction, row_name))
+            row_box = [min(row_box[0], x), min(row_box[1], origin_y + y0),
+                       max(row_box[2], x + width), max(row_box[3], origin_y + y1)]
+            used[macro.instance["name"]] = True
+            x = snap(x + width + GAP)
+
+        # tap ring, its ties and the well
+        if tie:
+            inner = [row_box[0] - RING_CLEAR, row_box[1] - RING_CLEAR,
+                     row_box[2] + RING_CLEAR, row_box[3] + RING_CLEAR]
+            outer = [inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING]
+            draw_ring(top, inner, outer, kind)
+            for tx in (outer[0] + RING / 2, outer[2] - RING / 2):
+                top.add(square(tx, outer[1] + RING / 2, VIA, VIA1))
+                top.add(rect(tx - WIRE / 2, outer[1], tx + WIRE / 2, outer[1] + RING, METAL2))
+                stub_list.append((tie, tx, outer[1], -1, row_name))
+            row_box = outer
+            if kind == "pmos":
+                top.add(rect(outer[0] - 0.35, outer[1] - 0.35, outer[2] + 0.35, outer[3] + 0.35, NWELL))
+
+        # channel above
+        channel_above = snap(row_box[3] + CHANNEL)
+        tracks[(row_name, +1)] = {net: channel_above + PITCH * k + PITCH / 2 for k, net in enumerate(up_nets)}
+        row_tops.append((row_name, row_box))
+        y_cursor = channel_above + PITCH * len(up_nets) + ROW_SPACE
+
+    missing = [i["name"] for i in placed if i["name"] not in used]
+    if missing:
+        raise SystemExit(f"gain_core: not placed: {missing}")
+
+    # stubs to their tracks on Metal2, tracks on Metal3
+    spans = {}
+    for net, sx, sy, direction, row_name in stub_list:
+        ty = tracks[(row_name, direction)][net]
+        top.add(rect(sx - WIRE / 2, sy, sx + WIRE / 2, ty + direction * WIRE / 2, METAL2))
+        top.add(square(sx, ty, VIA, VIA2))
+        key = (row_name, direction, net)
+        spans.setdefault(key, []).append(sx)
+
+    # spine: one Metal4 line a net, left of every row
+    left_edge = snap(min(box[0] for _, box in row_tops) - 2.0)
+    nets = sorted({key[2] for key in spans} | set(ports), key=lambda n: (n not in ports, n))
+    spine_x = {net: left_edge - PITCH * k for k, net in enumerate(nets)}
+    reach = {}
+    for (row_name, direction, net), xs in spans.items():
+        ty = tracks[(row_name, direction)][net]
+        top.add(rect(spine_x[net] - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2, METAL3))
+        top.add(square(spine_x[net], ty, VIA, VIA3))
+        reach.setdefault(net, []).append(ty)
+    spine_top = snap(y_cursor)
+    for net in nets:
+        ys = reach.get(net, []) + [spine_top]
+        x = spine_x[net]
+        top.add(rect(x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, spine_top + 2.0, METAL4))
+        if net in ports:
+            top.add(rect(x - WIRE / 2, spine_top + 1.0, x + WIRE / 2, spine_top + 2.0, METAL4_PIN))
+            top.add(gdstk.Label(net, (x, spine_top + 1.5), layer=METAL4_LABEL[0], texttype=METAL4_LABEL[1]))
+
+    for cell in top.dependencies(True):
+        if cell.name not in [c.name for c in library.cells]:
+            library.add(cell)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"gain_core: {len(used)} devices placed in {len(row_tops)} rows, "
+          f"{skipped} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    return output
+
+
+def draw_ring(cell, inner, outer, kind):
+    sides = [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+             (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
+    for grow, layer in ((0.0, ACTIV), (-0.05, METAL1)) + (((0.1, PSD),) if kind == "nmos" else ()):
+        outside = rect(outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow, layer)
+        inside = rect(inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow, layer)
+        cell.add(*gdstk.boolean(outside, inside, "not", layer=layer[0], datatype=layer[1]))
+    for x0, y0, x1, y1 in sides:
+        horizontal = (x1 - x0) > (y1 - y0)
+        length = (x1 - x0) if horizontal else (y1 - y0)
+        count = int((length - 0.4) / 0.36)
+        start = ((x0 if horizontal else y0) + (length - (count - 1) * 0.36) / 2)
+        for k in range(count):
+            position = start + 0.36 * k
+            cx, cy = (position, (y0 + y1) / 2) if horizontal else ((x0 + x1) / 2, position)
+            cell.add(square(cx, cy, 0.16, CONT))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", default=str(ROOT / "circuits/gain_core.sp"))
+    parser.add_argument("--out", default=str(ROOT / "build/gds/gain_core.gds"))
+    args = parser.parse_args()
+    output = Path(args.out)
+    work = output.parent / "pcells"
+    work.mkdir(parents=True, exist_ok=True)
+    build(args.netlist, output, work)
+    rules.report(output)
+
+
+if __name__ == "__main__":
+    main()
