@@ -175,17 +175,21 @@ def pcell_request(instance):
     raise SystemExit(f"gain_core: no PCell for {instance['name']} ({model})")
 
 
+def klayout_environment():
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
+    return environment
+
+
 def make_pcells(requests, work):
     """Draws every distinct request once in KLayout and returns the cells by key."""
     keys = sorted({json.dumps(r, sort_keys=True) for r in requests})
     entries = [[f"pc{i}", *json.loads(key)] for i, key in enumerate(keys)]
     spec, out = work / "pcells.json", work / "pcells.gds"
     spec.write_text(json.dumps(entries))
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
     subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("pcells.py")),
                     "-rd", f"spec={spec}", "-rd", f"out={out}"],
-                   check=True, env=environment)
+                   check=True, env=klayout_environment())
     library = gdstk.read_gds(str(out))
     cells = {cell.name: cell for cell in library.cells}
     return {key: cells[f"pc{i}"] for i, key in enumerate(keys)}
@@ -328,13 +332,21 @@ def number(name):
 
 
 def halves(names):
-    """Splits a group into left (p side) and right (n side) lists, centre first."""
+    """Splits a group into left (p side) and right (n side) lists, centre first.
+
+    Instances without a side alternate between the halves, each numbered set
+    on its own and the single ones among themselves.
+    """
     names = sorted(names, key=lambda n: (number(n), n))
     left = [n for n in names if side_of(n) == "p"]
     right = [n for n in names if side_of(n) == "n"]
-    common = [n for n in names if side_of(n) is None]
-    for i, name in enumerate(common):
-        (left if i % 2 == 0 else right).append(name)
+    sets = {}
+    for name in names:
+        if side_of(name) is None:
+            sets.setdefault(re.sub(r"_\d+$", "", name) if number(name) else "", []).append(name)
+    for key in sorted(sets):
+        for i, name in enumerate(sets[key]):
+            (left if i % 2 == 0 else right).append(name)
     return left, right
 
 
@@ -350,12 +362,10 @@ def centroid(first, second):
 
 def interleave(major, minor):
     """Spreads the shorter list evenly through the longer one."""
-    if not minor:
-        return list(major)
-    order, step = [], (len(major) + 1) / (len(minor) + 1)
-    slots = {round(step * (i + 1)) for i in range(len(minor))}
-    minor, major = list(minor), list(major)
-    for i in range(len(major) + len(minor)):
+    total = len(major) + len(minor)
+    slots = {round((i + 0.5) * total / len(minor) - 0.5) for i in range(len(minor))} if minor else set()
+    major, minor, order = list(major), list(minor), []
+    for i in range(total):
         order.append(minor.pop(0) if (i in slots and minor) or not major else major.pop(0))
     return order
 
@@ -598,12 +608,17 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--netlist", default=str(ROOT / "circuits/gain_core.sp"))
     parser.add_argument("--out", default=str(ROOT / "build/gds/gain_core.gds"))
+    parser.add_argument("--figure", help="also write a PNG of the layout here")
     args = parser.parse_args()
     output = Path(args.out)
     work = output.parent / "pcells"
     work.mkdir(parents=True, exist_ok=True)
     build(args.netlist, output, work)
     rules.report(output)
+    if args.figure:
+        subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("figure.py")),
+                        "-rd", f"gds={output}", "-rd", f"png={args.figure}"],
+                       check=True, env=klayout_environment())
 
 
 if __name__ == "__main__":

@@ -112,6 +112,8 @@ def wide_spacing(shapes, wide, run, window=12.0):
             continue
         parts = gdstk.offset(shrink, wide / 2 + 0.0005, join="miter")
         for part in parts:
+            # back to the kit's 5 nm grid, which the two offsets leave by up to 1 nm
+            part = gdstk.Polygon([(round(x / 0.005) * 0.005, round(y / 0.005) * 0.005) for x, y in part.points])
             part_edges = edges(part)
             for other, box in enumerate(boxes):
                 if other == index or box_gap(part.bounding_box(), box) > window:
