@@ -42,14 +42,17 @@ METAL4_LABEL = (50, 25)
 # ------------------------------------------------------------------------------
 
 WIRE       = 0.30    # stubs, tracks and spine lines
-PITCH      = 0.70    # track and spine pitch
+PITCH      = 1.00    # track pitch in a channel
+RISER      = 1.00    # least distance between risers
+RISER_GRID = 0.50
 VIA        = 0.19
 GAP        = 1.40    # active to active between devices of a row
 RING       = 0.40    # tap ring active width
 RING_CLEAR = 0.70    # ring to the nearest device shape
 CHANNEL    = 0.80    # ring to the first track
 ROW_SPACE  = 1.50    # between the channels of neighbouring rows
-SEGMENT    = 50.0    # longest rppd segment
+SEGMENT    = 12.5    # longest rppd segment
+SEGMENT_SPACE = "0.86u"
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -57,33 +60,44 @@ SEGMENT    = 50.0    # longest rppd segment
 
 # Rows from bottom to top. Each row is one well type; its groups are placed
 # from the centre line outward, the p side to the left, the n side mirrored
-# to the right, so the two halves are mirror images.
+# to the right, so the two halves are mirror images. Stage 1 sits below the
+# coupling capacitors and stage 2 above them, to keep the signal nets short.
 ROWS = [
-    ("tail",     "nmos", ["tail"]),
-    ("pair1",    "nmos", ["pair1"]),
-    ("pair2",    "nmos", ["pair2"]),
-    ("gyrator",  "nmos", ["gyrator1", "gyrator2"]),
-    ("nsupport", "nmos", ["nsupport"]),
-    ("load1",    "pmos", ["load1"]),
-    ("load2",    "pmos", ["load2"]),
-    ("psupport", "pmos", ["psupport"]),
-    ("resistor", "rppd", ["resistor"]),
-    ("capacitor", "cap_cmim", ["capacitor"]),
+    ("tail1",     "nmos",    ["tail1", "tailbias"]),
+    ("pair1",     "nmos",    ["pair1"]),
+    ("gyrator1",  "nmos",    ["gyrator1", "sink1"]),
+    ("load1",     "pmos",    ["load1", "source1", "tailref"]),
+    ("passive",   "passive", ["capacitor", "bias2", "sense1"]),
+    ("switch",    "pmos",    ["settlep"]),
+    ("tail2",     "nmos",    ["tail2", "settlen"]),
+    ("pair2",     "nmos",    ["pair2"]),
+    ("gyrator2",  "nmos",    ["gyrator2", "sink2"]),
+    ("load2",     "pmos",    ["load2", "source2"]),
+    ("resistor2", "passive", ["sense2"]),
 ]
 
 # Instance groups, by name. Every instance of the netlist must fall in one.
 GROUPS = {
-    "tail":      [r"xtail\d_\d+"],
+    "tail1":     [r"xtail1_\d+"],
+    "tailbias":  [r"xrpair", r"xrtail", r"xpdt"],
     "pair1":     [r"xpair1[pn]_\d+", r"xneut1[pn]_\d+"],
-    "pair2":     [r"xpair2[pn]_\d+", r"xneut2[pn]_\d+"],
     "gyrator1":  [r"xr1[pn]_\d+", r"xmd1_\d+"],
-    "gyrator2":  [r"xr2[pn]_\d+", r"xmd2_\d+"],
-    "nsupport":  [r"xcasc\d", r"xsink\d", r"xpd\w*", r"xrpair", r"xrtail", r"xsn2[pn]"],
+    "sink1":     [r"xcasc1", r"xsink1", r"xpd1"],
     "load1":     [r"xai1[pn]_\d+", r"xbleed1[pn]_\d+", r"xpu1[pn]"],
-    "load2":     [r"xai2[pn]_\d+", r"xbleed2[pn]_\d+", r"xpu2[pn]"],
-    "psupport":  [r"xref_\d+", r"xsrc\d", r"xsp2[pn]"],
-    "resistor":  [r"xsense\d[pn]", r"xrb2[pn]"],
+    "source1":   [r"xsrc1"],
+    "tailref":   [r"xref_\d+"],
+    "sense1":    [r"xsense1[pn]"],
+    "bias2":     [r"xrb2[pn]"],
     "capacitor": [r"xcc2[pn]", r"xcg1[pn]"],
+    "settlep":   [r"xsp2[pn]"],
+    "tail2":     [r"xtail2_\d+"],
+    "settlen":   [r"xsn2[pn]"],
+    "pair2":     [r"xpair2[pn]_\d+", r"xneut2[pn]_\d+"],
+    "gyrator2":  [r"xr2[pn]_\d+", r"xmd2_\d+"],
+    "sink2":     [r"xcasc2", r"xsink2", r"xpd2"],
+    "load2":     [r"xai2[pn]_\d+", r"xbleed2[pn]_\d+", r"xpu2[pn]"],
+    "source2":   [r"xsrc2"],
+    "sense2":    [r"xsense2[pn]"],
 }
 
 # Wire-load elements stand in for the drawn wiring and are not placed.
@@ -168,7 +182,8 @@ def pcell_request(instance):
         segments = 2 * max(1, math.ceil(length * 1e6 / SEGMENT / 2))
         return ("rppd", {"w": um(parse_value(params["w"])), "l": um(length / segments),
                          "b": "0", "NumberOfSegments": segments,
-                         "SegmentConnection": "Serial", "Calculate": "R"})
+                         "SegmentConnection": "Serial", "SegmentSpacing": SEGMENT_SPACE,
+                         "Calculate": "R"})
     if model == "cap_cmim":
         return ("cmim", {"w": um(parse_value(params["w"])), "l": um(parse_value(params["l"])),
                          "Calculate": "C"})
@@ -462,9 +477,9 @@ def build(netlist, output, work):
                 instance, cell = template, pcell(f"dummy{stage}")
             else:
                 instance, cell = by_name[name], pcell(name)
-            if kind in ("nmos", "pmos"):
+            if instance["model"].startswith("sg13_lv_"):
                 macro = mos_macro(instance, cell)
-            elif kind == "rppd":
+            elif instance["model"] == "rppd":
                 macro = rppd_macro(instance, cell)
             else:
                 macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"))
@@ -555,24 +570,37 @@ def build(netlist, output, work):
         key = (row_name, direction, net)
         spans.setdefault(key, []).append(sx)
 
-    # spine: one Metal4 line a net, left of every row
-    left_edge = snap(min(box[0] for _, box in row_tops) - 2.0)
-    nets = sorted({key[2] for key in spans} | set(ports), key=lambda n: (n not in ports, n))
-    spine_x = {net: left_edge - PITCH * k for k, net in enumerate(nets)}
-    reach = {}
+    # risers: one Metal4 line a net, near its own stubs, joining its tracks
+    obstacles = [shape.bounding_box() for shape in top.polygons if (shape.layer, shape.datatype) == METAL4]
+    for reference in top.references:
+        for polygon in reference.get_polygons(layer=METAL4[0], datatype=METAL4[1]):
+            obstacles.append(polygon.bounding_box())
+    levels, reach = {}, {}
+    for (row_name, direction, net), xs in spans.items():
+        levels.setdefault(net, []).append(tracks[(row_name, direction)][net])
+        reach.setdefault(net, []).extend(xs)
+    risers = place_risers(levels, reach, ports, obstacles)
+
     for (row_name, direction, net), xs in spans.items():
         ty = tracks[(row_name, direction)][net]
-        top.add(rect(spine_x[net] - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2, METAL3))
-        top.add(square(spine_x[net], ty, VIA, VIA3))
-        reach.setdefault(net, []).append(ty)
-    spine_top = snap(y_cursor)
-    for net in nets:
-        ys = reach.get(net, []) + [spine_top]
-        x = spine_x[net]
-        top.add(rect(x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, spine_top + 2.0, METAL4))
+        ends = xs + ([risers[net]] if net in risers else [])
+        left, right = min(ends) - WIRE / 2, max(max(ends) + WIRE / 2, min(ends) + 0.5)
+        top.add(rect(left, ty - WIRE / 2, right, ty + WIRE / 2, METAL3))
+        if net in risers:
+            top.add(square(risers[net], ty, VIA, VIA3))
+    for net, x in risers.items():
+        low, high = min(levels[net]), max(max(levels[net]), min(levels[net]) + 0.5)
+        top.add(rect(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL4))
         if net in ports:
-            top.add(rect(x - WIRE / 2, spine_top + 1.0, x + WIRE / 2, spine_top + 2.0, METAL4_PIN))
-            top.add(gdstk.Label(net, (x, spine_top + 1.5), layer=METAL4_LABEL[0], texttype=METAL4_LABEL[1]))
+            top.add(rect(x - WIRE / 2, high - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL4_PIN))
+            top.add(gdstk.Label(net, (x, high), layer=METAL4_LABEL[0], texttype=METAL4_LABEL[1]))
+    unplaced = [net for net in ports if net not in levels]
+    for k, net in enumerate(unplaced):
+        # a port that no device uses still gets its labelled piece of metal
+        x, y = snap(min(box[0] for _, box in row_tops) - 2.0 - RISER * k), snap(y_cursor)
+        top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL4))
+        top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL4_PIN))
+        top.add(gdstk.Label(net, (x, y + 1.0), layer=METAL4_LABEL[0], texttype=METAL4_LABEL[1]))
 
     for cell in top.dependencies(True):
         if cell.name not in [c.name for c in library.cells]:
@@ -584,6 +612,56 @@ def build(netlist, output, work):
     print(f"gain_core: {len(used)} devices placed in {len(row_tops)} rows, "
           f"{skipped} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     return output
+
+
+def partner(net):
+    match = re.fullmatch(r"(.+)([pn])", net)
+    return match and match.group(1) + {"p": "n", "n": "p"}[match.group(2)]
+
+
+def place_risers(levels, reach, ports, obstacles):
+    """Chooses a column a net, as near the middle of its stubs as the others allow.
+
+    A net on one track that is no port needs no riser. The p and n nets of a
+    pair take mirrored columns, so the halves stay mirror images.
+    """
+    wanted = [net for net in levels if len(levels[net]) > 1 or net in ports]
+    order = sorted(wanted, key=lambda n: (partner(n) not in levels, -(max(levels[n]) - min(levels[n])), n))
+    taken, columns = [], {}
+
+    def free(x, low, high):
+        for tx, tlow, thigh in taken:
+            if abs(tx - x) < RISER - 1e-6 and low < thigh + RISER and tlow < high + RISER:
+                return False
+        for (x0, y0), (x1, y1) in obstacles:
+            if x + WIRE / 2 + 0.5 > x0 and x - WIRE / 2 - 0.5 < x1 and low - 0.5 < y1 and y0 < high + 0.5:
+                return False
+        return True
+
+    for net in order:
+        if net in columns:
+            continue
+        low, high = min(levels[net]) - WIRE, max(levels[net]) + WIRE
+        xs = sorted(reach[net])
+        centre = snap(xs[len(xs) // 2] / RISER_GRID) * RISER_GRID
+        twin = partner(net) if partner(net) in levels and partner(net) in wanted else None
+        for k in range(4000):
+            x = snap(centre + RISER_GRID * ((k + 1) // 2) * (1 if k % 2 else -1))
+            if twin is None:
+                if free(x, low, high):
+                    columns[net] = x
+                    taken.append((x, low, high))
+                    break
+                continue
+            tlow, thigh = min(levels[twin]) - WIRE, max(levels[twin]) + WIRE
+            if abs(x) < RISER / 2 or not free(x, low, high) or not free(-x, tlow, thigh):
+                continue
+            columns[net], columns[twin] = x, -x
+            taken += [(x, low, high), (-x, tlow, thigh)]
+            break
+        else:
+            raise SystemExit(f"gain_core: no column for net {net}")
+    return columns
 
 
 def draw_ring(cell, inner, outer, kind):
