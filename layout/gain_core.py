@@ -46,7 +46,7 @@ PITCH      = 1.00    # track pitch in a channel
 RISER      = 1.00    # least distance between risers
 RISER_GRID = 0.50
 VIA        = 0.19
-GAP        = 1.40    # active to active between devices of a row
+GAP        = 1.00    # active to active between devices of a row
 RING       = 0.40    # tap ring active width
 RING_CLEAR = 0.70    # ring to the nearest device shape
 CHANNEL    = 0.80    # ring to the first track
@@ -433,7 +433,7 @@ def compose_row(groups, members):
 # Build
 # ------------------------------------------------------------------------------
 
-def build(netlist, output, work):
+def build(netlist, output, work, verbose=False):
     ports, instances = read_netlist(netlist)
     placed = [i for i in instances if i["model"] not in WIRE_LOADS]
     skipped = len(instances) - len(placed)
@@ -460,6 +460,7 @@ def build(netlist, output, work):
     stub_list = []    # (net, x, y, direction, row)
     row_tops, y_cursor = [], 0.0
     by_name = {i["name"]: i for i in placed}
+    all_nets = {net for i in placed for net in i["nodes"]}
 
     for row_name, kind, groups in ROWS:
         members = [i for i in placed if i["group"] in groups]
@@ -501,6 +502,11 @@ def build(netlist, output, work):
         up_nets = []
         for macro, _ in macros:
             up_nets += [s[0] for s in macro.stubs if s[3] > 0 and s[0] not in up_nets]
+
+        # signal pairs nearest the devices, supplies farthest, to keep stubs short
+        rank = lambda net: (2 if net in ("vdd", "vss") else 0 if partner(net) in all_nets else 1)
+        down_nets.sort(key=rank)
+        up_nets.sort(key=rank)
 
         ring = RING + RING_CLEAR if tie else 0.0
         y_cursor = snap(y_cursor)
@@ -562,10 +568,11 @@ def build(netlist, output, work):
         raise SystemExit(f"gain_core: not placed: {missing}")
 
     # stubs to their tracks on Metal2, tracks on Metal3
-    spans = {}
+    spans, lengths = {}, {}
     for net, sx, sy, direction, row_name in stub_list:
         ty = tracks[(row_name, direction)][net]
         top.add(rect(sx - WIRE / 2, sy, sx + WIRE / 2, ty + direction * WIRE / 2, METAL2))
+        lengths.setdefault(net, [0.0, 0.0, 0.0])[0] += abs(ty - sy)
         top.add(square(sx, ty, VIA, VIA2))
         key = (row_name, direction, net)
         spans.setdefault(key, []).append(sx)
@@ -586,11 +593,13 @@ def build(netlist, output, work):
         ends = xs + ([risers[net]] if net in risers else [])
         left, right = min(ends) - WIRE / 2, max(max(ends) + WIRE / 2, min(ends) + 0.5)
         top.add(rect(left, ty - WIRE / 2, right, ty + WIRE / 2, METAL3))
+        lengths[net][1] += right - left
         if net in risers:
             top.add(square(risers[net], ty, VIA, VIA3))
     for net, x in risers.items():
         low, high = min(levels[net]), max(max(levels[net]), min(levels[net]) + 0.5)
         top.add(rect(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL4))
+        lengths[net][2] += high - low
         if net in ports:
             top.add(rect(x - WIRE / 2, high - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL4_PIN))
             top.add(gdstk.Label(net, (x, high), layer=METAL4_LABEL[0], texttype=METAL4_LABEL[1]))
@@ -608,6 +617,9 @@ def build(netlist, output, work):
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
 
+    if verbose:
+        for net in sorted(lengths, key=lambda n: -sum(lengths[n])):
+            print("wire %-8s  metal2 %6.1f  metal3 %6.1f  metal4 %6.1f um" % (net, *lengths[net]))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"gain_core: {len(used)} devices placed in {len(row_tops)} rows, "
           f"{skipped} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
@@ -687,11 +699,12 @@ def main():
     parser.add_argument("--netlist", default=str(ROOT / "circuits/gain_core.sp"))
     parser.add_argument("--out", default=str(ROOT / "build/gds/gain_core.gds"))
     parser.add_argument("--figure", help="also write a PNG of the layout here")
+    parser.add_argument("--wires", action="store_true", help="print the wire length of every net")
     args = parser.parse_args()
     output = Path(args.out)
     work = output.parent / "pcells"
     work.mkdir(parents=True, exist_ok=True)
-    build(args.netlist, output, work)
+    build(args.netlist, output, work, args.wires)
     rules.report(output)
     if args.figure:
         subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("figure.py")),
