@@ -67,7 +67,7 @@ ROWS = [
     ("pair1",     "nmos",    ["pair1"]),
     ("gyrator1",  "nmos",    ["gyrator1", "sink1"]),
     ("load1",     "pmos",    ["load1", "source1", "tailref"]),
-    ("passive",   "passive", ["capacitor", "bias2", "sense1"]),
+    ("passive",   "passive", ["sense1", "capacitor", "bias2"]),
     ("switch",    "pmos",    ["settlep"]),
     ("tail2",     "nmos",    ["tail2", "settlen"]),
     ("pair2",     "nmos",    ["pair2"]),
@@ -270,16 +270,19 @@ def mos_macro(instance, pcell):
     macro.shapes.append(rect(gate_x - WIRE / 2, top + 0.18, gate_x + WIRE / 2, top + 0.50, METAL2))
     macro.stubs.append((gate, gate_x, top + 0.50, +1))
 
-    # source strips joined below the active area
+    # source strips joined below the active area, unless they share the drain's net
     sources, drains = strips[0::2], strips[1::2]
-    for a, b in sources:
-        macro.shapes.append(rect(a, active[1] - 0.50, b, active[1], METAL1))
-    source_x = (sources[0][0] + sources[0][1]) / 2
-    macro.shapes.append(rect(min(sources[0][0], source_x - 0.15), active[1] - 0.50,
-                             max(sources[-1][1], source_x + 0.15), active[1] - 0.20, METAL1))
-    macro.shapes.append(square(source_x, active[1] - 0.35, VIA, VIA1))
-    macro.shapes.append(rect(source_x - WIRE / 2, active[1] - 0.50, source_x + WIRE / 2, active[1] - 0.20, METAL2))
-    macro.stubs.append((source, source_x, active[1] - 0.50, -1))
+    if source == drain:
+        drains, sources = strips, []
+    if sources:
+        for a, b in sources:
+            macro.shapes.append(rect(a, active[1] - 0.50, b, active[1], METAL1))
+        source_x = (sources[0][0] + sources[0][1]) / 2
+        macro.shapes.append(rect(min(sources[0][0], source_x - 0.15), active[1] - 0.50,
+                                 max(sources[-1][1], source_x + 0.15), active[1] - 0.20, METAL1))
+        macro.shapes.append(square(source_x, active[1] - 0.35, VIA, VIA1))
+        macro.shapes.append(rect(source_x - WIRE / 2, active[1] - 0.50, source_x + WIRE / 2, active[1] - 0.20, METAL2))
+        macro.stubs.append((source, source_x, active[1] - 0.50, -1))
 
     # drain strips joined on Metal2 across the middle
     middle = snap(active[1] + height / 2)
