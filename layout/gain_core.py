@@ -41,24 +41,28 @@ METAL4_LABEL = (50, 25)
 # Wiring scheme, um
 # ------------------------------------------------------------------------------
 
-WIRE       = 0.30    # stubs, tracks and spine lines
-PITCH      = 1.00    # track pitch in a channel
-RISER      = 1.00    # least distance between risers
-RISER_GRID = 0.50
-VIA        = 0.19
-GAP        = 1.00    # active to active between devices of a row
-RING       = 0.40    # tap ring active width
-RING_CLEAR = 0.45    # ring to the nearest device shape
-CHANNEL    = 0.50    # ring to the first track
-ROW_SPACE  = 1.50    # between the channels of neighbouring rows
-SEGMENT    = 12.5    # longest rppd segment
+WIRE          = 0.30     # stubs, tracks and risers
+PITCH         = 1.00     # track pitch in a channel
+RISER         = 1.00     # least distance between risers
+RISER_GRID    = 0.50
+VIA           = 0.19
+GAP           = 1.00     # active to active between devices of a row
+RING          = 0.40     # tap ring active width
+RING_CLEAR    = 0.45     # ring to the nearest device shape
+CHANNEL       = 0.50     # ring to the first track
+ROW_SPACE     = 1.50     # between the channels of neighbouring rows
+SEGMENT       = 12.5     # longest rppd segment
+
+# rppd segment pitch at which the pSD, SalBlock and EXTBlock of neighbouring
+# segments abut; a wider pitch under about 1.3 um leaves gaps below their
+# spacing rules
 SEGMENT_SPACE = "0.86u"
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Rows from bottom to top. Each row is one well type; its groups are placed
+# Rows from bottom to top. Each row holds one device type; its groups are placed
 # from the centre line outward, the p side to the left, the n side mirrored
 # to the right, so the two halves are mirror images. Stage 1 sits below the
 # coupling capacitors and stage 2 above them, to keep the signal nets short.
@@ -180,7 +184,9 @@ def pcell_request(instance):
     if model == "rppd":
         length = parse_value(params["l"])
         segments = 2 * max(1, math.ceil(length * 1e6 / SEGMENT / 2))
-        return ("rppd", {"w": um(parse_value(params["w"])), "l": um(length / segments),
+        # segment length on the 5 nm grid, within 0.1 % of the schematic's total
+        segment = round(length / segments / 5e-9) * 5e-9
+        return ("rppd", {"w": um(parse_value(params["w"])), "l": um(segment),
                          "b": "0", "NumberOfSegments": segments,
                          "SegmentConnection": "Serial", "SegmentSpacing": SEGMENT_SPACE,
                          "Calculate": "R"})

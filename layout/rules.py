@@ -26,6 +26,7 @@ WIDE_RULES = [
 ]
 
 LATCH_UP_LIMIT = 20.0
+WINDOW         = 12.0
 
 
 # ------------------------------------------------------------------------------
@@ -98,7 +99,7 @@ def box_gap(a, b):
     return max(bx0 - ax1, ax0 - bx1, by0 - ay1, ay0 - by1, 0.0)
 
 
-def wide_spacing(shapes, wide, run, window=12.0):
+def wide_spacing(shapes, wide, run, window=WINDOW):
     """Least space from a part wider than wide to another shape, over a run above run.
 
     Returns None when no wide part has a neighbour within window.
@@ -153,6 +154,17 @@ def failures(figures):
     return found
 
 
+def margin(figures):
+    """Least space beside a wide line less its rule, um.
+
+    A tier with no wide line that has a neighbour within the search window
+    counts as the window, so the figure is a lower bound there.
+    """
+    return min((WINDOW if figures[f"{name}_w{wide:g}_space_um"] is None
+                else figures[f"{name}_w{wide:g}_space_um"]) - space
+               for _, name, wide, _, space in WIDE_RULES)
+
+
 def report(path):
     figures = measure(flat_polygons(path))
     print(f"lu_b_max_um = {figures['lu_b_max_um']:.2f}")
@@ -160,9 +172,10 @@ def report(path):
         if name == "lu_b_max_um":
             continue
         if value is None:
-            print(f"# {name}: no wide line with a neighbour within 12 um")
+            print(f"# {name}: no wide line with a neighbour within {WINDOW:g} um")
         else:
             print(f"{name} = {value:.3f}")
+    print(f"wide_space_margin_um = {margin(figures):.3f}")
     problems = failures(figures)
     for problem in problems:
         print(f"rule broken: {problem}")

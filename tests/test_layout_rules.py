@@ -115,6 +115,13 @@ def test_topmetal2_beside_a_wide_line():
     assert not broken(pair(TOPMETAL2, 6, 60, 5.5, other_width=2))
 
 
+def test_margin_takes_the_tightest_tier():
+    figures = rules.measure(pair(METAL2, 0.5, 5, 0.30) + pair(METAL3, 12, 12, 0.7, other_width=0.3) + ground())
+    assert rules.margin(figures) == pytest.approx(0.06)
+    figures = rules.measure(pair(METAL3, 12, 12, 0.7, other_width=0.3) + ground())
+    assert rules.margin(figures) == pytest.approx(0.10)
+
+
 def test_least_space_in_either_order():
     near, far = pair(METAL2, 0.5, 5, 0.22), pair(METAL2, 0.5, 5, 0.40)
     far = [p.translate(0, 20) for p in far]
