@@ -4,9 +4,9 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIG  := signoff/rxamp.toml
+CONFIGS := signoff/gain_core.toml signoff/rxamp.toml
 
-.PHONY: all tables trim-table blocks analysis pytest signoff test clean
+.PHONY: all tables trim-table layout blocks analysis pytest signoff test clean
 
 all: tables signoff
 
@@ -19,6 +19,13 @@ tables:
 
 trim-table:
 	$(PYTHON) -m rxamp.trim_table
+
+# ------------------------------------------------------------------------------
+# Layout of the gain core
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/gain_core.py
 
 # ------------------------------------------------------------------------------
 # Block runs outside sign-off
@@ -39,8 +46,9 @@ analysis:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs, and the target fails if any of them fails.
+signoff: layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
