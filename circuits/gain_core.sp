@@ -73,28 +73,37 @@ xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
 xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
 xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
 
-* gyrator resistor, k1 = 2.33, 5.0 kohm at code 8
-xr1p_1    x1p   vrg1  a1p   vss sg13_lv_nmos w=7u     l=0.26u ng=2
-xr1p_2    x1p   vrg1  a1p   vss sg13_lv_nmos w=7u     l=0.26u ng=2
-xr1n_1    x1n   vrg1  a1n   vss sg13_lv_nmos w=7u     l=0.26u ng=2
-xr1n_2    x1n   vrg1  a1n   vss sg13_lv_nmos w=7u     l=0.26u ng=2
+* Gyrator resistor, about 4 kohm at code 8. Md and Mr are built from one
+* 5u/0.4u unit, Md as three in series and Mr as three in parallel, so k comes
+* from the unit count, and 6 um2 on each side holds their VT spread near 2 mV.
+xr1p_1    x1p   vrg1  a1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xr1p_2    x1p   vrg1  a1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xr1p_3    x1p   vrg1  a1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xr1n_1    x1n   vrg1  a1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xr1n_2    x1n   vrg1  a1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xr1n_3    x1n   vrg1  a1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 * added gate capacitance, 16 fF MIM to vdd
 xcg1p     vdd   a1p   cap_cmim w=3.3u l=3.3u
 xcg1n     vdd   a1n   cap_cmim w=3.3u l=3.3u
 
-* resistor reference, Md1 at gm/ID 24, 0.8 uA/um, L 0.26
-xsrc1     vrg1  vtp   vdd   vdd sg13_lv_pmos w=12u    l=0.5u  ng=2
-xmd1_1    vrg1  vrg1  cm1   vss sg13_lv_nmos w=3u     l=0.26u ng=1
-xmd1_2    vrg1  vrg1  cm1   vss sg13_lv_nmos w=3u     l=0.26u ng=1
-xsense1p  x1p   cm1   vss   rppd w=0.5u l=192u
-xsense1n  x1n   cm1   vss   rppd w=0.5u l=192u
+* Resistor reference. I_R is copied 1:1 from the vtp diode, runs through Md
+* and returns through the sense resistors to the outputs, so no second copy
+* sinks it. The 40 kohm drop that it leaves between cm1 and the output level is
+* repeated by the same current in rx, between Md's gate and Mr's gate, so the
+* two VGS agree to the ratio of matched rppd units at every code and corner.
+xsrc1     vmd1  vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xrx1_1    vmd1  vrg1  vss   rppd w=0.5u l=154u
+xrx1_2    vmd1  vrg1  vss   rppd w=0.5u l=154u
 
-* The sink is cascoded from vcm to hold its VDS near the vtn diode. Left bare
-* at the 0.6 V output level it sank 14 % extra, a 45 mV offset across the
-* sense resistors.
-xcasc1    cm1   vcm   sink1 vss sg13_lv_nmos w=4u     l=0.5u  ng=1
-xsink1    sink1 vtn   vss   vss sg13_lv_nmos w=2u     l=1u    ng=1
+* Md, three units in series, k1 = 9
+xmd1_1    vrg1  vmd1  md1a  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1_2    md1a  vmd1  md1b  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1_3    md1b  vmd1  cm1   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+
+* sense, 80 kohm a side
+xsense1p  x1p   cm1   vss   rppd w=0.5u l=154u
+xsense1n  x1n   cm1   vss   rppd w=0.5u l=154u
 
 * ------------------------------------------------------------------------------
 * Interstage coupling
@@ -160,20 +169,25 @@ xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
 xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
 xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
 
-* gyrator resistor, k2 = 1.5, 6.7 kohm at code 8, gate capacitance of AI only
-xr2p_1    outp  vrg2  a2p   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
-xr2p_2    outp  vrg2  a2p   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
-xr2n_1    outn  vrg2  a2n   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
-xr2n_2    outn  vrg2  a2n   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
+* gyrator resistor, about 6 kohm at code 8, AI gate capacitance only
+xr2p_1    outp  vrg2  a2p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xr2p_2    outp  vrg2  a2p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xr2n_1    outn  vrg2  a2n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xr2n_2    outn  vrg2  a2n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
-* resistor reference
-xsrc2     vrg2  vtp   vdd   vdd sg13_lv_pmos w=12u    l=0.5u  ng=2
-xmd2_1    vrg2  vrg2  cm2   vss sg13_lv_nmos w=3u     l=0.26u ng=1
-xmd2_2    vrg2  vrg2  cm2   vss sg13_lv_nmos w=3u     l=0.26u ng=1
-xsense2p  outp  cm2   vss   rppd w=0.5u l=192u
-xsense2n  outn  cm2   vss   rppd w=0.5u l=192u
-xcasc2    cm2   vcm   sink2 vss sg13_lv_nmos w=4u     l=0.5u  ng=1
-xsink2    sink2 vtn   vss   vss sg13_lv_nmos w=2u     l=1u    ng=1
+* resistor reference, as in stage 1
+xsrc2     vmd2  vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xrx2_1    vmd2  vrg2  vss   rppd w=0.5u l=154u
+xrx2_2    vmd2  vrg2  vss   rppd w=0.5u l=154u
+
+* Md, k2 = 6
+xmd2_1    vrg2  vmd2  md2a  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2_2    md2a  vmd2  md2b  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2_3    md2b  vmd2  cm2   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+
+* sense
+xsense2p  outp  cm2   vss   rppd w=0.5u l=154u
+xsense2n  outn  cm2   vss   rppd w=0.5u l=154u
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
@@ -186,8 +200,8 @@ xpu2p     a2p   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xpu2n     a2n   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 
 * vrg and vtail to vss
-xpd1      vrg1  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
-xpd2      vrg2  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpd1      vmd1  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpd2      vmd2  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 xpdt      vtail pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 
 * ------------------------------------------------------------------------------

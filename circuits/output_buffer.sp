@@ -40,8 +40,13 @@ xpdn      drain   pd      vdd     vdd     sg13_lv_pmos    w=10u   l=0.5u    ng=2
 
 * gm/ID near 18 at 150 uA. The -3 dB point sits near 2.5 GHz because the sink
 * drain adds about 45 fF to the mixer load.
-xfp       drain   fp      outp    vss     sg13_lv_nmos    w=40u   l=0.13u   ng=8
-xfn       drain   fn      outn    vss     sg13_lv_nmos    w=40u   l=0.13u   ng=8
+* Each follower sits in its own isolbox with its bulk on its source, which
+* removes the body effect (about 0.8 dB of chain gain) for the isosub junction
+* on the output (about 4 % of bandwidth).
+xfp       drain   fp      outp    outp    sg13_lv_nmos    w=40u   l=0.13u   ng=8
+xfn       drain   fn      outn    outn    sg13_lv_nmos    w=40u   l=0.13u   ng=8
+xisop     outp    vdd     vss     isolbox   w=12u   l=12u
+xison     outn    vdd     vss     isolbox   w=12u   l=12u
 
 * sinks, 15 fingers of the 5 um vbn reference diode for 150 uA
 xsp       outp    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15

@@ -5,6 +5,7 @@
 # Ideal sources stand in for the bias block here, so these runs judge the core
 # alone. Decks and logs go to build/blocks/gain_core.
 
+import math
 import os
 import pathlib
 import re
@@ -14,34 +15,65 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = ROOT / "build" / "blocks" / "gain_core"
 CORE = ROOT / "circuits" / "gain_core.sp"
+BUFFER = ROOT / "circuits" / "output_buffer.sp"
 PARAMS = os.environ.get("PARAMS", "")
 
 CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.20, 27),
-    "ss": ("mos_ss", "res_wcs", "cap_wcs", 1.08, -20),
-    "ff": ("mos_ff", "res_bcs", "cap_bcs", 1.32, 85),
+    "tt": ("tt", "typ", "typ", 1.20, 27),
+    "ss": ("ss", "wcs", "wcs", 1.08, -20),
+    "ff": ("ff", "bcs", "bcs", 1.32, 85),
+    "fl": ("ff", "bcs", "bcs", 1.08, 85),
 }
+
+# ------------------------------------------------------------------------------
+# Bias stand-ins
+# ------------------------------------------------------------------------------
+# Currents at tt and 27 C of the bias interface, scaled by s(code). The two
+# temperature slopes are sizing choices of the core and of the bias together:
+# the core law rises 12.5 % and the I_R law 42 % from -20 to 85 C.
+
+CORE_SLOPE = 0.125 / 105
+IR_SLOPE   = 0.42 / 105
+VBP_AMPS   = 10e-6
+IR_AMPS    = 1.0e-6
+VBN_AMPS   = 10e-6
+
+
+def scale(code):
+    if not 0 <= code <= 15:
+        sys.exit(f"trim code {code} out of range")
+    return 0.7 + code / 15
+
+
+def law(slope, temp):
+    return 1 + slope * (temp - 27)
 
 # ------------------------------------------------------------------------------
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def header(title, corner, temp=None, core=None):
+def header(title, corner, temp=None, core=None, seed=None):
     core = CORE if core is None else core
     mos, res, cap, vsup, default_temp = CORNERS[corner]
     temp = default_temp if temp is None else temp
+    end = "" if seed is None else "_mismatch"
     return f"""* {title}
-.lib cornerMOSlv.lib {mos}
-.lib cornerRES.lib {res}
-.lib cornerCAP.lib {cap}
+.lib cornerMOSlv.lib mos_{mos}{end}
+.lib cornerRES.lib res_{res}
+.lib cornerCAP.lib cap_{cap}
+.lib cornerDIO.lib dio_{mos if mos in ("ss", "ff") else "tt"}
 .include {core}
+.include {BUFFER}
 .temp {temp}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 seed={seed or 1}
 """
 
 
-def bench(vsup, current_ref, pd=False, offset=0.0):
-    """Supply, bias stand-ins, vcm replica, source and load around the core."""
+def bench(vsup, code=8, temp=27, pd=False):
+    """Supply, bias stand-ins, vcm replica, source and output buffer around the core."""
+    core = VBP_AMPS * scale(code) * law(CORE_SLOPE, temp)
+    resistor = IR_AMPS * scale(code) * law(IR_SLOPE, temp)
+    mirror = VBN_AMPS * law(IR_SLOPE, temp)
     if pd:
         levels = dict(pd=vsup, pdb=0, settle=0, settleb=vsup)
         bias = f"""
@@ -51,25 +83,31 @@ vbp   vbp   0 {vsup}
 vtn   vtn   0 0
 vtp   vtp   0 {vsup}
 vcm   vcm   0 0
+vcmb  vcmb  0 0
 """
     else:
         levels = dict(pd=0, pdb=vsup, settle=0, settleb=vsup)
         bias = f"""
-* bias stand-ins
-ibn   vdd   vbn  10u
+* bias stand-ins, reference diodes of the bias interface
+ibn   vdd   vbn  {mirror:.4e}
 xdbn  vbn   vbn  0   0   sg13_lv_nmos w=5u  l=0.26u
-ibp   vbp   0    10u
+ibp   vbp   0    {core:.4e}
 xdbp  vbp   vbp  vdd vdd sg13_lv_pmos w=2u  l=0.5u
-itn   vdd   vtn  {current_ref}
-xdtn  vtn   vtn  0   0   sg13_lv_nmos w=2u  l=1u
-itp   vtp   0    {current_ref}
-xdtp  vtp   vtp  vdd vdd sg13_lv_pmos w=12u l=0.5u
+itp   vtp   0    {resistor:.4e}
+xdtp  vtp   vtp  vdd vdd sg13_lv_pmos w=4u  l=2u
+itn   vdd   vtn  {resistor:.4e}
+xdtn  vtn   vtn  0   0   sg13_lv_nmos w=4u  l=4u
 
-* vcm replica, pair density on a 0.14 V tail
-irep  vdd   rep  30u
-xrep  rep   rep  reps 0  sg13_lv_nmos w=5.76u l=0.13u ng=2
-vreps reps  0    0.14
+* vcm and vcmb replicas as the level drivers make them: pair density on a
+* 0.16 V tail, follower density on a 0.30 V source
+irep  vdd   rep  5u
+xrep  rep   rep  reps 0  sg13_lv_nmos w=0.98u l=0.13u
+vreps reps  0    0.16
 ecm   vcm   0    rep  0  1
+irepb vdd   repb 5u
+xrepb repb  repb rebs 0  sg13_lv_nmos w=0.98u l=0.13u
+vrebs rebs  0    0.30
+ecmb  vcmb  0    repb 0  1
 """
     text = f"""
 vdd   vdd   0    {vsup}
@@ -88,23 +126,34 @@ rbn   inn   vcm  40k
 
 xdut  vdd 0 inp inn outp outn pd pdb vbn vbp vtn vtp vcm settle settleb gain_core {PARAMS}
 
-* output buffer input, 0.5 pF into 20 fF and 40 kohm to 0.8 V
-clp   outp  bp   0.5p
-cln   outn  bq   0.5p
-cbp   bp    0    20f
-cbq   bq    0    20f
-rlp   bp    vb   40k
-rlq   bq    vb   40k
-vb    vb    0    0.8
+* output buffer into the mixer, 100 fF a side
+xbuf  vdd 0 outp outn bop bon pd vbn vcmb settle settleb output_buffer
+clp   bop   0    100f
+cln   bon   0    100f
 """
     return text
 
 
 AC_CONTROL = """
 .control
+op
+let off1 = ((v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.cm1) + v(xdut.vmd1) - v(xdut.vrg1)) * 1e3
+let off2 = ((v(outp) + v(outn)) / 2 - v(xdut.cm2) + v(xdut.vmd2) - v(xdut.vrg2)) * 1e3
+let diff1 = (v(xdut.x1p) - v(xdut.x1n)) * 1e3
+let diff2 = (v(outp) - v(outn)) * 1e3
+echo "RESULT diff1_mv $&diff1"
+echo "RESULT diff2_mv $&diff2"
+let out1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
+let out2 = (v(outp) + v(outn)) / 2
+let idd  = -i(vdd) * 1e6
+echo "RESULT off1_mv $&off1"
+echo "RESULT off2_mv $&off2"
+echo "RESULT out1_v $&out1"
+echo "RESULT out2_v $&out2"
+echo "RESULT idd_ua $&idd"
 ac dec 100 1e6 30e9
-let h    = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let hs   = (v(outp) - v(outn)) / (v(sp) - v(sn))
+let h    = (v(bop) - v(bon)) / (v(inp) - v(inn))
+let hs   = (v(bop) - v(bon)) / (v(sp) - v(sn))
 let gdb  = db(h)
 let gsdb = db(hs)
 meas ac g100  find gdb  at=100e6
@@ -165,9 +214,9 @@ def op_control(core_text):
         model = "nsg13_lv_nmos" if kind.endswith("nmos") else "nsg13_lv_pmos"
         base = f"@n.xdut.{name}.{model}"
         lines.append(f"echo \"DEVICE {name} $&{base}[ids] $&{base}[vds] $&{base}[vdss] $&{base}[vgs] $&{base}[vth] $&{base}[gm] $&{base}[gds] $&{base}[cgg] $&{base}[cgd] $&{base}[cdd]\"")
-    for node in ("x1p", "x1n", "vtail", "rtail", "outp", "cm1", "cm2", "vrg1", "vrg2", "tail1", "tail2", "a1p", "a2p", "g2p"):
+    for node in ("x1p", "x1n", "vtail", "rtail", "outp", "cm1", "cm2", "vrg1", "vrg2", "vmd1", "vmd2", "tail1", "tail2", "a1p", "a2p", "g2p"):
         lines.append(f"echo \"NODE {node} $&v(xdut.{node})\"" if node != "outp" else "echo \"NODE outp $&v(outp)\"")
-    for node in ("vcm", "vbn", "vbp", "vtn", "vtp"):
+    for node in ("vcm", "vcmb", "vbn", "vbp", "vtn", "vtp"):
         lines.append(f"echo \"NODE {node} $&v({node})\"")
     lines += ["echo \"RESULT idd_ua $&i(vdd)\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -202,21 +251,55 @@ def results(output):
     return values
 
 
-def ac(corner, code=8, temp=None, tag=None):
-    current = 5e-6 * (0.6 + 0.05 * code)
-    vsup = CORNERS[corner][3]
-    name = tag or f"ac_{corner}_code{code}" + ("" if temp is None else f"_{temp}c")
-    text = header(f"gain_core ac, {corner}, code {code}", corner, temp) + bench(vsup, current) + AC_CONTROL
-    values = results(run(name, text))
-    values["bw_mhz"] = values.get("bw_mhz", 0) / 1e6 if isinstance(values.get("bw_mhz"), float) else values.get("bw_mhz")
+def gyrator_probes(core_text):
+    """Echo lines of the Mr conductance and the AI PMOS gm per side, after op."""
+    lines = []
+    for name, kind in devices(core_text):
+        if name.startswith(("xr1", "xr2", "xai1p", "xai2p")):
+            model = "nsg13_lv_nmos" if kind.endswith("nmos") else "nsg13_lv_pmos"
+            base = f"@n.xdut.{name}.{model}"
+            lines.append(f"echo \"DEVICE {name} $&{base}[ids] 0 0 0 0 $&{base}[gm] $&{base}[gds]\"")
+    return "\n".join(lines) + "\n"
+
+
+def gyrator(output):
+    """R per side from the Mr conductances and g_mp from the AI PMOS, at the op."""
+    sums = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if line.startswith("DEVICE") and fields[1].startswith(("xr1", "xr2", "xai1p", "xai2p")):
+            key = fields[1].split("_")[0]
+            column = 8 if key.startswith("xr") else 7
+            sums[key] = sums.get(key, 0.0) + float(fields[column])
+    values = {f"r{key[2:]}_kohm": 1e-3 / value for key, value in sums.items() if key.startswith("xr")}
+    for stage in ("1", "2"):
+        if f"r{stage}p_kohm" in values:
+            values[f"r{stage}_kohm"] = values[f"r{stage}p_kohm"]
+    values.update({f"gmp{key[3]}_ms": value * 1e3 for key, value in sums.items() if key.startswith("xai")})
+    return values
+
+
+def ac(corner, code=8, temp=None, tag=None, seed=None):
+    vsup, default_temp = CORNERS[corner][3:]
+    temp = default_temp if temp is None else temp
+    name = tag or f"ac_{corner}_code{code}_{temp:g}c" + ("" if seed is None else f"_seed{seed}")
+    control = AC_CONTROL.replace("ac dec 100", gyrator_probes(CORE.read_text()) + "ac dec 100", 1)
+    text = header(f"gain_core ac, {corner}, code {code}", corner, temp, seed=seed) + bench(vsup, code, temp) + control
+    output = run(name, text)
+    values = results(output)
+    values.update(gyrator(output))
+    for key in ("g100_db", "bw_mhz", "peak_db", "off1_mv", "off2_mv"):
+        if not isinstance(values.get(key), float):
+            sys.exit(f"{name}: no {key} in the log")
+    values["bw_mhz"] /= 1e6
     return values
 
 
 def op(corner, code=8, temp=None):
-    current = 5e-6 * (0.6 + 0.05 * code)
-    vsup = CORNERS[corner][3]
-    text = header(f"gain_core op, {corner}, code {code}", corner, temp) + bench(vsup, current) + op_control(CORE.read_text())
-    return run(f"op_{corner}_code{code}", text)
+    vsup, default_temp = CORNERS[corner][3:]
+    temp = default_temp if temp is None else temp
+    text = header(f"gain_core op, {corner}, code {code}", corner, temp) + bench(vsup, code, temp) + op_control(CORE.read_text())
+    return run(f"op_{corner}_code{code}_{temp:g}c", text)
 
 
 PD_CONTROL = """
@@ -232,33 +315,23 @@ echo "RESULT idd_pd_na $&idd_na"
 
 def power_down(corner="ff"):
     vsup = CORNERS[corner][3]
-    text = header(f"gain_core power-down current, {corner}", corner) + bench(vsup, 5e-6, pd=True) + PD_CONTROL
+    text = header(f"gain_core power-down current, {corner}", corner) + bench(vsup, pd=True) + PD_CONTROL
     return results(run(f"pd_{corner}", text))
 
 
 def offset_core(offset):
-    """Copy of the core with a source in series with each Md source."""
+    """Copy of the core with a source in series with the source of each Md."""
     text = CORE.read_text()
     for stage in ("1", "2"):
         before = text
-        text = re.sub(rf"(?m)^(xmd{stage}_\d+\s+vrg{stage}\s+vrg{stage}\s+)cm{stage}\b", rf"\g<1>mds{stage}", text)
-        text = text.replace(f"xsense{stage}p", f"voff{stage}    mds{stage}  cm{stage}  {offset}\nxsense{stage}p", 1)
-        if text.count(f"mds{stage}") < 3 or text == before:
+        text = re.sub(rf"(?m)^(xmd{stage}_\d+\s+\S+\s+vmd{stage}\s+)cm{stage}\b", rf"\g<1>mds{stage}", text)
+        if text == before:
             sys.exit(f"offset run: Md of stage {stage} not found in {CORE}")
+        text = text.replace(".ends gain_core", f"voff{stage} mds{stage} cm{stage} {offset}\n.ends gain_core")
+    HERE.mkdir(parents=True, exist_ok=True)
     path = HERE / f"core_offset_{int(round(offset * 1000))}mv.sp"
     path.write_text(text)
     return path
-
-
-def resistance(output):
-    """Gyrator resistance per side from the Mr conductances at the op."""
-    gds = {}
-    for line in output.splitlines():
-        fields = line.split()
-        if line.startswith("DEVICE") and fields[1].startswith(("xr1p", "xr2p")):
-            gds.setdefault(fields[1][:3], 0.0)
-            gds[fields[1][:3]] += float(fields[8])
-    return {f"r{name[2]}_kohm": 1e-3 / value for name, value in gds.items()}
 
 
 def offset_run(offset, corner="tt"):
@@ -268,16 +341,13 @@ def offset_run(offset, corner="tt"):
     try:
         tag = f"{int(round(offset * 1000))}mv"
         values = ac(corner, tag=f"ac_offset_{tag}")
-        vsup = CORNERS[corner][3]
-        text = header(f"gain_core op, offset {tag}", corner) + bench(vsup, 5e-6) + op_control(CORE.read_text())
-        values.update(resistance(run(f"op_offset_{tag}", text)))
     finally:
         CORE = saved
     return values
 
 
-def headroom(corner="ss"):
-    output = op(corner)
+def headroom(corner="ss", code=8):
+    output = op(corner, code)
     rows = []
     skip = ("xr1", "xr2", "xneut", "xsn", "xsp", "xpu", "xpd")
     for line in output.splitlines():
@@ -287,32 +357,43 @@ def headroom(corner="ss"):
             rows.append((vds - vdss, fields[1], ids, vds, vdss))
     nodes = {line.split()[1]: line.split()[2] for line in output.splitlines()
              if line.startswith("NODE") and len(line.split()) > 2}
-    return sorted(rows), nodes, resistance(output)
+    return sorted(rows), nodes, gyrator(output)
+
+
+def summary(name, values):
+    return (f"{name:26s} gain {values['gsrc100_db']:6.2f} dB  peak {values['peak_db']:5.2f} dB  "
+            f"bw {values['bw_mhz']:7.1f} MHz  stage1 {values['s1_db']:5.2f} dB {values['s1_peak']:4.2f} dB  "
+            f"stage2 {values['s2_db']:5.2f} dB {values['s2_peak']:4.2f} dB  R1 {values['r1_kohm']:5.2f} k  "
+            f"R2 {values['r2_kohm']:5.2f} k  gmp1 {values['gmp1_ms']:5.3f} mS  gmp2 {values['gmp2_ms']:5.3f} mS  "
+            f"out1 {values['out1_v']:5.3f} V  out2 {values['out2_v']:5.3f} V  "
+            f"offset {values['off1_mv']:+5.2f} {values['off2_mv']:+5.2f} mV  idd {values['idd_ua']:6.1f} uA")
+
+
+def mismatch(corner, code, temp=None, samples=10):
+    """Offsets and stage peaking over fixed seeds 1 to samples."""
+    rows = [ac(corner, code, temp, seed=seed) for seed in range(1, samples + 1)]
+    for seed, values in enumerate(rows, 1):
+        print(summary(f"{corner} code {code} seed {seed}", values), flush=True)
+    for key in ("off1_mv", "off2_mv"):
+        print(f"{key}: worst {max(abs(row[key]) for row in rows):.2f} mV")
+    for key in ("peak_db", "s1_peak", "s2_peak"):
+        print(f"{key}: worst {max(row[key] for row in rows):.2f} dB")
+    for key in ("r1p_kohm", "r1n_kohm", "r2p_kohm", "r2n_kohm"):
+        logs = [math.log(row[key]) for row in rows]
+        mean = sum(logs) / len(logs)
+        spread = (sum((value - mean) ** 2 for value in logs) / (len(logs) - 1)) ** 0.5
+        print(f"{key}: ln R sigma {spread * 100:.1f} %")
 
 
 if __name__ == "__main__" and sys.argv[1] == "suite":
-    report = []
-    for code in (0, 8, 15):
-        report.append((f"tt 27 C code {code}", ac("tt", code)))
-    for temp in (-20, 85):
-        report.append((f"tt {temp} C code 8", ac("tt", 8, temp)))
-    report.append(("ss -20 C 1.08 V code 8", ac("ss", 8)))
-    report.append(("ff 85 C 1.32 V code 8", ac("ff", 8)))
-    for name, values in report:
-        print(f"{name:24s} gain {values['g100_db']:6.2f} dB  from source {values['gsrc100_db']:6.2f} dB  "
-              f"peak {values['peak_db']:5.2f} dB  bw {values['bw_mhz']:7.1f} MHz  "
-              f"cin1 {values['cin1_ff']:5.1f} fF  cin2 {values['cin2_ff']:5.1f} fF  "
-              f"stage1 {values['s1_db']:5.2f} dB {values['s1_bw']/1e6:6.0f} MHz  "
-              f"stage2 {values['s2_db']:5.2f} dB {values['s2_bw']/1e6:6.0f} MHz", flush=True)
-    for corner in ("ss", "tt"):
-        rows, nodes, gyrator = headroom(corner)
-        print(f"headroom {corner}: least margins")
+    for corner, code in (("tt", 5), ("tt", 15), ("ss", 15), ("ff", 2), ("fl", 2)):
+        for temp in (-20, 27, 85):
+            print(summary(f"{corner} code {code} {temp} C", ac(corner, code, temp)), flush=True)
+    for corner, code in (("ss", 15), ("ff", 2), ("tt", 8)):
+        rows, nodes, values = headroom(corner, code)
+        print(f"headroom {corner} code {code}: least margins")
         for row in rows[:8]:
             print(f"  {row[1]:12s} vds-vdss {row[0]*1e3:6.1f} mV  id {row[2]*1e6:7.2f} uA  vds {row[3]:.3f}  vdss {row[4]:.3f}")
-        for stage, out in (("1", "x1p"), ("2", "outp")):
-            print(f"  stage {stage}: output {float(nodes[out]):.4f} V, sense node {float(nodes['cm' + stage]):.4f} V, "
-                  f"difference {(float(nodes[out]) - float(nodes['cm' + stage]))*1e3:.2f} mV")
-        print(f"  gyrator resistance {gyrator}", flush=True)
     for offset in (0.0, 0.01, -0.01):
         values = offset_run(offset)
         print(f"offset {offset*1e3:+.0f} mV: R1 {values['r1_kohm']:.2f} k  R2 {values['r2_kohm']:.2f} k  "
@@ -322,13 +403,14 @@ if __name__ == "__main__" and sys.argv[1] == "suite":
 
 if __name__ == "__main__":
     what = sys.argv[1]
+    corner = sys.argv[2]
+    code = int(sys.argv[3]) if len(sys.argv) > 3 else 8
+    temp = float(sys.argv[4]) if len(sys.argv) > 4 else None
     if what == "ac":
-        corner = sys.argv[2]
-        code = int(sys.argv[3]) if len(sys.argv) > 3 else 8
-        temp = float(sys.argv[4]) if len(sys.argv) > 4 else None
-        print(ac(corner, code, temp))
+        print(summary(f"{corner} code {code}", ac(corner, code, temp)))
+    elif what == "mc":
+        mismatch(corner, code, temp)
     elif what == "op":
-        output = op(sys.argv[2])
-        for line in output.splitlines():
+        for line in op(corner, code, temp).splitlines():
             if line.startswith(("DEVICE", "NODE", "RESULT")):
                 print(line)
