@@ -73,37 +73,33 @@ xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
 xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
 xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
 
-* Gyrator resistor, about 4 kohm at code 8. Md and Mr are built from one
-* 5u/0.4u unit, Md as three in series and Mr as three in parallel, so k comes
-* from the unit count, and 6 um2 on each side holds their VT spread near 2 mV.
-xr1p_1    x1p   vrg1  a1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xr1p_2    x1p   vrg1  a1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xr1p_3    x1p   vrg1  a1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xr1n_1    x1n   vrg1  a1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xr1n_2    x1n   vrg1  a1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xr1n_3    x1n   vrg1  a1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+* Gyrator resistor, about 6 kohm at code 8. Md is three 5u/0.4u units in
+* series and Mr three 4u/0.4u units in parallel, k1 = 7.2, so k comes from the
+* unit count, and 6 and 4.8 um2 hold the Md to Mr VT spread near 2.3 mV.
+xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
 
 * added gate capacitance, 16 fF MIM to vdd
 xcg1p     vdd   a1p   cap_cmim w=3.3u l=3.3u
 xcg1n     vdd   a1n   cap_cmim w=3.3u l=3.3u
 
-* Resistor reference. I_R is copied 1:1 from the vtp diode, runs through Md
-* and returns through the sense resistors to the outputs, so no second copy
-* sinks it. The 40 kohm drop that it leaves between cm1 and the output level is
-* repeated by the same current in rx, between Md's gate and Mr's gate, so the
-* two VGS agree to the ratio of matched rppd units at every code and corner.
-xsrc1     vmd1  vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xrx1_1    vmd1  vrg1  vss   rppd w=0.5u l=154u
-xrx1_2    vmd1  vrg1  vss   rppd w=0.5u l=154u
+* Resistor reference, one a side. Each side copies I_R 1:1 from the vtp diode
+* into its own Md, whose source is that side's output, so Md returns its
+* current to the node that Mr sees and R follows neither a sense network nor
+* the stage's differential offset.
+xsrc1p    vrg1p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xmd1p_1   vrg1p vrg1p md1pa vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1p_2   md1pa vrg1p md1pb vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1p_3   md1pb vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
-* Md, three units in series, k1 = 9
-xmd1_1    vrg1  vmd1  md1a  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd1_2    md1a  vmd1  md1b  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd1_3    md1b  vmd1  cm1   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-
-* sense, 80 kohm a side
-xsense1p  x1p   cm1   vss   rppd w=0.5u l=154u
-xsense1n  x1n   cm1   vss   rppd w=0.5u l=154u
+xsrc1n    vrg1n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xmd1n_1   vrg1n vrg1n md1na vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1n_2   md1na vrg1n md1nb vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1n_3   md1nb vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 * ------------------------------------------------------------------------------
 * Interstage coupling
@@ -169,25 +165,33 @@ xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
 xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
 xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
 
-* gyrator resistor, about 6 kohm at code 8, AI gate capacitance only
-xr2p_1    outp  vrg2  a2p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xr2p_2    outp  vrg2  a2p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xr2n_1    outn  vrg2  a2n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xr2n_2    outn  vrg2  a2n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+* gyrator resistor, about 9 kohm at code 8, AI gate capacitance only
+xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
 
-* resistor reference, as in stage 1
-xsrc2     vmd2  vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xrx2_1    vmd2  vrg2  vss   rppd w=0.5u l=154u
-xrx2_2    vmd2  vrg2  vss   rppd w=0.5u l=154u
+* resistor reference, as in stage 1, with Md as two chains of three units and
+* Mr as four units, k2 = 4.8
+xsrc2p    vrg2p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xmd2p_1   vrg2p vrg2p m2pa1 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_2   m2pa1 vrg2p m2pa2 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_3   m2pa2 vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_4   vrg2p vrg2p m2pb1 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_5   m2pb1 vrg2p m2pb2 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_6   m2pb2 vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
-* Md, k2 = 6
-xmd2_1    vrg2  vmd2  md2a  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2_2    md2a  vmd2  md2b  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2_3    md2b  vmd2  cm2   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-
-* sense
-xsense2p  outp  cm2   vss   rppd w=0.5u l=154u
-xsense2n  outn  cm2   vss   rppd w=0.5u l=154u
+xsrc2n    vrg2n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xmd2n_1   vrg2n vrg2n m2na1 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_2   m2na1 vrg2n m2na2 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_3   m2na2 vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_4   vrg2n vrg2n m2nb1 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_5   m2nb1 vrg2n m2nb2 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_6   m2nb2 vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
@@ -199,9 +203,11 @@ xpu1n     a1n   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xpu2p     a2p   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xpu2n     a2n   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 
-* vrg and vtail to vss
-xpd1      vmd1  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
-xpd2      vmd2  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+* Mr gates and vtail to vss
+xpd1p     vrg1p pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpd1n     vrg1n pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpd2p     vrg2p pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpd2n     vrg2n pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 xpdt      vtail pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 
 * ------------------------------------------------------------------------------
@@ -225,10 +231,10 @@ xw_a1p    a1p   vss   cparasitic c=2f
 xw_a1n    a1n   vss   cparasitic c=2f
 xw_a2p    a2p   vss   cparasitic c=2f
 xw_a2n    a2n   vss   cparasitic c=2f
-xw_vrg1   vrg1  vss   cparasitic c=3f
-xw_vrg2   vrg2  vss   cparasitic c=3f
-xw_cm1    cm1   vss   cparasitic c=2f
-xw_cm2    cm2   vss   cparasitic c=2f
+xw_vrg1p  vrg1p vss   cparasitic c=2f
+xw_vrg1n  vrg1n vss   cparasitic c=2f
+xw_vrg2p  vrg2p vss   cparasitic c=2f
+xw_vrg2n  vrg2n vss   cparasitic c=2f
 xw_tail1  tail1 vss   cparasitic c=3f
 xw_tail2  tail2 vss   cparasitic c=3f
 xw_vtail  vtail vss   cparasitic c=5f

@@ -137,12 +137,8 @@ cln   bon   0    100f
 AC_CONTROL = """
 .control
 op
-let off1 = ((v(xdut.x1p) + v(xdut.x1n)) / 2 - v(xdut.cm1) + v(xdut.vmd1) - v(xdut.vrg1)) * 1e3
-let off2 = ((v(outp) + v(outn)) / 2 - v(xdut.cm2) + v(xdut.vmd2) - v(xdut.vrg2)) * 1e3
-let diff1 = (v(xdut.x1p) - v(xdut.x1n)) * 1e3
-let diff2 = (v(outp) - v(outn)) * 1e3
-echo "RESULT diff1_mv $&diff1"
-echo "RESULT diff2_mv $&diff2"
+let off1 = (v(xdut.x1p) - v(xdut.x1n)) * 1e3
+let off2 = (v(outp) - v(outn)) * 1e3
 let out1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let out2 = (v(outp) + v(outn)) / 2
 let idd  = -i(vdd) * 1e6
@@ -214,7 +210,7 @@ def op_control(core_text):
         model = "nsg13_lv_nmos" if kind.endswith("nmos") else "nsg13_lv_pmos"
         base = f"@n.xdut.{name}.{model}"
         lines.append(f"echo \"DEVICE {name} $&{base}[ids] $&{base}[vds] $&{base}[vdss] $&{base}[vgs] $&{base}[vth] $&{base}[gm] $&{base}[gds] $&{base}[cgg] $&{base}[cgd] $&{base}[cdd]\"")
-    for node in ("x1p", "x1n", "vtail", "rtail", "outp", "cm1", "cm2", "vrg1", "vrg2", "vmd1", "vmd2", "tail1", "tail2", "a1p", "a2p", "g2p"):
+    for node in ("x1p", "x1n", "vtail", "rtail", "outp", "vrg1p", "vrg2p", "tail1", "tail2", "a1p", "a2p", "g2p"):
         lines.append(f"echo \"NODE {node} $&v(xdut.{node})\"" if node != "outp" else "echo \"NODE outp $&v(outp)\"")
     for node in ("vcm", "vcmb", "vbn", "vbp", "vtn", "vtp"):
         lines.append(f"echo \"NODE {node} $&v({node})\"")
@@ -320,14 +316,15 @@ def power_down(corner="ff"):
 
 
 def offset_core(offset):
-    """Copy of the core with a source in series with the source of each Md."""
+    """Copy of the core with a source in series with the source of every Md."""
     text = CORE.read_text()
-    for stage in ("1", "2"):
-        before = text
-        text = re.sub(rf"(?m)^(xmd{stage}_\d+\s+\S+\s+vmd{stage}\s+)cm{stage}\b", rf"\g<1>mds{stage}", text)
-        if text == before:
-            sys.exit(f"offset run: Md of stage {stage} not found in {CORE}")
-        text = text.replace(".ends gain_core", f"voff{stage} mds{stage} cm{stage} {offset}\n.ends gain_core")
+    for stage, outputs in (("1", ("x1p", "x1n")), ("2", ("outp", "outn"))):
+        for side, node in zip("pn", outputs):
+            before = text
+            text = re.sub(rf"(?m)^(xmd{stage}{side}_\d+\s+\S+\s+vrg{stage}{side}\s+){node}\b", rf"\g<1>mds{stage}{side}", text)
+            if text == before:
+                sys.exit(f"offset run: Md of stage {stage} side {side} not found in {CORE}")
+            text = text.replace(".ends gain_core", f"voff{stage}{side} mds{stage}{side} {node} {offset}\n.ends gain_core")
     HERE.mkdir(parents=True, exist_ok=True)
     path = HERE / f"core_offset_{int(round(offset * 1000))}mv.sp"
     path.write_text(text)
@@ -346,13 +343,17 @@ def offset_run(offset, corner="tt"):
     return values
 
 
+# lower units of each series Md, in triode as parts of one long device
+LOWER_MD = r"xmd1[pn]_[23]|xmd2[pn]_[2356]"
+
+
 def headroom(corner="ss", code=8):
     output = op(corner, code)
     rows = []
     skip = ("xr1", "xr2", "xneut", "xsn", "xsp", "xpu", "xpd")
     for line in output.splitlines():
         fields = line.split()
-        if line.startswith("DEVICE") and not fields[1].startswith(skip):
+        if line.startswith("DEVICE") and not fields[1].startswith(skip) and not re.fullmatch(LOWER_MD, fields[1]):
             ids, vds, vdss = abs(float(fields[2])), abs(float(fields[3])), abs(float(fields[4]))
             rows.append((vds - vdss, fields[1], ids, vds, vdss))
     nodes = {line.split()[1]: line.split()[2] for line in output.splitlines()
@@ -366,7 +367,7 @@ def summary(name, values):
             f"stage2 {values['s2_db']:5.2f} dB {values['s2_peak']:4.2f} dB  R1 {values['r1_kohm']:5.2f} k  "
             f"R2 {values['r2_kohm']:5.2f} k  gmp1 {values['gmp1_ms']:5.3f} mS  gmp2 {values['gmp2_ms']:5.3f} mS  "
             f"out1 {values['out1_v']:5.3f} V  out2 {values['out2_v']:5.3f} V  "
-            f"offset {values['off1_mv']:+5.2f} {values['off2_mv']:+5.2f} mV  idd {values['idd_ua']:6.1f} uA")
+            f"dc diff {values['off1_mv']:+5.1f} {values['off2_mv']:+5.1f} mV  idd {values['idd_ua']:6.1f} uA")
 
 
 def mismatch(corner, code, temp=None, samples=10):
@@ -375,7 +376,7 @@ def mismatch(corner, code, temp=None, samples=10):
     for seed, values in enumerate(rows, 1):
         print(summary(f"{corner} code {code} seed {seed}", values), flush=True)
     for key in ("off1_mv", "off2_mv"):
-        print(f"{key}: worst {max(abs(row[key]) for row in rows):.2f} mV")
+        print(f"{key} (differential output level): worst {max(abs(row[key]) for row in rows):.1f} mV")
     for key in ("peak_db", "s1_peak", "s2_peak"):
         print(f"{key}: worst {max(row[key] for row in rows):.2f} dB")
     for key in ("r1p_kohm", "r1n_kohm", "r2p_kohm", "r2n_kohm"):
