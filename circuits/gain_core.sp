@@ -90,7 +90,8 @@ xcg1n     vdd   a1n   cap_cmim w=3.3u l=3.3u
 * Resistor reference, one a side. Each side copies I_R 1:1 from the vtp diode
 * into its own Md, whose source is that side's output, so Md returns its
 * current to the node that Mr sees and R follows neither a sense network nor
-* the stage's differential offset.
+* the stage's differential offset. vtn stays in the port list but no sink
+* copies it here.
 xsrc1p    vrg1p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
 xmd1p_1   vrg1p vrg1p md1pa vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1p_2   md1pa vrg1p md1pb vss sg13_lv_nmos w=5u     l=0.4u  ng=1
