@@ -44,17 +44,11 @@ xpair1n_2 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 xpair1n_3 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 xpair1n_4 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 
-* Neutralization devices have drain and source tied, so they carry no current
-* and show two overlaps. Width 0.43 x pair matches cgdol 0.44 fF/um of the
-* pair against 1.02 fF/um gate to drain and source.
-xneut1p_1 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1p_2 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1p_3 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1p_4 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1n_1 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1n_2 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1n_3 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1n_4 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+* Neutralization by MIM from each gate to the opposite drain, 25 fF against
+* the pair's Cgd of 0.44 fF/um. MOS devices with drain and source tied put
+* their junctions on the output and cost 6 % of bandwidth.
+xneut1p_1 x1p   inp   cap_cmim w=4.1u l=4.1u
+xneut1n_1 x1n   inn   cap_cmim w=4.1u l=4.1u
 
 * active inductor, 75 uA at gm/ID 9, 13.1 uA/um, L 0.13
 xai1p_1   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
@@ -140,15 +134,9 @@ xpair2n_2 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
 xpair2n_3 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
 xpair2n_4 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
 
-* neutralization, 0.43 x pair
-xneut2p_1 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2p_2 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2p_3 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2p_4 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2n_1 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2n_2 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2n_3 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2n_4 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+* neutralization, 17 fF MIM
+xneut2p_1 outp  g2p   cap_cmim w=3.35u l=3.35u
+xneut2n_1 outn  g2n   cap_cmim w=3.35u l=3.35u
 
 * active inductor, 50 uA at gm/ID 9
 xai2p_1   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
@@ -220,6 +208,10 @@ xbp_x1p   x1p   vss   cparasitic c=10f
 xbp_x1n   x1n   vss   cparasitic c=10f
 xbp_a1p   a1p   vss   cparasitic c=0.16f
 xbp_a1n   a1n   vss   cparasitic c=0.16f
+xbp_inp   inp   vss   cparasitic c=0.25f
+xbp_inn   inn   vss   cparasitic c=0.25f
+xbp_g2p   g2p   vss   cparasitic c=0.17f
+xbp_g2n   g2n   vss   cparasitic c=0.17f
 
 * routing
 xw_x1p    x1p   vss   cparasitic c=5f

@@ -7,21 +7,22 @@
 * ------------------------------------------------------------------------------
 * Coupling capacitors
 * ------------------------------------------------------------------------------
-* 0.5 pF against about 35 fF on the follower gate loses about 0.6 dB
-xcp       fp      inp     cap_cmim    w=18.2u   l=18.2u
-xcn       fn      inn     cap_cmim    w=18.2u   l=18.2u
+* 1 pF against about 35 fF on the follower gate loses about 0.3 dB
+xcp       fp      inp     cap_cmim    w=25.8u   l=25.8u
+xcn       fn      inn     cap_cmim    w=25.8u   l=25.8u
 
 * ------------------------------------------------------------------------------
 * Gate bias
 * ------------------------------------------------------------------------------
-* 40 kohm with 0.5 pF puts the high-pass corner near 8 MHz
+* 40 kohm with 1 pF puts the high-pass corner near 4 MHz
 xrp       fp      vcmb    vss         rppd      w=0.5u    l=78.5u
 xrn       fn      vcmb    vss         rppd      w=0.5u    l=78.5u
 
 * ------------------------------------------------------------------------------
 * Settle switches
 * ------------------------------------------------------------------------------
-* Half the input switch for half the capacitor, so the time constant matches.
+* A third of the input switch, so the time constant is twice the input's.
+* Wider switches load the follower gate and cost 1 % of bandwidth.
 * Near vcmb the NMOS is off and the PMOS carries the charge.
 xsnp      fp      settle  vcmb    vss     sg13_lv_nmos    w=2u    l=0.13u   ng=2
 xspp      fp      settleb vcmb    vdd     sg13_lv_pmos    w=4u    l=0.13u   ng=2
@@ -45,8 +46,8 @@ xpdn      drain   pd      vdd     vdd     sg13_lv_pmos    w=10u   l=0.5u    ng=2
 * on the output (about 4 % of bandwidth).
 xfp       drain   fp      outp    outp    sg13_lv_nmos    w=40u   l=0.13u   ng=8
 xfn       drain   fn      outn    outn    sg13_lv_nmos    w=40u   l=0.13u   ng=8
-xisop     outp    vdd     vss     isolbox   w=12u   l=12u
-xison     outn    vdd     vss     isolbox   w=12u   l=12u
+xisop     outp    vdd     vss     isolbox   w=9u    l=9u
+xison     outn    vdd     vss     isolbox   w=9u    l=9u
 
 * sinks, 15 fingers of the 5 um vbn reference diode for 150 uA
 xsp       outp    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
@@ -56,8 +57,8 @@ xsn       outn    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=1
 * Wire loads
 * ------------------------------------------------------------------------------
 * bottom plates at 1 % of the MIM
-xwbp      inp     vss     cparasitic  c=5f
-xwbn      inn     vss     cparasitic  c=5f
+xwbp      inp     vss     cparasitic  c=10f
+xwbn      inn     vss     cparasitic  c=10f
 
 * follower gates
 xwgp      fp      vss     cparasitic  c=3f

@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = ROOT / "build" / "blocks" / "gain_core"
 CORE = ROOT / "circuits" / "gain_core.sp"
 BUFFER = ROOT / "circuits" / "output_buffer.sp"
+COUPLING = ROOT / "circuits" / "input_coupling.sp"
 PARAMS = os.environ.get("PARAMS", "")
 
 CORNERS = {
@@ -64,6 +65,7 @@ def header(title, corner, temp=None, core=None, seed=None):
 .lib cornerDIO.lib dio_{mos if mos in ("ss", "ff") else "tt"}
 .include {core}
 .include {BUFFER}
+.include {COUPLING}
 .temp {temp}
 .option method=gear reltol=1e-4 seed={seed or 1}
 """
@@ -116,13 +118,10 @@ vpdb  pdb   0    {levels['pdb']}
 vset  settle  0  {levels['settle']}
 vsetb settleb 0  {levels['settleb']}
 {bias}
-* source, 1 pF and 40 kohm per side
+* source and input coupling
 vsp   sp    0    dc 0 ac 0.5
 vsn   sn    0    dc 0 ac -0.5
-ccp   sp    inp  1p
-ccn   sn    inn  1p
-rbp   inp   vcm  40k
-rbn   inn   vcm  40k
+xin   vdd 0 sp sn inp inn vcm settle settleb input_coupling
 
 xdut  vdd 0 inp inn outp outn pd pdb vbn vbp vtn vtp vcm settle settleb gain_core {PARAMS}
 
@@ -180,6 +179,15 @@ echo "RESULT s1_bw $&s1bw"
 echo "RESULT s2_db $&s2g"
 echo "RESULT s2_peak $&p2"
 echo "RESULT s2_bw $&s2bw"
+let h3 = db((v(bop) - v(bon)) / (v(xbuf.fp) - v(xbuf.fn)))
+let h4 = db((v(xbuf.fp) - v(xbuf.fn)) / (v(outp) - v(outn)))
+let h5 = db((v(xdut.g2p) - v(xdut.g2n)) / (v(xdut.x1p) - v(xdut.x1n)))
+meas ac fg find h3 at=100e6
+meas ac bc find h4 at=100e6
+meas ac ic find h5 at=100e6
+echo "RESULT follower_db $&fg"
+echo "RESULT buffer_coupling_db $&bc"
+echo "RESULT interstage_db $&ic"
 let w = 2 * 3.14159265 * frequency
 let y1 = (v(sp) - v(inp)) * j(w) * 1e-12 / v(inp)
 let c1 = imag(y1) / w * 1e15
