@@ -26,7 +26,7 @@ xrtail    rtail vtail vss   vss sg13_lv_nmos w=10.6u  l=0.26u ng=2
 * Stage 1
 * ------------------------------------------------------------------------------
 
-* tail, 600 uA, gm/ID 19.5 at 2.0 uA/um, L 0.26
+* tail, 600 uA x s(code), gm/ID 19.5 at 2.0 uA/um, L 0.26
 xtail1_1  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail1_2  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail1_3  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
@@ -50,22 +50,23 @@ xpair1n_4 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 xneut1p_1 x1p   inp   cap_cmim w=4.1u l=4.1u
 xneut1n_1 x1n   inn   cap_cmim w=4.1u l=4.1u
 
-* active inductor, 75 uA at gm/ID 9, 13.1 uA/um, L 0.13
+* active inductor, 68 uA x s(code) at gm/ID 9, L 0.13
 xai1p_1   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1p_2   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_1   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_2   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 
-* Bleed carries three quarters of the branch (225 uA, 22.5 x the vbp diode).
-* Its error moves the inductor current three times over.
-xbleed1p_1 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1p_2 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1p_3 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1p_4 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1n_1 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+* Bleed carries 77 % of the branch (232 uA x s(code), 23.2 x the vbp diode),
+* which sets the gain against g_mp. Its error moves the inductor current
+* 3.4 times over.
+xbleed1p_1 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1p_2 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1p_3 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1p_4 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1n_1 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
 
 * Gyrator resistor, about 6 kohm at code 8. Md is three 5u/0.4u units in
 * series and Mr three 4u/0.4u units in parallel, k1 = 7.2, so k comes from the
@@ -118,7 +119,7 @@ xsp2n     g2n   settleb vcm vdd sg13_lv_pmos w=2u     l=0.13u ng=1
 * Stage 2
 * ------------------------------------------------------------------------------
 
-* tail, 400 uA, gm/ID 19.5
+* tail, 400 uA x s(code), gm/ID 19.5
 xtail2_1  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail2_2  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail2_3  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
@@ -138,21 +139,21 @@ xpair2n_4 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
 xneut2p_1 outp  g2p   cap_cmim w=3.35u l=3.35u
 xneut2n_1 outn  g2n   cap_cmim w=3.35u l=3.35u
 
-* active inductor, 50 uA at gm/ID 9
+* active inductor, 45 uA x s(code) at gm/ID 9
 xai2p_1   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2p_2   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_1   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_2   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 
-* bleed, 150 uA, 15 x the vbp diode
-xbleed2p_1 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2p_2 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2p_3 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2p_4 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2n_1 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+* bleed, 155 uA x s(code), 15.5 x the vbp diode
+xbleed2p_1 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2p_2 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2p_3 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2p_4 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2n_1 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
 
 * gyrator resistor, about 9 kohm at code 8, AI gate capacitance only
 xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1

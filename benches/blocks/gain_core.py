@@ -31,10 +31,11 @@ CORNERS = {
 # ------------------------------------------------------------------------------
 # Currents at tt and 27 C of the bias interface, scaled by s(code). The two
 # temperature slopes are sizing choices of the core and of the bias together:
-# the core law rises 12.5 % and the I_R law 42 % from -20 to 85 C.
+# the core law rises 12.5 % and the I_R law 35 % from -20 to 85 C. A steeper
+# I_R law (42 %) raised the peaking at -20 C by 0.1 to 0.15 dB at codes 2 and 8.
 
 CORE_SLOPE = 0.125 / 105
-IR_SLOPE   = 0.42 / 105
+IR_SLOPE   = 0.35 / 105
 VBP_AMPS   = 10e-6
 IR_AMPS    = 1.0e-6
 VBN_AMPS   = 10e-6
@@ -395,10 +396,10 @@ def mismatch(corner, code, temp=None, samples=10):
 
 
 if __name__ == "__main__" and sys.argv[1] == "suite":
-    for corner, code in (("tt", 5), ("tt", 15), ("ss", 15), ("ff", 2), ("fl", 2)):
+    for corner, code in (("tt", 0), ("tt", 8), ("tt", 15), ("ss", 15), ("ff", 2), ("fl", 2)):
         for temp in (-20, 27, 85):
             print(summary(f"{corner} code {code} {temp} C", ac(corner, code, temp)), flush=True)
-    for corner, code in (("ss", 15), ("ff", 2), ("tt", 8)):
+    for corner, code in (("ss", 15), ("ff", 2), ("fl", 2), ("tt", 8)):
         rows, nodes, values = headroom(corner, code)
         print(f"headroom {corner} code {code}: least margins")
         for row in rows[:8]:
@@ -406,7 +407,7 @@ if __name__ == "__main__" and sys.argv[1] == "suite":
     for offset in (0.0, 0.01, -0.01):
         values = offset_run(offset)
         print(f"offset {offset*1e3:+.0f} mV: R1 {values['r1_kohm']:.2f} k  R2 {values['r2_kohm']:.2f} k  "
-              f"gain {values['g100_db']:.2f} dB  peak {values['peak_db']:.2f} dB  bw {values['bw_mhz']:.0f} MHz", flush=True)
+              f"gain {values['gsrc100_db']:.2f} dB  peak {values['peak_db']:.2f} dB  bw {values['bw_mhz']:.0f} MHz", flush=True)
     print(f"power-down ff: {power_down('ff')}")
     sys.exit(0)
 
