@@ -68,15 +68,14 @@ xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
 xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
 xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
 
-* Gyrator resistor, about 6 kohm at code 8. Md is three 5u/0.4u units in
-* series and Mr three 4u/0.4u units in parallel, k1 = 7.2, so k comes from the
-* unit count, and 6 and 4.8 um2 hold the Md to Mr VT spread near 2.3 mV.
-xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+* Gyrator resistor, about 6 kohm at code 8. Mr is three 6.2u/0.4u units, whose
+* 7.4 um2 against the 8 um2 of Md hold their VT spread near 2 mV.
+xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
 
 * added gate capacitance, 16 fF MIM to vdd
 xcg1p     vdd   a1p   cap_cmim w=3.3u l=3.3u
@@ -86,24 +85,38 @@ xcg1n     vdd   a1n   cap_cmim w=3.3u l=3.3u
 * into its own Md, whose source is that side's output, so Md returns its
 * current to the node that Mr sees and R follows neither a sense network nor
 * the stage's differential offset. vtn stays in the port list but no sink
-* copies it here.
+* copies it here. Md is two chains of two units, k1 = 3.7.
 xsrc1p    vrg1p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xmd1p_1   vrg1p vrg1p md1pa vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd1p_2   md1pa vrg1p md1pb vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd1p_3   md1pb vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xfix1p    vrg1p vfix  vdd   vdd sg13_lv_pmos w=2u     l=2u    ng=1
+xmd1p_1   vrg1p vrg1p m1pa  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1p_2   m1pa  vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1p_3   vrg1p vrg1p m1pb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1p_4   m1pb  vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 xsrc1n    vrg1n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xmd1n_1   vrg1n vrg1n md1na vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd1n_2   md1na vrg1n md1nb vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd1n_3   md1nb vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xfix1n    vrg1n vfix  vdd   vdd sg13_lv_pmos w=2u     l=2u    ng=1
+xmd1n_1   vrg1n vrg1n m1na  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1n_2   m1na  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1n_3   vrg1n vrg1n m1nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1n_4   m1nb  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+
+* Untrimmed part of the Md current, 0.7 uA from a vbn copy. With I_R alone,
+* R fell as 1/s(code) while g_mp rose as s^0.6, and the peaking at code 0 was
+* 1 dB above code 15. With 0.7 uA added, R falls as s^0.6 over the codes.
+* The copy is cascoded from vcm, near the VDS of the vbn diode. Bare at
+* 0.8 V it gave 40 % more at ff and 85 C.
+xfixc     vfix  vcm   fixs  vss sg13_lv_nmos w=5u     l=0.26u ng=1
+xfixn     fixs  vbn   vss   vss sg13_lv_nmos w=5u     l=0.26u ng=1
+xfixd     vfix  vfix  vdd   vdd sg13_lv_pmos w=28u    l=2u    ng=14
 
 * ------------------------------------------------------------------------------
 * Interstage coupling
 * ------------------------------------------------------------------------------
 
-* 1 pF, bottom plate on stage 1
-xcc2p     g2p   x1p   cap_cmim w=25.8u l=25.8u
-xcc2n     g2n   x1n   cap_cmim w=25.8u l=25.8u
+* 1.2 pF, bottom plate on stage 1. Against 75 fF of stage 2 input it loses
+* 0.5 dB, and each further 0.2 pF gives back 0.1 dB for 0.7 % of bandwidth.
+xcc2p     g2p   x1p   cap_cmim w=28.3u l=28.3u
+xcc2n     g2n   x1n   cap_cmim w=28.3u l=28.3u
 
 * 40 kohm bias
 xrb2p     g2p   vcm   vss   rppd w=0.5u l=77u
@@ -155,33 +168,30 @@ xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
 xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
 xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
 
-* gyrator resistor, about 9 kohm at code 8, AI gate capacitance only
-xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
-xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=4u     l=0.4u  ng=1
+* gyrator resistor, about 7 kohm at code 8, AI gate capacitance only
+xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
 
-* resistor reference, as in stage 1, with Md as two chains of three units and
-* Mr as four units, k2 = 4.8
+* resistor reference, as in stage 1, k2 = 2.9
 xsrc2p    vrg2p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xmd2p_1   vrg2p vrg2p m2pa1 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2p_2   m2pa1 vrg2p m2pa2 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2p_3   m2pa2 vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2p_4   vrg2p vrg2p m2pb1 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2p_5   m2pb1 vrg2p m2pb2 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2p_6   m2pb2 vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xfix2p    vrg2p vfix  vdd   vdd sg13_lv_pmos w=2u     l=2u    ng=1
+xmd2p_1   vrg2p vrg2p m2pa  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_2   m2pa  vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_3   vrg2p vrg2p m2pb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_4   m2pb  vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 xsrc2n    vrg2n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xmd2n_1   vrg2n vrg2n m2na1 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2n_2   m2na1 vrg2n m2na2 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2n_3   m2na2 vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2n_4   vrg2n vrg2n m2nb1 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2n_5   m2nb1 vrg2n m2nb2 vss sg13_lv_nmos w=5u     l=0.4u  ng=1
-xmd2n_6   m2nb2 vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xfix2n    vrg2n vfix  vdd   vdd sg13_lv_pmos w=2u     l=2u    ng=1
+xmd2n_1   vrg2n vrg2n m2na  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_2   m2na  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_3   vrg2n vrg2n m2nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_4   m2nb  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
@@ -192,8 +202,9 @@ xpu1p     a1p   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xpu1n     a1n   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xpu2p     a2p   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xpu2n     a2n   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xpufix    vfix  pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 
-* Mr gates and vtail to vss
+* Mr gates and vtail to vss, the untrimmed source gate to vdd
 xpd1p     vrg1p pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 xpd1n     vrg1n pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 xpd2p     vrg2p pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
@@ -205,8 +216,8 @@ xpdt      vtail pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 * ------------------------------------------------------------------------------
 
 * MIM bottom plates, 1 %
-xbp_x1p   x1p   vss   cparasitic c=10f
-xbp_x1n   x1n   vss   cparasitic c=10f
+xbp_x1p   x1p   vss   cparasitic c=12f
+xbp_x1n   x1n   vss   cparasitic c=12f
 xbp_a1p   a1p   vss   cparasitic c=0.16f
 xbp_a1n   a1n   vss   cparasitic c=0.16f
 xbp_inp   inp   vss   cparasitic c=0.25f
@@ -232,5 +243,6 @@ xw_vrg2n  vrg2n vss   cparasitic c=2f
 xw_tail1  tail1 vss   cparasitic c=3f
 xw_tail2  tail2 vss   cparasitic c=3f
 xw_vtail  vtail vss   cparasitic c=5f
+xw_vfix   vfix  vss   cparasitic c=4f
 
 .ends gain_core

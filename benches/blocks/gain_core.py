@@ -190,9 +190,9 @@ echo "RESULT follower_db $&fg"
 echo "RESULT buffer_coupling_db $&bc"
 echo "RESULT interstage_db $&ic"
 let w = 2 * 3.14159265 * frequency
-let y1 = (v(sp) - v(inp)) * j(w) * 1e-12 / v(inp)
+let y1 = (v(sp) - v(inp)) * j(w) * 1.4979e-12 / v(inp)
 let c1 = imag(y1) / w * 1e15
-let y2 = (v(xdut.x1p) - v(xdut.g2p)) * j(w) * 0.9985e-12 / v(xdut.g2p)
+let y2 = (v(xdut.x1p) - v(xdut.g2p)) * j(w) * 1.2013e-12 / v(xdut.g2p)
 let c2 = imag(y2) / w * 1e15
 meas ac cin1 find c1 at=500e6
 meas ac cin2 find c2 at=500e6
@@ -234,7 +234,13 @@ def op_control(core_text):
 def run(name, text):
     HERE.mkdir(parents=True, exist_ok=True)
     init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (HERE / ".spiceinit").write_text(init.read_text() + "set num_threads=1\n")
+    # Written through a rename, so a second run in this folder never reads it half written
+    wanted = init.read_text() + "set num_threads=1\n"
+    target = HERE / ".spiceinit"
+    if not target.exists() or target.read_text() != wanted:
+        spare = HERE / f".spiceinit.{os.getpid()}"
+        spare.write_text(wanted)
+        spare.replace(target)
     deck = HERE / f"{name}.sp"
     deck.write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -284,10 +290,11 @@ def gyrator(output):
     return values
 
 
-def ac(corner, code=8, temp=None, tag=None, seed=None):
+def ac(corner, code=8, temp=None, tag=None, seed=None, supply=None):
     vsup, default_temp = CORNERS[corner][3:]
+    vsup = vsup if supply is None else supply
     temp = default_temp if temp is None else temp
-    name = tag or f"ac_{corner}_code{code}_{temp:g}c" + ("" if seed is None else f"_seed{seed}")
+    name = tag or f"ac_{corner}_code{code}_{temp:g}c_{vsup:g}v" + ("" if seed is None else f"_seed{seed}")
     control = AC_CONTROL.replace("ac dec 100", gyrator_probes(CORE.read_text()) + "ac dec 100", 1)
     text = header(f"gain_core ac, {corner}, code {code}", corner, temp, seed=seed) + bench(vsup, code, temp) + control
     output = run(name, text)
@@ -353,7 +360,7 @@ def offset_run(offset, corner="tt"):
 
 
 # lower units of each series Md, in triode as parts of one long device
-LOWER_MD = r"xmd1[pn]_[23]|xmd2[pn]_[2356]"
+LOWER_MD = r"xmd[12][pn]_[24]"
 
 
 def headroom(corner="ss", code=8):
@@ -379,6 +386,27 @@ def summary(name, values):
             f"dc diff {values['off1_mv']:+5.1f} {values['off2_mv']:+5.1f} mV  idd {values['idd_ua']:6.1f} uA")
 
 
+def trim(corner, target_mhz=1000.0, seed=None):
+    """Lowest code that reaches the target at the corner's process, 1.2 V and 27 C."""
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if ac(corner, middle, 27, seed=seed, supply=1.2)["bw_mhz"] >= target_mhz:
+            high = middle
+        else:
+            low = middle + 1
+    return low
+
+
+def trimmed(corner, seed=None):
+    """The corner's part at its trimmed code, at its own supply over temperature."""
+    code = trim(corner, seed=seed)
+    rows = {temp: ac(corner, code, temp, seed=seed) for temp in (-20, 27, 85)}
+    bandwidths = [row["bw_mhz"] for row in rows.values()]
+    drift = (max(bandwidths) - min(bandwidths)) / rows[27]["bw_mhz"] * 100
+    return code, rows, drift
+
+
 def mismatch(corner, code, temp=None, samples=10):
     """Offsets and stage peaking over fixed seeds 1 to samples."""
     rows = [ac(corner, code, temp, seed=seed) for seed in range(1, samples + 1)]
@@ -396,10 +424,15 @@ def mismatch(corner, code, temp=None, samples=10):
 
 
 if __name__ == "__main__" and sys.argv[1] == "suite":
-    for corner, code in (("tt", 0), ("tt", 8), ("tt", 15), ("ss", 15), ("ff", 2), ("fl", 2)):
+    for corner, code in (("tt", 0), ("tt", 15)):
         for temp in (-20, 27, 85):
             print(summary(f"{corner} code {code} {temp} C", ac(corner, code, temp)), flush=True)
-    for corner, code in (("ss", 15), ("ff", 2), ("fl", 2), ("tt", 8)):
+    for corner in ("tt", "ss", "ff", "fl"):
+        code, rows, drift = trimmed(corner)
+        for temp, values in rows.items():
+            print(summary(f"{corner} trimmed {code} {temp} C", values), flush=True)
+        print(f"{corner} trimmed {code}: bandwidth drift {drift:.1f} %", flush=True)
+    for corner, code in (("ss", 15), ("ff", 8), ("fl", 8), ("ff", 0), ("tt", 11)):
         rows, nodes, values = headroom(corner, code)
         print(f"headroom {corner} code {code}: least margins")
         for row in rows[:8]:
@@ -418,6 +451,11 @@ if __name__ == "__main__":
     temp = float(sys.argv[4]) if len(sys.argv) > 4 else None
     if what == "ac":
         print(summary(f"{corner} code {code}", ac(corner, code, temp)))
+    elif what == "trimmed":
+        code, rows, drift = trimmed(corner)
+        for temp, values in rows.items():
+            print(summary(f"{corner} code {code} {temp} C", values))
+        print(f"drift {drift:.1f} %")
     elif what == "mc":
         mismatch(corner, code, temp)
     elif what == "op":
