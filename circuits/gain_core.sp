@@ -10,7 +10,7 @@
 
 * The tails sit at about VDsat (0.13 V at tt), where an L 0.26 mirror from the
 * vbn diode loses a quarter of its current. A replica of tail and pair half,
-* gated from vcm, sets vtail at the real tail VDS instead, so vbn is unused.
+* gated from vcm, sets vtail at the real tail VDS instead.
 
 * reference, 2 x the vbp diode, 20 uA
 xref_1    vtail vbp   vdd   vdd sg13_lv_pmos w=2u     l=0.5u  ng=1
@@ -68,7 +68,7 @@ xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
 xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
 xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
 
-* Gyrator resistor, about 6 kohm at code 8. Mr is three 6.2u/0.4u units, whose
+* Gyrator resistor, about 5 kohm at code 8. Mr is three 6.2u/0.4u units, whose
 * 7.4 um2 against the 8 um2 of Md hold their VT spread near 2 mV.
 xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
 xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
@@ -168,7 +168,7 @@ xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
 xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
 xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
 
-* gyrator resistor, about 7 kohm at code 8, AI gate capacitance only
+* gyrator resistor, about 9 kohm at code 8, AI gate capacitance only
 xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
 xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
 xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
