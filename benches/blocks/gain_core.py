@@ -2,8 +2,11 @@
 # ------------------------------------------------------------------------------
 # gain_core.py  block testbenches of the gain core
 # ------------------------------------------------------------------------------
-# Ideal sources stand in for the bias block here, so these runs judge the core
-# alone. Decks and logs go to build/blocks/gain_core.
+# Ideal currents into the reference diodes of the bias interface stand in for
+# the bias block, so these runs judge the core between its real input coupling
+# and output buffer. The trim is emulated as the lowest code that reaches
+# 1.0 GHz at 1.2 V and 27 C, without the peaking bound of the production trim.
+# Decks and logs go to build/blocks/gain_core.
 
 import math
 import os
