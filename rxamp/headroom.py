@@ -25,9 +25,7 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Devices out of saturation by design, as instance paths below xdut
 BY_DESIGN = {
     "xdut.xcore.xr[12][pn]_*": "gyrator resistor Mr, triode at zero VDS",
-    "xdut.xcore.xmd1[pn]_[23]": "lower units of a series Md, triode as in one long device",
-    "xdut.xcore.xmd2[pn]_[2356]": "lower units of a series Md, triode as in one long device",
-    "xdut.xcore.xneut*": "neutralization capacitor, drain tied to source",
+    "xdut.xcore.xmd[12][pn]_[24]": "lower unit of a series Md chain, triode as in one long device",
     "xdut.xcore.xpu*": "power-down clamp, off",
     "xdut.xcore.xpd*": "power-down clamp, off",
     "xdut.x*.xs[np]*": "settle switch, off after the window",

@@ -28,11 +28,12 @@ def test_mr_is_excused_and_the_tail_is_not():
 
 
 def test_only_the_lower_md_units_are_excused():
-    assert headroom.by_design("xdut.xcore.xmd1p_3")
-    assert headroom.by_design("xdut.xcore.xmd2n_6")
+    assert headroom.by_design("xdut.xcore.xmd1p_2")
+    assert headroom.by_design("xdut.xcore.xmd2n_4")
     assert headroom.by_design("xdut.xcore.xmd1p_1") is None
-    assert headroom.by_design("xdut.xcore.xmd2n_4") is None
+    assert headroom.by_design("xdut.xcore.xmd2n_3") is None
     assert headroom.by_design("xdut.xcore.xsrc1p") is None
+    assert headroom.by_design("xdut.xcore.xfix1p") is None
 
 
 def test_margin_uses_magnitudes_for_pmos():
