@@ -50,8 +50,8 @@ xisop     outp    vdd     vss     isolbox   w=9u    l=9u
 xison     outn    vdd     vss     isolbox   w=9u    l=9u
 
 * sinks, 15 fingers of the 5 um vbn reference diode for 150 uA
-xsp       outp    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
-xsn       outn    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
+xsinkp    outp    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
+xsinkn    outn    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -36,6 +36,12 @@ def test_only_the_lower_md_units_are_excused():
     assert headroom.by_design("xdut.xcore.xfix1p") is None
 
 
+def test_buffer_sinks_are_judged_and_its_settle_switches_are_not():
+    assert headroom.by_design("xdut.xbuffer.xsinkp") is None
+    assert headroom.by_design("xdut.xbuffer.xsnp")
+    assert headroom.by_design("xdut.xbuffer.xspn")
+
+
 def test_margin_uses_magnitudes_for_pmos():
     text = "\n".join([
         "@n.xdut.xcore.xload.nsg13_lv_pmos[vds] = -0.500",
