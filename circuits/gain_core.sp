@@ -87,14 +87,14 @@ xcg1n     vdd   a1n   cap_cmim w=3.3u l=3.3u
 * the stage's differential offset. vtn stays in the port list but no sink
 * copies it here. Md is two chains of two units, k1 = 3.7.
 xsrc1p    vrg1p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xfix1p    vrg1p vfix  vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xfix1p    vrg1p vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
 xmd1p_1   vrg1p vrg1p m1pa  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1p_2   m1pa  vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1p_3   vrg1p vrg1p m1pb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1p_4   m1pb  vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 xsrc1n    vrg1n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xfix1n    vrg1n vfix  vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xfix1n    vrg1n vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
 xmd1n_1   vrg1n vrg1n m1na  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1n_2   m1na  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1n_3   vrg1n vrg1n m1nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
@@ -104,10 +104,11 @@ xmd1n_4   m1nb  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 * R fell as 1/s(code) while g_mp rose as s^0.6, and the peaking at code 0 was
 * 1 dB above code 15. With 0.7 uA added, R falls as s^0.6 over the codes.
 * The copy is cascoded from vcm, near the VDS of the vbn diode. Bare at
-* 0.8 V it gave 40 % more at ff and 85 C.
+* 0.8 V it gave 40 % more at ff and 85 C. The PMOS mirror is kept at L = 1 um
+* so its 0.7 pF of gate settles within 20 ns of pd falling.
 xfixc     vfix  vcm   fixs  vss sg13_lv_nmos w=5u     l=0.26u ng=1
 xfixn     fixs  vbn   vss   vss sg13_lv_nmos w=5u     l=0.26u ng=1
-xfixd     vfix  vfix  vdd   vdd sg13_lv_pmos w=56u    l=2u    ng=14
+xfixd     vfix  vfix  vdd   vdd sg13_lv_pmos w=28u    l=1u    ng=14
 
 * ------------------------------------------------------------------------------
 * Interstage coupling
@@ -180,14 +181,14 @@ xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
 
 * resistor reference, as in stage 1, k2 = 2.9
 xsrc2p    vrg2p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xfix2p    vrg2p vfix  vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xfix2p    vrg2p vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
 xmd2p_1   vrg2p vrg2p m2pa  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2p_2   m2pa  vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2p_3   vrg2p vrg2p m2pb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2p_4   m2pb  vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 xsrc2n    vrg2n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xfix2n    vrg2n vfix  vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xfix2n    vrg2n vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
 xmd2n_1   vrg2n vrg2n m2na  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2n_2   m2na  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2n_3   vrg2n vrg2n m2nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
