@@ -10,7 +10,7 @@
 
 * The tails sit at about VDsat (0.13 V at tt), where an L 0.26 mirror from the
 * vbn diode loses a quarter of its current. A replica of tail and pair half,
-* gated from vcm, sets vtail at the real tail VDS instead, so vbn is unused.
+* gated from vcm, sets vtail at the real tail VDS instead.
 
 * reference, 2 x the vbp diode, 20 uA
 xref_1    vtail vbp   vdd   vdd sg13_lv_pmos w=2u     l=0.5u  ng=1
@@ -26,7 +26,7 @@ xrtail    rtail vtail vss   vss sg13_lv_nmos w=10.6u  l=0.26u ng=2
 * Stage 1
 * ------------------------------------------------------------------------------
 
-* tail, 600 uA, gm/ID 19.5 at 2.0 uA/um, L 0.26
+* tail, 600 uA x s(code), gm/ID 19.5 at 2.0 uA/um, L 0.26
 xtail1_1  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail1_2  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail1_3  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
@@ -44,65 +44,80 @@ xpair1n_2 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 xpair1n_3 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 xpair1n_4 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 
-* Neutralization devices have drain and source tied, so they carry no current
-* and show two overlaps. Width 0.43 x pair matches cgdol 0.44 fF/um of the
-* pair against 1.02 fF/um gate to drain and source.
-xneut1p_1 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1p_2 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1p_3 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1p_4 x1p   inp   x1p   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1n_1 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1n_2 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1n_3 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
-xneut1n_4 x1n   inn   x1n   vss sg13_lv_nmos w=6.2u   l=0.13u ng=3
+* Neutralization by MIM from each gate to the opposite drain, 25 fF against
+* the pair's Cgd of 0.44 fF/um. MOS devices with drain and source tied put
+* their junctions on the output and cost 6 % of bandwidth.
+xneut1p_1 x1p   inp   cap_cmim w=4.1u l=4.1u
+xneut1n_1 x1n   inn   cap_cmim w=4.1u l=4.1u
 
-* active inductor, 75 uA at gm/ID 9, 13.1 uA/um, L 0.13
+* active inductor, 68 uA x s(code) at gm/ID 9, L 0.13
 xai1p_1   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1p_2   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_1   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_2   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 
-* Bleed carries three quarters of the branch (225 uA, 22.5 x the vbp diode).
-* Its error moves the inductor current three times over.
-xbleed1p_1 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1p_2 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1p_3 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1p_4 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1n_1 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
-xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.25u l=0.5u  ng=5
+* Bleed carries 77 % of the branch (232 uA x s(code), 23.2 x the vbp diode),
+* which sets the gain against g_mp. Its error moves the inductor current
+* 3.4 times over.
+xbleed1p_1 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1p_2 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1p_3 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1p_4 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1n_1 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
 
-* gyrator resistor, k1 = 2.33, 5.0 kohm at code 8
-xr1p_1    x1p   vrg1  a1p   vss sg13_lv_nmos w=7u     l=0.26u ng=2
-xr1p_2    x1p   vrg1  a1p   vss sg13_lv_nmos w=7u     l=0.26u ng=2
-xr1n_1    x1n   vrg1  a1n   vss sg13_lv_nmos w=7u     l=0.26u ng=2
-xr1n_2    x1n   vrg1  a1n   vss sg13_lv_nmos w=7u     l=0.26u ng=2
+* Gyrator resistor, about 5 kohm at code 8. Mr is three 6.2u/0.4u units, whose
+* 7.4 um2 against the 8 um2 of Md hold their VT spread near 2 mV.
+xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
 
 * added gate capacitance, 16 fF MIM to vdd
 xcg1p     vdd   a1p   cap_cmim w=3.3u l=3.3u
 xcg1n     vdd   a1n   cap_cmim w=3.3u l=3.3u
 
-* resistor reference, Md1 at gm/ID 24, 0.8 uA/um, L 0.26
-xsrc1     vrg1  vtp   vdd   vdd sg13_lv_pmos w=12u    l=0.5u  ng=2
-xmd1_1    vrg1  vrg1  cm1   vss sg13_lv_nmos w=3u     l=0.26u ng=1
-xmd1_2    vrg1  vrg1  cm1   vss sg13_lv_nmos w=3u     l=0.26u ng=1
-xsense1p  x1p   cm1   vss   rppd w=0.5u l=192u
-xsense1n  x1n   cm1   vss   rppd w=0.5u l=192u
+* Resistor reference, one a side. Each side copies I_R 1:1 from the vtp diode
+* into its own Md, whose source is that side's output, so Md returns its
+* current to the node that Mr sees and R follows neither a sense network nor
+* the stage's differential offset. vtn stays in the port list but no sink
+* copies it here. Md is two chains of two units, k1 = 3.7.
+xsrc1p    vrg1p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xfix1p    vrg1p vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
+xmd1p_1   vrg1p vrg1p m1pa  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1p_2   m1pa  vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1p_3   vrg1p vrg1p m1pb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1p_4   m1pb  vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
-* The sink is cascoded from vcm to hold its VDS near the vtn diode. Left bare
-* at the 0.6 V output level it sank 14 % extra, a 45 mV offset across the
-* sense resistors.
-xcasc1    cm1   vcm   sink1 vss sg13_lv_nmos w=4u     l=0.5u  ng=1
-xsink1    sink1 vtn   vss   vss sg13_lv_nmos w=2u     l=1u    ng=1
+xsrc1n    vrg1n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xfix1n    vrg1n vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
+xmd1n_1   vrg1n vrg1n m1na  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1n_2   m1na  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1n_3   vrg1n vrg1n m1nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd1n_4   m1nb  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+
+* Untrimmed part of the Md current, 0.7 uA from a vbn copy. With I_R alone,
+* R fell as 1/s(code) while g_mp rose as s^0.6, and the peaking at code 0 was
+* 1 dB above code 15. With 0.7 uA added, R falls as s^0.6 over the codes.
+* The copy is cascoded from vcm, near the VDS of the vbn diode. Bare at
+* 0.8 V it gave 40 % more at ff and 85 C. The PMOS mirror is kept at L = 1 um
+* so its 0.7 pF of gate settles within 20 ns of pd falling.
+xfixc     vfix  vcm   fixs  vss sg13_lv_nmos w=5u     l=0.26u ng=1
+xfixn     fixs  vbn   vss   vss sg13_lv_nmos w=5u     l=0.26u ng=1
+xfixd     vfix  vfix  vdd   vdd sg13_lv_pmos w=28u    l=1u    ng=14
 
 * ------------------------------------------------------------------------------
 * Interstage coupling
 * ------------------------------------------------------------------------------
 
-* 1 pF, bottom plate on stage 1
-xcc2p     g2p   x1p   cap_cmim w=25.8u l=25.8u
-xcc2n     g2n   x1n   cap_cmim w=25.8u l=25.8u
+* 1.2 pF, bottom plate on stage 1. Against 75 fF of stage 2 input it loses
+* 0.5 dB, and each further 0.2 pF gives back 0.1 dB for 0.7 % of bandwidth.
+xcc2p     g2p   x1p   cap_cmim w=28.3u l=28.3u
+xcc2n     g2n   x1n   cap_cmim w=28.3u l=28.3u
 
 * 40 kohm bias
 xrb2p     g2p   vcm   vss   rppd w=0.5u l=77u
@@ -118,7 +133,7 @@ xsp2n     g2n   settleb vcm vdd sg13_lv_pmos w=2u     l=0.13u ng=1
 * Stage 2
 * ------------------------------------------------------------------------------
 
-* tail, 400 uA, gm/ID 19.5
+* tail, 400 uA x s(code), gm/ID 19.5
 xtail2_1  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail2_2  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail2_3  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
@@ -134,46 +149,50 @@ xpair2n_2 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
 xpair2n_3 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
 xpair2n_4 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
 
-* neutralization, 0.43 x pair
-xneut2p_1 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2p_2 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2p_3 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2p_4 outp  g2p   outp  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2n_1 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2n_2 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2n_3 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
-xneut2n_4 outn  g2n   outn  vss sg13_lv_nmos w=4.2u   l=0.13u ng=2
+* neutralization, 17 fF MIM
+xneut2p_1 outp  g2p   cap_cmim w=3.35u l=3.35u
+xneut2n_1 outn  g2n   cap_cmim w=3.35u l=3.35u
 
-* active inductor, 50 uA at gm/ID 9
+* active inductor, 45 uA x s(code) at gm/ID 9
 xai2p_1   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2p_2   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_1   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_2   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 
-* bleed, 150 uA, 15 x the vbp diode
-xbleed2p_1 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2p_2 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2p_3 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2p_4 outp vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2n_1 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
-xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.5u   l=0.5u  ng=3
+* bleed, 155 uA x s(code), 15.5 x the vbp diode
+xbleed2p_1 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2p_2 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2p_3 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2p_4 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2n_1 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
 
-* gyrator resistor, k2 = 1.5, 6.7 kohm at code 8, gate capacitance of AI only
-xr2p_1    outp  vrg2  a2p   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
-xr2p_2    outp  vrg2  a2p   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
-xr2n_1    outn  vrg2  a2n   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
-xr2n_2    outn  vrg2  a2n   vss sg13_lv_nmos w=4.5u   l=0.26u ng=1
+* gyrator resistor, about 9 kohm at code 8, AI gate capacitance only
+xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
 
-* resistor reference
-xsrc2     vrg2  vtp   vdd   vdd sg13_lv_pmos w=12u    l=0.5u  ng=2
-xmd2_1    vrg2  vrg2  cm2   vss sg13_lv_nmos w=3u     l=0.26u ng=1
-xmd2_2    vrg2  vrg2  cm2   vss sg13_lv_nmos w=3u     l=0.26u ng=1
-xsense2p  outp  cm2   vss   rppd w=0.5u l=192u
-xsense2n  outn  cm2   vss   rppd w=0.5u l=192u
-xcasc2    cm2   vcm   sink2 vss sg13_lv_nmos w=4u     l=0.5u  ng=1
-xsink2    sink2 vtn   vss   vss sg13_lv_nmos w=2u     l=1u    ng=1
+* resistor reference, as in stage 1, k2 = 2.9
+xsrc2p    vrg2p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xfix2p    vrg2p vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
+xmd2p_1   vrg2p vrg2p m2pa  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_2   m2pa  vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_3   vrg2p vrg2p m2pb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2p_4   m2pb  vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+
+xsrc2n    vrg2n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
+xfix2n    vrg2n vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
+xmd2n_1   vrg2n vrg2n m2na  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_2   m2na  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_3   vrg2n vrg2n m2nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+xmd2n_4   m2nb  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
@@ -184,10 +203,13 @@ xpu1p     a1p   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xpu1n     a1n   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xpu2p     a2p   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xpu2n     a2n   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xpufix    vfix  pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 
-* vrg and vtail to vss
-xpd1      vrg1  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
-xpd2      vrg2  pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+* Mr gates and vtail to vss, the untrimmed source gate to vdd
+xpd1p     vrg1p pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpd1n     vrg1n pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpd2p     vrg2p pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xpd2n     vrg2n pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 xpdt      vtail pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 
 * ------------------------------------------------------------------------------
@@ -195,10 +217,14 @@ xpdt      vtail pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 * ------------------------------------------------------------------------------
 
 * MIM bottom plates, 1 %
-xbp_x1p   x1p   vss   cparasitic c=10f
-xbp_x1n   x1n   vss   cparasitic c=10f
+xbp_x1p   x1p   vss   cparasitic c=12f
+xbp_x1n   x1n   vss   cparasitic c=12f
 xbp_a1p   a1p   vss   cparasitic c=0.16f
 xbp_a1n   a1n   vss   cparasitic c=0.16f
+xbp_inp   inp   vss   cparasitic c=0.25f
+xbp_inn   inn   vss   cparasitic c=0.25f
+xbp_g2p   g2p   vss   cparasitic c=0.17f
+xbp_g2n   g2n   vss   cparasitic c=0.17f
 
 * routing
 xw_x1p    x1p   vss   cparasitic c=5f
@@ -211,12 +237,13 @@ xw_a1p    a1p   vss   cparasitic c=2f
 xw_a1n    a1n   vss   cparasitic c=2f
 xw_a2p    a2p   vss   cparasitic c=2f
 xw_a2n    a2n   vss   cparasitic c=2f
-xw_vrg1   vrg1  vss   cparasitic c=3f
-xw_vrg2   vrg2  vss   cparasitic c=3f
-xw_cm1    cm1   vss   cparasitic c=2f
-xw_cm2    cm2   vss   cparasitic c=2f
+xw_vrg1p  vrg1p vss   cparasitic c=2f
+xw_vrg1n  vrg1n vss   cparasitic c=2f
+xw_vrg2p  vrg2p vss   cparasitic c=2f
+xw_vrg2n  vrg2n vss   cparasitic c=2f
 xw_tail1  tail1 vss   cparasitic c=3f
 xw_tail2  tail2 vss   cparasitic c=3f
 xw_vtail  vtail vss   cparasitic c=5f
+xw_vfix   vfix  vss   cparasitic c=4f
 
 .ends gain_core
