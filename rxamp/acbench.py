@@ -6,6 +6,7 @@
 import dataclasses
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -15,10 +16,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "rxamp.sp"
 CELLS = ("bias", "input_coupling", "gain_core", "output_buffer")
 
-# Stage output nodes and the Md source (sense node) of each stage
+# Stage outputs and the Mr units of each side. Each Md has its source on its
+# own side's output, so the offset between them is nil by construction and the
+# bench reports each side's resistance instead.
 STAGES = {
-    "stage 1": ("xdut.xcore.x1p", "xdut.xcore.x1n", "xdut.xcore.cm1"),
-    "stage 2": ("xdut.corep", "xdut.coren", "xdut.xcore.cm2"),
+    "stage 1": (("xdut.xcore.x1p", "xdut.xcore.x1n"), ("xr1p_", "xr1n_")),
+    "stage 2": (("xdut.corep", "xdut.coren"), ("xr2p_", "xr2n_")),
 }
 
 SOURCE_OHMS = 50
@@ -36,6 +39,11 @@ class Response:
     peaking_db: float
     levels: dict
 
+    def resistance_spread(self):
+        """Largest |ln(R_plus / R_minus)| over the stages."""
+        import math
+        return max(abs(math.log(plus / minus)) for _, plus, minus in self.levels.values())
+
 
 def typical_header():
     """Model lines of the typical corner, for runs made outside a sign-off run."""
@@ -48,11 +56,25 @@ def cell_netlist():
     return "".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS)
 
 
-def deck(header, netlist, code, temperature, supply):
+def resistor_units(netlist_text):
+    """Mr instances of each stage and side, from the core's netlist."""
+    names = re.findall(r"^(xr[12][pn]_\w+)\s", netlist_text, re.M | re.I)
+    units = {}
+    for stage, (_, prefixes) in STAGES.items():
+        units[stage] = tuple(sorted(name.lower() for name in names if name.lower().startswith(prefix))
+                             for prefix in prefixes)
+        if not all(units[stage]):
+            raise BenchError(f"no Mr units of {stage} in the netlist")
+    return units
+
+
+def deck(header, netlist, code, temperature, supply, units):
     if not 0 <= code <= 15:
         raise BenchError(f"trim code {code} out of range")
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    probes = " ".join(f"v({node})" for nodes in STAGES.values() for node in nodes)
+    probes = " ".join(f"v({node})" for nodes, _ in STAGES.values() for node in nodes)
+    conductances = [f"@n.xdut.xcore.{name}.nsg13_lv_nmos[gds]"
+                    for sides in units.values() for side in sides for name in side]
     lines = [f"* rxamp small signal, code {code}, {temperature} C, {supply} V",
              f".include {header}",
              f".include {netlist}",
@@ -71,6 +93,7 @@ def deck(header, netlist, code, temperature, supply):
               ".control",
               "op",
               f"wrdata levels.txt {probes}",
+              *[f"print {vector}" for vector in conductances],
               "ac dec 40 10meg 20g",
               "let gain = vdb(outp,outn)",
               "wrdata ac.txt gain",
@@ -90,7 +113,9 @@ def run(folder, header_text, netlist_text, code, temperature, supply):
         shutil.copy(init, folder / ".spiceinit")
         with open(folder / ".spiceinit", "a") as handle:
             handle.write("set num_threads=1\n")
-    (folder / "ac.sp").write_text(deck(folder / "header.spice", folder / "cells.spice", code, temperature, supply))
+    units = resistor_units(netlist_text)
+    (folder / "ac.sp").write_text(deck(folder / "header.spice", folder / "cells.spice", code, temperature, supply,
+                                       units))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     done = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, env=environment,
                           capture_output=True, text=True, timeout=900)
@@ -103,14 +128,30 @@ def run(folder, header_text, netlist_text, code, temperature, supply):
     return Response(measure.value_at(frequency, gain, 100e6),
                     measure.bandwidth(frequency, gain),
                     measure.peaking(frequency, gain),
-                    read_levels(folder / "levels.txt"))
+                    read_levels(folder / "levels.txt", done.stdout, units))
 
 
-def read_levels(path):
-    columns = measure.read_columns(path, 2 * sum(len(nodes) for nodes in STAGES.values()), least_rows=1)
+def read_levels(path, printed, units):
+    """Output common mode and each side's Mr resistance, per stage."""
+    columns = measure.read_columns(path, 2 * sum(len(nodes) for nodes, _ in STAGES.values()), least_rows=1)
     values = iter(float(column[0]) for column in columns[1::2])
+    conductance = {}
+    for match in re.finditer(r"^@n\.xdut\.xcore\.(\w+)\.nsg13_lv_nmos\[gds\]\s*=\s*(\S+)", printed, re.M):
+        try:
+            conductance[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise BenchError(f"unreadable conductance {match[0]}") from None
     levels = {}
-    for stage, nodes in STAGES.items():
-        plus, minus, sense = (next(values) for _ in nodes)
-        levels[stage] = ((plus + minus) / 2, sense)
+    for stage, (nodes, _) in STAGES.items():
+        plus, minus = (next(values) for _ in nodes)
+        resistances = []
+        for side in units[stage]:
+            try:
+                total = sum(conductance[name] for name in side)
+            except KeyError as missing:
+                raise BenchError(f"no conductance printed for {missing}") from None
+            if total <= 0:
+                raise BenchError(f"{stage}: Mr conductance {total} is not positive")
+            resistances.append(1 / total)
+        levels[stage] = ((plus + minus) / 2, *resistances)
     return levels

@@ -9,6 +9,7 @@ the tester. The code is held and the part is measured at the corner's supply at
 $SIGNOFF_DIR and $SIGNOFF_VDD set.
 """
 
+import math
 import os
 import pathlib
 import sys
@@ -48,9 +49,9 @@ def main():
         response = results[temperature]
         print(f"held code {choice.code} at {temperature} C: gain {response.gain_db:.2f} dB, "
               f"bandwidth {response.bandwidth_hz / 1e6:.1f} MHz, peaking {response.peaking_db:.2f} dB")
-        for stage, (output, source) in response.levels.items():
-            print(f"  {stage}: output level {output * 1e3:.1f} mV, Md source {source * 1e3:.1f} mV, "
-                  f"offset {(output - source) * 1e3:+.2f} mV")
+        for stage, (output, plus, minus) in response.levels.items():
+            print(f"  {stage}: output level {output * 1e3:.1f} mV, Mr {plus / 1e3:.2f} and {minus / 1e3:.2f} kohm, "
+                  f"ln R spread {abs(math.log(plus / minus)) * 100:.1f} %")
 
     # Figures
     drift = measure.drift_percent({temperature: result.bandwidth_hz for temperature, result in results.items()})

@@ -96,7 +96,7 @@ def run_crossing(name):
     held = acbench.run(folder / "held", header, acbench.cell_netlist(), choice.code, temperature, supply)
     result.update(code=choice.code, qualified=choice.qualified, gain_db=held.gain_db,
                   bw_mhz=held.bandwidth_hz / 1e6, peaking_db=held.peaking_db,
-                  offset_mv=max(abs(output - source) for output, source in held.levels.values()) * 1e3)
+                  r_spread_pct=held.resistance_spread() * 100)
 
     # decks with the crossing's supply and temperature
     deck_header = f".param vdd={supply}\n.temp {temperature}\n{header}{cells}"
@@ -129,7 +129,7 @@ def main(argv=None):
         raise CrossingError(f"unknown crossings {unknown}")
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         results = dict(pool.map(run_crossing, names))
-    columns = ("code", "qualified", "gain_db", "bw_mhz", "peaking_db", "offset_mv", "startup_ua",
+    columns = ("code", "qualified", "gain_db", "bw_mhz", "peaking_db", "r_spread_pct", "startup_ua",
                "phase_margin_deg", "headroom_mv", "headroom_device")
     lines = ["crossing," + ",".join(columns)]
     for name in names:
