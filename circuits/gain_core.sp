@@ -44,11 +44,12 @@ xpair1n_2 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 xpair1n_3 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 xpair1n_4 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
 
-* Neutralization by MIM from each gate to the opposite drain, 25 fF against
-* the pair's Cgd of 0.44 fF/um. MOS devices with drain and source tied put
-* their junctions on the output and cost 6 % of bandwidth.
-xneut1p_1 x1p   inp   cap_cmim w=4.1u l=4.1u
-xneut1n_1 x1n   inn   cap_cmim w=4.1u l=4.1u
+* Neutralization by MIM from each gate to the opposite drain, 21 fF against
+* the pair's Cgd of 0.44 fF/um (25 fF). The full 25 fF gave 1.3 % less
+* bandwidth for 0.06 dB more gain. MOS devices with drain and source tied
+* put their junctions on the output and cost 6 % of bandwidth.
+xneut1p_1 x1p   inp   cap_cmim w=3.67u l=3.67u
+xneut1n_1 x1n   inn   cap_cmim w=3.67u l=3.67u
 
 * active inductor, 68 uA x s(code) at gm/ID 9, L 0.13
 xai1p_1   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
@@ -56,17 +57,19 @@ xai1p_2   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_1   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_2   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 
-* Bleed carries 77 % of the branch (232 uA x s(code), 23.2 x the vbp diode),
+* Bleed carries 76 % of the branch (229 uA x s(code), 22.9 x the vbp diode),
 * which sets the gain against g_mp. Its error moves the inductor current
-* 3.4 times over.
-xbleed1p_1 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
-xbleed1p_2 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
-xbleed1p_3 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
-xbleed1p_4 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
-xbleed1n_1 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
-xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
-xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
-xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.6u  l=0.5u  ng=5
+* 3.2 times over. Each point of share trades about 2.3 % of bandwidth for
+* 0.27 dB of gain and 0.09 dB of peaking. An even finger count puts the
+* drains inside, with 14 % less junction on the output than ng=5.
+xbleed1p_1 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1p_2 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1p_3 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1p_4 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1n_1 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
 
 * Gyrator resistor, about 5 kohm at code 8. Mr is three 6.2u/0.4u units, whose
 * 7.4 um2 against the 8 um2 of Md hold their VT spread near 2 mV.
@@ -114,10 +117,10 @@ xfixd     vfix  vfix  vdd   vdd sg13_lv_pmos w=28u    l=1u    ng=14
 * Interstage coupling
 * ------------------------------------------------------------------------------
 
-* 1.2 pF, bottom plate on stage 1. Against 75 fF of stage 2 input it loses
-* 0.5 dB, and each further 0.2 pF gives back 0.1 dB for 0.7 % of bandwidth.
-xcc2p     g2p   x1p   cap_cmim w=28.3u l=28.3u
-xcc2n     g2n   x1n   cap_cmim w=28.3u l=28.3u
+* 1.0 pF, bottom plate on stage 1. Against 82 fF of stage 2 input it loses
+* 0.6 dB. 1.2 pF gave back 0.1 dB for 0.7 % of bandwidth.
+xcc2p     g2p   x1p   cap_cmim w=25.8u l=25.8u
+xcc2n     g2n   x1n   cap_cmim w=25.8u l=25.8u
 
 * 40 kohm bias
 xrb2p     g2p   vcm   vss   rppd w=0.5u l=77u
@@ -139,19 +142,23 @@ xtail2_2  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail2_3  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail2_4  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 
-* pair, gm/ID 16 at 5.1 uA/um
-xpair2p_1 outn  g2p   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
-xpair2p_2 outn  g2p   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
-xpair2p_3 outn  g2p   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
-xpair2p_4 outn  g2p   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
-xpair2n_1 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
-xpair2n_2 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
-xpair2n_3 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
-xpair2n_4 outp  g2n   tail2 vss sg13_lv_nmos w=9.6u   l=0.13u ng=4
+* Pair, 14 % denser than stage 1. Against 9.6u units it loads stage 1 with
+* less capacitance and gave 1.1 % more bandwidth and 0.05 dB more gain, but
+* its higher VGS leaves tail 2 about 8 mV below tail 1.
+xpair2p_1 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
+xpair2p_2 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
+xpair2p_3 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
+xpair2p_4 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
+xpair2n_1 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
+xpair2n_2 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
+xpair2n_3 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
+xpair2n_4 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
 
-* neutralization, 17 fF MIM
-xneut2p_1 outp  g2p   cap_cmim w=3.35u l=3.35u
-xneut2n_1 outn  g2n   cap_cmim w=3.35u l=3.35u
+* Neutralization, 17 fF MIM against the pair's 15 fF of Cgd. Against an
+* exact match it gave 0.9 % more bandwidth and 0.04 dB more gain for
+* 0.07 dB more peaking.
+xneut2p_1 outp  g2p   cap_cmim w=3.31u l=3.31u
+xneut2n_1 outn  g2n   cap_cmim w=3.31u l=3.31u
 
 * active inductor, 45 uA x s(code) at gm/ID 9
 xai2p_1   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
@@ -159,25 +166,27 @@ xai2p_2   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_1   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_2   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 
-* bleed, 155 uA x s(code), 15.5 x the vbp diode
-xbleed2p_1 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
-xbleed2p_2 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
-xbleed2p_3 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
-xbleed2p_4 outp vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
-xbleed2n_1 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
-xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
-xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
-xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.73u  l=0.5u  ng=3
+* bleed, 153 uA x s(code), 15.3 x the vbp diode, 76 % as in stage 1
+xbleed2p_1 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2p_2 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2p_3 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2p_4 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2n_1 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
 
-* gyrator resistor, about 9 kohm at code 8, AI gate capacitance only
-xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
-xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
-xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
-xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
-xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
-xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
-xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
-xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.6u   l=0.4u  ng=1
+* Gyrator resistor, about 8.3 kohm at code 8, AI gate capacitance only.
+* Widened from 3.6u with the bleed share, to hold the peaking at code 0
+* and -20 C near 0.6 dB.
+xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
+xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
+xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
+xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
+xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
+xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
+xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
+xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
 
 * resistor reference, as in stage 1, k2 = 2.9
 xsrc2p    vrg2p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
@@ -217,8 +226,8 @@ xpdt      vtail pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 * ------------------------------------------------------------------------------
 
 * MIM bottom plates, 1 %
-xbp_x1p   x1p   vss   cparasitic c=12f
-xbp_x1n   x1n   vss   cparasitic c=12f
+xbp_x1p   x1p   vss   cparasitic c=10f
+xbp_x1n   x1n   vss   cparasitic c=10f
 xbp_a1p   a1p   vss   cparasitic c=0.16f
 xbp_a1n   a1n   vss   cparasitic c=0.16f
 xbp_inp   inp   vss   cparasitic c=0.25f
