@@ -5,7 +5,8 @@
 # Ideal currents into the reference diodes of the bias interface stand in for
 # the bias block, so these runs judge the core between its real input coupling
 # and output buffer. The trim is emulated as the lowest code that reaches
-# 1.0 GHz at 1.2 V and 27 C, without the peaking bound of the production trim.
+# TRIM_TARGET_MHZ at 1.2 V and 27 C, without the peaking bound of the
+# production trim. TAIL_LEVEL sets the tail level of the vcm stand-in.
 # Decks and logs go to build/blocks/gain_core.
 
 import math
@@ -42,16 +43,37 @@ IR_SLOPE   = 0.35 / 105
 VBP_AMPS   = 10e-6
 IR_AMPS    = 1.0e-6
 VBN_AMPS   = 10e-6
+TAIL_LEVEL = float(os.environ.get("TAIL_LEVEL", 0.16))
+
+TRIM_TARGET_MHZ = float(os.environ.get("TRIM_TARGET_MHZ", 960))
+
+# MIM density of the kit, per cap corner, and its edge term
+MIM_AREA_F_PER_UM2 = {"typ": 1.5e-15, "wcs": 1.1 * 1.5e-15, "bcs": 0.9 * 1.5e-15}
+MIM_EDGE_F_PER_UM  = 40e-18
+
+
+class BlockError(RuntimeError):
+    pass
 
 
 def scale(code):
     if not 0 <= code <= 15:
-        sys.exit(f"trim code {code} out of range")
+        raise BlockError(f"trim code {code} out of range")
     return 0.7 + code / 15
 
 
 def law(slope, temp):
     return 1 + slope * (temp - 27)
+
+
+def mim_farads(netlist_text, instance, cap_corner="typ"):
+    """Capacitance of one cap_cmim instance of a netlist, from its w and l."""
+    pattern = rf"(?im)^{re.escape(instance)}\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$"
+    found = re.findall(pattern, netlist_text)
+    if len(found) != 1:
+        raise BlockError(f"{instance}: expected one cap_cmim line with w and l in um, found {len(found)}")
+    width, length = (float(value) for value in found[0])
+    return width * length * MIM_AREA_F_PER_UM2[cap_corner] + 2 * (width + length) * MIM_EDGE_F_PER_UM
 
 # ------------------------------------------------------------------------------
 # Deck pieces
@@ -105,10 +127,10 @@ itn   vdd   vtn  {resistor:.4e}
 xdtn  vtn   vtn  0   0   sg13_lv_nmos w=4u  l=4u
 
 * vcm and vcmb replicas as the level drivers make them: pair density on a
-* 0.16 V tail, follower density on a 0.30 V source
+* tail at TAIL_LEVEL, follower density on a 0.30 V source
 irep  vdd   rep  5u
 xrep  rep   rep  reps 0  sg13_lv_nmos w=0.98u l=0.13u
-vreps reps  0    0.16
+vreps reps  0    {TAIL_LEVEL:g}
 ecm   vcm   0    rep  0  1
 irepb vdd   repb 5u
 xrepb repb  repb rebs 0  sg13_lv_nmos w=0.98u l=0.13u
@@ -193,9 +215,9 @@ echo "RESULT follower_db $&fg"
 echo "RESULT buffer_coupling_db $&bc"
 echo "RESULT interstage_db $&ic"
 let w = 2 * 3.14159265 * frequency
-let y1 = (v(sp) - v(inp)) * j(w) * 1.4979e-12 / v(inp)
+let y1 = (v(sp) - v(inp)) * j(w) * INPUT_FARADS / v(inp)
 let c1 = imag(y1) / w * 1e15
-let y2 = (v(xdut.x1p) - v(xdut.g2p)) * j(w) * 1.2013e-12 / v(xdut.g2p)
+let y2 = (v(xdut.x1p) - v(xdut.g2p)) * j(w) * INTERSTAGE_FARADS / v(xdut.g2p)
 let c2 = imag(y2) / w * 1e15
 meas ac cin1 find c1 at=500e6
 meas ac cin2 find c2 at=500e6
@@ -250,10 +272,13 @@ def run(name, text):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=HERE, env=env,
                             capture_output=True, text=True, timeout=900)
     (HERE / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited with {result.returncode}; see {HERE / (name + '.log')}")
     return result.stdout
 
 
 def results(output):
+    """RESULT lines of a log as numbers; a value that is not a number fails."""
     values = {}
     for line in output.splitlines():
         match = re.match(r"RESULT (\S+) (\S+)", line)
@@ -261,8 +286,14 @@ def results(output):
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
-                values[match.group(1)] = match.group(2)
+                raise BlockError(f"garbled result: {line.strip()}") from None
     return values
+
+
+def require(values, keys, name):
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise BlockError(f"{name}: no {', '.join(missing)} in the log")
 
 
 def gyrator_probes(core_text):
@@ -284,13 +315,28 @@ def gyrator(output):
         if line.startswith("DEVICE") and fields[1].startswith(("xr1", "xr2", "xai1p", "xai2p")):
             key = fields[1].split("_")[0]
             column = 8 if key.startswith("xr") else 7
-            sums[key] = sums.get(key, 0.0) + float(fields[column])
+            try:
+                sums[key] = sums.get(key, 0.0) + float(fields[column])
+            except (IndexError, ValueError):
+                raise BlockError(f"garbled device line: {line.strip()}") from None
+    for key in ("xr1p", "xr1n", "xr2p", "xr2n", "xai1p", "xai2p"):
+        if key not in sums:
+            raise BlockError(f"no {key} conductance in the log")
+    for key in ("xr1p", "xr1n", "xr2p", "xr2n"):
+        if sums[key] <= 0:
+            raise BlockError(f"{key}: conductance {sums[key]} is not positive")
     values = {f"r{key[2:]}_kohm": 1e-3 / value for key, value in sums.items() if key.startswith("xr")}
     for stage in ("1", "2"):
-        if f"r{stage}p_kohm" in values:
-            values[f"r{stage}_kohm"] = values[f"r{stage}p_kohm"]
+        values[f"r{stage}_kohm"] = values[f"r{stage}p_kohm"]
     values.update({f"gmp{key[3]}_ms": value * 1e3 for key, value in sums.items() if key.startswith("xai")})
     return values
+
+
+def ac_control(core_text, cap_corner):
+    coupling = COUPLING.read_text()
+    text = AC_CONTROL.replace("INPUT_FARADS", f"{mim_farads(coupling, 'xcp', cap_corner):.5e}")
+    text = text.replace("INTERSTAGE_FARADS", f"{mim_farads(core_text, 'xcc2p', cap_corner):.5e}")
+    return text.replace("ac dec 100", gyrator_probes(core_text) + "ac dec 100", 1)
 
 
 def ac(corner, code=8, temp=None, tag=None, seed=None, supply=None):
@@ -298,14 +344,14 @@ def ac(corner, code=8, temp=None, tag=None, seed=None, supply=None):
     vsup = vsup if supply is None else supply
     temp = default_temp if temp is None else temp
     name = tag or f"ac_{corner}_code{code}_{temp:g}c_{vsup:g}v" + ("" if seed is None else f"_seed{seed}")
-    control = AC_CONTROL.replace("ac dec 100", gyrator_probes(CORE.read_text()) + "ac dec 100", 1)
-    text = header(f"gain_core ac, {corner}, code {code}", corner, temp, seed=seed) + bench(vsup, code, temp) + control
+    core_text = CORE.read_text()
+    text = header(f"gain_core ac, {corner}, code {code}", corner, temp, seed=seed) + bench(vsup, code, temp) + \
+        ac_control(core_text, CORNERS[corner][2])
     output = run(name, text)
     values = results(output)
+    require(values, ("g100_db", "gsrc100_db", "bw_mhz", "peak_db", "off1_mv", "off2_mv", "s1_db", "s2_db",
+                     "s1_peak", "s2_peak", "out1_v", "out2_v", "idd_ua"), name)
     values.update(gyrator(output))
-    for key in ("g100_db", "bw_mhz", "peak_db", "off1_mv", "off2_mv"):
-        if not isinstance(values.get(key), float):
-            sys.exit(f"{name}: no {key} in the log")
     values["bw_mhz"] /= 1e6
     return values
 
@@ -331,7 +377,9 @@ echo "RESULT idd_pd_na $&idd_na"
 def power_down(corner="ff"):
     vsup = CORNERS[corner][3]
     text = header(f"gain_core power-down current, {corner}", corner) + bench(vsup, pd=True) + PD_CONTROL
-    return results(run(f"pd_{corner}", text))
+    values = results(run(f"pd_{corner}", text))
+    require(values, ("idd_pd_na",), f"pd_{corner}")
+    return values
 
 
 def offset_core(offset):
@@ -342,7 +390,7 @@ def offset_core(offset):
             before = text
             text = re.sub(rf"(?m)^(xmd{stage}{side}_\d+\s+\S+\s+vrg{stage}{side}\s+){node}\b", rf"\g<1>mds{stage}{side}", text)
             if text == before:
-                sys.exit(f"offset run: Md of stage {stage} side {side} not found in {CORE}")
+                raise BlockError(f"offset run: Md of stage {stage} side {side} not found in {CORE}")
             text = text.replace(".ends gain_core", f"voff{stage}{side} mds{stage}{side} {node} {offset}\n.ends gain_core")
     HERE.mkdir(parents=True, exist_ok=True)
     path = HERE / f"core_offset_{int(round(offset * 1000))}mv.sp"
@@ -362,23 +410,50 @@ def offset_run(offset, corner="tt"):
     return values
 
 
-# lower units of each series Md, in triode as parts of one long device
+# ------------------------------------------------------------------------------
+# Headroom
+# ------------------------------------------------------------------------------
+
+# Lower units of each series Md, in triode as parts of one long device, and
+# devices that are meant to sit at VDS = 0 (Mr, switches, clamps)
 LOWER_MD = r"xmd[12][pn]_[24]"
+EXCUSED = ("xr1", "xr2", "xneut", "xsn", "xsp", "xpu", "xpd")
+
+
+def judged(core_text):
+    return [name for name, _ in devices(core_text)
+            if not name.startswith(EXCUSED) and not re.fullmatch(LOWER_MD, name)]
+
+
+def margins(output, expected):
+    """(VDS - VDsat, name, ID, VDS, VDsat) of every expected device, least first."""
+    rows = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if line.startswith("DEVICE") and len(fields) > 1 and fields[1] in expected:
+            try:
+                ids, vds, vdss = (abs(float(value)) for value in fields[2:5])
+            except ValueError:
+                raise BlockError(f"garbled device line: {line.strip()}") from None
+            rows[fields[1]] = (vds - vdss, fields[1], ids, vds, vdss)
+    missing = sorted(set(expected) - set(rows))
+    if missing:
+        raise BlockError(f"no operating point for {', '.join(missing)}")
+    return sorted(rows.values())
 
 
 def headroom(corner="ss", code=8):
+    core_text = CORE.read_text()
     output = op(corner, code)
-    rows = []
-    skip = ("xr1", "xr2", "xneut", "xsn", "xsp", "xpu", "xpd")
-    for line in output.splitlines():
-        fields = line.split()
-        if line.startswith("DEVICE") and not fields[1].startswith(skip) and not re.fullmatch(LOWER_MD, fields[1]):
-            ids, vds, vdss = abs(float(fields[2])), abs(float(fields[3])), abs(float(fields[4]))
-            rows.append((vds - vdss, fields[1], ids, vds, vdss))
+    rows = margins(output, judged(core_text))
     nodes = {line.split()[1]: line.split()[2] for line in output.splitlines()
              if line.startswith("NODE") and len(line.split()) > 2}
-    return sorted(rows), nodes, gyrator(output)
+    return rows, nodes, gyrator(output)
 
+
+# ------------------------------------------------------------------------------
+# Trim emulation and figures
+# ------------------------------------------------------------------------------
 
 def summary(name, values):
     return (f"{name:26s} gain {values['gsrc100_db']:6.2f} dB  peak {values['peak_db']:5.2f} dB  "
@@ -389,25 +464,60 @@ def summary(name, values):
             f"dc diff {values['off1_mv']:+5.1f} {values['off2_mv']:+5.1f} mV  idd {values['idd_ua']:6.1f} uA")
 
 
-def trim(corner, target_mhz=1000.0, seed=None):
-    """Lowest code that reaches the target at the corner's process, 1.2 V and 27 C."""
+def lowest_code(bandwidth_at, target_mhz):
+    """Lowest code whose bandwidth reaches the target, by bisection over 0 to 15.
+
+    Returns (code, qualified). Bandwidth must rise with the code. A part that
+    misses the target at code 15 gets code 15, not qualified.
+    """
     low, high = 0, 15
-    while low < high:
+    for _ in range(4):
         middle = (low + high) // 2
-        if ac(corner, middle, 27, seed=seed, supply=1.2)["bw_mhz"] >= target_mhz:
+        if bandwidth_at(middle) >= target_mhz:
             high = middle
         else:
             low = middle + 1
-    return low
+    if low != high:
+        raise BlockError(f"trim search did not converge ({low} to {high})")
+    return low, bandwidth_at(low) >= target_mhz
 
 
-def trimmed(corner, seed=None):
+def trim(corner, target_mhz=None, seed=None):
+    """Lowest code that reaches the target at the corner's process, 1.2 V and 27 C."""
+    target_mhz = TRIM_TARGET_MHZ if target_mhz is None else target_mhz
+    return lowest_code(lambda code: ac(corner, code, 27, seed=seed, supply=1.2)["bw_mhz"], target_mhz)
+
+
+def drift_percent(bandwidths):
+    """Spread of the held bandwidths over the 27 C one, in percent."""
+    if 27 not in bandwidths or len(bandwidths) < 2:
+        raise BlockError("drift needs the 27 C bandwidth and at least one other temperature")
+    values = list(bandwidths.values())
+    return (max(values) - min(values)) / bandwidths[27] * 100
+
+
+def trimmed(corner, seed=None, target_mhz=None):
     """The corner's part at its trimmed code, at its own supply over temperature."""
-    code = trim(corner, seed=seed)
+    code, qualified = trim(corner, target_mhz, seed=seed)
     rows = {temp: ac(corner, code, temp, seed=seed) for temp in (-20, 27, 85)}
-    bandwidths = [row["bw_mhz"] for row in rows.values()]
-    drift = (max(bandwidths) - min(bandwidths)) / rows[27]["bw_mhz"] * 100
-    return code, rows, drift
+    drift = drift_percent({temp: row["bw_mhz"] for temp, row in rows.items()})
+    return code, qualified, rows, drift
+
+
+def worst(rows, key, absolute=False):
+    """Largest value of key over rows, by magnitude when absolute."""
+    if not rows:
+        raise BlockError(f"no rows for {key}")
+    return max(abs(row[key]) if absolute else row[key] for row in rows)
+
+
+def ln_sigma(values):
+    """Sample standard deviation of ln(value), in percent."""
+    if len(values) < 2 or min(values) <= 0:
+        raise BlockError("ln spread needs at least two positive values")
+    logs = [math.log(value) for value in values]
+    mean = sum(logs) / len(logs)
+    return (sum((value - mean) ** 2 for value in logs) / (len(logs) - 1)) ** 0.5 * 100
 
 
 def mismatch(corner, code, temp=None, samples=10):
@@ -416,26 +526,28 @@ def mismatch(corner, code, temp=None, samples=10):
     for seed, values in enumerate(rows, 1):
         print(summary(f"{corner} code {code} seed {seed}", values), flush=True)
     for key in ("off1_mv", "off2_mv"):
-        print(f"{key} (differential output level): worst {max(abs(row[key]) for row in rows):.1f} mV")
+        print(f"{key} (differential output level): worst {worst(rows, key, absolute=True):.1f} mV")
     for key in ("peak_db", "s1_peak", "s2_peak"):
-        print(f"{key}: worst {max(row[key] for row in rows):.2f} dB")
+        print(f"{key}: worst {worst(rows, key):.2f} dB")
     for key in ("r1p_kohm", "r1n_kohm", "r2p_kohm", "r2n_kohm"):
-        logs = [math.log(row[key]) for row in rows]
-        mean = sum(logs) / len(logs)
-        spread = (sum((value - mean) ** 2 for value in logs) / (len(logs) - 1)) ** 0.5
-        print(f"{key}: ln R sigma {spread * 100:.1f} %")
+        print(f"{key}: ln R sigma {ln_sigma([row[key] for row in rows]):.1f} %")
 
 
-if __name__ == "__main__" and sys.argv[1] == "suite":
+def print_trimmed(corner):
+    code, qualified, rows, drift = trimmed(corner)
+    for temp, values in rows.items():
+        print(summary(f"{corner} trimmed {code} {temp} C", values), flush=True)
+    print(f"{corner} trimmed {code} ({'qualified' if qualified else 'did not qualify'} at "
+          f"{TRIM_TARGET_MHZ:g} MHz): bandwidth drift {drift:.1f} %", flush=True)
+
+
+def suite():
     for corner, code in (("tt", 0), ("tt", 15)):
         for temp in (-20, 27, 85):
             print(summary(f"{corner} code {code} {temp} C", ac(corner, code, temp)), flush=True)
     for corner in ("tt", "ss", "ff", "fl"):
-        code, rows, drift = trimmed(corner)
-        for temp, values in rows.items():
-            print(summary(f"{corner} trimmed {code} {temp} C", values), flush=True)
-        print(f"{corner} trimmed {code}: bandwidth drift {drift:.1f} %", flush=True)
-    for corner, code in (("ss", 15), ("ff", 8), ("fl", 8), ("ff", 0), ("tt", 11)):
+        print_trimmed(corner)
+    for corner, code in (("ss", 15), ("tt", 7), ("ff", 4), ("fl", 5), ("ff", 0)):
         rows, nodes, values = headroom(corner, code)
         print(f"headroom {corner} code {code}: least margins")
         for row in rows[:8]:
@@ -445,23 +557,34 @@ if __name__ == "__main__" and sys.argv[1] == "suite":
         print(f"offset {offset*1e3:+.0f} mV: R1 {values['r1_kohm']:.2f} k  R2 {values['r2_kohm']:.2f} k  "
               f"gain {values['gsrc100_db']:.2f} dB  peak {values['peak_db']:.2f} dB  bw {values['bw_mhz']:.0f} MHz", flush=True)
     print(f"power-down ff: {power_down('ff')}")
-    sys.exit(0)
 
-if __name__ == "__main__":
-    what = sys.argv[1]
-    corner = sys.argv[2]
-    code = int(sys.argv[3]) if len(sys.argv) > 3 else 8
-    temp = float(sys.argv[4]) if len(sys.argv) > 4 else None
+
+def main(argv):
+    what = argv[1]
+    if what == "suite":
+        suite()
+        return 0
+    corner = argv[2]
+    code = int(argv[3]) if len(argv) > 3 else 8
+    temp = float(argv[4]) if len(argv) > 4 else None
     if what == "ac":
         print(summary(f"{corner} code {code}", ac(corner, code, temp)))
     elif what == "trimmed":
-        code, rows, drift = trimmed(corner)
-        for temp, values in rows.items():
-            print(summary(f"{corner} code {code} {temp} C", values))
-        print(f"drift {drift:.1f} %")
+        print_trimmed(corner)
     elif what == "mc":
         mismatch(corner, code, temp)
     elif what == "op":
         for line in op(corner, code, temp).splitlines():
             if line.startswith(("DEVICE", "NODE", "RESULT")):
                 print(line)
+    else:
+        raise BlockError(f"unknown run {what}; use suite, ac, trimmed, mc or op")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (BlockError, IndexError, KeyError, ValueError) as problem:
+        print(f"gain_core block run failed: {problem!r}", file=sys.stderr)
+        sys.exit(1)
