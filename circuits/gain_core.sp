@@ -57,9 +57,9 @@ xai1p_2   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_1   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_2   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 
-* Bleed carries 76 % of the branch (229 uA x s(code), 22.9 x the vbp diode),
+* Bleed carries 76.6 % of the branch (231 uA x s(code), 23.1 x the vbp diode),
 * which sets the gain against g_mp. Its error moves the inductor current
-* 3.2 times over. Each point of share trades about 2.3 % of bandwidth for
+* 3.3 times over. Each point of share trades about 2.3 % of bandwidth for
 * 0.27 dB of gain and 0.09 dB of peaking. An even finger count puts the
 * drains inside, with 14 % less junction on the output than ng=5.
 xbleed1p_1 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
@@ -166,7 +166,7 @@ xai2p_2   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_1   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_2   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 
-* bleed, 153 uA x s(code), 15.3 x the vbp diode, 76 % as in stage 1
+* bleed, 154 uA x s(code), 15.4 x the vbp diode, 76.6 % as in stage 1
 xbleed2p_1 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
 xbleed2p_2 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
 xbleed2p_3 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
