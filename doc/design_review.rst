@@ -11,7 +11,10 @@ rxamp design review table
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and a second time later by reading the plan and the
-specification. The table below keeps each serious finding with its failing
+specification. The first cut was then reviewed on its netlists and benches (V1
+to V4, with runs of the small-signal bench at chosen corners, codes and
+temperatures), and the revised plan once more by hand and with small numeric
+evaluations (V5 to V9). The table below keeps each serious finding with its failing
 case, its fix and the run or test that covers it. A finding whose test is not
 built yet names the step that builds it.
 
@@ -104,3 +107,82 @@ built yet names the step that builds it.
        divided by the 27 C bandwidth.
      - ``tests/test_measure.py::test_drift_counts_a_peak_at_27c``; bench
        trimmed uses the same function.
+   * - V1
+     - The trim moved only I_R. Over all sixteen codes the bandwidth spanned
+       0.933 to 1.034 of code 8's, while process moved the 27 C bandwidth from
+       664 MHz (ss) to 1193 MHz (ff).
+     - high
+     - The code scales the core's currents and I_R together, from 0.7 to 1.7
+       times the first cut's centre current in steps of 1/15. The multiplier's
+       own branches, the followers and the level drivers stay untrimmed.
+     - Bench trimmed says at every corner and sample whether the code
+       qualified; the regenerated trim table and ``tests/test_trim.py``.
+   * - V2
+     - Every current followed the beta multiplier, which rose 54 % from -20 to
+       85 C, so L fell 37 % and the bandwidth rose 22 % at tt.
+     - high
+     - The core's currents get a law of their own beside I_R's, chosen from
+       the sensitivities of bandwidth and m to temperature, core current and
+       I_R.
+     - ``make analysis`` prints g_mp, g_L, R, C_g, C_L, m and the currents at
+       three temperatures and at 0.8 and 1.2 times each current, and the two
+       laws that null both sensitivities; bench trimmed's drift at every corner.
+   * - V3
+     - The source and sink copies of I_R met across 50 kohm of sense
+       resistance, which put the stage 1 output 32 to 44 mV above its Md
+       source in a mismatch sample and gave 2.7 to 4.3 dB of peaking.
+     - high
+     - Each side has its own 1:1 copy of I_R and its own Md, whose source is
+       that side's output. The offset is nil by construction and neither a
+       sense network nor the stage's differential offset reaches R.
+     - Bench trimmed prints each side's Mr resistance and the ln R spread of
+       each stage in every sample (10 samples at every corner in the peaking
+       row).
+   * - V4
+     - The gain was lowest hot, 19.4 dB at ff_1v32_85c and 18.5 dB at ff,
+       1.08 V, 85 C.
+     - high
+     - ff_1v08_85c is a corner of the locked limits, and the gain is
+       budgeted there (V5).
+     - Every row at ff_1v08_85c.
+   * - V5
+     - The gain budget stood 1.9 dB above the measured gain, and neither the
+       trim nor a flatter core law moves it.
+     - high
+     - A larger bleed share, followers with their bulk at their sources in an
+       isolbox, larger coupling capacitors and MIM neutralization, so that the
+       worst corner keeps margin for the drawn core.
+     - Rows gain and function at the four corners; ``make blocks`` prints the
+       gain of each link.
+   * - V6
+     - The typical part's trimmed code reaches 2 mW when every current moves
+       with the code.
+     - high
+     - Followers, level drivers and the multiplier stay off the trim, and the
+       typical part is trimmed at a code within the power budget.
+     - Bench supply runs the typical part's trimmed code, and
+       ``tests/test_trim.py`` ties that code to the trim procedure.
+   * - V7
+     - No 4-bit linear DAC meets range, centre and step together, and a trim
+       in the multiplier's resistor would starve the start-up at code 0.
+     - high
+     - Linear steps of 1/15 from 0.7 to 1.7 times, the centre code with no
+       special value, the multiplier untrimmed.
+     - The trim table's span; bench startup and bench enable at codes 0, 8
+       and 15.
+   * - V8
+     - At the slow part's trimmed current the AI PMOS VSG leaves about 19 mV
+       of margin for pair and tail together at ss, 1.08 V, -20 C.
+     - high
+     - Headroom is judged at each corner's trimmed code and at code 15 at
+       ss_1v08_m20c, with the bleed PMOS and the fast corners in the check.
+     - Bench headroom and the project row headroom (50 mV).
+   * - V9
+     - Nominal peaking measured 1.07 to 1.16 dB against a budget of 0.7 dB,
+       and a sense network sized at code 8 gives 3.3 mV of offset at code 15.
+     - high
+     - Nominal peaking of at most 0.6 dB at every temperature and code, with
+       an untrimmed part of the Md current so that R falls with the code as
+       g_mp rises; the sense network is gone (V3).
+     - Bench trimmed's peaking at every corner and sample; ``make blocks``
+       prints the peaking at codes 0 and 15.

@@ -16,12 +16,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "rxamp.sp"
 CELLS = ("bias", "input_coupling", "gain_core", "output_buffer")
 
-# Stage outputs and the Mr units of each side. Each Md has its source on its
-# own side's output, so the offset between them is nil by construction and the
-# bench reports each side's resistance instead.
+# Stage outputs, and the two nets of the core that each side's Mr joins. Each
+# Md has its source on its own side's output, so the offset between them is nil
+# by construction and the bench reports each side's resistance instead. Mr is
+# found by its nets, because an extracted core renames its devices.
 STAGES = {
-    "stage 1": (("xdut.xcore.x1p", "xdut.xcore.x1n"), ("xr1p_", "xr1n_")),
-    "stage 2": (("xdut.corep", "xdut.coren"), ("xr2p_", "xr2n_")),
+    "stage 1": (("xdut.xcore.x1p", "xdut.xcore.x1n"), (("x1p", "a1p"), ("x1n", "a1n"))),
+    "stage 2": (("xdut.corep", "xdut.coren"), (("outp", "a2p"), ("outn", "a2n"))),
 }
 
 SOURCE_OHMS = 50
@@ -57,12 +58,22 @@ def cell_netlist():
 
 
 def resistor_units(netlist_text):
-    """Mr instances of each stage and side, from the core's netlist."""
-    names = re.findall(r"^(xr[12][pn]_\w+)\s", netlist_text, re.M | re.I)
+    """Mr instances of each stage and side: the NMOS of the core between output and AI gate."""
+    body = re.search(r"^\.subckt\s+gain_core\b.*?^\.ends", re.sub(r"\n\+", " ", netlist_text), re.M | re.S | re.I)
+    if not body:
+        raise BenchError("no gain_core subcircuit in the netlist")
+    devices = []
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        if len(positional) == 5 and positional[-1] == "sg13_lv_nmos":
+            drain, _, source, _ = positional[:4]
+            devices.append((words[0].lower(), {drain, source}))
     units = {}
-    for stage, (_, prefixes) in STAGES.items():
-        units[stage] = tuple(sorted(name.lower() for name in names if name.lower().startswith(prefix))
-                             for prefix in prefixes)
+    for stage, (_, sides) in STAGES.items():
+        units[stage] = tuple(sorted(name for name, nets in devices if nets == set(side)) for side in sides)
         if not all(units[stage]):
             raise BenchError(f"no Mr units of {stage} in the netlist")
     return units

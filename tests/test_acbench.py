@@ -34,7 +34,13 @@ def test_units_are_found_per_stage_and_side():
 
 def test_a_stage_without_mr_fails():
     with pytest.raises(acbench.BenchError):
-        acbench.resistor_units(NETLIST.replace("xr2n_1", "xq2n_1"))
+        acbench.resistor_units(NETLIST.replace("xr2n_1 outn vrg2n a2n", "xr2n_1 outn vrg2n a2x"))
+
+
+def test_renamed_devices_are_found_by_their_nets():
+    extracted = NETLIST.replace("xr1p_1 x1p", "X0 a1p").replace("a1p vss sg13_lv_nmos w=6.2u l=0.4u\nxr1p_2", "x1p vss sg13_lv_nmos w=6.2u l=0.4u\nX1")
+    units = acbench.resistor_units(extracted)
+    assert units["stage 1"] == (["x0", "x1"], ["xr1n_1"])
 
 
 def test_resistance_of_parallel_units_and_levels(tmp_path):
