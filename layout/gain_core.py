@@ -36,15 +36,18 @@ VIA3     = (49, 0)
 METAL4   = (50, 0)
 METAL4_PIN   = (50, 2)
 METAL4_LABEL = (50, 25)
+METAL5   = (67, 0)
 
 # ------------------------------------------------------------------------------
 # Wiring scheme, um
 # ------------------------------------------------------------------------------
 
 WIRE          = 0.30     # stubs, tracks and risers
-PITCH         = 1.00     # track pitch in a channel
+PITCH         = 0.70     # track pitch in a channel
+PITCH_SIGNAL  = 1.00     # track pitch beside a signal net
 RISER         = 1.00     # least distance between risers
 RISER_GRID    = 0.50
+RISER_SIGNAL  = 3.00     # least distance from a signal riser to any other
 VIA           = 0.19
 GAP           = 1.00     # active to active between devices of a row
 RING          = 0.40     # tap ring active width
@@ -69,40 +72,55 @@ SEGMENT_SPACE = "0.86u"
 ROWS = [
     ("tail1",     "nmos",    ["tail1", "tailbias"]),
     ("pair1",     "nmos",    ["pair1"]),
-    ("gyrator1",  "nmos",    ["gyrator1", "sink1"]),
-    ("load1",     "pmos",    ["load1", "source1", "tailref"]),
-    ("passive",   "passive", ["sense1", "capacitor", "bias2"]),
-    ("switch",    "pmos",    ["settlep"]),
-    ("tail2",     "nmos",    ["tail2", "settlen"]),
+    ("gyrator1",  "nmos",    ["gyrator1"]),
+    ("load1",     "pmos",    ["load1"]),
+    ("passive",   "passive", ["bias2", "coupling", "gatecap"]),
+    ("switch",    "pmos",    ["settlep", "fixsource", "tailref"]),
     ("pair2",     "nmos",    ["pair2"]),
-    ("gyrator2",  "nmos",    ["gyrator2", "sink2"]),
-    ("load2",     "pmos",    ["load2", "source2"]),
-    ("resistor2", "passive", ["sense2"]),
+    ("gyrator2",  "nmos",    ["gyrator2"]),
+    ("load2",     "pmos",    ["load2"]),
+    ("tail2",     "nmos",    ["tail2", "fixsink"]),
 ]
+
+# Stage 2's transistor pair faces its gates down to the coupling capacitors'
+# top plates, and the bias resistors turn their terminals up to the same
+# channel.
+FLIPPED_ROWS = {"pair2"}
+FLIPPED      = [r"xrb2[pn]"]
+
+# Fingers drawn where the schematic has one; LVS merges them back. Two
+# fingers halve the row height and put Mr's drain on one inner strip.
+DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2}
 
 # Instance groups, by name. Every instance of the netlist must fall in one.
 GROUPS = {
     "tail1":     [r"xtail1_\d+"],
     "tailbias":  [r"xrpair", r"xrtail", r"xpdt"],
     "pair1":     [r"xpair1[pn]_\d+", r"xneut1[pn]_\d+"],
-    "gyrator1":  [r"xr1[pn]_\d+", r"xmd1_\d+"],
-    "sink1":     [r"xcasc1", r"xsink1", r"xpd1"],
-    "load1":     [r"xai1[pn]_\d+", r"xbleed1[pn]_\d+", r"xpu1[pn]"],
-    "source1":   [r"xsrc1"],
+    "gyrator1":  [r"xr1[pn]_\d+", r"xmd1[pn]_\d+", r"xpd1[pn]"],
+    "load1":     [r"xai1[pn]_\d+", r"xbleed1[pn]_\d+", r"xpu1[pn]", r"xsrc1[pn]", r"xfix1[pn]"],
     "tailref":   [r"xref_\d+"],
-    "sense1":    [r"xsense1[pn]"],
     "bias2":     [r"xrb2[pn]"],
-    "capacitor": [r"xcc2[pn]", r"xcg1[pn]"],
+    "coupling":  [r"xcc2[pn]"],
+    "gatecap":   [r"xcg1[pn]"],
     "settlep":   [r"xsp2[pn]"],
+    "fixsource": [r"xfixd", r"xpufix"],
     "tail2":     [r"xtail2_\d+"],
-    "settlen":   [r"xsn2[pn]"],
-    "pair2":     [r"xpair2[pn]_\d+", r"xneut2[pn]_\d+"],
-    "gyrator2":  [r"xr2[pn]_\d+", r"xmd2_\d+"],
-    "sink2":     [r"xcasc2", r"xsink2", r"xpd2"],
-    "load2":     [r"xai2[pn]_\d+", r"xbleed2[pn]_\d+", r"xpu2[pn]"],
-    "source2":   [r"xsrc2"],
-    "sense2":    [r"xsense2[pn]"],
+    "fixsink":   [r"xfixc", r"xfixn"],
+    "pair2":     [r"xpair2[pn]_\d+", r"xneut2[pn]_\d+", r"xsn2[pn]"],
+    "gyrator2":  [r"xr2[pn]_\d+", r"xmd2[pn]_\d+", r"xpd2[pn]"],
+    "load2":     [r"xai2[pn]_\d+", r"xbleed2[pn]_\d+", r"xpu2[pn]", r"xsrc2[pn]", r"xfix2[pn]"],
 }
+
+# Drains and sources of these nets meet a Metal3 bus over their row, on
+# devices whose active area is tall enough to hold one
+BUS_NETS         = {"x1p", "x1n", "a1p", "a1n", "outp", "outn", "a2p", "a2n"}
+BUS_LEAST_HEIGHT = 0.90
+BUS_FIRST        = 0.35     # lowest bus above the active area's lower edge
+BUS_PITCH        = 1.20     # wide, since x1p and x1n run side by side over the pair
+BUS_EDGE         = 0.30     # highest bus below the upper edge
+STRAP_LEAST      = 0.50     # Metal2 strap length, for the 0.144 um2 of M2.d
+STACK_CLEAR      = 0.30     # capacitor via stack below the transistors of a turned row
 
 # Wire-load elements stand in for the drawn wiring and are not placed.
 WIRE_LOADS = {"cparasitic"}
@@ -178,9 +196,13 @@ def um(value):
 def pcell_request(instance):
     model, params = instance["model"], instance["params"]
     if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        fingers = int(params.get("ng", "1"))
+        for pattern, drawn in DRAWN_FINGERS.items():
+            if re.fullmatch(pattern, instance["name"]):
+                fingers = drawn
         return ("nmos" if "nmos" in model else "pmos",
                 {"w": um(parse_value(params["w"])), "l": um(parse_value(params["l"])),
-                 "ng": str(int(params.get("ng", "1")))})
+                 "ng": str(fingers)})
     if model == "rppd":
         length = parse_value(params["l"])
         segments = 2 * max(1, math.ceil(length * 1e6 / SEGMENT / 2))
@@ -247,6 +269,8 @@ class Macro:
     def __init__(self, instance, pcell):
         self.instance, self.pcell = instance, pcell
         self.shapes, self.stubs = [], []          # stub: (net, x, y, direction)
+        self.flipped = False
+        self.lift = 0.0
         (self.x0, self.y0), (self.x1, self.y1) = pcell.bounding_box()
 
     def extent(self):
@@ -255,13 +279,23 @@ class Macro:
         return min(xs), min(ys), max(xs), max(ys)
 
 
-def mos_macro(instance, pcell):
+def mos_geometry(pcell):
+    active = max(boxes(pcell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    strips = [b for b in boxes(pcell, METAL1) if b[1] <= active[1] + 1e-3 and b[3] >= active[3] - 1e-3]
+    return active, sorted({(b[0], b[2]) for b in strips})
+
+
+def mos_macro(instance, pcell, buses=None):
+    """A device with its gate strap above, sources joined below and drains joined across.
+
+    A drain or source net found in buses is strapped on Metal2 at that height
+    instead and meets a Metal3 bus over the row there, without a stub.
+    """
+    buses = buses or {}
     macro = Macro(instance, pcell)
     drain, gate, source, _ = instance["nodes"]
-    active = max(boxes(pcell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    active, strips = mos_geometry(pcell)
     height = active[3] - active[1]
-    strips = [b for b in boxes(pcell, METAL1) if b[1] <= active[1] + 1e-3 and b[3] >= active[3] - 1e-3]
-    strips = sorted({(b[0], b[2]) for b in strips})
     fingers = sorted({(b[0], b[2]) for b in boxes(pcell, GATPOLY)})
     top = active[3]
 
@@ -276,11 +310,26 @@ def mos_macro(instance, pcell):
     macro.shapes.append(rect(gate_x - WIRE / 2, top + 0.18, gate_x + WIRE / 2, top + 0.50, METAL2))
     macro.stubs.append((gate, gate_x, top + 0.50, +1))
 
-    # source strips joined below the active area, unless they share the drain's net
     sources, drains = strips[0::2], strips[1::2]
     if source == drain:
         drains, sources = strips, []
-    if sources:
+    middle = snap(active[1] + height / 2)
+
+    def strap(group, y):
+        for a, b in group:
+            x = (a + b) / 2
+            macro.shapes.append(rect(x - 0.13, y - 0.15, x + 0.13, y + 0.15, METAL1))
+            macro.shapes.append(square(x, y, VIA, VIA1))
+        first, last = (group[0][0] + group[0][1]) / 2, (group[-1][0] + group[-1][1]) / 2
+        reach = max(0.15, (STRAP_LEAST - (last - first)) / 2)
+        macro.shapes.append(rect(first - reach, y - WIRE / 2, last + reach, y + WIRE / 2, METAL2))
+        return first, last
+
+    # sources on a bus, or joined below the active area
+    if sources and source in buses:
+        first, last = strap(sources, buses[source])
+        macro.stubs.append((source, snap((first + last) / 2), buses[source], 0))
+    elif sources:
         for a, b in sources:
             macro.shapes.append(rect(a, active[1] - 0.50, b, active[1], METAL1))
         source_x = (sources[0][0] + sources[0][1]) / 2
@@ -290,15 +339,49 @@ def mos_macro(instance, pcell):
         macro.shapes.append(rect(source_x - WIRE / 2, active[1] - 0.50, source_x + WIRE / 2, active[1] - 0.20, METAL2))
         macro.stubs.append((source, source_x, active[1] - 0.50, -1))
 
-    # drain strips joined on Metal2 across the middle
-    middle = snap(active[1] + height / 2)
-    for a, b in drains:
-        x = (a + b) / 2
-        macro.shapes.append(rect(x - 0.13, middle - 0.15, x + 0.13, middle + 0.15, METAL1))
-        macro.shapes.append(square(x, middle, VIA, VIA1))
-    first, last = (drains[0][0] + drains[0][1]) / 2, (drains[-1][0] + drains[-1][1]) / 2
-    macro.shapes.append(rect(first - 0.15, middle - WIRE / 2, last + 0.15, middle + WIRE / 2, METAL2))
-    macro.stubs.append((drain, last, middle - WIRE / 2, +1))
+    # drains on a bus, or joined across the middle with a stub away from the source bus
+    if drain in buses:
+        first, last = strap(drains, buses[drain])
+        macro.stubs.append((drain, snap((first + last) / 2), buses[drain], 0))
+    elif source in buses and buses[source] > middle:
+        low = snap(active[1] + BUS_FIRST)
+        first, last = strap(drains, low)
+        macro.stubs.append((drain, last, low + WIRE / 2, -1))
+    elif source in buses:
+        high = snap(active[3] - BUS_FIRST)
+        first, last = strap(drains, high)
+        macro.stubs.append((drain, last, high - WIRE / 2, +1))
+    else:
+        first, last = strap(drains, middle)
+        macro.stubs.append((drain, last, middle - WIRE / 2, +1))
+    return macro
+
+
+def lift(macro, dy):
+    """Moves a macro up by dy within its row."""
+    for shape in macro.shapes:
+        if isinstance(shape, gdstk.Reference):
+            shape.origin = (shape.origin[0], shape.origin[1] + dy)
+        else:
+            shape.translate(0, dy)
+    macro.stubs = [(net, x, y + dy, direction) for net, x, y, direction in macro.stubs]
+    macro.y0, macro.y1 = macro.y0 + dy, macro.y1 + dy
+    macro.lift += dy
+    return macro
+
+
+def flip(macro):
+    """Mirrors a macro about its x axis, so its gate faces down."""
+    shapes = []
+    for shape in macro.shapes:
+        if isinstance(shape, gdstk.Reference):
+            shapes.append(gdstk.Reference(shape.cell, (shape.origin[0], -shape.origin[1])))
+        else:
+            shapes.append(shape.copy().mirror((0, 0), (1, 0)))
+    macro.shapes = shapes
+    macro.stubs = [(net, x, -y, -direction) for net, x, y, direction in macro.stubs]
+    macro.y0, macro.y1 = -macro.y1, -macro.y0
+    macro.flipped = True
     return macro
 
 
@@ -320,13 +403,15 @@ def rppd_macro(instance, pcell):
 
 
 def cmim_macro(instance, pcell, via_stack, plate_stack):
-    """Top plate (first node) to a stack above, bottom plate to a stack below."""
+    """Top plate (first node) to a stack above, bottom plate to a stack below, both near the right edge."""
     macro = Macro(instance, pcell)
     top_net, bottom_net = instance["nodes"]
     plate = boxes(pcell, (67, 0))[0]
     top_metal = boxes(pcell, (126, 0))[0]
     (sx0, sy0), (sx1, sy1) = via_stack.bounding_box()
-    centre = snap((plate[0] + plate[2]) / 2)
+    # both straps leave at the right-hand edge, which faces the centre line
+    # when the macro sits left of it and turns to face it when mirrored
+    centre = snap(top_metal[2] - 0.82)
 
     # top plate strap leaves over the upper edge of the bottom plate
     above = snap(plate[3] + 1.2 - sy0)
@@ -375,12 +460,19 @@ def halves(names):
 
 
 def centroid(first, second):
-    """Order A B B A A B B A ... of two equal sets, centred on the row."""
+    """Order A B B A B A A B ... of two equal sets, centred on the row.
+
+    Every second quad is turned round, so the right half is the mirror image
+    of the left with A and B exchanged and the gate tracks of A and B have
+    mirrored spans.
+    """
     if len(first) != len(second) or len(first) % 2:
         raise SystemExit(f"gain_core: cannot make a common centroid of {first} and {second}")
     order, a, b = [], list(first), list(second)
     while a:
-        order += [a.pop(0), b.pop(0), b.pop(0), a.pop(0)]
+        quad = [a.pop(0), b.pop(0), b.pop(0), a.pop(0)] if len(order) % 8 == 0 else \
+            [b.pop(0), a.pop(0), a.pop(0), b.pop(0)]
+        order += quad
     return order
 
 
@@ -401,23 +493,26 @@ def row_order(group, names):
     if group in ("pair1", "pair2"):
         stage = group[-1]
         pair = centroid(pick(rf"xpair{stage}p_\d+"), pick(rf"xpair{stage}n_\d+"))
-        neut = centroid(pick(rf"xneut{stage}p_\d+"), pick(rf"xneut{stage}n_\d+"))
-        half = len(neut) // 2
-        order = ["dummy"] + neut[:half] + pair + neut[half:] + ["dummy"]
+        half = len(pair) // 2
+        middle = pick(rf"xsn{stage}p") + pick(rf"xneut{stage}p_\d+") + pick(rf"xneut{stage}n_\d+") \
+            + pick(rf"xsn{stage}n")
+        order = ["dummy"] + pair[:half] + middle + pair[half:] + ["dummy"]
         return [(name, i >= len(order) / 2) for i, name in enumerate(order)]
 
     if group.startswith("load"):
         stage = group[-1]
-        left = interleave(pick(rf"xbleed{stage}p_\d+"), pick(rf"xai{stage}p_\d+")) + pick(rf"xpu{stage}p")
-        right = interleave(pick(rf"xbleed{stage}n_\d+"), pick(rf"xai{stage}n_\d+")) + pick(rf"xpu{stage}n")
+        left, right = [], []
+        for half, side_name in ((left, "p"), (right, "n")):
+            half += interleave(pick(rf"xbleed{stage}{side_name}_\d+"), pick(rf"xai{stage}{side_name}_\d+"))
+            half += pick(rf"xpu{stage}{side_name}") + pick(rf"xsrc{stage}{side_name}") + pick(rf"xfix{stage}{side_name}")
         return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
 
     if group.startswith("gyrator"):
         stage = group[-1]
-        md = pick(rf"xmd{stage}_\d+")
-        half = len(md) // 2
-        left = interleave(pick(rf"xr{stage}p_\d+"), md[:half])
-        right = interleave(pick(rf"xr{stage}n_\d+"), md[half:])
+        left, right = [], []
+        for half, side_name in ((left, "p"), (right, "n")):
+            half += interleave(pick(rf"xr{stage}{side_name}_\d+"), pick(rf"xmd{stage}{side_name}_\d+"))
+            half += pick(rf"xpd{stage}{side_name}")
         return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
 
     left, right = halves(names)
@@ -477,64 +572,109 @@ def build(netlist, output, work, verbose=False):
             continue
         order = compose_row(groups, members)
 
-        # macros, left to right, centred on x = 0
-        macros = []
+        # devices, left to right, centred on x = 0
+        items = []
         for name, mirrored in order:
             if name == "dummy":
                 stage = row_name[-1]
                 template = dict(by_name[next(n for n, _ in order if n.startswith("xpair"))])
                 template.update(name=f"dummy{stage}", nodes=["vss", "vss", "vss", "vss"])
-                instance, cell = template, pcell(f"dummy{stage}")
+                items.append((template, pcell(f"dummy{stage}"), mirrored))
             else:
-                instance, cell = by_name[name], pcell(name)
+                items.append((by_name[name], pcell(name), mirrored))
+
+        def make(instance, cell, buses):
             if instance["model"].startswith("sg13_lv_"):
-                macro = mos_macro(instance, cell)
+                macro = mos_macro(instance, cell, buses)
             elif instance["model"] == "rppd":
                 macro = rppd_macro(instance, cell)
             else:
                 macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"))
-            macros.append((macro, mirrored))
+            # a capacitor stays upright in a turned row, so its bottom plate
+            # (the gate's net) joins the gate channel
+            turned = (row_name in FLIPPED_ROWS and instance["model"] != "cap_cmim") \
+                or any(re.fullmatch(p, instance["name"]) for p in FLIPPED)
+            return flip(macro) if turned else macro
 
-        widths = [m.extent()[2] - m.extent()[0] for m, _ in macros]
+        # the unmirrored half ends GAP / 2 left of the centre line
+        macros = [make(instance, cell, {}) for instance, cell, _ in items]
+        widths = [m.extent()[2] - m.extent()[0] for m in macros]
         total = sum(widths) + GAP * (len(macros) - 1)
-        lows = [m.extent()[1] for m, _ in macros]
-        highs = [m.extent()[3] for m, _ in macros]
-        bottom, height = min(lows), max(highs) - min(lows)
+        left_width = sum(w for w, (_, _, mirrored) in zip(widths, items) if not mirrored)
+        left_count = sum(1 for _, _, mirrored in items if not mirrored)
+        offsets, x = [], snap(-GAP / 2 - left_width - GAP * max(left_count - 1, 0) if left_count else GAP / 2)
+        for macro, width, (_, _, mirrored) in zip(macros, widths, items):
+            x0, _, x1, _ = macro.extent()
+            offsets.append((x + x1, -1) if mirrored else (x - x0, 1))
+            x = snap(x + width + GAP)
+        row_left = offsets[0][0] + macros[0].extent()[0] if not items[0][2] else offsets[0][0] - macros[0].extent()[2]
 
-        # channel below: one track per net of the downward stubs
-        down_nets = []
-        for macro, _ in macros:
-            down_nets += [s[0] for s in macro.stubs if s[3] < 0 and s[0] not in down_nets]
+        # buses over the row for the drains and sources of signal nets
+        wanted = {}
+        for (instance, cell, _), macro, (dx, sign) in zip(items, macros, offsets):
+            if not instance["model"].startswith("sg13_lv_"):
+                continue
+            active, _ = mos_geometry(cell)
+            if active[3] - active[1] < BUS_LEAST_HEIGHT:
+                continue
+            drain, _, source, _ = instance["nodes"]
+            x0, _, x1, _ = macro.extent()
+            for net in {drain, source} & BUS_NETS:
+                span = sorted((dx + sign * x0, dx + sign * x1))
+                entry = wanted.setdefault(net, [span[0], span[1], active[3] - active[1]])
+                entry[0], entry[1] = min(entry[0], span[0]), max(entry[1], span[1])
+                entry[2] = min(entry[2], active[3] - active[1])
+        slots = pack({net: (low, high) for net, (low, high, _) in wanted.items()},
+                     {net: int((h - BUS_EDGE - BUS_FIRST) / BUS_PITCH) + 1 for net, (_, _, h) in wanted.items()})
+        # spread the buses over the lowest active area of the row
+        band = min((h for _, _, h in wanted.values()), default=0.0) - BUS_EDGE - BUS_FIRST
+        count = max(slots.values(), default=0) + 1
+        pitch = max(BUS_PITCH, band / (count - 1)) if count > 1 else BUS_PITCH
+        buses = {net: snap(BUS_FIRST + pitch * slot) for net, slot in slots.items()}
+        macros = [make(instance, cell, buses) for instance, cell, _ in items]
+
+        # A device turned over in an upright row hangs from the row's top. A
+        # capacitor in a turned row sits just below its transistors, so that
+        # its via stacks keep clear of the buses over them.
+        ceiling = max(m.extent()[3] for m in macros)
+        transistors = [m for m in macros if m.instance["model"].startswith("sg13_lv_")]
+        for macro in macros:
+            if macro.flipped and row_name not in FLIPPED_ROWS:
+                lift(macro, snap(ceiling - macro.extent()[3]))
+            if macro.instance["model"] == "cap_cmim" and row_name in FLIPPED_ROWS and transistors:
+                floor = min(m.extent()[1] for m in transistors) - STACK_CLEAR
+                lift(macro, snap(floor - macro.extent()[1]))
+        lows = [m.extent()[1] for m in macros]
+        bottom = min(lows)
+
+        # channel tracks, packed so that mirrored p and n nets share one
+        spans = {-1: {}, +1: {}}
+        for macro, (dx, sign) in zip(macros, offsets):
+            for net, sx, _, direction in macro.stubs:
+                if direction:
+                    spans[direction].setdefault(net, []).append(dx + sign * sx)
         tie = {"nmos": "vss", "pmos": "vdd"}.get(kind)
-        if tie and tie not in down_nets:
-            down_nets.append(tie)
-        up_nets = []
-        for macro, _ in macros:
-            up_nets += [s[0] for s in macro.stubs if s[3] > 0 and s[0] not in up_nets]
-
-        # signal pairs nearest the devices, supplies farthest, to keep stubs short
-        rank = lambda net: (2 if net in ("vdd", "vss") else 0 if partner(net) in all_nets else 1)
-        down_nets.sort(key=rank)
-        up_nets.sort(key=rank)
-
         ring = RING + RING_CLEAR if tie else 0.0
-        y_cursor = snap(y_cursor)
-        base = y_cursor + CHANNEL + PITCH * len(down_nets) + ring
-        tracks[(row_name, -1)] = {net: y_cursor + PITCH * (len(down_nets) - k) - PITCH / 2
-                                  for k, net in enumerate(down_nets)}
-        origin_y = snap(base - bottom)
+        if tie:
+            spans[-1].setdefault(tie, []).extend([row_left - RING_CLEAR - RING / 2,
+                                                  row_left + total + RING_CLEAR + RING / 2])
+        down = pack({net: (min(xs), max(xs)) for net, xs in spans[-1].items()})
+        up = pack({net: (min(xs), max(xs)) for net, xs in spans[+1].items()})
+        down_offsets, down_width = track_offsets(down)
+        up_offsets, up_width = track_offsets(up)
 
-        x = snap(-total / 2)
+        y_cursor = snap(y_cursor)
+        base = y_cursor + CHANNEL + down_width + ring
+        tracks[(row_name, -1)] = {net: snap(y_cursor + down_width - down_offsets[k]) for net, k in down.items()}
+        origin_y = snap(base - bottom)
+        tracks[(row_name, 0)] = {net: origin_y + (-y if row_name in FLIPPED_ROWS else y) for net, y in buses.items()}
+
         row_box = [math.inf, math.inf, -math.inf, -math.inf]
-        for (macro, mirrored), width in zip(macros, widths):
+        for macro, (dx, sign), (_, _, mirrored) in zip(macros, offsets, items):
             x0, y0, x1, y1 = macro.extent()
-            if mirrored:
-                dx, sign = x + x1, -1
-            else:
-                dx, sign = x - x0, 1
             # a half-turn after a reflection in x mirrors the device about its y axis
-            top.add(gdstk.Reference(macro.pcell, (dx, origin_y), rotation=math.pi if mirrored else 0,
-                                    x_reflection=mirrored))
+            top.add(gdstk.Reference(macro.pcell, (dx, origin_y + macro.lift), rotation=math.pi if mirrored else 0,
+                                    x_reflection=mirrored != macro.flipped))
             for shape in macro.shapes:
                 if isinstance(shape, gdstk.Reference):
                     (ox, oy) = shape.origin
@@ -547,10 +687,10 @@ def build(netlist, output, work, verbose=False):
                 top.add(copy)
             for net, sx, sy, direction in macro.stubs:
                 stub_list.append((net, dx + sign * sx, origin_y + sy, direction, row_name))
-            row_box = [min(row_box[0], x), min(row_box[1], origin_y + y0),
-                       max(row_box[2], x + width), max(row_box[3], origin_y + y1)]
+            left = min(dx + sign * x0, dx + sign * x1)
+            row_box = [min(row_box[0], left), min(row_box[1], origin_y + y0),
+                       max(row_box[2], left + x1 - x0), max(row_box[3], origin_y + y1)]
             used[macro.instance["name"]] = True
-            x = snap(x + width + GAP)
 
         # tap ring, its ties and the well
         if tie:
@@ -568,9 +708,9 @@ def build(netlist, output, work, verbose=False):
 
         # channel above
         channel_above = snap(row_box[3] + CHANNEL)
-        tracks[(row_name, +1)] = {net: channel_above + PITCH * k + PITCH / 2 for k, net in enumerate(up_nets)}
+        tracks[(row_name, +1)] = {net: snap(channel_above + up_offsets[k]) for net, k in up.items()}
         row_tops.append((row_name, row_box))
-        y_cursor = channel_above + PITCH * len(up_nets) + ROW_SPACE
+        y_cursor = channel_above + up_width + ROW_SPACE
 
     missing = [i["name"] for i in placed if i["name"] not in used]
     if missing:
@@ -580,17 +720,21 @@ def build(netlist, output, work, verbose=False):
     spans, lengths = {}, {}
     for net, sx, sy, direction, row_name in stub_list:
         ty = tracks[(row_name, direction)][net]
-        top.add(rect(sx - WIRE / 2, sy, sx + WIRE / 2, ty + direction * WIRE / 2, METAL2))
-        lengths.setdefault(net, [0.0, 0.0, 0.0])[0] += abs(ty - sy)
+        lengths.setdefault(net, [0.0, 0.0, 0.0])
+        if direction:
+            top.add(rect(sx - WIRE / 2, sy, sx + WIRE / 2, ty + direction * WIRE / 2, METAL2))
+            lengths[net][0] += abs(ty - sy)
         top.add(square(sx, ty, VIA, VIA2))
         key = (row_name, direction, net)
         spans.setdefault(key, []).append(sx)
 
     # risers: one Metal4 line a net, near its own stubs, joining its tracks
     obstacles = [shape.bounding_box() for shape in top.polygons if (shape.layer, shape.datatype) == METAL4]
+    # a riser under a capacitor plate would couple to the plate over its whole width
     for reference in top.references:
-        for polygon in reference.get_polygons(layer=METAL4[0], datatype=METAL4[1]):
-            obstacles.append(polygon.bounding_box())
+        for layer in (METAL4, METAL5):
+            for polygon in reference.get_polygons(layer=layer[0], datatype=layer[1]):
+                obstacles.append(polygon.bounding_box())
     levels, reach = {}, {}
     for (row_name, direction, net), xs in spans.items():
         levels.setdefault(net, []).append(tracks[(row_name, direction)][net])
@@ -635,9 +779,67 @@ def build(netlist, output, work, verbose=False):
     return output
 
 
+def track_offsets(slots):
+    """Distance of each slot's centre from the channel's device edge, and the channel width.
+
+    Slots holding a signal net are spaced wider from their neighbours.
+    """
+    count = max(slots.values(), default=-1) + 1
+    signal = [any(pair_side(net) for net, k in slots.items() if k == slot) for slot in range(count)]
+    offsets = []
+    for slot in range(count):
+        if not slot:
+            offsets.append((PITCH_SIGNAL if signal[0] else PITCH) / 2)
+        else:
+            offsets.append(offsets[-1] + (PITCH_SIGNAL if signal[slot] or signal[slot - 1] else PITCH))
+    width = offsets[-1] + (PITCH_SIGNAL if signal[-1] else PITCH) / 2 if count else 0.0
+    return offsets, width
+
+
+def side(net, low, high):
+    """-1 for the p net of a pair wholly left of the centre, +1 for the n net wholly right, else 0."""
+    half = pair_side(net)
+    if half < 0 and high <= -0.5 + 1e-6:
+        return -1
+    if half > 0 and low >= 0.5 - 1e-6:
+        return 1
+    return 0
+
+
+def pair_side(net):
+    """-1 for the p net of a differential pair, +1 for its n net, else 0."""
+    match = re.fullmatch(r"(x\d|a\d|g\d|vrg\d|out|in|m\d)([pn])[ab]?", net)
+    return 0 if not match else -1 if match.group(2) == "p" else 1
+
+
+def pack(spans, limits=None):
+    """Gives each net a slot, signal pairs first; a p net left of the centre and
+    an n net right of it may share one, which keeps the halves mirror images.
+
+    Nets past their limit (a slot count) are left out.
+    """
+    rank = lambda net: (2 if net in ("vdd", "vss") else 0 if partner(net) in spans else 1,
+                        re.sub(r"([pn])([ab]?)$", r"\2", net), net)
+    taken, slots = {}, {}
+    for net in sorted(spans, key=rank):
+        where = side(net, *spans[net])
+        sides = {where} if where else {-1, 1}
+        # a channel keeps one free track between the two nets of a pair
+        apart = slots.get(partner(net)) if limits is None and where == 0 else None
+        slot = 0
+        while any(slot in taken.get(s, set()) for s in sides) or (apart is not None and abs(slot - apart) < 2):
+            slot += 1
+        if limits is not None and slot >= limits[net]:
+            continue
+        for s in sides:
+            taken.setdefault(s, set()).add(slot)
+        slots[net] = slot
+    return slots
+
+
 def partner(net):
-    match = re.fullmatch(r"(.+)([pn])", net)
-    return match and match.group(1) + {"p": "n", "n": "p"}[match.group(2)]
+    match = re.fullmatch(r"(m\d)([pn])([ab])", net) or re.fullmatch(r"(.+)([pn])()", net)
+    return match and match.group(1) + {"p": "n", "n": "p"}[match.group(2)] + match.group(3)
 
 
 def place_risers(levels, reach, ports, obstacles):
@@ -650,9 +852,10 @@ def place_risers(levels, reach, ports, obstacles):
     order = sorted(wanted, key=lambda n: (partner(n) not in levels, -(max(levels[n]) - min(levels[n])), n))
     taken, columns = [], {}
 
-    def free(x, low, high):
-        for tx, tlow, thigh in taken:
-            if abs(tx - x) < RISER - 1e-6 and low < thigh + RISER and tlow < high + RISER:
+    def free(x, low, high, signal):
+        for tx, tlow, thigh, tsignal in taken:
+            space = RISER_SIGNAL if signal or tsignal else RISER
+            if abs(tx - x) < space - 1e-6 and low < thigh + space and tlow < high + space:
                 return False
         for (x0, y0), (x1, y1) in obstacles:
             if x + WIRE / 2 + 0.5 > x0 and x - WIRE / 2 - 0.5 < x1 and low - 0.5 < y1 and y0 < high + 0.5:
@@ -666,19 +869,25 @@ def place_risers(levels, reach, ports, obstacles):
         xs = sorted(reach[net])
         centre = snap(xs[len(xs) // 2] / RISER_GRID) * RISER_GRID
         twin = partner(net) if partner(net) in levels and partner(net) in wanted else None
+        signal = bool(pair_side(net))
         for k in range(4000):
             x = snap(centre + RISER_GRID * ((k + 1) // 2) * (1 if k % 2 else -1))
             if twin is None:
-                if free(x, low, high):
+                if free(x, low, high, signal):
                     columns[net] = x
-                    taken.append((x, low, high))
+                    taken.append((x, low, high, signal))
                     break
                 continue
             tlow, thigh = min(levels[twin]) - WIRE, max(levels[twin]) + WIRE
-            if abs(x) < RISER / 2 or not free(x, low, high) or not free(-x, tlow, thigh):
+            if abs(x) < (RISER_SIGNAL if signal else RISER) / 2 or not free(x, low, high, signal) \
+                    or not free(-x, tlow, thigh, signal):
+                continue
+            # a pair's p net keeps its column left of the centre, where its
+            # tracks may share a height with the n net's
+            if pair_side(net) and pair_side(net) * x < 0:
                 continue
             columns[net], columns[twin] = x, -x
-            taken += [(x, low, high), (-x, tlow, thigh)]
+            taken += [(x, low, high, signal), (-x, tlow, thigh, signal)]
             break
         else:
             raise SystemExit(f"gain_core: no column for net {net}")

@@ -33,10 +33,46 @@ def test_missing_subcircuit_fails(tmp_path):
 
 
 def test_centroid_order():
-    assert gain_core.centroid(["a1", "a2", "a3", "a4"], ["b1", "b2", "b3", "b4"]) == \
-        ["a1", "b1", "b2", "a2", "a3", "b3", "b4", "a4"]
+    order = gain_core.centroid(["a1", "a2", "a3", "a4"], ["b1", "b2", "b3", "b4"])
+    assert order == ["a1", "b1", "b2", "a2", "b3", "a3", "a4", "b4"]
     with pytest.raises(SystemExit):
         gain_core.centroid(["a1", "a2"], ["b1"])
+
+
+def test_centroid_right_half_mirrors_the_left_with_sets_exchanged():
+    order = gain_core.centroid([f"a{i}" for i in range(4)], [f"b{i}" for i in range(4)])
+    kinds = [name[0] for name in order]
+    assert kinds[4:] == [{"a": "b", "b": "a"}[k] for k in reversed(kinds[:4])]
+    centre = lambda kind: sum(i for i, k in enumerate(kinds) if k == kind) / 4
+    assert centre("a") == centre("b") == 3.5
+
+
+def test_pack_shares_a_track_between_mirrored_halves_only():
+    slots = gain_core.pack({"x1p": (-20.0, -0.5), "x1n": (0.5, 20.0), "vbp": (-20.0, 20.0)})
+    assert slots["x1p"] == slots["x1n"] == 0
+    assert slots["vbp"] == 1
+    # an n net on the left may not take the p net's height
+    slots = gain_core.pack({"x1p": (-20.0, -0.5), "x1n": (-20.0, -0.5)})
+    assert slots["x1p"] != slots["x1n"]
+
+
+def test_pack_keeps_one_track_between_a_pair_in_a_channel():
+    slots = gain_core.pack({"g2p": (-20.0, 18.0), "g2n": (-18.0, 20.0), "vss": (-25.0, 25.0)})
+    assert abs(slots["g2p"] - slots["g2n"]) == 2
+    buses = gain_core.pack({"g2p": (-20.0, 18.0), "g2n": (-18.0, 20.0)}, {"g2p": 2, "g2n": 2})
+    assert sorted(buses.values()) == [0, 1]
+
+
+def test_pack_leaves_out_a_net_past_its_limit():
+    slots = gain_core.pack({"outp": (-20.0, 20.0), "outn": (-20.0, 20.0)}, {"outp": 1, "outn": 1})
+    assert list(slots.values()) == [0]
+
+
+def test_track_offsets_widen_around_signal_nets():
+    offsets, width = gain_core.track_offsets({"vss": 0, "vbp": 1, "x1p": 2})
+    assert offsets == pytest.approx([0.35, 1.05, 2.05])
+    assert width == pytest.approx(2.55)
+    assert gain_core.track_offsets({}) == ([], 0.0)
 
 
 def test_interleave_spreads_the_minor_list():
