@@ -53,7 +53,7 @@ GAP           = 1.00     # active to active between devices of a row
 RING          = 0.40     # tap ring active width
 RING_CLEAR    = 0.45     # ring to the nearest device shape
 CHANNEL       = 0.50     # ring to the first track
-ROW_SPACE     = 1.50     # between the channels of neighbouring rows
+ROW_SPACE     = 0.80     # between the channels of neighbouring rows
 SEGMENT       = 12.5     # longest rppd segment
 
 # rppd segment pitch at which the pSD, SalBlock and EXTBlock of neighbouring
@@ -120,7 +120,7 @@ BUS_FIRST        = 0.35     # lowest bus above the active area's lower edge
 BUS_PITCH        = 1.20     # wide, since x1p and x1n run side by side over the pair
 BUS_EDGE         = 0.30     # highest bus below the upper edge
 STRAP_LEAST      = 0.50     # Metal2 strap length, for the 0.144 um2 of M2.d
-STACK_CLEAR      = 0.30     # capacitor via stack below the transistors of a turned row
+STACK_CLEAR      = 0.05     # capacitor via stack centre inside the transistors' gate side
 
 # Wire-load elements stand in for the drawn wiring and are not placed.
 WIRE_LOADS = {"cparasitic"}
@@ -634,16 +634,20 @@ def build(netlist, output, work, verbose=False):
         macros = [make(instance, cell, buses) for instance, cell, _ in items]
 
         # A device turned over in an upright row hangs from the row's top. A
-        # capacitor in a turned row sits just below its transistors, so that
-        # its via stacks keep clear of the buses over them.
+        # capacitor among transistors reaches just past their gate side and
+        # hangs to the other, so its via stacks keep clear of the buses and
+        # the gate stubs stay short.
         ceiling = max(m.extent()[3] for m in macros)
         transistors = [m for m in macros if m.instance["model"].startswith("sg13_lv_")]
         for macro in macros:
             if macro.flipped and row_name not in FLIPPED_ROWS:
                 lift(macro, snap(ceiling - macro.extent()[3]))
-            if macro.instance["model"] == "cap_cmim" and row_name in FLIPPED_ROWS and transistors:
-                floor = min(m.extent()[1] for m in transistors) - STACK_CLEAR
-                lift(macro, snap(floor - macro.extent()[1]))
+            if macro.instance["model"] == "cap_cmim" and transistors:
+                stacks = [y for _, _, y, _ in macro.stubs]
+                if row_name in FLIPPED_ROWS:
+                    lift(macro, snap(min(m.extent()[1] for m in transistors) + STACK_CLEAR - min(stacks)))
+                else:
+                    lift(macro, snap(max(m.extent()[3] for m in transistors) - STACK_CLEAR - max(stacks)))
         lows = [m.extent()[1] for m in macros]
         bottom = min(lows)
 
