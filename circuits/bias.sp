@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* bias.sp  beta-multiplier bias, trim DAC, drivers and settle window
+* bias.sp  two beta multipliers, trim DACs, drivers and settle window
 * ------------------------------------------------------------------------------
 
 .subckt bias vdd vss pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb
@@ -8,167 +8,264 @@
 * Power-down inverter
 * ------------------------------------------------------------------------------
 
-XPDBP   pdb     pd      vdd     vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2
-XPDBN   pdb     pd      vss     vss  sg13_lv_nmos w=2u    l=0.5u
+XPDBP   pdb      pd       vdd      vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2
+XPDBN   pdb      pd       vss      vss  sg13_lv_nmos w=2u    l=0.5u
 
 * ------------------------------------------------------------------------------
-* Beta multiplier, 20 uA a branch
+* I_R multiplier, rppd, 20 uA a branch
 * ------------------------------------------------------------------------------
-* The pair runs in moderate inversion (gm/ID about 14, 2.2 uA/um at l=1u, tt
-* table), which gives IB slightly steeper than PTAT. Shrinking the pair W/L
-* (with rsource shortened to hold 20 uA) moves the law towards constant-gm,
-* widening it or raising K moves it towards n phi_t ln(K) / R.
+* I_R law, sizing choice: the pair runs in moderate inversion (gm/ID about 14,
+* 2.2 uA/um at l=1u, tt table), which gives a rise of about 44 % from -20 to
+* 85 C. Widening the pair or raising K moves it towards n phi_t ln(K) / R
+* (PTAT over rppd), shrinking it towards constant-gm.
 
-XMN1    ngate   ngate   vss     vss  sg13_lv_nmos w=8u    l=1u    ng=2
-XMN2    ndrain  ngate   nsource vss  sg13_lv_nmos w=32u   l=1u    ng=8
-XMN2EN  pgate   pdb     ndrain  vss  sg13_lv_nmos w=2u    l=0.5u
-XRS     nsource vss     vss          rppd         w=1u    l=15.7u
-XMP1    ngate   pgate   vdd     vdd  sg13_lv_pmos w=16u   l=1u    ng=4
-XMP2    pgate   pgate   vdd     vdd  sg13_lv_pmos w=16u   l=1u    ng=4
+XMN1    ngate    ngate    vss      vss  sg13_lv_nmos w=8u    l=1u    ng=2
+XMN2    ndrain   ngate    nsource  vss  sg13_lv_nmos w=32u   l=1u    ng=8
+XMN2EN  pgate    pdb      ndrain   vss  sg13_lv_nmos w=2u    l=0.5u
+XRS     nsource  vss      vss           rppd         w=1u    l=15.7u
+XMP1    ngate    pgate    vdd      vdd  sg13_lv_pmos w=16u   l=1u    ng=4
+XMP2    pgate    pgate    vdd      vdd  sg13_lv_pmos w=16u   l=1u    ng=4
 
 * multiplier off
 * XMN2EN stacks a second off device under pgate. XMN2 alone leaked 0.45 uA at
 * ff, 1.32 V and 85 C.
-XOFFP   pgate   pdb     vdd     vdd  sg13_lv_pmos w=1u    l=0.5u
-XOFFN   ngate   pd      vss     vss  sg13_lv_nmos w=1u    l=0.5u
+XOFFP   pgate    pdb      vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XOFFN   ngate    pd       vss      vss  sg13_lv_nmos w=1u    l=0.5u
 
 * ------------------------------------------------------------------------------
-* Start-up
+* Core multiplier, rsil and rppd, 10 uA a branch
+* ------------------------------------------------------------------------------
+* Core law, sizing choice: the rsil share of the source resistance. With
+* rsil alone (+3100 ppm/K) the current falls about 9 % from -20 to 85 C, with
+* rppd alone it rises about 30 %. 5.1 kohm of rsil over 2.1 kohm of rppd gives
+* +12 % at tt. Move both lengths together so that the current stays at 10 uA.
+
+XMC1    ngatec   ngatec   vss      vss  sg13_lv_nmos w=8u    l=1u    ng=2
+XMC2    ndrainc  ngatec   nsourcec vss  sg13_lv_nmos w=32u   l=1u    ng=8
+XMC2EN  pgatec   pdb      ndrainc  vss  sg13_lv_nmos w=2u    l=0.5u
+XRSC    nsourcec nmidc    vss           rsil         w=0.5u  l=365u
+XRPC    nmidc    vss      vss           rppd         w=1u    l=8u
+XMPC1   ngatec   pgatec   vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
+XMPC2   pgatec   pgatec   vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
+
+XOFFPC  pgatec   pdb      vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XOFFNC  ngatec   pd       vss      vss  sg13_lv_nmos w=1u    l=0.5u
+
+* ------------------------------------------------------------------------------
+* Start-up, shared by both multipliers
 * ------------------------------------------------------------------------------
 * Node kick is set high in power-down and at power-up (held by the coupling cap
-* and the keeper), pulls pgate down until ngate conducts, then latches low so
-* that the start-up carries no current while the bias runs. The clamp holds the
-* zero state while kick is high, because the multiplier has a loop gain of K
-* at leakage level and would otherwise start by itself.
+* and the keeper), pulls both pgates down, and latches low only once both
+* ngates conduct, so the start-up carries no current while the bias runs. The
+* clamps hold the zero states while kick is high, because each multiplier has
+* a loop gain of K at leakage level and would otherwise start by itself.
 
-XCKICK  vdd     kick                 cap_cmim     w=16u   l=16u
-XPKICK  kick    vss                  cparasitic   c=4f
-XCRUN   running vss                  cap_cmim     w=8u    l=8u
-XSET    kick    pdb     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.5u
-XKEEP   kick    running vdd     vdd  sg13_lv_pmos w=0.15u l=4u
-XSENSE  kick    ngate   sensemid vss sg13_lv_nmos w=3u    l=1u
-XSENSEN sensemid pdb    vss     vss  sg13_lv_nmos w=3u    l=0.5u
-XRUNP   running kick    vdd     vdd  sg13_lv_pmos w=1u    l=0.5u
-XRUNN   running kick    vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
-XCLAMP  ngate   kick    vss     vss  sg13_lv_nmos w=0.15u l=4u
+XCKICK  vdd      kick                   cap_cmim     w=16u   l=16u
+XPKICK  kick     vss                    cparasitic   c=4f
+XCRUN   running  vss                    cap_cmim     w=8u    l=8u
+XSET    kick     pdb      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.5u
+XKEEP   kick     running  vdd      vdd  sg13_lv_pmos w=0.15u l=4u
+XSENSE  kick     ngate    sensemid vss  sg13_lv_nmos w=3u    l=1u
+XSENSEC sensemid ngatec   sensebot vss  sg13_lv_nmos w=3u    l=1u
+XSENSEN sensebot pdb      vss      vss  sg13_lv_nmos w=3u    l=0.5u
+XRUNP   running  kick     vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XRUNN   running  kick     vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
+XCLAMP  ngate    kick     vss      vss  sg13_lv_nmos w=0.15u l=4u
+XCLAMPC ngatec   kick     vss      vss  sg13_lv_nmos w=0.15u l=4u
 
-* start-up path
-XKICK   pgate   kick    kickoff vss  sg13_lv_nmos w=2u    l=0.5u
-XKICKEN kickoff pdb     vss     vss  sg13_lv_nmos w=1u    l=1u
+* start-up paths
+XKICK   pgate    kick     kickoff  vss  sg13_lv_nmos w=2u    l=0.5u
+XKICKC  pgatec   kick     kickoff  vss  sg13_lv_nmos w=2u    l=0.5u
+XKICKEN kickoff  pdb      vss      vss  sg13_lv_nmos w=1u    l=1u
 
 * ------------------------------------------------------------------------------
 * Settle one-shot
 * ------------------------------------------------------------------------------
-* The window opens with pdb and closes about 50 ns after the multiplier reports
-* running, so a slow supply ramp also gets a full window.
+* The window opens with pdb and closes about 50 ns after the multipliers
+* report running, so a slow supply ramp also gets a full window.
 
-XRDYP   idle    running vdd     vdd  sg13_lv_pmos w=1u    l=0.5u
-XRDYN   idle    running vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
-XRDLY   idle    delay   vss          rppd         w=0.5u  l=100u
-XCDLY   delay   vss                  cap_cmim     w=26u   l=26u
-XPDLY    delay   vss                  cparasitic   c=10f
-XD1P    delayb  delay   vdd     vdd  sg13_lv_pmos w=1u    l=0.5u
-XD1N    delayb  delay   vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
-XD2P    open    delayb  vdd     vdd  sg13_lv_pmos w=1u    l=0.5u
-XD2N    open    delayb  vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
+XRDYP   idle     running  vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XRDYN   idle     running  vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
+XRDLY   idle     delay    vss           rppd         w=0.5u  l=100u
+XCDLY   delay    vss                    cap_cmim     w=26u   l=26u
+XPDLY   delay    vss                    cparasitic   c=10f
+XD1P    delayb   delay    vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XD1N    delayb   delay    vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
+XD2P    open     delayb   vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XD2N    open     delayb   vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 * window gate
-XWP1    settleb pdb     vdd     vdd  sg13_lv_pmos w=2u    l=0.5u
-XWP2    settleb open    vdd     vdd  sg13_lv_pmos w=2u    l=0.5u
-XWN1    settleb pdb     wmid    vss  sg13_lv_nmos w=0.5u  l=1u
-XWN2    wmid    open    vss     vss  sg13_lv_nmos w=0.5u  l=1u
-XSETP   settle  settleb vdd     vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2
-XSETN   settle  settleb vss     vss  sg13_lv_nmos w=2u    l=0.5u
+XWP1    settleb  pdb      vdd      vdd  sg13_lv_pmos w=2u    l=0.5u
+XWP2    settleb  open     vdd      vdd  sg13_lv_pmos w=2u    l=0.5u
+XWN1    settleb  pdb      wmid     vss  sg13_lv_nmos w=0.5u  l=1u
+XWN2    wmid     open     vss      vss  sg13_lv_nmos w=0.5u  l=1u
+XSETP   settle   settleb  vdd      vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2
+XSETN   settle   settleb  vss      vss  sg13_lv_nmos w=2u    l=0.5u
 
 * boost enable, held off while the kick is active
-XBSTP1  boostb  settle  vdd     vdd  sg13_lv_pmos w=1u    l=0.5u
-XBSTP2  boostb  running vdd     vdd  sg13_lv_pmos w=1u    l=0.5u
-XBSTN1  boostb  settle  bstmid  vss  sg13_lv_nmos w=0.5u  l=1u
-XBSTN2  bstmid  running vss     vss  sg13_lv_nmos w=0.5u  l=1u
+XBSTP1  boostb   settle   vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XBSTP2  boostb   running  vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XBSTN1  boostb   settle   bstmid   vss  sg13_lv_nmos w=0.5u  l=1u
+XBSTN2  bstmid   running  vss      vss  sg13_lv_nmos w=0.5u  l=1u
 
 * ------------------------------------------------------------------------------
-* IB references
+* vbn, 10 uA untrimmed
 * ------------------------------------------------------------------------------
-* The vbp copy is cascoded from cmlevel, which puts its drain near the ngate
-* level. Uncascoded it ran 11 % high from DIBL.
 
-XCBN    vbn     pgate   vdd     vdd  sg13_lv_pmos w=8u    l=1u    ng=2
-XDBN    vbn     vbn     vss     vss  sg13_lv_nmos w=5u    l=0.26u
-XOFFBN  vbn     pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
-
-XCBP    vbpcas  ngate   vss     vss  sg13_lv_nmos w=4u    l=1u
-XCBPC   vbp     cblevel vbpcas  vss  sg13_lv_nmos w=4u    l=0.13u ng=1
-XDBP    vbp     vbp     vdd     vdd  sg13_lv_pmos w=2u    l=0.5u
-XOFFBP  vbp     pdb     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.5u
+XCBN    vbn      pgate    vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
+XDBN    vbn      vbn      vss      vss  sg13_lv_nmos w=5u    l=0.26u
+XOFFBN  vbn      pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 * ------------------------------------------------------------------------------
-* Trim DAC, 0.25 uA units
+* Code drive
 * ------------------------------------------------------------------------------
-* Units of 1u x 1u sit near gm/ID 22 (0.25 uA/um, tt table). The series switch
-* of each unit is also its cascode: its gate swings between vss and dacgate,
-* one switch VGS above the reference diode, so every unit drain sits at the
-* reference VGS. Without it DIBL in weak inversion adds about 40 %.
 
-XCREF   dacgate pgate   vdd     vdd  sg13_lv_pmos w=4u    l=1u
-XCASREF dacgate dacgate dacref  vss  sg13_lv_nmos w=20u   l=0.5u  ng=20
-XDREF   dacref  dacref  vss     vss  sg13_lv_nmos w=20u   l=1u    ng=20
-XOFFREF dacgate pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
+XTB0P   trimb0   trim0    vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTB0N   trimb0   trim0    vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTB1P   trimb1   trim1    vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTB1N   trimb1   trim1    vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTB2P   trimb2   trim2    vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTB2N   trimb2   trim2    vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTB3P   trimb3   trim3    vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTB3N   trimb3   trim3    vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
 
-* code switch drive from the dacgate rail
-XTB0P   trimb0  trim0   vdd     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XTB0N   trimb0  trim0   vss     vss  sg13_lv_nmos w=0.3u  l=0.5u
-XTG0P   tgate0  trimb0  dacgate vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XTG0N   tgate0  trimb0  vss     vss  sg13_lv_nmos w=0.3u  l=0.5u
-XTB1P   trimb1  trim1   vdd     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XTB1N   trimb1  trim1   vss     vss  sg13_lv_nmos w=0.3u  l=0.5u
-XTG1P   tgate1  trimb1  dacgate vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XTG1N   tgate1  trimb1  vss     vss  sg13_lv_nmos w=0.3u  l=0.5u
-XTB2P   trimb2  trim2   vdd     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XTB2N   trimb2  trim2   vss     vss  sg13_lv_nmos w=0.3u  l=0.5u
-XTG2P   tgate2  trimb2  dacgate vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XTG2N   tgate2  trimb2  vss     vss  sg13_lv_nmos w=0.3u  l=0.5u
-XTB3P   trimb3  trim3   vdd     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XTB3N   trimb3  trim3   vss     vss  sg13_lv_nmos w=0.3u  l=0.5u
-XTG3P   tgate3  trimb3  dacgate vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XTG3N   tgate3  trimb3  vss     vss  sg13_lv_nmos w=0.3u  l=0.5u
+* ------------------------------------------------------------------------------
+* Core DAC, vbp = 10 uA x (0.7 + code/15), units of 1/3 uA
+* ------------------------------------------------------------------------------
+* Fifteen units take half the core multiplier's current. The output has 21
+* fixed units and 2, 4, 8 and 16 switched ones, in weak inversion at 2u/1u.
+* The series switch of each unit is also its cascode. Its gate swings between
+* vss and dacgatec, one switch VGS above the reference diode, so every unit
+* drain sits at the reference VGS. Without it DIBL in weak inversion adds
+* about 40 %.
+
+XCREFC  dacgatec pgatec   vdd      vdd  sg13_lv_pmos w=4u    l=1u
+XCASRC  dacgatec dacgatec dacrefc  vss  sg13_lv_nmos w=15u   l=1u    ng=15
+XDREFC  dacrefc  dacrefc  vss      vss  sg13_lv_nmos w=30u   l=1u    ng=15
+XOFFGC  dacgatec pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
+XOFFRC  dacrefc  pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
+
+* switch drive
+* A transmission gate passes dacgatec. An inverter supplied from dacgatec left
+* the switches off at ff and 85 C, where the I_R DAC rail sits near 0.23 V.
+XTC0N   tgatec0  trim0    dacgatec vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTC0P   tgatec0  trimb0   dacgatec vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTC0L   tgatec0  trimb0   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTC1N   tgatec1  trim1    dacgatec vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTC1P   tgatec1  trimb1   dacgatec vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTC1L   tgatec1  trimb1   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTC2N   tgatec2  trim2    dacgatec vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTC2P   tgatec2  trimb2   dacgatec vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTC2L   tgatec2  trimb2   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTC3N   tgatec3  trim3    dacgatec vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTC3P   tgatec3  trimb3   dacgatec vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTC3L   tgatec3  trimb3   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
 
 * units and switches
-XDACEN  vtp     pdb     dacsum  vss  sg13_lv_nmos w=1u    l=0.5u
-XUFIX   dfix    dacref  vss     vss  sg13_lv_nmos w=12u   l=1u    ng=12
-XSFIX   dacsum    dacgate dfix    vss  sg13_lv_nmos w=12u   l=0.5u  ng=12
-XU0     d0      dacref  vss     vss  sg13_lv_nmos w=1u    l=1u    ng=1
-XS0     dacsum    tgate0  d0      vss  sg13_lv_nmos w=1u    l=0.5u  ng=1
-XU1     d1      dacref  vss     vss  sg13_lv_nmos w=2u    l=1u    ng=2
-XS1     dacsum    tgate1  d1      vss  sg13_lv_nmos w=2u    l=0.5u  ng=2
-XU2     d2      dacref  vss     vss  sg13_lv_nmos w=4u    l=1u    ng=4
-XS2     dacsum    tgate2  d2      vss  sg13_lv_nmos w=4u    l=0.5u  ng=4
-XU3     d3      dacref  vss     vss  sg13_lv_nmos w=8u    l=1u    ng=8
-XS3     dacsum    tgate3  d3      vss  sg13_lv_nmos w=8u    l=0.5u  ng=8
+XDACCEN vbp      pdb      dacsumc  vss  sg13_lv_nmos w=4u    l=0.5u  ng=2
+XUCF    dcf      dacrefc  vss      vss  sg13_lv_nmos w=42u   l=1u    ng=21
+XSCF    dacsumc  dacgatec dcf      vss  sg13_lv_nmos w=21u   l=1u    ng=21
+XUC0    dc0      dacrefc  vss      vss  sg13_lv_nmos w=4u    l=1u    ng=2
+XSC0    dacsumc  tgatec0  dc0      vss  sg13_lv_nmos w=2u    l=1u    ng=2
+XUC1    dc1      dacrefc  vss      vss  sg13_lv_nmos w=8u    l=1u    ng=4
+XSC1    dacsumc  tgatec1  dc1      vss  sg13_lv_nmos w=4u    l=1u    ng=4
+XUC2    dc2      dacrefc  vss      vss  sg13_lv_nmos w=16u   l=1u    ng=8
+XSC2    dacsumc  tgatec2  dc2      vss  sg13_lv_nmos w=8u    l=1u    ng=8
+XUC3    dc3      dacrefc  vss      vss  sg13_lv_nmos w=32u   l=1u    ng=16
+XSC3    dacsumc  tgatec3  dc3      vss  sg13_lv_nmos w=16u   l=1u    ng=16
+
+* off units pulled to vdd
+* An off unit has its drain pulled to vdd, so its switch sees a negative VGS.
+* At ff and 85 C the units sit about 0.1 V above vss, and a switch held at
+* VGS = 0 passed 8 % of its unit current.
+XPC0    dc0      trim0    puc0     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC0EN  puc0     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC1    dc1      trim1    puc1     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC1EN  puc1     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC2    dc2      trim2    puc2     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC2EN  puc2     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC3    dc3      trim3    puc3     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC3EN  puc3     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+
+* vbp reference
+XDBP    vbp      vbp      vdd      vdd  sg13_lv_pmos w=2u    l=0.5u
+XOFFBP  vbp      pdb      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.5u
 
 * ------------------------------------------------------------------------------
-* I_R references
+* I_R DAC, vtp and vtn = 1 uA x (0.7 + code/15), units of 1/30 uA
 * ------------------------------------------------------------------------------
-* The vtn copy is 5 % narrower than the vtp diode to offset its larger VSD at
-* tt. A cascode from the vtp side has no headroom at ss and 1.08 V.
+* Same structure as the core DAC, fed 1 uA from the I_R multiplier. Units
+* and switches are 2 um long for matching at 33 nA.
 
-XDTP    vtp     vtp     vdd     vdd  sg13_lv_pmos w=12u   l=0.5u  ng=2
-XOFFTP  vtp     pdb     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.5u
+XCREF   dacgate  pgate    vdd      vdd  sg13_lv_pmos w=0.68u l=1u
+XCASREF dacgate  dacgate  dacref   vss  sg13_lv_nmos w=15u   l=2u    ng=30
+XDREF   dacref   dacref   vss      vss  sg13_lv_nmos w=30u   l=2u    ng=30
+XOFFREF dacgate  pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
+XOFFRR  dacref   pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
-XCTN    vtn     vtp     vdd     vdd  sg13_lv_pmos w=11.4u l=0.5u  ng=2
-XDTN    vtn     vtn     vss     vss  sg13_lv_nmos w=2u    l=1u
-XOFFTN  vtn     pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
+XTG0N   tgate0   trim0    dacgate  vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTG0P   tgate0   trimb0   dacgate  vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTG0L   tgate0   trimb0   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTG1N   tgate1   trim1    dacgate  vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTG1P   tgate1   trimb1   dacgate  vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTG1L   tgate1   trimb1   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTG2N   tgate2   trim2    dacgate  vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTG2P   tgate2   trimb2   dacgate  vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTG2L   tgate2   trimb2   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTG3N   tgate3   trim3    dacgate  vss  sg13_lv_nmos w=0.3u  l=0.5u
+XTG3P   tgate3   trimb3   dacgate  vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XTG3L   tgate3   trimb3   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+
+XDACEN  vtp      pdb      dacsum   vss  sg13_lv_nmos w=1u    l=0.5u
+XUF     df       dacref   vss      vss  sg13_lv_nmos w=21u   l=2u    ng=21
+XSF     dacsum   dacgate  df       vss  sg13_lv_nmos w=10.5u l=2u    ng=21
+XU0     d0       dacref   vss      vss  sg13_lv_nmos w=2u    l=2u    ng=2
+XS0     dacsum   tgate0   d0       vss  sg13_lv_nmos w=1u    l=2u    ng=2
+XU1     d1       dacref   vss      vss  sg13_lv_nmos w=4u    l=2u    ng=4
+XS1     dacsum   tgate1   d1       vss  sg13_lv_nmos w=2u    l=2u    ng=4
+XU2     d2       dacref   vss      vss  sg13_lv_nmos w=8u    l=2u    ng=8
+XS2     dacsum   tgate2   d2       vss  sg13_lv_nmos w=4u    l=2u    ng=8
+XU3     d3       dacref   vss      vss  sg13_lv_nmos w=16u   l=2u    ng=16
+XS3     dacsum   tgate3   d3       vss  sg13_lv_nmos w=8u    l=2u    ng=16
+
+* off units pulled to vdd
+XPR0    d0       trim0    pur0     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR0EN  pur0     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR1    d1       trim1    pur1     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR1EN  pur1     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR2    d2       trim2    pur2     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR2EN  pur2     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR3    d3       trim3    pur3     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR3EN  pur3     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+
+* vtp reference
+XDTP    vtp      vtp      vdd      vdd  sg13_lv_pmos w=4u    l=2u
+XOFFTP  vtp      pdb      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.5u
+
+* vtn reference, 1:1 copy of vtp
+* The diode XCTNC keeps the copy's VSD near the vtp diode's at every supply.
+* Without it vtn ran 2 % above vtp at 1.2 V.
+XCTN    vtnc     vtp      vdd      vdd  sg13_lv_pmos w=4u    l=2u
+XCTNC   vtn      vtn      vtnc     vdd  sg13_lv_pmos w=4u    l=0.5u
+XDTN    vtn      vtn      vss      vss  sg13_lv_nmos w=4u    l=4u
+XOFFTN  vtn      pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 * ------------------------------------------------------------------------------
 * vcm level
 * ------------------------------------------------------------------------------
-* The pair replica (5.1 uA/um at l=0.13u, gm/ID 16, tt table) stands on an
-* rppd drop of 0.16 V in place of a saturated tail, whose VDS would be set by
-* mirror error alone. The drop is PTAT like the tail's VDsat.
+* The pair replica carries a vbp copy, so its VGS follows the pair's through
+* the code and the core law, and the tail VDS holds while the pair VGS rises
+* about 70 mV from code 0 to 15. It stands on an rppd drop in place of a
+* saturated tail, whose VDS would be set by mirror error alone. About 70 % of
+* the drop current is an untrimmed I_R multiplier copy, so the tail VDS moves
+* only from 0.14 to 0.18 V over the codes (tt) and rises with temperature
+* like the tail's VDsat.
 
-XCMSRC  cmlevel pgate   vdd     vdd  sg13_lv_pmos w=6u    l=1u
-XCMPAIR cmlevel cmlevel cmtail  vss  sg13_lv_nmos w=0.98u l=0.13u
-XCMTAIL cmtail  vss     vss          rppd         w=0.5u  l=60u
-XCMOFF1 cmlevel pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
+XCMSRC  cmlevel  vbp      vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XCMPAIR cmlevel  cmlevel  cmtail   vss  sg13_lv_nmos w=0.98u l=0.13u
+XCMDROP cmtail   pgate    vdd      vdd  sg13_lv_pmos w=12u   l=1u    ng=2
+XCMTAIL cmtail   vss      vss           rppd         w=0.5u  l=16u
+XCMOFF1 cmlevel  pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 xcmdrv  vdd vss pd pdb pgate ngate boostb cmlevel vcm cmfold cmfold  level_driver
 
@@ -178,10 +275,10 @@ xcmdrv  vdd vss pd pdb pgate ngate boostb cmlevel vcm cmfold cmfold  level_drive
 * Follower replica at the follower's own density (5.1 uA/um, l=0.13u) with
 * its source on an rppd drop of 0.30 V, so the body effect matches.
 
-XCBSRC  cblevel pgate   vdd     vdd  sg13_lv_pmos w=6u    l=1u
-XCBFOLR cblevel cblevel cbsrc   vss  sg13_lv_nmos w=0.98u l=0.13u
-XCBRES  cbsrc   vss     vss          rppd         w=0.5u  l=115u
-XCBOFF1 cblevel pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
+XCBSRC  cblevel  pgate    vdd      vdd  sg13_lv_pmos w=6u    l=1u
+XCBFOLR cblevel  cblevel  cbsrc    vss  sg13_lv_nmos w=0.98u l=0.13u
+XCBRES  cbsrc    vss      vss           rppd         w=0.5u  l=115u
+XCBOFF1 cblevel  pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 xcbdrv  vdd vss pd pdb pgate ngate boostb cblevel vcmb cbfold cbfold  level_driver
 
@@ -189,13 +286,13 @@ xcbdrv  vdd vss pd pdb pgate ngate boostb cblevel vcmb cbfold cbfold  level_driv
 * Wire loads
 * ------------------------------------------------------------------------------
 
-XPPDB    pdb     vss                  cparasitic   c=10f
-XPVBN    vbn     vss                  cparasitic   c=5f
-XPVBP    vbp     vss                  cparasitic   c=5f
-XPVTN    vtn     vss                  cparasitic   c=5f
-XPVTP    vtp     vss                  cparasitic   c=5f
-XPSET    settle  vss                  cparasitic   c=10f
-XPSETB   settleb vss                  cparasitic   c=10f
+XPPDB   pdb      vss                    cparasitic   c=10f
+XPVBN   vbn      vss                    cparasitic   c=5f
+XPVBP   vbp      vss                    cparasitic   c=5f
+XPVTN   vtn      vss                    cparasitic   c=5f
+XPVTP   vtp      vss                    cparasitic   c=5f
+XPSET   settle   vss                    cparasitic   c=10f
+XPSETB  settleb  vss                    cparasitic   c=10f
 
 .ends bias
 
