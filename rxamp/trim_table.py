@@ -5,40 +5,110 @@
 
 import argparse
 import concurrent.futures
+import os
 import pathlib
+import shutil
+import subprocess
 import sys
 import tempfile
 
-from rxamp import acbench, trim
+from rxamp import acbench, measure, trim
 
 TEMPERATURE = 27
 COLD = -20
 SUPPLY = 1.2
+RAMP_SECONDS = 1e-6
+STOP_SECONDS = 3e-6
 
+
+# ------------------------------------------------------------------------------
+# Supply current
+# ------------------------------------------------------------------------------
+
+def supply_deck(header, netlist, code):
+    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+    lines = [f"* rxamp supply current, code {code}, {TEMPERATURE} C, {SUPPLY} V",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {acbench.TOP}",
+             f".temp {TEMPERATURE}",
+             f"vsupply vdd 0 pwl(0 0 {RAMP_SECONDS} {SUPPLY})",
+             "vpd pd 0 0"]
+    lines += [f"vtrim{bit} trim{bit} 0 {value * SUPPLY}" for bit, value in zip((3, 2, 1, 0), bits)]
+    lines += [f"rsourcep inp 0 {acbench.SOURCE_OHMS}",
+              f"rsourcen inn 0 {acbench.SOURCE_OHMS}",
+              f"cloadp outp 0 {acbench.LOAD_FARADS}",
+              f"cloadn outn 0 {acbench.LOAD_FARADS}",
+              "xdut vdd 0 inp inn outp outn pd trim3 trim2 trim1 trim0 rxamp",
+              ".option method=gear reltol=1e-4",
+              f".tran 10n {STOP_SECONDS}",
+              ".control",
+              "save i(vsupply)",
+              "run",
+              f"meas tran idle avg i(vsupply) from={STOP_SECONDS - 0.5e-6} to={STOP_SECONDS}",
+              "let supply_ma = -idle * 1e3",
+              "wrdata supply.txt supply_ma",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def supply_current(folder, header_text, netlist_text, code):
+    """Supply current in mA after a supply ramp, taken from a transient."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(netlist_text)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        shutil.copy(init, folder / ".spiceinit")
+        with open(folder / ".spiceinit", "a") as handle:
+            handle.write("set num_threads=1\n")
+    (folder / "supply.sp").write_text(supply_deck(folder / "header.spice", folder / "cells.spice", code))
+    done = subprocess.run(["ngspice", "-b", "supply.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
+                          capture_output=True, text=True, timeout=900)
+    (folder / "supply.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in done.stdout.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode != 0 or failed:
+        raise acbench.BenchError(f"ngspice failed in {folder}: {failed[:3] or done.returncode}")
+    current = float(measure.read_columns(folder / "supply.txt", 2, least_rows=1)[1][-1])
+    if not current > 0:
+        raise acbench.BenchError(f"{folder}: supply current {current} mA is not positive")
+    return current
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
 
 def measure_code(folder, code):
     header, netlist = acbench.typical_header(), acbench.cell_netlist()
     warm = acbench.run(folder / f"code{code}_warm", header, netlist, code, TEMPERATURE, SUPPLY)
     cold = acbench.run(folder / f"code{code}_cold", header, netlist, code, COLD, SUPPLY)
-    return code, warm.bandwidth_hz, cold.peaking_db
+    current = supply_current(folder / f"code{code}_supply", header, netlist, code)
+    return code, warm.bandwidth_hz, cold.peaking_db, current
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="bandwidth and cold peaking per trim code at typical")
+    parser = argparse.ArgumentParser(description="bandwidth, cold peaking and supply current per trim code at typical")
     parser.add_argument("--out", default=str(trim.TABLE))
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--work", help="folder for the runs (default: a new temporary folder)")
     args = parser.parse_args(argv)
-    folder = pathlib.Path(tempfile.mkdtemp(prefix="trim_table_"))
+    folder = pathlib.Path(args.work or tempfile.mkdtemp(prefix="trim_table_")).resolve()
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         rows = sorted(pool.map(measure_code, [folder] * 16, range(16)))
-    centre = dict((code, bandwidth) for code, bandwidth, _ in rows)[trim.CENTRE_CODE]
+    centre = dict((code, bandwidth) for code, bandwidth, _, _ in rows)[trim.CENTRE_CODE]
     lines = ["# Generated by rxamp/trim_table.py (python3 -m rxamp.trim_table); do not edit.",
-             f"# tt, {SUPPLY} V: bandwidth at {TEMPERATURE} C over code {trim.CENTRE_CODE}'s "
-             f"({centre / 1e6:.1f} MHz), peaking at {COLD} C.",
+             f"# tt, {SUPPLY} V: code {trim.CENTRE_CODE} bandwidth {centre / 1e6:.1f} MHz at {TEMPERATURE} C. "
+             f"Bandwidth over it at {TEMPERATURE} C, peaking at {COLD} C, supply current at {TEMPERATURE} C.",
              ",".join(trim.FIELDS)]
-    lines += [f"{code},{bandwidth / centre:.4f},{peaking:.3f}" for code, bandwidth, peaking in rows]
+    lines += [f"{code},{bandwidth / centre:.4f},{peaking:.3f},{current:.4f}"
+              for code, bandwidth, peaking, current in rows]
     pathlib.Path(args.out).write_text("\n".join(lines) + "\n")
     trim.load_table(args.out)
+    trim.centre_bandwidth(args.out)
     print("\n".join(lines))
     return 0
 

@@ -12,77 +12,133 @@ from rxamp import trim
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
+def reversed_copy(name, folder):
+    """The case table with its data rows in reverse order."""
+    lines = (CASES / name).read_text().splitlines()
+    comments = [line for line in lines if line.startswith("#")]
+    header, *rows = [line for line in lines if line and not line.startswith("#")]
+    path = folder / f"reversed_{name}"
+    path.write_text("\n".join(comments + [header] + rows[::-1]) + "\n")
+    return path
+
+
 @pytest.fixture(params=["trim_steps3.csv", "trim_steps3_reversed.csv"])
 def steps3(request):
     return trim.load_table(CASES / request.param)
+
+
+@pytest.fixture(params=["forward", "reversed"])
+def top_peaked(request, tmp_path):
+    name = "trim_top_peaked.csv"
+    path = CASES / name if request.param == "forward" else reversed_copy(name, tmp_path)
+    return trim.load_table(path)
 
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-def test_just_under_target_gets_next_code_down(steps3):
-    choice = trim.choose(1.03e9, steps3)
-    assert choice.code == 7 and choice.qualified
-    assert choice.predicted_hz == pytest.approx(1.03e9 * 1.03)
-
-
-def test_fast_part_gets_a_higher_code(steps3):
-    choice = trim.choose(1.10e9, steps3)
+def test_just_under_target_gets_next_code_up(steps3):
+    choice = trim.choose(0.99e9, steps3)
     assert choice.code == 9 and choice.qualified
+    assert choice.predicted_hz == pytest.approx(0.99e9 * 1.03)
+    assert choice.supply_ma == pytest.approx(1.64)
 
 
 def test_part_on_target_keeps_code_8(steps3):
-    assert trim.choose(1.05e9, steps3).code == 8
+    choice = trim.choose(1.0e9, steps3)
+    assert choice.code == 8 and choice.qualified
 
 
-def test_very_fast_part_is_bounded_by_the_top_code(steps3):
-    assert trim.choose(3e9, steps3).code == 15
-
-
-def test_highest_of_several_qualifying_codes(steps3):
-    # codes 0 to 5 meet the target, codes 5 to 15 the peaking bound
-    choice = trim.choose(0.97e9, steps3)
+def test_fast_part_gets_a_lower_code(steps3):
+    # code 5 predicts 1.019 GHz, code 4 0.986 GHz
+    choice = trim.choose(1.12e9, steps3)
     assert choice.code == 5 and choice.qualified
+    assert choice.predicted_hz == pytest.approx(1.12e9 * 0.91)
+
+
+def test_lowest_code_is_bounded_by_cold_peaking(steps3):
+    # every code meets 1 GHz, codes 0 to 2 peak above 1 dB
+    choice = trim.choose(2.0e9, steps3)
+    assert choice.code == 3 and choice.qualified
+    assert choice.predicted_peaking_db == pytest.approx(0.95)
+
+
+def test_peaked_top_codes_are_skipped(top_peaked):
+    # codes 12 to 15 meet the target, 13 to 15 peak above 1 dB
+    choice = trim.choose(0.91e9, top_peaked)
+    assert choice.code == 12 and choice.qualified
 
 
 # ------------------------------------------------------------------------------
 # Parts that no code fixes
 # ------------------------------------------------------------------------------
 
-def test_slow_part_gets_the_most_bandwidth_within_the_bound(steps3):
-    # 0.93 GHz at code 8: code 5 predicts 1.01 GHz, short of 1.05 GHz
-    choice = trim.choose(0.93e9, steps3)
-    assert choice.code == 5
-    assert not choice.qualified
-    assert "no code qualifies" in choice.message
-    assert choice.predicted_hz == pytest.approx(0.93e9 * 1.09)
-
-
-def test_no_code_within_peaking_bound_gets_least_peaking():
-    table = trim.load_table(CASES / "trim_all_peaked.csv")
-    choice = trim.choose(1.2e9, table)
+def test_slow_part_gets_the_most_bandwidth(steps3):
+    # 0.80 GHz at code 8: code 15 predicts 0.968 GHz, short of 1 GHz
+    choice = trim.choose(0.80e9, steps3)
     assert choice.code == 15 and not choice.qualified
+    assert "no code qualifies" in choice.message
+    assert choice.predicted_hz == pytest.approx(0.80e9 * 1.21)
+
+
+def test_slow_part_stays_within_the_peaking_bound(top_peaked):
+    choice = trim.choose(0.80e9, top_peaked)
+    assert choice.code == 12 and not choice.qualified
+    assert choice.predicted_hz == pytest.approx(0.80e9 * 1.12)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_no_code_within_peaking_bound_gets_least_peaking(order, tmp_path):
+    name = "trim_all_peaked.csv"
+    table = trim.load_table(CASES / name if order == "forward" else reversed_copy(name, tmp_path))
+    choice = trim.choose(1.2e9, table)
+    assert choice.code == 11 and not choice.qualified
+    assert choice.predicted_peaking_db == pytest.approx(1.05)
+
+
+# ------------------------------------------------------------------------------
+# Command and typical part
+# ------------------------------------------------------------------------------
+
+def test_centre_bandwidth_from_comment():
+    assert trim.centre_bandwidth(CASES / "trim_steps3.csv") == pytest.approx(990e6)
 
 
 def test_command_exit_codes(capsys):
-    assert trim.main(["1.03e9", "--table", str(CASES / "trim_steps3.csv")]) == 0
-    assert "code 7" in capsys.readouterr().out
-    assert trim.main(["0.93e9", "--table", str(CASES / "trim_steps3.csv")]) == 1
+    table = str(CASES / "trim_steps3.csv")
+    assert trim.main(["0.99e9", "--table", table]) == 0
+    assert "code 9 " in capsys.readouterr().out
+    assert trim.main(["--table", table]) == 0
+    assert "code 9 " in capsys.readouterr().out
+    assert trim.main(["0.80e9", "--table", table]) == 1
     assert trim.main(["1.0e9", "--table", str(CASES / "trim_garbled.csv")]) == 2
+    assert trim.main(["--table", str(CASES / "trim_all_peaked.csv")]) == 2
+
+
+def test_committed_table_loads_and_names_its_generator():
+    assert len(trim.load_table()) == 16
+    assert "rxamp/trim_table.py" in trim.TABLE.read_text().splitlines()[0]
+    assert trim.centre_bandwidth() > 0
 
 
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["trim_missing_code.csv", "trim_garbled.csv", "trim_bad_header.csv", "absent.csv"])
+@pytest.mark.parametrize("name", ["trim_missing_code.csv", "trim_garbled.csv", "trim_bad_header.csv",
+                                  "trim_no_supply.csv", "trim_blank_cell.csv", "absent.csv"])
 def test_bad_table_fails(name):
     with pytest.raises(trim.TrimError):
         trim.load_table(CASES / name)
 
 
-@pytest.mark.parametrize("value", [0.0, -1e9, math.nan, math.inf, "1e9"])
+def test_missing_centre_comment_fails():
+    with pytest.raises(trim.TrimError):
+        trim.centre_bandwidth(CASES / "trim_all_peaked.csv")
+
+
+@pytest.mark.parametrize("value", [0.0, -1e9, math.nan, math.inf, "1e9", None, True])
 def test_bad_measurement_fails(steps3, value):
     with pytest.raises(trim.TrimError):
         trim.choose(value, steps3)
