@@ -133,7 +133,7 @@ XTB3N   trimb3   trim3    vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
 * Core DAC, vbp = 10 uA x (0.7 + code/15), units of 1/3 uA
 * ------------------------------------------------------------------------------
 * Fifteen units take half the core multiplier's current. The output has 21
-* fixed units and 2, 4, 8 and 16 switched ones, in weak inversion at 2u/1u.
+* fixed units and 2, 4, 8 and 16 switched ones, in weak inversion at 4u/0.5u.
 * The series switch of each unit is also its cascode. Its gate swings between
 * vss and dacgatec, one switch VGS above the reference diode, so every unit
 * drain sits at the reference VGS. Without it DIBL in weak inversion adds
@@ -141,7 +141,7 @@ XTB3N   trimb3   trim3    vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
 
 XCREFC  dacgatec pgatec   vdd      vdd  sg13_lv_pmos w=4u    l=1u
 XCASRC  dacgatec dacgatec dacrefc  vss  sg13_lv_nmos w=15u   l=1u    ng=15
-XDREFC  dacrefc  dacrefc  vss      vss  sg13_lv_nmos w=30u   l=1u    ng=15
+XDREFC  dacrefc  dacrefc  vss      vss  sg13_lv_nmos w=60u   l=0.5u  ng=15
 XOFFGC  dacgatec pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 XOFFRC  dacrefc  pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
@@ -162,30 +162,30 @@ XTC3P   tgatec3  trimb3   dacgatec vdd  sg13_lv_pmos w=0.3u  l=0.5u
 XTC3L   tgatec3  trimb3   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
 
 * units and switches
-XDACCEN vbp      pdb      dacsumc  vss  sg13_lv_nmos w=4u    l=0.5u  ng=2
-XUCF    dcf      dacrefc  vss      vss  sg13_lv_nmos w=42u   l=1u    ng=21
+XDACCEN vbp      pdb      dacsumc  vss  sg13_lv_nmos w=8u    l=0.5u  ng=4
+XUCF    dcf      dacrefc  vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=21
 XSCF    dacsumc  dacgatec dcf      vss  sg13_lv_nmos w=21u   l=1u    ng=21
-XUC0    dc0      dacrefc  vss      vss  sg13_lv_nmos w=4u    l=1u    ng=2
+XUC0    dc0      dacrefc  vss      vss  sg13_lv_nmos w=8u    l=0.5u  ng=2
 XSC0    dacsumc  tgatec0  dc0      vss  sg13_lv_nmos w=2u    l=1u    ng=2
-XUC1    dc1      dacrefc  vss      vss  sg13_lv_nmos w=8u    l=1u    ng=4
+XUC1    dc1      dacrefc  vss      vss  sg13_lv_nmos w=16u   l=0.5u  ng=4
 XSC1    dacsumc  tgatec1  dc1      vss  sg13_lv_nmos w=4u    l=1u    ng=4
-XUC2    dc2      dacrefc  vss      vss  sg13_lv_nmos w=16u   l=1u    ng=8
+XUC2    dc2      dacrefc  vss      vss  sg13_lv_nmos w=32u   l=0.5u  ng=8
 XSC2    dacsumc  tgatec2  dc2      vss  sg13_lv_nmos w=8u    l=1u    ng=8
-XUC3    dc3      dacrefc  vss      vss  sg13_lv_nmos w=32u   l=1u    ng=16
+XUC3    dc3      dacrefc  vss      vss  sg13_lv_nmos w=64u   l=0.5u  ng=16
 XSC3    dacsumc  tgatec3  dc3      vss  sg13_lv_nmos w=16u   l=1u    ng=16
 
 * off units pulled to vdd
 * An off unit has its drain pulled to vdd, so its switch sees a negative VGS.
 * At ff and 85 C the units sit about 0.1 V above vss, and a switch held at
 * VGS = 0 passed 8 % of its unit current.
-XPC0    dc0      trim0    puc0     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPC0EN  puc0     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPC1    dc1      trim1    puc1     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPC1EN  puc1     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPC2    dc2      trim2    puc2     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPC2EN  puc2     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPC3    dc3      trim3    puc3     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPC3EN  puc3     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC0EN   dc0      trim0    puc0     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC0PDEN puc0     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC1EN   dc1      trim1    puc1     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC1PDEN puc1     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC2EN   dc2      trim2    puc2     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC2PDEN puc2     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC3EN   dc3      trim3    puc3     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPC3PDEN puc3     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
 
 * vbp reference
 XDBP    vbp      vbp      vdd      vdd  sg13_lv_pmos w=2u    l=0.5u
@@ -229,14 +229,14 @@ XU3     d3       dacref   vss      vss  sg13_lv_nmos w=16u   l=2u    ng=16
 XS3     dacsum   tgate3   d3       vss  sg13_lv_nmos w=8u    l=2u    ng=16
 
 * off units pulled to vdd
-XPR0    d0       trim0    pur0     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPR0EN  pur0     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPR1    d1       trim1    pur1     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPR1EN  pur1     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPR2    d2       trim2    pur2     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPR2EN  pur2     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPR3    d3       trim3    pur3     vdd  sg13_lv_pmos w=0.3u  l=0.5u
-XPR3EN  pur3     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR0EN   d0       trim0    pur0     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR0PDEN pur0     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR1EN   d1       trim1    pur1     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR1PDEN pur1     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR2EN   d2       trim2    pur2     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR2PDEN pur2     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR3EN   d3       trim3    pur3     vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XPR3PDEN pur3     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
 
 * vtp reference
 XDTP    vtp      vtp      vdd      vdd  sg13_lv_pmos w=4u    l=2u
