@@ -65,8 +65,12 @@ XPKICK  kick     vss                    cparasitic   c=4f
 XCRUN   running  vss                    cap_cmim     w=8u    l=8u
 XSET    kick     pdb      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.5u
 XKEEP   kick     running  vdd      vdd  sg13_lv_pmos w=0.15u l=4u
-XSENSE  kick     ngate    sensemid vss  sg13_lv_nmos w=3u    l=1u
-XSENSEC sensemid ngatec   sensebot vss  sg13_lv_nmos w=3u    l=1u
+
+* The two sense devices in series are each twice as wide as a single one
+* would be, so kick falls as fast. At half the width running came 45 ns
+* later at ss and -20 C.
+XSENSE  kick     ngate    sensemid vss  sg13_lv_nmos w=6u    l=1u
+XSENSEC sensemid ngatec   sensebot vss  sg13_lv_nmos w=6u    l=1u
 XSENSEN sensebot pdb      vss      vss  sg13_lv_nmos w=3u    l=0.5u
 XRUNP   running  kick     vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
 XRUNN   running  kick     vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
@@ -192,14 +196,17 @@ XDBP    vbp      vbp      vdd      vdd  sg13_lv_pmos w=2u    l=0.5u
 XOFFBP  vbp      pdb      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.5u
 
 * ------------------------------------------------------------------------------
-* I_R DAC, vtp and vtn = 1 uA x (0.7 + code/15), units of 1/30 uA
+* I_R DAC, vtp and vtn = 1 uA x (0.7 + code/15), units of 1/15 uA
 * ------------------------------------------------------------------------------
-* Same structure as the core DAC, fed 1 uA from the I_R multiplier. Units
-* and switches are 2 um long for matching at 33 nA.
+* Same structure as the core DAC, fed 1 uA from the I_R multiplier, with 10.5
+* fixed units (XUH is the half unit) and 1, 2, 4 and 8 switched ones. The unit
+* gate line is charged by 1 uA alone after enable, so its area is kept small.
+* With units of 1/30 uA at 1u/2u it held vtp and vtn off until 75 ns after pd
+* fell at ss and -20 C, and the enable time was 230 ns.
 
 XCREF   dacgate  pgate    vdd      vdd  sg13_lv_pmos w=0.68u l=1u
-XCASREF dacgate  dacgate  dacref   vss  sg13_lv_nmos w=15u   l=2u    ng=30
-XDREF   dacref   dacref   vss      vss  sg13_lv_nmos w=30u   l=2u    ng=30
+XCASREF dacgate  dacgate  dacref   vss  sg13_lv_nmos w=7.5u  l=1u    ng=15
+XDREF   dacref   dacref   vss      vss  sg13_lv_nmos w=15u   l=1u    ng=15
 XOFFREF dacgate  pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 XOFFRR  dacref   pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
@@ -217,16 +224,18 @@ XTG3P   tgate3   trimb3   dacgate  vdd  sg13_lv_pmos w=0.3u  l=0.5u
 XTG3L   tgate3   trimb3   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
 
 XDACEN  vtp      pdb      dacsum   vss  sg13_lv_nmos w=1u    l=0.5u
-XUF     df       dacref   vss      vss  sg13_lv_nmos w=21u   l=2u    ng=21
-XSF     dacsum   dacgate  df       vss  sg13_lv_nmos w=10.5u l=2u    ng=21
-XU0     d0       dacref   vss      vss  sg13_lv_nmos w=2u    l=2u    ng=2
-XS0     dacsum   tgate0   d0       vss  sg13_lv_nmos w=1u    l=2u    ng=2
-XU1     d1       dacref   vss      vss  sg13_lv_nmos w=4u    l=2u    ng=4
-XS1     dacsum   tgate1   d1       vss  sg13_lv_nmos w=2u    l=2u    ng=4
-XU2     d2       dacref   vss      vss  sg13_lv_nmos w=8u    l=2u    ng=8
-XS2     dacsum   tgate2   d2       vss  sg13_lv_nmos w=4u    l=2u    ng=8
-XU3     d3       dacref   vss      vss  sg13_lv_nmos w=16u   l=2u    ng=16
-XS3     dacsum   tgate3   d3       vss  sg13_lv_nmos w=8u    l=2u    ng=16
+XUF     df       dacref   vss      vss  sg13_lv_nmos w=10u   l=1u    ng=10
+XUH     dh       dacref   vss      vss  sg13_lv_nmos w=0.5u  l=1u
+XSF     dacsum   dacgate  df       vss  sg13_lv_nmos w=5u    l=1u    ng=10
+XSH     dacsum   dacgate  dh       vss  sg13_lv_nmos w=0.3u  l=1.2u
+XU0     d0       dacref   vss      vss  sg13_lv_nmos w=1u    l=1u
+XS0     dacsum   tgate0   d0       vss  sg13_lv_nmos w=0.5u  l=1u
+XU1     d1       dacref   vss      vss  sg13_lv_nmos w=2u    l=1u    ng=2
+XS1     dacsum   tgate1   d1       vss  sg13_lv_nmos w=1u    l=1u    ng=2
+XU2     d2       dacref   vss      vss  sg13_lv_nmos w=4u    l=1u    ng=4
+XS2     dacsum   tgate2   d2       vss  sg13_lv_nmos w=2u    l=1u    ng=4
+XU3     d3       dacref   vss      vss  sg13_lv_nmos w=8u    l=1u    ng=8
+XS3     dacsum   tgate3   d3       vss  sg13_lv_nmos w=4u    l=1u    ng=8
 
 * off units pulled to vdd
 XPR0EN   d0       trim0    pur0     vdd  sg13_lv_pmos w=0.3u  l=0.5u
