@@ -45,7 +45,7 @@ IR_AMPS    = 1.0e-6
 VBN_AMPS   = 10e-6
 TAIL_LEVEL = float(os.environ.get("TAIL_LEVEL", 0.16))
 
-TRIM_TARGET_MHZ = float(os.environ.get("TRIM_TARGET_MHZ", 960))
+TRIM_TARGET_MHZ = float(os.environ.get("TRIM_TARGET_MHZ", 950))
 
 # MIM density of the kit, per cap corner, and its edge term
 MIM_AREA_F_PER_UM2 = {"typ": 1.5e-15, "wcs": 1.1 * 1.5e-15, "bcs": 0.9 * 1.5e-15}
