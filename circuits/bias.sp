@@ -333,6 +333,11 @@ XBSW    out     boostb  boost   vdd  sg13_lv_pmos w=10u   l=0.13u ng=4
 XC      out     vss                  cap_cmim     w=30u   l=30u
 XPOUT   out     vss                  cparasitic   c=14f
 
+* Series RC at the folding node, 20.8 kohm and 340 fF. Without it the fold
+* and output poles sat together and the margin was 14 to 28 degrees.
+XRZ     fold    zero    vss          rppd         w=0.5u  l=40u
+XCZ     zero    vss                  cap_cmim     w=15u   l=15u
+
 * driver off
 XOFF2   shift   pdb     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.5u
 XOFF3   fold    pd      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u
