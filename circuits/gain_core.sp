@@ -71,14 +71,14 @@ xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
 xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
 xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
 
-* Gyrator resistor, about 5 kohm at code 8. Mr is three 6.2u/0.4u units, whose
-* 7.4 um2 against the 8 um2 of Md hold their VT spread near 2 mV.
-xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
-xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
-xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
-xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
-xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
-xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.2u   l=0.4u  ng=1
+* Gyrator resistor, about 5.5 kohm at code 8. Mr is three 5.4u/0.4u units,
+* 6.5 um2 against the 8 um2 of Md.
+xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
+xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
+xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
+xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
+xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
+xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
 
 * added gate capacitance, 16 fF MIM to vdd
 xcg1p     vdd   a1p   cap_cmim w=3.3u l=3.3u
@@ -90,22 +90,25 @@ xcg1n     vdd   a1n   cap_cmim w=3.3u l=3.3u
 * the stage's differential offset. vtn stays in the port list but no sink
 * copies it here. Md is two chains of two units, k1 = 3.7.
 xsrc1p    vrg1p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xfix1p    vrg1p vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
+xfix1p    vrg1p vfix  vdd   vdd sg13_lv_pmos w=3.2u   l=1u    ng=1
 xmd1p_1   vrg1p vrg1p m1pa  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1p_2   m1pa  vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1p_3   vrg1p vrg1p m1pb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1p_4   m1pb  vrg1p x1p   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 xsrc1n    vrg1n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xfix1n    vrg1n vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
+xfix1n    vrg1n vfix  vdd   vdd sg13_lv_pmos w=3.2u   l=1u    ng=1
 xmd1n_1   vrg1n vrg1n m1na  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1n_2   m1na  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1n_3   vrg1n vrg1n m1nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1n_4   m1nb  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
-* Untrimmed part of the Md current, 0.7 uA from a vbn copy. With I_R alone,
+* Untrimmed part of the Md current, 1.1 uA from a vbn copy. With I_R alone,
 * R fell as 1/s(code) while g_mp rose as s^0.6, and the peaking at code 0 was
-* 1 dB above code 15. With 0.7 uA added, R falls as s^0.6 over the codes.
+* 1 dB above code 15. With 1.1 uA added, R falls about as s^0.5 over the
+* codes. Against 0.7 uA, with Mr narrowed to the same peaking at code 0 and
+* -20 C, the typical part gains 0.3 % of bandwidth at code 7 and the slow
+* part 1.7 % at code 15.
 * The copy is cascoded from vcm, near the VDS of the vbn diode. Bare at
 * 0.8 V it gave 40 % more at ff and 85 C. The PMOS mirror is kept at L = 1 um
 * so its 0.7 pF of gate settles within 20 ns of pd falling.
@@ -176,28 +179,26 @@ xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
 xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
 xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
 
-* Gyrator resistor, about 8.3 kohm at code 8, AI gate capacitance only.
-* Widened from 3.6u with the bleed share, to hold the peaking at code 0
-* and -20 C near 0.6 dB.
-xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
-xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
-xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
-xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
-xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
-xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
-xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
-xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.8u   l=0.4u  ng=1
+* Gyrator resistor, about 8.8 kohm at code 8, AI gate capacitance only
+xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
+xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
+xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
+xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
+xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
+xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
+xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
+xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
 
 * resistor reference, as in stage 1, k2 = 2.9
 xsrc2p    vrg2p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xfix2p    vrg2p vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
+xfix2p    vrg2p vfix  vdd   vdd sg13_lv_pmos w=3.2u   l=1u    ng=1
 xmd2p_1   vrg2p vrg2p m2pa  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2p_2   m2pa  vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2p_3   vrg2p vrg2p m2pb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2p_4   m2pb  vrg2p outp  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
 xsrc2n    vrg2n vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
-xfix2n    vrg2n vfix  vdd   vdd sg13_lv_pmos w=2u     l=1u    ng=1
+xfix2n    vrg2n vfix  vdd   vdd sg13_lv_pmos w=3.2u   l=1u    ng=1
 xmd2n_1   vrg2n vrg2n m2na  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2n_2   m2na  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2n_3   vrg2n vrg2n m2nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
