@@ -124,29 +124,213 @@ PTAT like the tail's saturation voltage.
 4 Whole macro
 =============
 
-4.1 Output level against the Md source (open)
----------------------------------------------
+4.1 Output level against the Md source
+--------------------------------------
 
 With the real bias each stage output sits about 10 mV above its Md source
 (bench trimmed at tt_1v20_27c), against 2.5 mV with ideal bias currents. The
 I_R copies that feed and drain the sense node differ by about 4 %, and the
 difference flows through the 50 kohm sense network. R runs about 25 % low, and
-peaking under mismatch reaches 2.8 dB at tt and 4.3 dB at ff.
+peaking under mismatch reaches 2.8 dB at tt and 4.3 dB at ff. Fixed in the
+corner work by a Md on each output (note 6.2).
 
-4.2 Temperature law of the bias (open)
---------------------------------------
+4.2 Temperature law of the bias
+-------------------------------
 
 IB rises 44 % from -20 to 85 C at tt. The tails and bleeds follow it, so the
 active-inductor current and g_mp rise with temperature. At the held code the
 gain falls from 20.9 to 19.5 dB and the bandwidth rises from 854 to 1041 MHz
 (20 % drift). The inversion level of the multiplier pair must move towards
 constant-gm for the tails while I_R keeps the law that cancels the inductance
-drift.
+drift. Fixed in the corner work by a core law of its own (note 5.2).
 
-4.3 vcm and vcmb under load (open)
-----------------------------------
+4.3 vcm and vcmb under load
+---------------------------
 
 The super source followers that drive vcm and vcmb do not hold their level
 under the 150 uA steps of the settle window. vcm overshoots to about 1.0 V when
 the window boost switches on and drops to 0.59 V when it closes. The macro
 still settles within 1 dB in 90 ns at tt and ss (bench enable).
+
+5 Bias, corner work
+===================
+
+Figures in this section come from block decks of the bias at tt 1.2 V, ss
+1.08 V (wcs) and ff 1.32 V (bcs), not kept in the project, and from
+``signoff sim signoff/rxamp.toml BENCH --corner NAME``.
+
+5.1 Trim of I_R alone
+---------------------
+
+Over all sixteen codes the first cut's bandwidth spanned 0.933 to 1.034 of
+code 8's, far less than the process spread. The code now scales a core
+reference (vbp) and I_R (vtp, vtn) together through two weak-inversion DACs of
+21 fixed units and switched 2, 4, 8 and 16 units, from 0.7 to 1.7 times the
+first cut's centre current. The step error is under 0.8 % at tt.
+
+5.2 Core current law
+--------------------
+
+A second beta multiplier sets the core law through the split of its 7.2 kohm
+source resistance between rsil (+3100 ppm/K) and rppd (+170 ppm/K). With
+5.1 kohm of rsil the core current rises 11.8 % from -20 to 85 C at tt (14.2 %
+at ss, 10.5 % at ff), against 44 % for I_R. A first deck without the fingered
+devices gave +10 % where the real multiplier gave +23 %, because the fingers
+set the inversion level; the law was then swept on the real topology.
+
+5.3 DAC switches stuck off at ff, 85 C
+--------------------------------------
+
+The switch drive ran from dacgate, which sits at 0.23 V at ff and 85 C, so the
+switches never closed and I_R stuck near 1.47 uA at codes 8 and 15. The drive
+is now a transmission gate from the rail with a pull-down.
+
+5.4 Off DAC units leaking
+-------------------------
+
+With the units about 0.1 V above vss an off switch passed 8 % of its unit at
+ff and 85 C, so I_R at code 0 ran 10 % high with a law of +56 %. Longer
+switches did not help. The drain of an off unit is now pulled to vdd through a
+PMOS gated by its bit and by pd, at up to 10 uA.
+
+5.5 vtn above vtp
+-----------------
+
+The 1:1 copy that feeds the vtn diode ran at 0.9 V of VSD against the diode's
+0.46 V and gave 2 % more current. A series diode puts it within 0.1 % at tt.
+
+5.6 Slow I_R lines after enable
+-------------------------------
+
+With DAC units of 1/30 uA at 1u/2u about 2.5 pF was charged by 1 uA, and vtp
+stayed off until 75 ns after pd fell (enable 230 ns at ss). Units of 1/15 uA
+at 1u/1u brought it to 160 ns, and a wider start-up sense pair to 150 ns on the
+first-cut core.
+
+5.7 Level drivers ringing
+-------------------------
+
+Bench stability gave the super source followers 13.6 degrees (vcmb driver,
+window open) to 35.6 degrees, because the folding node and the output
+sat at nearly the same frequency. A series RC at the folding node (20.8 kohm
+of rppd and 340 fF of MIM) gives 63 to 70 degrees at the four corners
+(``signoff sim signoff/rxamp.toml stability``).
+
+6 Gain core, corner work
+========================
+
+Figures in this section come from ``make blocks`` (block testbench with the
+bias stand-ins of the interface) unless a note names another run.
+
+6.1 Sink copy off by 10 %
+-------------------------
+
+A 4u/4u sink copy of I_R with 0.4 V on its drain carried 10 % more than its
+diode at 0.19 V, which alone gave 1.7 to 3.4 mV across a 20 kohm sense
+network. The sink is gone (note 6.2).
+
+6.2 One Md for both sides
+-------------------------
+
+With one Md at the stage's common mode, the stage's own differential offset
+(14 to 41 mV from pair mismatch times gain) moved each side's R by 20 to 50 %,
+a ln R spread of 13 to 17 %. Each side now has its own 1:1 copy of I_R and its
+own Md, whose source is that side's output, so the offset between Mr's source
+and Md's source is nil by construction and no sense network is left.
+
+6.3 Md on the output costs bandwidth
+------------------------------------
+
+Six series Md units at half of I_R put their gate capacitance on the output
+and cost 13 % of bandwidth. Md is now two chains of two units at the full I_R.
+
+6.4 Peaking against the code
+----------------------------
+
+With I_R following the code, R fell as 1/s while g_mp rose as s to the 0.6, so
+code 0 peaked 1 dB more than code 15. Each Md now also gets 0.7 uA of untrimmed
+current from a vbn copy, cascoded from vcm because a bare copy with 0.8 V on
+its drain gave 40 % more at ff and 85 C.
+
+6.5 Neutralization junctions
+----------------------------
+
+MOS neutralization devices with drain tied to source put their junctions on
+the outputs and cost 6 % of bandwidth. The pairs are neutralized by MIM.
+
+6.6 Tail error multiplied in the AI current
+-------------------------------------------
+
+The AI current is half the tail less the bleed, so a tail error shows about
+four times over in g_mp. Changes of tail L or of the replica swung the gain
+by about 1 dB and the bandwidth by about 10 %.
+
+6.7 Buffer sinks never judged
+-----------------------------
+
+The buffer's sinks were named xsp and xsn, which matched the settle-switch
+pattern of the headroom bench, so they were listed as by design. They are now
+xsinkp and xsinkn.
+
+7 Layout of the gain core
+=========================
+
+Figures in this section come from ``make layout``, ``signoff run`` of the
+gain core configuration with a schematic copy without wire loads, and
+``signoff sim`` of bench trimmed with the drawn core.
+
+7.1 Gates not joined by the PCell
+---------------------------------
+
+The kit's MOS PCell has no gate contact or poly strap. Each device gets its
+own poly bar, contacts and Metal1 strap above the active area.
+
+7.2 Off-grid rows and thin straps
+---------------------------------
+
+Centred rows fell off the 5 nm grid, and a one-finger source strap was
+narrower than Via1. Positions are snapped and straps are at least 0.3 um wide
+and 0.5 um long (M2.d).
+
+7.3 Ring corners and small via pads
+-----------------------------------
+
+The Metal1 sides of the guard ring did not meet at the corners (M1.b), and
+small Metal3 and Metal4 pieces failed the area rules. The ring is one piece,
+and capacitor via stacks get 0.7 um pads.
+
+7.4 Resistor segment pitch
+--------------------------
+
+At a segment pitch of 1.1 um the folded resistors broke the SalBlock, pSD and
+EXTBlock spacing rules. At 0.86 um those layers abut and DRC is clean.
+
+7.5 Wiring from a spine
+-----------------------
+
+The first floorplan joined every net on a spine at the left, which put 198 fF
+on x1 and gave 334 MHz at tt on the extracted core. Risers near each net's own
+devices, stage order around the coupling capacitors and Metal3 buses over the
+rows brought x1 to 44 fF.
+
+7.6 Doubled junction of tied devices
+------------------------------------
+
+For a transistor with drain and source on one net, Magic's netlister wrote the
+node's whole junction a second time (x1p showed 413 um of perimeter, 222 um of
+it the double). With MIM neutralization no signal device has tied terminals,
+and the extracted junction agrees with the kit's formula (x1p 182 um against
+199 um).
+
+7.7 Shorts from a capacitor's via pad
+-------------------------------------
+
+When a neutralization capacitor was lined up with its transistors, the Metal3
+pad of its via stack landed on the bus over the row and shorted x1p to x1n. It
+is placed by the stack's centre now.
+
+7.8 Risers under the coupling capacitors
+----------------------------------------
+
+Bias risers under the Metal5 plates each added about 3 fF to x1p. Capacitor
+plates are obstacles for risers.

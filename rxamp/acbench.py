@@ -49,7 +49,8 @@ class Response:
 def typical_header():
     """Model lines of the typical corner, for runs made outside a sign-off run."""
     return ("\n".join([".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ",
-                       ".lib cornerCAP.lib cap_typ", ".option seed=1"]) + "\n")
+                       ".lib cornerCAP.lib cap_typ", ".lib cornerDIO.lib dio_tt",
+                       ".option seed=1"]) + "\n")
 
 
 def cell_netlist():

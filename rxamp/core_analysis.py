@@ -53,10 +53,10 @@ IR_REFERENCE = 1.0e-6 * CODE8_SCALE
 STAGES = {
     "stage 1": {"plus": "xcore.x1p", "minus": "xcore.x1n",
                 "ai": "xcore.xai1p_*", "resistor": "xcore.xr1p_*", "bleed": "xcore.xbleed1p_*",
-                "pair": "xcore.xpair1n_*", "tail": "xcore.xtail1_*", "md": "xcore.xmd1_*"},
+                "pair": "xcore.xpair1n_*", "tail": "xcore.xtail1_*", "md": "xcore.xsrc1p"},
     "stage 2": {"plus": "corep", "minus": "coren",
                 "ai": "xcore.xai2p_*", "resistor": "xcore.xr2p_*", "bleed": "xcore.xbleed2p_*",
-                "pair": "xcore.xpair2n_*", "tail": "xcore.xtail2_*", "md": "xcore.xmd2_*"},
+                "pair": "xcore.xpair2n_*", "tail": "xcore.xtail2_*", "md": "xcore.xsrc2p"},
 }
 QUANTITIES = ("ids", "gm", "gds")
 
@@ -159,7 +159,8 @@ def laws(temperature_slopes, core_slopes, ir_slopes):
 def corner_header(process, passives):
     return "\n".join([f".lib cornerMOSlv.lib mos_{process}",
                       f".lib cornerRES.lib res_{passives}",
-                      f".lib cornerCAP.lib cap_{passives}"])
+                      f".lib cornerCAP.lib cap_{passives}",
+                      f".lib cornerDIO.lib dio_{process}"])
 
 
 def code_pins(supply, code=8):

@@ -47,7 +47,7 @@ class CrossingError(RuntimeError):
 
 def models(process, passives):
     return "\n".join([f".lib cornerMOSlv.lib mos_{process}", f".lib cornerRES.lib res_{passives}",
-                      f".lib cornerCAP.lib cap_{passives}"]) + "\n"
+                      f".lib cornerCAP.lib cap_{passives}", f".lib cornerDIO.lib dio_{process}"]) + "\n"
 
 
 def prepare(folder):

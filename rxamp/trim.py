@@ -7,6 +7,9 @@ The code scales the core's currents and I_R together, so a higher code gives
 more current and more bandwidth at nearly the same gain and peaking. The
 committed table gives, per code, the bandwidth relative to code 8 at 27 C, the
 peaking at -20 C and the supply current at 27 C, all at the typical corner.
+A code whose supply current from the table would exceed the power bound at
+1.2 V is never chosen, because the enabled power is judged at the code that
+the typical part gets.
 """
 
 import argparse
@@ -21,6 +24,8 @@ CODES = range(16)
 CENTRE_CODE = 8
 TARGET_HZ = 1.0e9
 PEAKING_BOUND_DB = 1.0
+POWER_BOUND_W = 1.9e-3
+SUPPLY_VOLTS = 1.2
 TABLE = pathlib.Path(__file__).resolve().parent / "trim_table.csv"
 FIELDS = ("code", "bw_ratio", "peaking_cold_db", "supply_ma")
 CENTRE_PATTERN = re.compile(r"code 8 bandwidth ([0-9.]+) MHz")
@@ -99,19 +104,23 @@ def centre_bandwidth(path=TABLE):
 # Choice
 # ------------------------------------------------------------------------------
 
-def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOUND_DB):
-    """Lowest code that meets the target within the cold peaking bound.
+def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOUND_DB,
+           power_bound_w=POWER_BOUND_W):
+    """Lowest code that meets the target within the cold peaking and power bounds.
 
     The lowest such code also draws the least power. When no code qualifies,
-    the code with the most bandwidth within the peaking bound is returned, or
-    the least-peaked code if none is within it, and the choice says so.
+    the code with the most bandwidth within both bounds is returned, or among
+    the codes within the power bound the least-peaked one, or else the code of
+    least supply current, and the choice says so.
     """
     if isinstance(measured_hz, bool) or not isinstance(measured_hz, (int, float)) \
             or not math.isfinite(measured_hz) or measured_hz <= 0:
         raise TrimError(f"measured bandwidth must be a positive number, not {measured_hz!r}")
     predicted = {code: measured_hz * entry.bw_ratio for code, entry in table.items()}
-    bounded = [code for code, entry in table.items() if entry.peaking_cold_db <= peaking_bound_db]
+    powered = [code for code, entry in table.items() if entry.supply_ma * 1e-3 * SUPPLY_VOLTS <= power_bound_w]
+    bounded = [code for code in powered if table[code].peaking_cold_db <= peaking_bound_db]
     qualified = [code for code in bounded if predicted[code] >= target_hz]
+    bounds = f"{peaking_bound_db} dB of cold peaking and {power_bound_w * 1e3:.2f} mW of power"
 
     def result(code, ok, message):
         entry = table[code]
@@ -119,15 +128,19 @@ def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOU
 
     if qualified:
         code = min(qualified)
-        return result(code, True, f"code {code} meets {target_hz / 1e6:.0f} MHz "
-                                  f"within {peaking_bound_db} dB of cold peaking")
+        return result(code, True, f"code {code} meets {target_hz / 1e6:.0f} MHz within {bounds}")
     if bounded:
         code = max(bounded, key=lambda candidate: (predicted[candidate], -candidate))
-        return result(code, False, f"no code qualifies: the best within the peaking bound is code {code}, "
+        return result(code, False, f"no code qualifies: the best within {bounds} is code {code}, "
                                    f"predicted {predicted[code] / 1e6:.0f} MHz against {target_hz / 1e6:.0f} MHz")
-    code = min(table, key=lambda candidate: (table[candidate].peaking_cold_db, candidate))
-    return result(code, False, f"no code qualifies: no code is within {peaking_bound_db} dB of cold peaking, "
-                               f"code {code} has the least ({table[code].peaking_cold_db:.2f} dB)")
+    if powered:
+        code = min(powered, key=lambda candidate: (table[candidate].peaking_cold_db, candidate))
+        return result(code, False, f"no code qualifies: no code within the power bound is within "
+                                   f"{peaking_bound_db} dB of cold peaking, code {code} has the least "
+                                   f"({table[code].peaking_cold_db:.2f} dB)")
+    code = min(table, key=lambda candidate: (table[candidate].supply_ma, candidate))
+    return result(code, False, f"no code qualifies: every code exceeds {power_bound_w * 1e3:.2f} mW of power, "
+                               f"code {code} draws the least")
 
 
 # ------------------------------------------------------------------------------

@@ -28,6 +28,13 @@ def steps3(request):
 
 
 @pytest.fixture(params=["forward", "reversed"])
+def power_bounded(request, tmp_path):
+    name = "trim_power.csv"
+    path = CASES / name if request.param == "forward" else reversed_copy(name, tmp_path)
+    return trim.load_table(path)
+
+
+@pytest.fixture(params=["forward", "reversed"])
 def top_peaked(request, tmp_path):
     name = "trim_top_peaked.csv"
     path = CASES / name if request.param == "forward" else reversed_copy(name, tmp_path)
@@ -42,7 +49,7 @@ def test_just_under_target_gets_next_code_up(steps3):
     choice = trim.choose(0.99e9, steps3)
     assert choice.code == 9 and choice.qualified
     assert choice.predicted_hz == pytest.approx(0.99e9 * 1.03)
-    assert choice.supply_ma == pytest.approx(1.64)
+    assert choice.supply_ma == pytest.approx(1.26)
 
 
 def test_part_on_target_keeps_code_8(steps3):
@@ -95,6 +102,39 @@ def test_no_code_within_peaking_bound_gets_least_peaking(order, tmp_path):
     choice = trim.choose(1.2e9, table)
     assert choice.code == 11 and not choice.qualified
     assert choice.predicted_peaking_db == pytest.approx(1.05)
+
+
+# ------------------------------------------------------------------------------
+# Power bound
+# ------------------------------------------------------------------------------
+
+def test_code_over_the_power_bound_is_never_chosen(power_bounded):
+    # 0.99 GHz at code 8 needs code 9, which draws 1.64 mA, 1.97 mW at 1.2 V
+    choice = trim.choose(0.99e9, power_bounded)
+    assert choice.code == 8 and not choice.qualified
+    assert "power" in choice.message
+
+
+def test_slow_part_gets_the_most_bandwidth_within_power(power_bounded):
+    choice = trim.choose(0.80e9, power_bounded)
+    assert choice.code == 8 and not choice.qualified
+    assert choice.supply_ma * trim.SUPPLY_VOLTS <= trim.POWER_BOUND_W * 1e3
+
+
+def test_fast_part_within_power_still_gets_the_lowest_code(power_bounded):
+    choice = trim.choose(1.10e9, power_bounded)
+    assert choice.code == 5 and choice.qualified
+
+
+def test_every_code_over_the_power_bound_gets_the_least_power(tmp_path):
+    lines = (CASES / "trim_power.csv").read_text().splitlines()
+    rows = [line for line in lines if line[:1].isdigit()]
+    hungry = [f"{code},{ratio},{peaking},{float(supply) + 1:.3f}"
+              for code, ratio, peaking, supply in (row.split(",") for row in rows)]
+    path = tmp_path / "hungry.csv"
+    path.write_text("\n".join([line for line in lines if not line[:1].isdigit()] + hungry[::-1]) + "\n")
+    choice = trim.choose(1.2e9, trim.load_table(path))
+    assert choice.code == 0 and not choice.qualified
 
 
 # ------------------------------------------------------------------------------
