@@ -222,38 +222,6 @@ xpd2p     vrg2p pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 xpd2n     vrg2n pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 xpdt      vtail pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* MIM bottom plates, 1 %
-xbp_x1p   x1p   vss   cparasitic c=10f
-xbp_x1n   x1n   vss   cparasitic c=10f
-xbp_a1p   a1p   vss   cparasitic c=0.16f
-xbp_a1n   a1n   vss   cparasitic c=0.16f
-xbp_inp   inp   vss   cparasitic c=0.25f
-xbp_inn   inn   vss   cparasitic c=0.25f
-xbp_g2p   g2p   vss   cparasitic c=0.17f
-xbp_g2n   g2n   vss   cparasitic c=0.17f
-
-* routing
-xw_x1p    x1p   vss   cparasitic c=5f
-xw_x1n    x1n   vss   cparasitic c=5f
-xw_g2p    g2p   vss   cparasitic c=3f
-xw_g2n    g2n   vss   cparasitic c=3f
-xw_outp   outp  vss   cparasitic c=4f
-xw_outn   outn  vss   cparasitic c=4f
-xw_a1p    a1p   vss   cparasitic c=2f
-xw_a1n    a1n   vss   cparasitic c=2f
-xw_a2p    a2p   vss   cparasitic c=2f
-xw_a2n    a2n   vss   cparasitic c=2f
-xw_vrg1p  vrg1p vss   cparasitic c=2f
-xw_vrg1n  vrg1n vss   cparasitic c=2f
-xw_vrg2p  vrg2p vss   cparasitic c=2f
-xw_vrg2n  vrg2n vss   cparasitic c=2f
-xw_tail1  tail1 vss   cparasitic c=3f
-xw_tail2  tail2 vss   cparasitic c=3f
-xw_vtail  vtail vss   cparasitic c=5f
-xw_vfix   vfix  vss   cparasitic c=4f
+* The core is drawn, so its wire loads come from the extracted layout.
 
 .ends gain_core

@@ -43,11 +43,13 @@ xpdn      drain   pd      vdd     vdd     sg13_lv_pmos    w=10u   l=0.5u    ng=2
 * drain adds about 45 fF to the mixer load.
 * Each follower sits in its own isolbox with its bulk on its source, which
 * removes the body effect (about 0.8 dB of chain gain) for the isosub junction
-* on the output (about 4 % of bandwidth).
+* on the output (about 4 % of bandwidth). The isolbox NWell is tied to the
+* shared drain, not to vdd. With 1.6 V across it at ff and 85 C the kit's
+* isolbox model let the operating point settle with both outputs at -0.29 V.
 xfp       drain   fp      outp    outp    sg13_lv_nmos    w=40u   l=0.13u   ng=8
 xfn       drain   fn      outn    outn    sg13_lv_nmos    w=40u   l=0.13u   ng=8
-xisop     outp    vdd     vss     isolbox   w=9u    l=9u
-xison     outn    vdd     vss     isolbox   w=9u    l=9u
+xisop     outp    drain   vss     isolbox   w=9u    l=9u
+xison     outn    drain   vss     isolbox   w=9u    l=9u
 
 * sinks, 15 fingers of the 5 um vbn reference diode for 150 uA
 xsinkp    outp    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
