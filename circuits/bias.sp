@@ -60,7 +60,7 @@ XOFFNC  ngatec   pd       vss      vss  sg13_lv_nmos w=1u    l=0.5u
 * clamps hold the zero states while kick is high, because each multiplier has
 * a loop gain of K at leakage level and would otherwise start by itself.
 
-XCKICK  vdd      kick                   cap_cmim     w=16u   l=16u
+XCKICK  vdd      kick                   cap_cmim     w=10u   l=10u
 XPKICK  kick     vss                    cparasitic   c=4f
 XCRUN   running  vss                    cap_cmim     w=8u    l=8u
 XSET    kick     pdb      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.5u
@@ -78,8 +78,11 @@ XCLAMP  ngate    kick     vss      vss  sg13_lv_nmos w=0.15u l=4u
 XCLAMPC ngatec   kick     vss      vss  sg13_lv_nmos w=0.15u l=4u
 
 * start-up paths
-XKICK   pgate    kick     kickoff  vss  sg13_lv_nmos w=2u    l=0.5u
-XKICKC  pgatec   kick     kickoff  vss  sg13_lv_nmos w=2u    l=0.5u
+* The kick devices are kept weak, so that the multipliers overshoot less
+* while kick is high. At 2u/0.5u they drove both to several times their
+* current, and vbp sat 0.1 V low for 30 ns at ss and -20 C.
+XKICK   pgate    kick     kickoff  vss  sg13_lv_nmos w=0.5u  l=1u
+XKICKC  pgatec   kick     kickoff  vss  sg13_lv_nmos w=0.5u  l=1u
 XKICKEN kickoff  pdb      vss      vss  sg13_lv_nmos w=1u    l=1u
 
 * ------------------------------------------------------------------------------
@@ -251,6 +254,18 @@ XPR3PDEN pur3     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
 XDTP    vtp      vtp      vdd      vdd  sg13_lv_pmos w=4u    l=2u
 XOFFTP  vtp      pdb      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.5u
 
+* vtp boost in the window
+* The net holds the diode and the core's four copies and settles with a time
+* constant of about 40 ns near its level. While the window is open, the DAC
+* reference takes eight times its current and seven more diodes join XDTP,
+* so vtp sits at its final level for every code. At ss, -20 C and code 8 it
+* came within 5 mV of its level 65 ns after pd fell, against 190 ns without
+* the boost. The bank's source switch is wide so that its drop stays small.
+XCREFB  crefb    pgate    vdd      vdd  sg13_lv_pmos w=4.76u l=1u
+XCREFBS dacgate  settleb  crefb    vdd  sg13_lv_pmos w=1u    l=0.13u
+XDTPB   vtp      vtp      tpbank   vdd  sg13_lv_pmos w=28u   l=2u    ng=7
+XDTPBS  tpbank   settleb  vdd      vdd  sg13_lv_pmos w=20u   l=0.13u ng=4
+
 * vtn reference, 1:1 copy of vtp
 * The diode XCTNC keeps the copy's VSD near the vtp diode's at every supply.
 * Without it vtn ran 2 % above vtp at 1.2 V.
@@ -289,7 +304,11 @@ XCBFOLR cblevel  cblevel  cbsrc    vss  sg13_lv_nmos w=0.98u l=0.13u
 XCBRES  cbsrc    vss      vss           rppd         w=0.5u  l=115u
 XCBOFF1 cblevel  pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
-xcbdrv  vdd vss pd pdb pgate ngate boostb cblevel vcmb cbfold cbfold  level_driver
+* The vcmb driver takes no boost, so its boost input is tied off. Its load
+* charges from the pull-up within the window. Boosted, its sink gate held
+* 0.6 V when the window closed, and vcmb fell 0.3 V below its level and took
+* about 150 ns to return at ss and -20 C.
+xcbdrv  vdd vss pd pdb pgate ngate vdd    cblevel vcmb cbfold cbfold  level_driver
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -323,8 +342,11 @@ XSHEN   shmid   pdb     vss     vss  sg13_lv_nmos w=1u    l=0.5u
 XFOL    fold    shift   out     vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
 XFOK    fold    ngate   vss     vss  sg13_lv_nmos w=1u    l=1u
 XSNK    out     sinkgate vss    vss  sg13_lv_nmos w=10u   l=0.13u ng=4
-XSUP    out     pgate   supmid  vdd  sg13_lv_pmos w=4u    l=1u
-XSUEN   supmid  pd      vdd     vdd  sg13_lv_pmos w=2u    l=0.5u
+* The pull-up carries 20 uA. At 5 uA it could not hold the output against the
+* coupling networks after the window, and vcmb settled 0.14 V below its level
+* at ss and -20 C.
+XSUP    out     pgate   supmid  vdd  sg13_lv_pmos w=16u   l=1u    ng=4
+XSUEN   supmid  pd      vdd     vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
 
 * window boost
 XBST    boost   pgate   vdd     vdd  sg13_lv_pmos w=72u   l=0.5u  ng=12
