@@ -80,7 +80,10 @@ def figure(text, name):
     found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
     if not found:
         raise CrossingError(f"no {name} printed")
-    return float(found[-1])
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise CrossingError(f"unreadable {name}: {found[-1]}") from None
 
 
 def run_crossing(name):
@@ -104,17 +107,31 @@ def run_crossing(name):
     run_deck(folder / "stability", "stability", deck_header)
     result["phase_margin_deg"] = stability.judge(folder / "stability")
 
-    listed = headroom.devices(headroom.subcircuits(acbench.cell_netlist() + acbench.TOP.read_text()))
+    definitions = headroom.subcircuits(acbench.cell_netlist() + acbench.TOP.read_text())
+    listed = headroom.devices(definitions)
     (folder / "headroom").mkdir(parents=True, exist_ok=True)
     header_file = folder / "headroom" / "header.spice"
     header_file.write_text(f".param vdd={supply}\n.temp {temperature}\n{header}")
     cells_file = folder / "headroom" / "cells.spice"
     cells_file.write_text(acbench.cell_netlist())
     shutil.copy(folder / "startup" / ".spiceinit", folder / "headroom" / ".spiceinit")
-    judged = headroom.judge_code(folder / "headroom", header_file, cells_file, listed, choice.code)
+    judged = headroom.judge_code(folder / "headroom", header_file, cells_file, listed, choice.code,
+                                 headroom.triodes(definitions))
     result["headroom_mv"] = judged[0][1] * 1e3
     result["headroom_device"] = judged[0][0]
     return name, result
+
+
+ERRORS = (CrossingError, acbench.BenchError, headroom.HeadroomError, measure.MeasureError,
+          stability.StabilityError, trim.TrimError, subprocess.TimeoutExpired)
+
+
+def try_crossing(name):
+    """One crossing's figures, or the reason that it failed, so one failure loses no other."""
+    try:
+        return run_crossing(name)
+    except ERRORS as problem:
+        return name, {"failed": str(problem)}
 
 
 def main(argv=None):
@@ -128,24 +145,26 @@ def main(argv=None):
     if unknown:
         raise CrossingError(f"unknown crossings {unknown}")
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
-        results = dict(pool.map(run_crossing, names))
+        results = dict(pool.map(try_crossing, names))
     columns = ("code", "qualified", "gain_db", "bw_mhz", "peaking_db", "r_spread_pct", "startup_ua",
                "phase_margin_deg", "headroom_mv", "headroom_device")
     lines = ["crossing," + ",".join(columns)]
     for name in names:
         values = results[name]
+        if "failed" in values:
+            lines.append(f"{name},failed: {values['failed']}")
+            continue
         lines.append(name + "," + ",".join(f"{values[key]:.3f}" if isinstance(values[key], float)
                                            else str(values[key]) for key in columns))
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "crossings.csv").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 0
+    return 1 if any("failed" in values for values in results.values()) else 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CrossingError, acbench.BenchError, headroom.HeadroomError, measure.MeasureError,
-            stability.StabilityError, trim.TrimError) as problem:
+    except ERRORS as problem:
         print(f"crossings failed: {problem}", file=sys.stderr)
         sys.exit(1)

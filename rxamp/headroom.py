@@ -28,10 +28,17 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "rxamp.sp"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
+# Devices out of saturation by design, found by their nets so that an extracted
+# core, whose devices are renumbered, is judged the same way: in the gain core,
+# a MOS gated from an Md gate (vrg) whose drain and source are both other nets is
+# Mr, triode at zero VDS, or the lower unit of a series Md chain, triode as in
+# one long device. The upper Md unit is a diode (drain on vrg) and is judged.
+TRIODE_CELL = "gain_core"
+TRIODE_GATE = re.compile(r"vrg[12][pn]$")
+TRIODE_REASON = "gated from an Md gate with neither channel end on it: Mr or a lower Md unit, triode by design"
+
 # Devices out of saturation by design, as instance paths below xdut
 BY_DESIGN = {
-    "xdut.xcore.xr[12][pn]_*": "gyrator resistor Mr, triode at zero VDS",
-    "xdut.xcore.xmd[12][pn]_[24]": "lower unit of a series Md chain, triode as in one long device",
     "xdut.xcore.xpu*": "power-down clamp, off",
     "xdut.xcore.xpd*": "power-down clamp, off",
     "xdut.x*.xs[np]*": "settle switch, off after the window",
@@ -87,7 +94,29 @@ def devices(definitions, cell="rxamp", path="xdut"):
     return listed
 
 
-def by_design(path):
+def triodes(definitions, cell="rxamp", path="xdut", inside=False):
+    """Instance paths of the MOS that TRIODE_GATE names triode by design."""
+    if cell not in definitions:
+        raise HeadroomError(f"subcircuit {cell} is not in the netlist")
+    found = set()
+    for words in definitions[cell]:
+        name = words[0].lower()
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        model = positional[-1]
+        if model in MOS and inside:
+            if len(positional) != 5:
+                raise HeadroomError(f"MOS {path}.{name} has {len(positional) - 1} terminals, not 4")
+            drain, gate, source = positional[:3]
+            if TRIODE_GATE.match(gate) and gate not in (drain, source):
+                found.add(f"{path}.{name}")
+        elif model in definitions:
+            found |= triodes(definitions, model, f"{path}.{name}", inside or model == TRIODE_CELL)
+    return found
+
+
+def by_design(path, triode_paths=frozenset()):
+    if path in triode_paths:
+        return TRIODE_REASON
     for pattern, reason in BY_DESIGN.items():
         if fnmatch.fnmatchcase(path, pattern):
             return reason
@@ -139,7 +168,7 @@ def parse(text, listed):
     return table
 
 
-def judge_code(folder, header, netlist, listed, code):
+def judge_code(folder, header, netlist, listed, code, triode_paths=frozenset()):
     """Run the operating point at one code; returns the judged rows, least margin first."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "headroom.sp").write_text(deck(header, netlist, listed, code))
@@ -148,9 +177,9 @@ def judge_code(folder, header, netlist, listed, code):
     if done.returncode != 0:
         raise HeadroomError(f"ngspice exited with {done.returncode} at code {code}")
     table = parse(done.stdout, listed)
-    designed = [row for row in table if by_design(row[0])]
-    off = [row for row in table if not by_design(row[0]) and abs(row[4]) < OFF_AMPS]
-    judged = [row for row in table if not by_design(row[0]) and abs(row[4]) >= OFF_AMPS]
+    designed = [row for row in table if by_design(row[0], triode_paths)]
+    off = [row for row in table if not by_design(row[0], triode_paths) and abs(row[4]) < OFF_AMPS]
+    judged = [row for row in table if not by_design(row[0], triode_paths) and abs(row[4]) >= OFF_AMPS]
     if not judged:
         raise HeadroomError("no device is judged")
     judged.sort(key=lambda row: row[1])
@@ -174,16 +203,20 @@ def main():
         corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         raise HeadroomError(f"{missing} is not set; bench headroom runs under signoff") from None
-    listed = devices(subcircuits(netlist.read_text() + TOP.read_text()))
+    definitions = subcircuits(netlist.read_text() + TOP.read_text())
+    listed = devices(definitions)
     if not listed:
         raise HeadroomError("no MOS device found under rxamp")
+    triode_paths = triodes(definitions)
+    if not triode_paths:
+        raise HeadroomError(f"no Mr or lower Md unit found in {TRIODE_CELL}")
 
     # Production trim
     centre = acbench.run(folder / "trim", header.read_text(), netlist.read_text(), trim.CENTRE_CODE, 27, 1.2)
     choice = trim.choose(centre.bandwidth_hz, trim.load_table())
     print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
 
-    least = min(judge_code(folder / f"code{code}", header, netlist, listed, code)[0][1]
+    least = min(judge_code(folder / f"code{code}", header, netlist, listed, code, triode_paths)[0][1]
                 for code in codes_to_judge(corner, choice.code))
     print(f"margin_mv = {least * 1e3:.2f}")
     return 0

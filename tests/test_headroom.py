@@ -16,24 +16,39 @@ def listed():
 
 
 def test_every_mos_below_the_top_is_listed():
-    assert sorted(listed()) == [("xdut.xcore.xleaf.xm1", "sg13_lv_nmos"),
+    assert sorted(listed()) == [("xdut.xcore.x131", "sg13_lv_nmos"),
+                                ("xdut.xcore.xleaf.xm1", "sg13_lv_nmos"),
                                 ("xdut.xcore.xload", "sg13_lv_pmos"),
+                                ("xdut.xcore.xmd1p_1", "sg13_lv_nmos"),
                                 ("xdut.xcore.xr1p_1", "sg13_lv_nmos"),
-                                ("xdut.xcore.xtail", "sg13_lv_nmos")]
+                                ("xdut.xcore.xtail", "sg13_lv_nmos"),
+                                ("xdut.xother.xoutside", "sg13_lv_nmos")]
 
 
-def test_mr_is_excused_and_the_tail_is_not():
-    assert headroom.by_design("xdut.xcore.xr1p_1")
-    assert headroom.by_design("xdut.xcore.xtail") is None
+def triode_paths():
+    return headroom.triodes(headroom.subcircuits((CASES / "headroom_netlist.sp").read_text()))
 
 
-def test_only_the_lower_md_units_are_excused():
-    assert headroom.by_design("xdut.xcore.xmd1p_2")
-    assert headroom.by_design("xdut.xcore.xmd2n_4")
-    assert headroom.by_design("xdut.xcore.xmd1p_1") is None
-    assert headroom.by_design("xdut.xcore.xmd2n_3") is None
-    assert headroom.by_design("xdut.xcore.xsrc1p") is None
-    assert headroom.by_design("xdut.xcore.xfix1p") is None
+def test_mr_and_the_lower_md_unit_are_excused_by_their_nets():
+    assert triode_paths() == {"xdut.xcore.xr1p_1", "xdut.xcore.x131"}
+    assert headroom.by_design("xdut.xcore.x131", triode_paths())
+    assert headroom.by_design("xdut.xcore.xr1p_1", triode_paths())
+
+
+def test_md_diode_tail_and_a_device_outside_the_core_are_judged():
+    for path in ("xdut.xcore.xmd1p_1", "xdut.xcore.xtail", "xdut.xother.xoutside"):
+        assert headroom.by_design(path, triode_paths()) is None
+
+
+def test_a_name_alone_excuses_no_md_or_mr():
+    assert headroom.by_design("xdut.xcore.xr1p_1") is None
+    assert headroom.by_design("xdut.xcore.xmd1p_2") is None
+
+
+def test_mos_with_too_few_terminals_fails():
+    text = ".subckt gain_core a b\nxm a vrg1p sg13_lv_nmos w=1u\n.ends\n.subckt rxamp a b\nxcore a b gain_core\n.ends\n"
+    with pytest.raises(headroom.HeadroomError):
+        headroom.triodes(headroom.subcircuits(text))
 
 
 def test_buffer_sinks_are_judged_and_its_settle_switches_are_not():
