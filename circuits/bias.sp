@@ -89,12 +89,16 @@ XKICKEN kickoff  pdb      vss      vss  sg13_lv_nmos w=1u    l=1u
 * Settle one-shot
 * ------------------------------------------------------------------------------
 * The window opens with pdb and closes about 50 ns after the multipliers
-* report running, so a slow supply ramp also gets a full window.
+* report running, so a slow supply ramp also gets a full window. The delay
+* capacitor hangs from vdd, so delay starts high at power-up and the window
+* opens then too. Hung from vss, it started low, the window never opened on a
+* 50 ns ramp, and the macro took 450 ns to settle at ss and -20 C. The 150 um
+* resistor keeps the window open about 80 ns after running at ss and -20 C.
 
 XRDYP   idle     running  vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
 XRDYN   idle     running  vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
-XRDLY   idle     delay    vss           rppd         w=0.5u  l=100u
-XCDLY   delay    vss                    cap_cmim     w=26u   l=26u
+XRDLY   idle     delay    vss           rppd         w=0.5u  l=150u
+XCDLY   delay    vdd                    cap_cmim     w=26u   l=26u
 XPDLY   delay    vss                    cparasitic   c=10f
 XD1P    delayb   delay    vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
 XD1N    delayb   delay    vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
@@ -109,11 +113,20 @@ XWN2    wmid     open     vss      vss  sg13_lv_nmos w=0.5u  l=1u
 XSETP   settle   settleb  vdd      vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2
 XSETN   settle   settleb  vss      vss  sg13_lv_nmos w=2u    l=0.5u
 
-* boost enable, held off while the kick is active
+* boost enable, held off while the kick is active and ended before the window
+* An inverter with a high threshold (strong PMOS, weak NMOS) ends the boost
+* about 12 ns before the window closes at ss and -20 C, so the vcm driver holds
+* vcm by its own loop when the settle switches open.
+XEIP    earlyb   delay    vdd      vdd  sg13_lv_pmos w=2u    l=0.13u
+XEIN    earlyb   delay    vss      vss  sg13_lv_nmos w=0.3u  l=2u
+XEP     early    earlyb   vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XEN     early    earlyb   vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 XBSTP1  boostb   settle   vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
 XBSTP2  boostb   running  vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
+XBSTP3  boostb   early    vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
 XBSTN1  boostb   settle   bstmid   vss  sg13_lv_nmos w=0.5u  l=1u
-XBSTN2  bstmid   running  vss      vss  sg13_lv_nmos w=0.5u  l=1u
+XBSTN2  bstmid   running  bstmid2  vss  sg13_lv_nmos w=0.5u  l=1u
+XBSTN3  bstmid2  early    vss      vss  sg13_lv_nmos w=0.5u  l=1u
 
 * ------------------------------------------------------------------------------
 * vbn, 10 uA untrimmed
@@ -122,6 +135,13 @@ XBSTN2  bstmid   running  vss      vss  sg13_lv_nmos w=0.5u  l=1u
 XCBN    vbn      pgate    vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
 XDBN    vbn      vbn      vss      vss  sg13_lv_nmos w=5u    l=0.26u
 XOFFBN  vbn      pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
+
+* vcm driver's folding node held at vbn in the window
+* Its sink then stands near its working gate voltage when the window closes.
+* Left free, the node sat at 0 V while the boost held vcm low, took about
+* 70 ns to rise after the window, and vcm overshot 50 mV at ss and -20 C.
+XCMPRN  cmfold   settle   vbn      vss  sg13_lv_nmos w=1u    l=0.13u
+XCMPRP  cmfold   settleb  vbn      vdd  sg13_lv_pmos w=1u    l=0.13u
 
 * ------------------------------------------------------------------------------
 * Code drive
@@ -344,11 +364,12 @@ XFOK    fold    ngate   vss     vss  sg13_lv_nmos w=1u    l=1u
 XSNK    out     sinkgate vss    vss  sg13_lv_nmos w=10u   l=0.13u ng=4
 * The pull-up carries 20 uA. At 5 uA it could not hold the output against the
 * coupling networks after the window, and vcmb settled 0.14 V below its level
-* at ss and -20 C.
+* at ss and -20 C. The vcm driver needs it too: with 5 uA there the macro
+* settled in 260 ns at ss and -20 C.
 XSUP    out     pgate   supmid  vdd  sg13_lv_pmos w=16u   l=1u    ng=4
 XSUEN   supmid  pd      vdd     vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
 
-* window boost
+* window boost; the vcmb driver has its boost switch tied off
 XBST    boost   pgate   vdd     vdd  sg13_lv_pmos w=72u   l=0.5u  ng=12
 XBSW    out     boostb  boost   vdd  sg13_lv_pmos w=10u   l=0.13u ng=4
 
