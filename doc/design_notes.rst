@@ -216,6 +216,75 @@ sat at nearly the same frequency. A series RC at the folding node (20.8 kohm
 of rppd and 340 fF of MIM) gives 63 to 70 degrees at the four corners
 (``signoff sim signoff/rxamp.toml stability``).
 
+5.8 vbp low after the kick
+--------------------------
+
+At 2u/0.5u the kick devices drove both multipliers to several times their
+current, and vbp sat 0.1 V low for 30 ns at ss and -20 C. They are 0.5u/1u.
+
+5.9 vtp slow after enable
+-------------------------
+
+vtp holds the diode and the core's four copies of I_R and settles with a time
+constant of about 40 ns near its level. In the window the DAC reference takes
+eight times its current and seven more diodes join the vtp diode, so vtp stands
+at its level for every code. At ss, -20 C and code 8 it came within 5 mV of its
+level 65 ns after pd fell, against 190 ns without the boost.
+
+5.10 Level drivers after the window
+-----------------------------------
+
+With a 5 uA pull-up the super source followers could not hold vcm and vcmb
+against the coupling networks after the window, and vcmb settled 0.14 V below
+its level at ss and -20 C. The pull-up carries 20 uA in both drivers; with
+5 uA in the vcm driver alone, the slowest code settled in 260 ns at ss and -20 C
+(``signoff sim signoff/rxamp.toml enable --corner ss_1v08_m20c``). Boosted, the
+vcmb driver's sink gate held 0.6 V when the window closed and vcmb fell 0.3 V
+below its level, so the vcmb driver takes no boost.
+
+5.11 No window at power-up
+--------------------------
+
+With the delay capacitor of the settle one-shot hung from vss, the delay node
+started low at power-up and the window never opened on a 50 ns supply ramp:
+at ss and -20 C bench function's 50 ns tone gain went 32.7, 30.8, 26.7, 25.3
+and 25.0 dB from 350 to 600 ns, still falling. The capacitor hangs from vdd now,
+so the window opens at power-up; the same run settles within 1 dB by 200 ns
+and reads 24.85 dB from 400 to 600 ns.
+
+The same change showed that bench enable had passed on a partly charged delay
+node: it holds pd for 30 ns after the supply ramp, so the window it saw was
+shorter than a part gets after a long power-down. With the node charged, code 0
+settled in 210 ns at ss and -20 C (window closing at full boost: vcm 0.12 V
+above its level in the window and 0.13 V below it after), and with a 30 um
+delay resistor instead of 100 um, 260 ns.
+
+5.12 Window close with the vcm boost on
+---------------------------------------
+
+With the delay node charged, the vcm driver's boost ran to the end of the
+window. At ss, -20 C and code 0 its folding node sat at 0 V while the boost
+held vcm, and after the window it took about 70 ns to rise, so vcm overshot or
+dipped and the stage 1 gates followed it through their 60 ns bias network.
+Runs of bench enable's deck at ss_1v08_m20c (code 0 unless named):
+
+* full boost, 100 um delay resistor: 210 ns
+* half boost: 140 ns; code 8 170 ns, code 15 200 ns
+* a quarter of the boost: 270 ns
+* half boost, folding node held at vbn in the window: code 15 210 ns
+* the same with 150 um: codes 8 and 15 180 ns
+* 30 um delay resistor, full boost: 260 ns
+* a 30 uA vbn boost in the window: 180 ns at half boost, 130 ns with the kept
+  design, but code 15 then took 190 ns
+
+Kept: the full boost ends about 12 ns before the window, through a second
+inverter of high threshold on the delay node; the folding node stands at vbn
+in the window; the delay resistor is 150 um. ``signoff sim
+signoff/rxamp.toml enable`` then gives 150 ns at ss_1v08_m20c and
+tt_1v20_27c (code 0 the slowest), 90 ns at ff_1v32_85c and 120 ns at
+ff_1v08_85c. The row is met with no margin at code 0; the slow part is the Md
+gate node, charged by 1.8 uA at code 0.
+
 6 Gain core, corner work
 ========================
 
@@ -334,3 +403,72 @@ is placed by the stack's centre now.
 
 Bias risers under the Metal5 plates each added about 3 fF to x1p. Capacitor
 plates are obstacles for risers.
+
+8 Benches
+=========
+
+8.1 Headroom bench on the extracted core
+----------------------------------------
+
+Bench headroom named the devices that work in triode by design (Mr and the
+lower unit of each Md chain) by their schematic instance names. The extracted
+core's devices are renumbered, so the lower Md units were judged and gave
+-104.5 mV at ff_1v32_85c. They are found by their nets now: a MOS of the gain
+core gated from an Md gate node with neither channel end on that node. The
+same run then gives -52.7 mV, on the replica pair.
+
+9 Rows still missed, and the attempts at them
+=============================================
+
+9.1 Bandwidth
+-------------
+
+The row asks 900 MHz at the held code over -20 to 85 C. The power row holds
+the typical part to 2 mW, and the trim procedure bounds every part's code by
+the power that the typical table gives for it, so every corner's part is held
+near code 6 (0.95 of code 8's bandwidth at tt).
+
+1. Trim on the whole bias (design review V1). Before: the code moved I_R alone
+   and the bandwidth spanned 0.933 to 1.034 of code 8's; the first cut gave
+   588 MHz at ss_1v08_m20c (``signoff run``, schematic). After: the code spans
+   0.77 to 1.14 of code 8's (trim table, tt, schematic), but the power bound
+   stops the slow part at code 6: 572 MHz at ss_1v08_m20c (``signoff sim
+   signoff/rxamp.toml trimmed``, extracted core).
+2. Bandwidth per current in the core (notes 6.3 and 6.5): Md in two chains of
+   two on the outputs instead of six series units (13 % of bandwidth back) and
+   MIM neutralization instead of MOS (6 % back), ``make blocks``. The core gave
+   966 MHz at tt and code 8 on the schematic (trim table).
+3. Wiring of the drawn core (notes 7.5 to 7.8): 334 MHz, then 591 MHz, then
+   740 MHz at tt and code 8 on the extracted core, against 879 MHz on the
+   schematic in the same run (``signoff sim signoff/rxamp.toml trimmed
+   --corner tt_1v20_27c``).
+
+Out of reach as the plan stands: from code 8 to code 15 the core's current
+rises 38 % and the bandwidth 13.6 % (trim table), the typical part is at its
+power bound, the drawn wiring takes about 16 % and the slow part needs 57 %
+more.
+
+9.2 Headroom
+------------
+
+The project row asks 50 mV of VDS - VDsat on every saturated device. The
+least margins stand on the replica of the tail bias in the gain core, a pair
+half (xrpair) above a tail slice (xrtail) under the tail gate voltage vtail,
+which is about 0.45 V at ss and lower hot. The two devices share vtail, so a
+size moves the margin from one to the other. Runs of ``signoff sim
+signoff/rxamp.toml headroom`` with the extracted core:
+
+1. vcm raised through the vcm replica's tail resistor (XCMTAIL, 16 um to
+   20 um): tt and ss gained 32 and 24 mV, ff_1v32_85c fell from -48 to
+   -69 mV on xrpair, and the gain at ff_1v08_85c fell; taken back.
+2. xrpair twice as wide (3.84 um to 7.68 um): tt from 1.7 to 22.0 mV (then
+   limited by the stage 2 tail), ff_1v32_85c from -55.6 to -81.8 mV; taken
+   back.
+3. xrpair half as wide (1.92 um): tt from 1.7 to -41.9 mV, ss from 0.4 to
+   -36.7 mV, ff_1v32_85c from -55.6 to -51.3 mV, now on xrtail; taken back.
+
+At ff_1v32_85c both narrow and wide replicas leave one of the two devices
+about 50 mV short: vtail does not hold two saturated devices with 50 mV each.
+Closing the row needs another replica (the pair's drain lifted above vtail by
+a follower in the loop), which changes the drawn core.
+
