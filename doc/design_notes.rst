@@ -472,3 +472,97 @@ about 50 mV short: vtail does not hold two saturated devices with 50 mV each.
 Closing the row needs another replica (the pair's drain lifted above vtail by
 a follower in the loop), which changes the drawn core.
 
+10 Crossings
+============
+
+``python3 -m rxamp.crossings`` (outside CI, schematic core, trim table of the
+finished bias) trims each part at 27 C and 1.2 V on its own process and
+passives, then runs at the crossing's supply and temperature the small-signal
+chain at the held code, bench startup after a slow ramp, bench stability and
+bench headroom at the held code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Bias (uA)
+     - Margin (deg)
+     - Headroom (mV)
+   * - ss, wcs, 1.32 V, -20 C
+     - 5
+     - 25.02
+     - 858
+     - 0.99
+     - 8.7
+     - 67.1
+     - 15.4 (xrtail)
+   * - ss, wcs, 1.32 V, 85 C
+     - 5
+     - 23.27
+     - 878
+     - 0.34
+     - 10.0
+     - 69.1
+     - 4.4 (xrtail)
+   * - ff, bcs, 1.08 V, -20 C
+     - 3
+     - 22.51
+     - 934
+     - 0.07
+     - 11.9
+     - 65.9
+     - -6.7 (xrtail)
+   * - ff, bcs, 1.08 V, 85 C
+     - 3
+     - 20.68
+     - 989
+     - 0.00
+     - 13.5
+     - 67.7
+     - -32.2 (xrpair)
+   * - ss, bcs, 1.08 V, -20 C
+     - 5
+     - 24.82
+     - 828
+     - 0.16
+     - 10.1
+     - 63.6
+     - 0.9 (stage 2 tail)
+   * - ss, bcs, 1.08 V, 85 C
+     - 5
+     - 22.54
+     - 873
+     - 0.00
+     - 11.7
+     - 68.2
+     - -41.4 (vcmb driver pull-up)
+   * - ff, wcs, 1.32 V, -20 C
+     - 5
+     - 23.15
+     - 990
+     - 0.71
+     - 10.1
+     - 67.0
+     - 9.6 (xrtail)
+   * - ff, wcs, 1.32 V, 85 C
+     - 5
+     - 21.79
+     - 1028
+     - 0.33
+     - 11.3
+     - 70.2
+     - -52.4 (xrpair)
+
+Every block works at every crossing: the bias starts above its 5 uA row, the
+level drivers keep more than 63 degrees, the gain stays above 20 dB and the
+peaking below 1.5 dB. Bandwidth and headroom miss there as at the corners
+(rows pending). Only the two ff crossings at 1.08 V with bcs passives qualify
+their code, because the power bound holds the others at code 5. One finding
+is new: at ss with bcs passives, 1.08 V and 85 C the vcmb driver's 20 uA
+pull-up (note 5.10) has 41 mV less VSD than its VDsat, since vcmb sits near
+0.88 V; it is listed under the headroom row.
+
