@@ -426,18 +426,19 @@ same run then gives -52.7 mV, on the replica pair.
 The row asks 900 MHz at the held code over -20 to 85 C. The power row holds
 the typical part to 2 mW, and the trim procedure bounds every part's code by
 the power that the typical table gives for it, so every corner's part is held
-near code 6 (0.95 of code 8's bandwidth at tt).
+near code 5 (0.93 of code 8's bandwidth at tt).
 
 1. Trim on the whole bias (design review V1). Before: the code moved I_R alone
    and the bandwidth spanned 0.933 to 1.034 of code 8's; the first cut gave
    588 MHz at ss_1v08_m20c (``signoff run``, schematic). After: the code spans
-   0.77 to 1.14 of code 8's (trim table, tt, schematic), but the power bound
-   stops the slow part at code 6: 572 MHz at ss_1v08_m20c (``signoff sim
-   signoff/rxamp.toml trimmed``, extracted core).
+   0.77 to 1.13 of code 8's (trim table, tt, schematic), but the power bound
+   stops the slow part at code 6 with the table of the first bias (572 MHz at
+   ss_1v08_m20c) and at code 5 with the table of the finished bias (555 MHz),
+   ``signoff sim signoff/rxamp.toml trimmed``, extracted core.
 2. Bandwidth per current in the core (notes 6.3 and 6.5): Md in two chains of
    two on the outputs instead of six series units (13 % of bandwidth back) and
-   MIM neutralization instead of MOS (6 % back), ``make blocks``. The core gave
-   966 MHz at tt and code 8 on the schematic (trim table).
+   MIM neutralization instead of MOS (6 % back), ``make blocks``. The macro
+   gives 1014 MHz at tt and code 8 on the schematic (trim table).
 3. Wiring of the drawn core (notes 7.5 to 7.8): 334 MHz, then 591 MHz, then
    740 MHz at tt and code 8 on the extracted core, against 879 MHz on the
    schematic in the same run (``signoff sim signoff/rxamp.toml trimmed
