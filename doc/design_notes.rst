@@ -285,6 +285,59 @@ tt_1v20_27c (code 0 the slowest), 90 ns at ff_1v32_85c and 120 ns at
 ff_1v08_85c. The row is met with no margin at code 0; the slow part is the Md
 gate node, charged by 1.8 uA at code 0.
 
+5.13 The chosen laws against the laws that null the drift
+---------------------------------------------------------
+
+``make analysis`` (``python3 -m rxamp.core_analysis``, schematic, the core's
+references fed from ideal currents at code 8) gives, per corner, the
+sensitivities of ln bandwidth and ln m to temperature at fixed currents, to
+ln core current and to ln I_R, and the two laws that hold both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ln bw per K (1e-3)
+     - ln m per K (1e-3)
+     - to core, bw and m
+     - to I_R, bw and m
+     - Laws that null both, -20 to 85 C
+   * - tt_1v20_27c
+     - +0.173
+     - -0.601
+     - +0.588, +0.534
+     - -0.134, -0.416
+     - core -8.8 %, I_R -23.7 %
+   * - ss_1v08_m20c
+     - +0.343
+     - -0.444
+     - +0.576, +0.493
+     - -0.148, -0.443
+     - core -11.8 %, I_R -21.7 %
+   * - ff_1v32_85c
+     - +0.176
+     - -0.509
+     - +0.601, +0.563
+     - -0.133, -0.384
+     - core -8.7 %, I_R -23.9 %
+   * - ff_1v08_85c
+     - +0.354
+     - -0.496
+     - +0.618, +0.612
+     - -0.150, -0.422
+     - core -13.0 %, I_R -27.7 %
+
+At fixed currents the chain's gain falls from 23.98 to 21.80 dB between -20
+and 85 C at tt, and from 22.95 to 20.58 dB at ff_1v08_85c, while a core
+current 0.8 times lower costs another 0.5 dB. The nulling laws, with falling
+currents, would put the hot gain at ff_1v08_85c under 20 dB. The kept laws
+are a core current rising 11.8 % (note 5.2) to hold the hot gain, and the
+multiplier's own I_R law of +44 %. By the sensitivities above they give
++0.33e-3 per K in ln bandwidth at tt, 3.5 % over the range, against 3.7 %
+measured by bench trimmed on the extracted core; m then falls about 15 % from
+-20 to 85 C, which leaves the cold end with the most peaking, 0.50 dB at
+most in the trim table.
+
 6 Gain core, corner work
 ========================
 

@@ -161,7 +161,7 @@ built yet names the step that builds it.
      - Followers, level drivers and the multiplier stay off the trim, and the
        typical part is trimmed at a code within the power budget.
      - Bench supply runs the typical part's trimmed code, and
-       ``tests/test_trim.py`` ties that code to the trim procedure.
+       ``tests/test_supply_code.py`` ties that code to the trim procedure.
    * - V7
      - No 4-bit linear DAC meets range, centre and step together, and a trim
        in the multiplier's resistor would starve the start-up at code 0.
@@ -186,3 +186,31 @@ built yet names the step that builds it.
        g_mp rises; the sense network is gone (V3).
      - Bench trimmed's peaking at every corner and sample; ``make blocks``
        prints the peaking at codes 0 and 15.
+
+2 State of the findings after the corner work
+=============================================
+
+Figures from ``signoff sim signoff/rxamp.toml BENCH --corner CORNER`` runs of
+the finished corner work, with the drawn gain core extracted; every corner's
+part is trimmed to code 5.
+
+* V1: fixed. The trim table spans 0.77 to 1.13 of code 8's bandwidth. No
+  corner's code qualifies at tt and ss, because the power bound (V6) holds
+  every part at code 5 and the bandwidth row is pending.
+* V2: fixed in part. The drift is 3.7 % (tt), 5.8 % (ss), 3.8 % (ff, 1.32 V)
+  and 6.2 % (ff, 1.08 V), against 15.8 to 25.9 % in the first cut; the row
+  is met.
+* V3: fixed. Peaking under 10 mismatch samples is at most 0.50, 0.58, 0.31
+  and 0.19 dB at the four corners.
+* V4 and V5: fixed. The least gain over temperature is 21.32, 22.22, 21.16
+  and 20.45 dB at the four corners, extracted.
+* V6: fixed. The typical part draws 1.834 mW at code 5 (bench supply).
+* V7: fixed. Bench startup gives 7.56 uA at ss_1v08_m20c at its worst code,
+  and bench enable 150 ns at tt and ss at its slowest code (code 0).
+* V8: open. Bench headroom gives -0.7 mV (tt) and -1.2 mV (ss) on the tail
+  replica and -53.3 and -35.9 mV at the two fast corners on the replica pair;
+  the row stands in the pending list with three attempts in the design
+  notes, section 9.2.
+* V9: fixed. Nominal peaking is at most 0.16 dB at the trimmed code, and the
+  cold peaking of the trim table is at most 0.50 dB over all sixteen codes.
+

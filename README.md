@@ -8,10 +8,14 @@ differential source and drives a mixer of 100 fF per side.
 Two NMOS differential stages carry the gain. Each is loaded by gyrator active
 inductors, a strong-inversion PMOS whose gate is fed from its drain through an NMOS
 triode resistor Mr in weak inversion, so the outputs are shunt-peaked. Mr's gate is
-set by a matched diode-connected weak-inversion device Md that carries a trimmed
-copy of the beta-multiplier current, so the resistance follows the bias current's
-temperature law. A 4-bit trim of that current, a power-down pin and a
-source-follower buffer complete the macro.
+set by a matched diode-connected weak-inversion device Md on each output, which
+carries a copy of the beta-multiplier current I_R, so the resistance follows that
+current's temperature law. The core's tails and bleeds come from a second beta
+multiplier with a flatter law of its own, chosen with I_R's from the core's
+sensitivities to temperature and current, which holds the bandwidth drift to
+3.7 to 6.2 % at the four corners. A 4-bit trim scales
+the core's currents and I_R together, and a power-down pin, a settle window
+after enable and a source-follower buffer complete the macro.
 
 ```
           vdd ───────────────┬─────────────────────┬───────────────────┐
@@ -19,32 +23,58 @@ source-follower buffer complete the macro.
  inp/inn ─┤├─ rppd ──▶│ stage 1     │─┤├───▶│ stage 2     │─┤├─▶│ follower    │──▶ outp/outn
  (100 ohm)  to vcm    │ pair + AI   │  vcm  │ pair + AI   │ vcmb│ buffer      │   (100 fF)
                       └──────┬──────┘       └──────┬──────┘     └──────┬──────┘
-   pd, trim[3:0] ──▶ bias: beta multiplier, start-up, trim DAC, vcm, vcmb, vbp,
-                     trimmed I_R references, settle window
+   pd, trim[3:0] ──▶ bias: two beta multipliers, start-up, trim DACs, vcm, vcmb,
+                     trimmed core (vbp) and I_R (vtp) references, settle window
 ```
 
 ## Status
 
-This is the first cut at transistor level. Every block is a hand-written SPICE
-subcircuit in `circuits/`, and nothing is drawn yet. The table below gives the
-figures of the sign-off run (`signoff run signoff/rxamp.toml`) on the schematic,
-with the trim code chosen by the production procedure at 27 C. Rows that are not
-met stand in `signoff/pending` with their reasons.
+Every block is a hand-written SPICE subcircuit in `circuits/`. The gain core is
+drawn by `layout/gain_core.py` (gdstk, the kit's PCells) and signed off on its
+own in `signoff/gain_core.toml` (DRC, LVS, extraction and a block row); the
+macro's rows in `signoff/rxamp.toml` simulate that extracted core (capacitance
+only) with the other blocks as schematics. The Verilog-A model is not built yet.
 
-| Row | Limit | tt_1v20_27c | ss_1v08_m20c | ff_1v32_85c | Status |
-|---|---|---|---|---|---|
-| gain, lowest over -20 to 85 C | at least 20 dB | 19.49 | 20.12 | 19.40 | open |
-| bandwidth, lowest over -20 to 85 C | at least 900 MHz | 854 | 588 | 1111 | open |
-| bandwidth drift, -20 to 85 C | at most 12 % | 20.0 | 25.9 | 15.8 | open |
-| peaking, worst of 10 mismatch samples | at most 1.5 dB | 2.76 | 1.11 | 4.33 | open |
-| settle time after enable | at most 150 ns | 90 | 90 | 70 | met |
-| enabled power | at most 2 mW | 1.70 | | | met |
-| power-down current | at most 1 uA | | | 0.34 | met |
-| input noise at 100 MHz (stretch) | at most 6 nV/rtHz | 5.04 | | | met |
-| tone gain from power-up | at least 20 dB | 21.43 | 21.17 | 19.51 | met at tt, open at ff |
-| bias current after a 10 us ramp | at least 5 uA | 10.0 | 5.98 | 16.0 | met |
-| least VDS - VDsat (project row) | at least 50 mV | 29.5 | 30.6 | -83.0 | open |
-| model bandwidth error | at most 10 % | | | | model not built |
+The table gives the figures of `signoff sim signoff/rxamp.toml BENCH --corner
+CORNER` runs of the finished design (10 mismatch samples for peaking), each
+part trimmed by the production procedure at 27 C: every corner's part gets code
+5, where the power bound of the trim stops it. "extracted" marks a figure with
+the drawn core extracted, "schematic" one where the bench runs the schematic of
+every block. Rows that are not met stand in `signoff/pending` with their
+reasons; the design notes (section 9) record the attempts at them.
+
+| Row | Limit | tt_1v20_27c | ss_1v08_m20c | ff_1v32_85c | ff_1v08_85c | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| gain, lowest over -20 to 85 C | at least 20 dB | 21.32 | 22.22 | 21.16 | 20.45 | extracted | met |
+| bandwidth, lowest over -20 to 85 C | at least 900 MHz | 730 | 555 | 912 | 795 | extracted | open |
+| bandwidth drift, -20 to 85 C | at most 12 % | 3.67 | 5.79 | 3.79 | 6.21 | extracted | met |
+| peaking, worst of 10 mismatch samples | at most 1.5 dB | 0.50 | 0.58 | 0.31 | 0.19 | extracted | met |
+| settle time after enable, codes 0, 8, 15 | at most 150 ns | 150 | 150 | 90 | 120 | extracted | met |
+| enabled power, code 5 | at most 2 mW | 1.834 | | | | extracted | met |
+| power-down current | at most 1 uA | | | 0.50 | | extracted | met |
+| input noise at 100 MHz (stretch) | at most 6 nV/rtHz | 4.35 | | | | extracted | met |
+| tone gain from power-up | at least 20 dB | 22.73 | 24.85 | 21.41 | 20.70 | extracted | met |
+| bias current after a 10 us ramp | at least 5 uA | 10.76 | 7.56 | 14.90 | 13.54 | extracted | met |
+| phase margin of the level drivers | at least 45 deg | 67.5 | 65.7 | 67.4 | 67.7 | extracted | met |
+| least VDS - VDsat (project row) | at least 50 mV | -0.7 | -1.2 | -53.3 | -35.9 | extracted | open |
+| model bandwidth error | at most 10 % | | | | | | model not built |
+
+The settle time meets its row with no margin at code 0 at tt and ss (design
+notes, 5.12). The crossings of process, passives, supply and temperature that
+the corners leave out were run once outside CI on the schematic
+(`python3 -m rxamp.crossings`); their figures are in the design notes,
+section 10.
+
+## Layout of the gain core
+
+`make layout` draws `build/gds/gain_core.gds` from the sizes in
+`circuits/gain_core.sp`: common-centroid pairs with dummies and their MIM
+neutralization, Md and Mr of each side in one row, active-inductor and bleed
+devices interleaved, halves mirrored about the centre line, substrate ties and
+guard rings. The script measures LU.b and the wide-metal spacing on what it
+drew. No GDS is committed.
+
+![gain core layout](doc/figures/gain_core.png)
 
 ## Pins
 
@@ -56,30 +86,37 @@ The macro has the pins below. Trim and pd are static CMOS levels held by the hos
 | inp, inn | input | RF input, AC coupled inside the macro |
 | outp, outn | output | to the mixer, DC level set inside |
 | pd | input | power-down when high |
-| trim3 to trim0 | input | binary code of I_R, 8 is the untrimmed centre |
+| trim3 to trim0 | input | binary code of the bias current, 0.7 to 1.7 times the first cut's centre in steps of 1/15 |
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's
-OSDI models, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of
-this workplace. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure is on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the
+kit's OSDI models, Magic, Netgen and KLayout for the drawn core, Python 3 with
+NumPy, pytest and gdstk, and `signoff`. `signoff` is the sign-off command that
+this project needs: it is installed with the kit tools, runs the benches of a
+configuration at its corners, checks DRC, LVS and extraction of a drawn block,
+and holds each figure to the locked limits. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+pending list, so the design is not signed off.
 
 ```
-make            # gm/ID tables from the kit, then the sign-off run
-make test       # pytest, then signoff run signoff/rxamp.toml
+make            # gm/ID tables from the kit, then the sign-off runs
+make test       # pytest, then the layout and signoff run of each configuration
 ```
 
-`make trim-table` regenerates the trim table at typical, and `make blocks` runs
-the gain core's block testbenches.
+`make layout` draws the gain core, `make trim-table` regenerates the trim
+table at typical, `make blocks` runs the gain core's block testbenches and
+`make analysis` prints the core's small-signal parameters against temperature
+and current.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file and the top level rxamp.sp |
+| layout/ | the gdstk script of the gain core, its PCell calls and rule measures |
 | benches/ | ngspice decks of the sign-off benches, block testbenches in blocks/ |
 | rxamp/ | gm/ID tables, measurements, trim procedure, command benches |
-| signoff/ | rxamp.toml, the locked limits, the pending list |
+| signoff/ | rxamp.toml, gain_core.toml, the locked limits, the pending list |
 | tests/ | pytest tests, own inputs in cases/, planted faults in faults/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and figures |
