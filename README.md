@@ -59,6 +59,12 @@ reasons; the design notes (section 9) record the attempts at them.
 | least VDS - VDsat (project row) | at least 50 mV | -0.7 | -1.2 | -53.3 | -35.9 | extracted | open |
 | model bandwidth error | at most 10 % | | | | | | model not built |
 
+`bash .ci/run` on a clean clone of this design ran in 10 minutes: `signoff run
+signoff/gain_core.toml` ends SIGNOFF PASS (DRC clean, LVS match, core gain row
+met, the layout fault caught, 15760 um2), and `signoff run signoff/rxamp.toml`
+ends SIGNOFF OPEN (not signed off) with the same worst figures as the table and
+the start-up fault caught.
+
 The settle time meets its row with no margin at code 0 at tt and ss (design
 notes, 5.12). The crossings of process, passives, supply and temperature that
 the corners leave out were run once outside CI on the schematic
