@@ -7,10 +7,9 @@ import dataclasses
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 
-from rxamp import measure
+from rxamp import measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "rxamp.sp"
@@ -80,28 +79,33 @@ def resistor_units(netlist_text):
     return units
 
 
-def deck(header, netlist, code, temperature, supply, units):
+def macro(title, header, netlist, code, temperature, supply, supply_source=None):
+    """Deck lines of the enabled macro at a trim code, with its load; the source is the caller's."""
     if not 0 <= code <= 15:
         raise BenchError(f"trim code {code} out of range")
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    probes = " ".join(f"v({node})" for nodes, _ in STAGES.values() for node in nodes)
-    conductances = [f"@n.xdut.xcore.{name}.nsg13_lv_nmos[gds]"
-                    for sides in units.values() for side in sides for name in side]
-    lines = [f"* rxamp small signal, code {code}, {temperature} C, {supply} V",
+    lines = [f"* {title}, code {code}, {temperature} C, {supply} V",
              f".include {header}",
              f".include {netlist}",
              f".include {TOP}",
              f".temp {temperature}",
-             f"vsupply vdd 0 {supply}",
+             f"vsupply vdd 0 {supply_source or supply}",
              "vpd pd 0 0"]
     lines += [f"vtrim{bit} trim{bit} 0 {value * supply}" for bit, value in zip((3, 2, 1, 0), bits)]
-    lines += [f"vsourcep sp 0 dc 0 ac 0.5",
-              f"vsourcen sn 0 dc 0 ac 0.5 180",
+    return lines + [f"cloadp outp 0 {LOAD_FARADS}",
+                    f"cloadn outn 0 {LOAD_FARADS}",
+                    "xdut vdd 0 inp inn outp outn pd trim3 trim2 trim1 trim0 rxamp"]
+
+
+def deck(header, netlist, code, temperature, supply, units):
+    probes = " ".join(f"v({node})" for nodes, _ in STAGES.values() for node in nodes)
+    conductances = [f"@n.xdut.xcore.{name}.nsg13_lv_nmos[gds]"
+                    for sides in units.values() for side in sides for name in side]
+    lines = macro("rxamp small signal", header, netlist, code, temperature, supply)
+    lines += ["vsourcep sp 0 dc 0 ac 0.5",
+              "vsourcen sn 0 dc 0 ac 0.5 180",
               f"rsourcep sp inp {SOURCE_OHMS}",
               f"rsourcen sn inn {SOURCE_OHMS}",
-              f"cloadp outp 0 {LOAD_FARADS}",
-              f"cloadn outn 0 {LOAD_FARADS}",
-              "xdut vdd 0 inp inn outp outn pd trim3 trim2 trim1 trim0 rxamp",
               ".control",
               "op",
               f"wrdata levels.txt {probes}",
@@ -121,10 +125,7 @@ def run(folder, header_text, netlist_text, code, temperature, supply):
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(netlist_text)
     if "SPICE_USERINIT_DIR" not in os.environ:
-        init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        shutil.copy(init, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as handle:
-            handle.write("set num_threads=1\n")
+        spice.write_init(folder)
     units = resistor_units(netlist_text)
     (folder / "ac.sp").write_text(deck(folder / "header.spice", folder / "cells.spice", code, temperature, supply,
                                        units))

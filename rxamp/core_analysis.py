@@ -28,7 +28,7 @@ import sys
 
 import numpy as np
 
-from rxamp import measure
+from rxamp import measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ("bias", "input_coupling", "gain_core", "output_buffer")
@@ -265,10 +265,7 @@ def run_point(corner, temperature, core_scale, ir_scale):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(init, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("set num_threads=1\n")
+    spice.write_init(folder)
     devices = core_devices()
     (folder / "analysis.sp").write_text(deck(corner, temperature, core_scale, ir_scale, devices))
     done = subprocess.run(["ngspice", "-b", "analysis.sp"], cwd=folder, capture_output=True, text=True,

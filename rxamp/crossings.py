@@ -22,7 +22,7 @@ import shutil
 import subprocess
 import sys
 
-from rxamp import acbench, headroom, measure, stability, trim
+from rxamp import acbench, headroom, measure, spice, stability, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "crossings"
@@ -54,10 +54,7 @@ def prepare(folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(init, folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("set num_threads=1\n")
+    spice.write_init(folder)
 
 
 def run_deck(folder, name, header):

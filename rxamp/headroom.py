@@ -28,8 +28,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "rxamp.sp"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
-# Devices out of saturation by design, found by their nets so that an extracted
-# core, whose devices are renumbered, is judged the same way: in the gain core,
+# Mr and lower Md units, found by their nets so that an extracted core, whose
+# devices are renumbered, is judged the same way: in the gain core,
 # a MOS gated from an Md gate (vrg) whose drain and source are both other nets is
 # Mr, triode at zero VDS, or the lower unit of a series Md chain, triode as in
 # one long device. The upper Md unit is a diode (drain on vrg) and is judged.

@@ -7,12 +7,11 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
-import shutil
 import subprocess
 import sys
 import tempfile
 
-from rxamp import acbench, measure, trim
+from rxamp import acbench, measure, spice, trim
 
 TEMPERATURE = 27
 COLD = -20
@@ -26,20 +25,10 @@ STOP_SECONDS = 3e-6
 # ------------------------------------------------------------------------------
 
 def supply_deck(header, netlist, code):
-    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    lines = [f"* rxamp supply current, code {code}, {TEMPERATURE} C, {SUPPLY} V",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {acbench.TOP}",
-             f".temp {TEMPERATURE}",
-             f"vsupply vdd 0 pwl(0 0 {RAMP_SECONDS} {SUPPLY})",
-             "vpd pd 0 0"]
-    lines += [f"vtrim{bit} trim{bit} 0 {value * SUPPLY}" for bit, value in zip((3, 2, 1, 0), bits)]
+    lines = acbench.macro("rxamp supply current", header, netlist, code, TEMPERATURE, SUPPLY,
+                          f"pwl(0 0 {RAMP_SECONDS} {SUPPLY})")
     lines += [f"rsourcep inp 0 {acbench.SOURCE_OHMS}",
               f"rsourcen inn 0 {acbench.SOURCE_OHMS}",
-              f"cloadp outp 0 {acbench.LOAD_FARADS}",
-              f"cloadn outn 0 {acbench.LOAD_FARADS}",
-              "xdut vdd 0 inp inn outp outn pd trim3 trim2 trim1 trim0 rxamp",
               ".option method=gear reltol=1e-4",
               f".tran 10n {STOP_SECONDS}",
               ".control",
@@ -60,10 +49,7 @@ def supply_current(folder, header_text, netlist_text, code):
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(netlist_text)
     if "SPICE_USERINIT_DIR" not in os.environ:
-        init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        shutil.copy(init, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as handle:
-            handle.write("set num_threads=1\n")
+        spice.write_init(folder)
     (folder / "supply.sp").write_text(supply_deck(folder / "header.spice", folder / "cells.spice", code))
     done = subprocess.run(["ngspice", "-b", "supply.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
                           capture_output=True, text=True, timeout=900)
