@@ -4,10 +4,8 @@
 """Write and run one ngspice .ac deck of rxamp at one code, temperature and supply."""
 
 import dataclasses
-import os
 import pathlib
 import re
-import subprocess
 
 from rxamp import measure, spice
 
@@ -124,24 +122,17 @@ def run(folder, header_text, netlist_text, code, temperature, supply):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(netlist_text)
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        spice.write_init(folder)
     units = resistor_units(netlist_text)
-    (folder / "ac.sp").write_text(deck(folder / "header.spice", folder / "cells.spice", code, temperature, supply,
-                                       units))
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    done = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=900)
-    (folder / "ac.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed in {folder}: {failed[:3] or done.returncode}")
+    try:
+        printed = spice.run(folder, "ac", deck(folder / "header.spice", folder / "cells.spice", code, temperature,
+                                               supply, units))
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
     frequency, gain = measure.read_columns(folder / "ac.txt", 2)
     return Response(measure.value_at(frequency, gain, 100e6),
                     measure.bandwidth(frequency, gain),
                     measure.peaking(frequency, gain),
-                    read_levels(folder / "levels.txt", done.stdout, units))
+                    read_levels(folder / "levels.txt", printed, units))
 
 
 def read_levels(path, printed, units):

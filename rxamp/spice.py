@@ -5,6 +5,7 @@
 import os
 import pathlib
 import shutil
+import subprocess
 
 KIT_INIT = pathlib.Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
@@ -18,3 +19,28 @@ def write_init(folder):
     shutil.copy(kit, pathlib.Path(folder) / ".spiceinit")
     with open(pathlib.Path(folder) / ".spiceinit", "a") as handle:
         handle.write("set num_threads=1\n")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def run(folder, name, text, timeout=900):
+    """Write deck `name`.sp in `folder`, run ngspice in batch there, and return its printed output.
+
+    The run folder gets the kit's .spiceinit unless signoff has set one up.
+    Any error line, a time step too small or a non-zero exit fails the run.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        write_init(folder)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
+                          capture_output=True, text=True, timeout=timeout)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    failed = [line for line in done.stdout.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode != 0 or failed:
+        raise SpiceError(f"ngspice failed in {folder}: {failed[:3] or done.returncode}")
+    return done.stdout

@@ -5,9 +5,7 @@
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
-import subprocess
 import sys
 import tempfile
 
@@ -48,16 +46,10 @@ def supply_current(folder, header_text, netlist_text, code):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(netlist_text)
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        spice.write_init(folder)
-    (folder / "supply.sp").write_text(supply_deck(folder / "header.spice", folder / "cells.spice", code))
-    done = subprocess.run(["ngspice", "-b", "supply.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
-                          capture_output=True, text=True, timeout=900)
-    (folder / "supply.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise acbench.BenchError(f"ngspice failed in {folder}: {failed[:3] or done.returncode}")
+    try:
+        spice.run(folder, "supply", supply_deck(folder / "header.spice", folder / "cells.spice", code))
+    except spice.SpiceError as error:
+        raise acbench.BenchError(str(error)) from None
     current = float(measure.read_columns(folder / "supply.txt", 2, least_rows=1)[1][-1])
     if not current > 0:
         raise acbench.BenchError(f"{folder}: supply current {current} mA is not positive")
