@@ -4,9 +4,10 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+OPENVAF ?= openvaf
 CONFIGS := signoff/gain_core.toml signoff/rxamp.toml
 
-.PHONY: all tables trim-table layout blocks analysis pytest signoff test clean
+.PHONY: all tables trim-table model layout blocks analysis pytest signoff test clean
 
 all: tables signoff
 
@@ -19,6 +20,12 @@ tables:
 
 trim-table:
 	$(PYTHON) -m rxamp.trim_table
+
+model: build/model/rxamp.osdi
+
+build/model/rxamp.osdi: model/rxamp.va
+	mkdir -p build/model
+	$(OPENVAF) model/rxamp.va -o $@
 
 # ------------------------------------------------------------------------------
 # Layout of the gain core
