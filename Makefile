@@ -18,8 +18,11 @@ all: tables signoff
 tables:
 	$(PYTHON) -m rxamp.gmid --work build/gmid
 
-trim-table:
-	$(PYTHON) -m rxamp.trim_table
+# The table comes from the model fitted by bench model at typical.
+trim-table: model layout
+	$(SIGNOFF) sim signoff/rxamp.toml model --corner tt_1v20_27c --out build/trim_table/sim
+	$(PYTHON) -m rxamp.trim_table --parameters build/trim_table/sim/spec/model/tt_1v20_27c/model_parameters.json \
+		--work build/trim_table/runs
 
 model: build/model/rxamp.osdi
 
@@ -54,7 +57,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, and the target fails if any of them fails.
-signoff: layout
+signoff: layout model
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: pytest signoff

@@ -94,10 +94,16 @@ module rxamp_model(vdd, vss, inp, inn, outp, outn, pd, trim3, trim2, trim1, trim
     parameter real isup_a   = 0;
     parameter real isup_b1  = 0;
     parameter real isup_b2  = 0;
+    parameter real ipd      = 2e-7      from [0:inf);   // A    power-down supply current
+    parameter real ipd_a    = 0;
+    parameter real ipd_b1   = 0;
+    parameter real ipd_b2   = 0;
 
     // gyrator resistors
     parameter real kr1      = 1.57      from (0:inf);   //      Mr to Md conductance ratio
     parameter real kr2      = 1.17      from (0:inf);
+    parameter real cax1     = 6e-15     from [0:inf);   // F    bridge across Mr, output to inductor gate
+    parameter real cax2     = 1e-15     from [0:inf);
 
     // couplings
     parameter real kin      = 0.9       from (0:inf);   //      input divider
@@ -111,7 +117,6 @@ module rxamp_model(vdd, vss, inp, inn, outp, outn, pd, trim3, trim2, trim1, trim
     parameter real co       = 40e-15    from [0:inf);   // F    per output
     parameter real voc      = 0.45;                     // V    output common mode
     parameter real cin      = 20e-15    from [0:inf);   // F    per input
-    parameter real ipd      = 2e-7      from [0:inf);   // A    power-down supply current
 
     // -------------------------------------------------------------------------
     // Variables
@@ -127,7 +132,7 @@ module rxamp_model(vdd, vss, inp, inn, outp, outn, pd, trim3, trim2, trim1, trim
     real dt, scale, half;
     real gm1_t, gmp1_t, go1_t, cl1_t, cg1_t, imd1_t, it1_t;
     real gm2_t, gmp2_t, go2_t, cl2_t, cg2_t, imd2_t, it2_t;
-    real gf_t, isup_t;
+    real gf_t, isup_t, ipd_t;
     real v_in1, v_in2, v_b, di1, di2;
 
     analog function real logistic;
@@ -175,6 +180,7 @@ module rxamp_model(vdd, vss, inp, inn, outp, outn, pd, trim3, trim2, trim1, trim
         it2_t  = law(it2,  it2_a,  it2_b1,  it2_b2,  scale, dt);
         gf_t   = law(gf,   gf_a,   gf_b1,   gf_b2,   scale, dt);
         isup_t = law(isup, isup_a, isup_b1, isup_b2, scale, dt);
+        ipd_t  = law(ipd,  ipd_a,  ipd_b1,  ipd_b2,  scale, dt);
 
         // Mr in weak inversion follows the current of its matched Md
         r1 = $vt / (kr1 * imd1_t);
@@ -189,8 +195,8 @@ module rxamp_model(vdd, vss, inp, inn, outp, outn, pd, trim3, trim2, trim1, trim
         // Stage 1
         di1 = en * it1_t * tanh(gm1_t * v_in1 / it1_t);
         I(x1, vss) <+ -di1 + go1_t * V(x1, vss) + ddt(cl1_t * V(x1, vss))
-                     + gmp1_t * V(a1, vss) + V(x1, a1) / r1;
-        I(a1, vss) <+ V(a1, x1) / r1 + ddt(cg1_t * V(a1, vss));
+                     + gmp1_t * V(a1, vss) + V(x1, a1) / r1 + ddt(cax1 * V(x1, a1));
+        I(a1, vss) <+ V(a1, x1) / r1 + ddt(cax1 * V(a1, x1)) + ddt(cg1_t * V(a1, vss));
 
         // Interstage coupling
         I(low_c, vss) <+ V(low_c, vss) - V(x1, vss) + ddt(tc * V(low_c, vss));
@@ -199,8 +205,8 @@ module rxamp_model(vdd, vss, inp, inn, outp, outn, pd, trim3, trim2, trim1, trim
         // Stage 2
         di2 = en * it2_t * tanh(gm2_t * v_in2 / it2_t);
         I(x2, vss) <+ -di2 + go2_t * V(x2, vss) + ddt(cl2_t * V(x2, vss))
-                     + gmp2_t * V(a2, vss) + V(x2, a2) / r2;
-        I(a2, vss) <+ V(a2, x2) / r2 + ddt(cg2_t * V(a2, vss));
+                     + gmp2_t * V(a2, vss) + V(x2, a2) / r2 + ddt(cax2 * V(x2, a2));
+        I(a2, vss) <+ V(a2, x2) / r2 + ddt(cax2 * V(a2, x2)) + ddt(cg2_t * V(a2, vss));
 
         // Follower
         I(low_b, vss) <+ V(low_b, vss) - V(x2, vss) + ddt(tb * V(low_b, vss));
@@ -209,7 +215,7 @@ module rxamp_model(vdd, vss, inp, inn, outp, outn, pd, trim3, trim2, trim1, trim
         I(outn, vss) <+ gf_t * (V(outn, vss) - en * voc + 0.5 * v_b) + ddt(co * V(outn, vss));
 
         // Supply
-        I(vdd, vss) <+ en * isup_t + (1 - en) * ipd;
+        I(vdd, vss) <+ en * isup_t + (1 - en) * ipd_t;
     end
 
 endmodule

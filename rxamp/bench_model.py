@@ -135,6 +135,36 @@ def block_deck(header, netlist, code, temperature, supply, wanted):
     return "\n".join(lines) + "\n"
 
 
+def powerdown_deck(header, netlist, temperature, supply):
+    lines = acbench.macro("rxamp power-down", header, netlist, trim.CENTRE_CODE, temperature, supply)
+    lines = [f"vpd pd 0 {supply}" if line == "vpd pd 0 0" else line for line in lines]
+    lines += [f"rsourcep inp 0 {acbench.SOURCE_OHMS}",
+              f"rsourcen inn 0 {acbench.SOURCE_OHMS}",
+              ".control",
+              "op",
+              "print i(vsupply)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def powerdown_current(folder, header_text, netlist_text, temperature, supply):
+    """Supply current with pd high, from an operating point."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(netlist_text)
+    try:
+        printed = spice.run(folder, "powerdown", powerdown_deck(folder / "header.spice", folder / "cells.spice",
+                                                                temperature, supply))
+    except spice.SpiceError as error:
+        raise ModelBenchError(str(error)) from None
+    values = printed_values(printed)
+    if "i(vsupply)" not in values:
+        raise ModelBenchError(f"{folder}: no power-down supply current printed")
+    return -values["i(vsupply)"]
+
+
 def printed_values(text):
     values = {}
     for match in re.finditer(r"^(\S+)\s*=\s*(\S+)\s*$", text, re.M):
@@ -223,25 +253,33 @@ def fit_point(frequency, responses, values, roles, temperature, code):
 # Parameters from the fit points
 # ------------------------------------------------------------------------------
 
-def parameters(points):
-    """The model's parameters from block runs over temperature and code."""
+def parameters(points, powerdown):
+    """The model's parameters from block runs over temperature and code, and power-down currents."""
     centre = [point for point in points if point["temperature"] == TRIM_TEMPERATURE]
     n0 = model_fit.trim_offset([point["code"] for point in centre],
                                [point["it1"] + point["it2"] for point in centre])
     result = {"n0": n0}
+
+    def fitted_law(name, fitted):
+        result.update(dict(zip((name, f"{name}_a", f"{name}_b1", f"{name}_b2"), fitted)))
+
+    for name in [f"{quantity}{stage}" for stage in STAGE_NETS for quantity in LAW_QUANTITIES] + ["gf", "isup"]:
+        fitted_law(name, model_fit.law_fit([(point["temperature"], point["code"], point[name])
+                                            for point in points], n0))
+    fitted_law("ipd", model_fit.temperature_law(powerdown.items()))
     for stage in STAGE_NETS:
-        for quantity in LAW_QUANTITIES:
-            name = f"{quantity}{stage}"
-            fitted = model_fit.law_fit([(point["temperature"], point["code"], point[name]) for point in points], n0)
-            result.update(dict(zip((name, f"{name}_a", f"{name}_b1", f"{name}_b2"), fitted)))
         result[f"kr{stage}"] = model_fit.resistor_constant(
             [(point["temperature"], point[f"r{stage}"], point[f"imd{stage}"]) for point in points])
-    for name in ("gf", "isup"):
-        fitted = model_fit.law_fit([(point["temperature"], point["code"], point[name]) for point in points], n0)
-        result.update(dict(zip((name, f"{name}_a", f"{name}_b1", f"{name}_b2"), fitted)))
-    for name in ("cax1", "cax2", "kin", "tin", "kc", "tc", "kf", "tb", "co", "cin", "voc"):
+    for name in ("cax1", "cax2", "kin", "tin", "kc", "tc", "kf", "tb", "co", "voc", "cin"):
         result[name] = statistics.fmean(point[name] for point in points)
-    return result
+    model.check(result)
+    return {name: float(result[name]) for name in model.PARAMETERS}
+
+
+def resistor_error(points, fitted):
+    """Largest error of the model's resistor law against Mr in the block runs, in percent."""
+    return max(abs(model.resistance(fitted, stage, point["temperature"], point["code"]) / point[f"r{stage}"] - 1)
+               for point in points for stage in STAGE_NETS) * 100
 
 
 # ------------------------------------------------------------------------------
@@ -268,7 +306,12 @@ def fit_corner(folder, header, netlist, supply, report=print):
                    f"R {point['r2'] / 1e3:.2f} kohm, cl {point['cl2'] * 1e15:.1f} fF, cg {point['cg2'] * 1e15:.1f} fF; "
                    f"fit residual {max(point['residual1'], point['residual2']) * 100:.1f} %")
             points.append(point)
-    return points, parameters(points)
+    powerdown = {temperature: powerdown_current(folder / f"powerdown_{temperature}", header, netlist,
+                                                temperature, supply)
+                 for temperature in TEMPERATURES}
+    report("power-down current " + ", ".join(f"{current * 1e9:.1f} nA at {temperature} C"
+                                              for temperature, current in powerdown.items()))
+    return points, parameters(points, powerdown)
 
 
 def main():
@@ -282,6 +325,7 @@ def main():
     (folder / PARAMETERS_FILE).write_text(json.dumps(fitted, indent=1, sort_keys=True) + "\n")
     print(f"model: n0 {fitted['n0']:.2f}, kr1 {fitted['kr1']:.3f}, kr2 {fitted['kr2']:.3f}; "
           f"parameters in {folder / PARAMETERS_FILE}")
+    print(f"r_error_pct = {resistor_error(points, fitted):.3f}")
 
     # Trimmed code, as bench trimmed picks it
     if supply == TRIM_SUPPLY:

@@ -18,7 +18,7 @@ import subprocess
 
 import numpy as np
 
-from rxamp import acbench, measure, spice
+from rxamp import acbench, measure, model_fit, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "rxamp.va"
@@ -26,8 +26,6 @@ OSDI = ROOT / "build" / "model" / "rxamp.osdi"
 MODULE = "rxamp_model"
 CARD = "rxamp_va"
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 KELVIN = 273.15
 NOMINAL_C = 27.0
 CENTRE_CODE = 8
@@ -42,13 +40,13 @@ POINTS_PER_PERIOD = 100
 
 LAW_QUANTITIES = ("gm1", "gmp1", "go1", "cl1", "cg1", "imd1", "it1",
                   "gm2", "gmp2", "go2", "cl2", "cg2", "imd2", "it2",
-                  "gf", "isup")
+                  "gf", "isup", "ipd")
 LAW_TERMS = ("", "_a", "_b1", "_b2")
 PARAMETERS = ("n0",
               *(quantity + term for quantity in LAW_QUANTITIES for term in LAW_TERMS),
-              "kr1", "kr2",
+              "kr1", "kr2", "cax1", "cax2",
               "kin", "tin", "kc", "tc", "kf", "tb",
-              "co", "voc", "cin", "ipd")
+              "co", "voc", "cin")
 
 # Defaults of the Verilog-A source, with every law term at 0
 DEFAULTS = dict.fromkeys(PARAMETERS, 0.0)
@@ -59,7 +57,7 @@ DEFAULTS.update({
     "gm2":  3.2e-3,  "gmp2": 4e-4,    "go2":  1.5e-4,  "cl2":  120e-15,
     "cg2":  15e-15,  "imd2": 2.5e-6,  "it2":  4e-4,
     "gf":   4e-3,    "isup": 1.5e-3,
-    "kr1":  1.57,    "kr2":  1.17,
+    "kr1":  1.57,    "kr2":  1.17,    "cax1": 6e-15,   "cax2": 1e-15,
     "kin":  0.9,     "tin":  60e-9,   "kc":   0.9,     "tc":   40e-9,
     "kf":   0.8,     "tb":   40e-9,
     "co":   40e-15,  "voc":  0.45,    "cin":  20e-15,  "ipd":  2e-7,
@@ -68,7 +66,7 @@ DEFAULTS.update({
 # Bounds of the Verilog-A source, checked here so that ngspice never meets them
 POSITIVE = ("n0", "gm1", "cg1", "imd1", "it1", "gm2", "cg2", "imd2", "it2", "gf",
             "kr1", "kr2", "kin", "tin", "kc", "tc", "kf", "tb")
-NON_NEGATIVE = ("gmp1", "go1", "cl1", "gmp2", "go2", "cl2", "isup", "co", "cin", "ipd")
+NON_NEGATIVE = ("gmp1", "go1", "cl1", "gmp2", "go2", "cl2", "isup", "co", "cin", "ipd", "cax1", "cax2")
 
 
 class ModelError(RuntimeError):
@@ -113,8 +111,7 @@ def _check_code(code):
 # Equations
 # ------------------------------------------------------------------------------
 
-def thermal_voltage(temperature_c):
-    return BOLTZMANN * (temperature_c + KELVIN) / CHARGE
+thermal_voltage = model_fit.thermal_voltage
 
 
 def law(params, name, temperature_c, code):
@@ -140,9 +137,8 @@ def stage_response(params, stage, frequencies_hz, temperature_c, code):
     """Small-signal gain from the pair's input to the stage output node."""
     gm, gmp, go, cl, cg = (law(params, f"{quantity}{stage}", temperature_c, code)
                            for quantity in ("gm", "gmp", "go", "cl", "cg"))
-    r = resistance(params, stage, temperature_c, code)
-    s = 2j * np.pi * np.asarray(frequencies_hz, dtype=complex)
-    return gm * (1 + s * r * cg) / (s ** 2 * r * cg * cl + s * (cl + cg + r * cg * go) + gmp + go)
+    return model_fit.stage_transfer(frequencies_hz, gm, gmp, go, cl, cg, params[f"cax{stage}"],
+                                    resistance(params, stage, temperature_c, code))
 
 
 def _highpass(s, tau):
@@ -172,9 +168,9 @@ def model_card(params, name):
     check(params)
     groups = [["n0"],
               *([quantity + term for term in LAW_TERMS] for quantity in LAW_QUANTITIES),
-              ["kr1", "kr2"],
+              ["kr1", "kr2", "cax1", "cax2"],
               ["kin", "tin", "kc", "tc", "kf", "tb"],
-              ["co", "voc", "cin", "ipd"]]
+              ["co", "voc", "cin"]]
     lines = [f".model {name} {MODULE}"]
     lines += ["+ " + " ".join(f"{key}={float(params[key]):.12g}" for key in group) for group in groups]
     return "\n".join(lines) + "\n"

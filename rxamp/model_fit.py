@@ -56,7 +56,7 @@ def _checked(frequency, response, low, high, least=8):
 
 def stage_transfer(frequency, gm, gmp, go, cl, cg, cax, resistance):
     """Transfer of one stage, v(x) over v(in), with cax bridging R from output to inductor gate."""
-    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    s = 2j * math.pi * np.asarray(frequency, dtype=complex)
     total = resistance * (cg + cax)
     bridge = resistance * cax
     return gm * (1 + s * total) / ((s * cl + go) * (1 + s * total) + (gmp + s * cg) * (1 + s * bridge))
@@ -188,6 +188,22 @@ def law_fit(points, n0):
         values.append(math.log(value))
     solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
     return math.exp(solution[0]), float(solution[1]), float(solution[2]), float(solution[3])
+
+
+def temperature_law(points):
+    """(Q, 0, b1, b2) of Q exp(b1 dT + b2 dT^2) over (temperature_c, value) points at one code."""
+    points = list(points)
+    if len({temperature for temperature, _ in points}) < 3:
+        raise FitError("a temperature law needs three temperatures")
+    rows, values = [], []
+    for temperature, value in points:
+        if not (value > 0 and math.isfinite(value)):
+            raise FitError(f"value {value} at {temperature} C is not positive")
+        delta = temperature + 273.15 - REFERENCE_KELVIN
+        rows.append([1.0, delta, delta * delta])
+        values.append(math.log(value))
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    return math.exp(solution[0]), 0.0, float(solution[1]), float(solution[2])
 
 
 def law(fitted, temperature_c, code, n0):

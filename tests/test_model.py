@@ -65,8 +65,9 @@ def test_parameters_match_the_verilog_a_source():
 
 def test_parameter_list_order():
     assert model.PARAMETERS[:6] == ("n0", "gm1", "gm1_a", "gm1_b1", "gm1_b2", "gmp1")
-    assert model.PARAMETERS[-12:] == ("kr1", "kr2", "kin", "tin", "kc", "tc", "kf", "tb", "co", "voc", "cin", "ipd")
-    assert len(model.PARAMETERS) == 1 + 4 * 16 + 12
+    assert model.PARAMETERS[-13:] == ("kr1", "kr2", "cax1", "cax2", "kin", "tin", "kc", "tc", "kf", "tb",
+                                      "co", "voc", "cin")
+    assert len(model.PARAMETERS) == 1 + 4 * 17 + 13
 
 
 def test_missing_parameter_fails():
@@ -122,7 +123,7 @@ def test_resistance_follows_the_md_current():
 
 def test_known_stage():
     r, cg, cl = 5e3, 30e-15, 150e-15
-    params = {**model.DEFAULTS, "imd1": model.thermal_voltage(27) / (1.57 * r)}
+    params = {**model.DEFAULTS, "imd1": model.thermal_voltage(27) / (1.57 * r), "cax1": 0.0}
     assert model.resistance(params, 1, 27, 8) == pytest.approx(r)
 
     dc = model.stage_response(params, 1, [1.0], 27, 8)[0]
@@ -136,6 +137,11 @@ def test_known_stage():
     high = 1e13
     assert abs(model.stage_response(params, 1, [high], 27, 8)[0]) == pytest.approx(
         5e-3 / (2 * math.pi * high * cl), rel=1e-3)
+
+    # a bridge across R moves the zero to -1 / (R (cg + cax))
+    bridged = {**params, "cax1": 10e-15}
+    zero = model.stage_response(bridged, 1, [1j / (2 * math.pi * r * (cg + 10e-15))], 27, 8)[0]
+    assert abs(zero) < 1e-9 * abs(dc)
 
 
 def test_response_in_band_is_the_product_of_the_gains():
