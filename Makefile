@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 OPENVAF ?= openvaf
 CONFIGS := signoff/gain_core.toml signoff/rxamp.toml
 
-.PHONY: all tables trim-table model layout blocks analysis pytest signoff test clean
+.PHONY: all tables trim-table sweeps model layout blocks analysis pytest signoff test clean
 
 all: tables signoff
 
@@ -29,6 +29,23 @@ model: build/model/rxamp.osdi
 build/model/rxamp.osdi: model/rxamp.va
 	mkdir -p build/model
 	$(OPENVAF) model/rxamp.va -o $@
+
+# ------------------------------------------------------------------------------
+# Long sweeps of the model, outside CI
+# ------------------------------------------------------------------------------
+# Each corner's model is fitted by bench model at that corner, then swept over
+# temperature and code and over input amplitude into results/.
+
+SWEEP_CORNERS := tt_1v20_27c:1.2:27 ss_1v08_m20c:1.08:-20 ff_1v32_85c:1.32:85 ff_1v08_85c:1.08:85
+
+sweeps: model layout
+	mkdir -p results
+	status=0; for entry in $(SWEEP_CORNERS); do \
+		corner=$${entry%%:*}; rest=$${entry#*:}; supply=$${rest%%:*}; temperature=$${rest#*:}; \
+		$(SIGNOFF) sim signoff/rxamp.toml model --corner $$corner --out build/sweeps/sim_$$corner || status=1; \
+		$(PYTHON) -m rxamp.sweeps --parameters build/sweeps/sim_$$corner/spec/model/$$corner/model_parameters.json \
+			--corner $$corner --supply $$supply --temperature $$temperature --work build/sweeps/runs || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Layout of the gain core

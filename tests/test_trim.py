@@ -158,7 +158,7 @@ def test_command_exit_codes(capsys):
 
 def test_committed_table_loads_and_names_its_generator():
     assert len(trim.load_table()) == 16
-    assert "rxamp/trim_table.py" in trim.TABLE.read_text().splitlines()[0]
+    assert "make trim-table" in trim.TABLE.read_text().splitlines()[0]
     assert trim.centre_bandwidth() > 0
 
 
