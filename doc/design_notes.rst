@@ -620,3 +620,59 @@ is new: at ss with bcs passives, 1.08 V and 85 C the vcmb driver's 20 uA
 pull-up (note 5.10) has 41 mV less VSD than its VDsat, since vcmb sits near
 0.88 V; it is listed under the headroom row.
 
+
+11 Model
+========
+
+The Verilog-A model (model/rxamp.va) is fitted at each corner by bench model
+from block runs of the assembled macro: each block's transfer between its own
+ports, with its real source and load, and the operating point of the core's
+devices, found by their nets so that the extracted core is fitted the same way.
+Every quantity follows Q s(code)^a exp(b1 dT + b2 dT^2), with s the trim
+scale, and the gyrator resistor the law of the design, R = U_T / (kr I_Md).
+
+11.1 Stage fit without the bridge across Mr
+-------------------------------------------
+
+The first stage fit took the four coefficients of a free second-order fit of
+each stage and split them into gm, gmp, cl and cg with R and go from the
+operating point. For stage 2, whose inductor gate carries no added
+capacitance, the split left no room for cg (a1 - a2 / tau near zero), and the
+fit returned an inductor gm three times the operating point's (1.39 against
+0.43 mS at tt and code 8), or cl near 1e-5 F once the search was held to
+positive values. Mr's gate and channel capacitance (to vrg, which follows the
+output through Md) and the inductor's Cgd bridge R from the output to the
+inductor gate, and in stage 2 they are comparable to cg. The model has that
+bridge (cax), and the fit now takes R, gmp and go from the operating point and
+searches cg and cax, with gm and cl linear. At tt, code 8 and 27 C it gives
+219 fF, 35 fF and 5.7 fF (stage 1) and 151 fF, 22 fF and 0.7 fF (stage 2), with
+an RMS error of 0.9 and 2.1 % from 10 MHz to 3 GHz.
+
+11.2 A mis-sized Md hardly moves the bandwidth agreement
+--------------------------------------------------------
+
+The bandwidth of the core moves little with R: a resistor law 17 % off at
+-20 C and code 0 moved the model's bandwidth by 2.6 %. With stage 1's Md at
+0.5 um instead of 5 um (schematic, tt, a scratch fit outside the project) the
+model still agreed within 4.7 %, and with its length at 2 um instead of 0.4 um
+(extracted, ``signoff sim signoff/rxamp.toml model --corner tt_1v20_27c`` on a
+patched copy) within 6.7 %, while its resistor law missed Mr's resistance by
+48.6 %. Bench model therefore prints the law's largest error against Mr in the
+block runs as well, and the project row model_resistor bounds it at 10 %; the
+healthy design gives 6.2 to 8.0 % at the four corners. The planted fault
+fault_md_model is the 2 um length.
+
+Widths of 0.5 and 1 um for Md could not be drawn by layout/gain_core.py: the
+extracted netlist of the 0.5 um core lost its net names and LVS of the 1 um
+core failed (``signoff run signoff/gain_core.toml --only lvs`` on a patched
+copy). The drawing script handles Md units of 5 um only as they stand, which
+is recorded here as a limit of the script.
+
+11.3 Compression of the model
+-----------------------------
+
+The model limits each pair's differential current to its tail current
+(tanh), but Mr's conductance, which changes by e for every U_T of swing on
+its channel, is linear in it. Its input 1 dB compression point is therefore
+higher than the transistors', and the datasheet quotes the transistor
+sweep.
