@@ -5,8 +5,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/gain_core.toml signoff/rxamp.toml
+TRIMMED := $(SIGNOFF) sim signoff/rxamp.toml trimmed --corner tt_1v20_27c --samples 0 --out build/figures/trimmed
 
-.PHONY: all tables trim-table layout blocks analysis pytest signoff test clean
+.PHONY: all tables trim-table layout blocks analysis compression figures pytest signoff test clean
 
 all: tables signoff
 
@@ -38,6 +39,21 @@ blocks:
 analysis:
 	mkdir -p build/analysis
 	$(PYTHON) -m rxamp.core_analysis | tee build/analysis/core_analysis.txt
+
+# ------------------------------------------------------------------------------
+# Datasheet sweeps and figures
+# ------------------------------------------------------------------------------
+# Both take the typical corner's netlist with the extracted core from a sim run.
+# The sim exits 1 while a row of bench trimmed is missed, so that status is let
+# through and the tools themselves fail when the netlist was not written.
+
+compression: layout
+	$(TRIMMED) || test $$? -eq 1
+	$(PYTHON) -m rxamp.compression
+
+figures: layout
+	$(TRIMMED) || test $$? -eq 1
+	$(PYTHON) -m rxamp.figures
 
 # ------------------------------------------------------------------------------
 # Checks
