@@ -285,6 +285,11 @@ tt_1v20_27c (code 0 the slowest), 90 ns at ff_1v32_85c and 120 ns at
 ff_1v08_85c. The row is met with no margin at code 0; the slow part is the Md
 gate node, charged by 1.8 uA at code 0.
 
+A repair for margin (a window boost of the Md gate lines) was taken up after
+the corner work, but only its baseline runs of bench enable at the four
+corners were made before this release; the row stays met at 150 ns with no
+margin.
+
 5.13 The chosen laws against the laws that null the drift
 ---------------------------------------------------------
 
@@ -497,6 +502,12 @@ near code 5 (0.93 of code 8's bandwidth at tt).
    schematic in the same run (``signoff sim signoff/rxamp.toml trimmed
    --corner tt_1v20_27c``).
 
+After the model was built, its trim table (``make trim-table``, fitted at tt,
+extracted) puts code 15 at 1.16 times code 8's bandwidth for 2.14 mA
+(2.57 mW at 1.2 V), and bench model at tt gives 922 MHz on the transistors at
+code 15 and 27 C. A repair that moves the output buffer's current into the
+core's code was taken up but not run before this release.
+
 Out of reach as the plan stands: from code 8 to code 15 the core's current
 rises 38 % and the bandwidth 13.6 % (trim table), the typical part is at its
 power bound, the drawn wiring takes about 16 % and the slow part needs 57 %
@@ -525,6 +536,17 @@ At ff_1v32_85c both narrow and wide replicas leave one of the two devices
 about 50 mV short: vtail does not hold two saturated devices with 50 mV each.
 Closing the row needs another replica (the pair's drain lifted above vtail by
 a follower in the loop), which changes the drawn core.
+
+4. The replica pair's drain lifted above vtail by an rppd level shift
+   (0.5 um by 150 um from the pair's drain to vtail, a 1/0.26 diode sink on
+   vtail, the replica tail at 9.69 um), the schematic core in five sizings
+   (``signoff sim signoff/rxamp.toml headroom --schematic`` at each corner):
+   tt from -0.7 to between 11.4 and 14.7 mV, ss_1v08_m20c from -1.2 to
+   between -1.7 and 5.4 mV, ff_1v32_85c from -48.9 to between -48.5 and
+   -17.8 mV and ff_1v08_85c from -32.2 to between -38.0 and -21.5 mV. Short of
+   50 mV at every corner, so it was taken back and the layout was not
+   changed. A resistive shift tracks neither the tail's VDsat nor the pair's
+   VGS over the corners; an active follower in the loop was not tried.
 
 10 Crossings
 ============
