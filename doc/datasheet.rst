@@ -112,7 +112,7 @@ here.
    * - Input amplitude for linear operation, differential peak
      -
      -
-     - @COMPRESSION_MV@
+     - 10
      - mV
 
 4 Electrical characteristics
@@ -125,7 +125,129 @@ and every corner's part gets code 5. Gain and bandwidth are the lowest, drift
 the change and peaking the largest over -20, 27 and 85 C at the corner's
 supply; peaking is the worst of 10 fixed-seed mismatch samples.
 
-@CHARACTERISTICS@
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt_1v20_27c
+     - ss_1v08_m20c
+     - ff_1v32_85c
+     - ff_1v08_85c
+     - Unit
+     - Status
+   * - Differential gain at 100 MHz, trimmed code
+     - min 20
+     - 21.32
+     - 22.22
+     - 21.16
+     - 20.45
+     - dB
+     - met
+   * - -3 dB bandwidth at the held code
+     - min 900
+     - 730
+     - 555
+     - 912
+     - 795
+     - MHz
+     - not met
+   * - Bandwidth drift, -20 to 85 C
+     - max 12
+     - 3.67
+     - 5.79
+     - 3.79
+     - 6.21
+     - %
+     - met
+   * - Peaking, 10 mismatch samples
+     - max 1.5
+     - 0.50
+     - 0.58
+     - 0.31
+     - 0.19
+     - dB
+     - met
+   * - Settle time after enable
+     - max 150
+     - 150
+     - 150
+     - 90
+     - 120
+     - ns
+     - met
+   * - Enabled power, code 5
+     - max 2
+     - 1.834
+     - 
+     - 
+     - 
+     - mW
+     - met
+   * - Power-down supply current
+     - max 1
+     - 
+     - 
+     - 0.50
+     - 
+     - uA
+     - met
+   * - Input noise at 100 MHz (stretch)
+     - max 6
+     - 4.35
+     - 
+     - 
+     - 
+     - nV/rtHz
+     - met
+   * - Tone gain from power-up
+     - min 20
+     - 22.73
+     - 24.85
+     - 21.41
+     - 20.70
+     - dB
+     - met
+   * - Bias current after a slow supply ramp
+     - min 5
+     - 10.76
+     - 7.56
+     - 14.90
+     - 13.54
+     - uA
+     - met
+   * - Phase margin of the level drivers
+     - min 45
+     - 67.5
+     - 65.7
+     - 67.4
+     - 67.7
+     - deg
+     - met
+   * - Least VDS - VDsat (project row)
+     - min 50
+     - -0.7
+     - -1.2
+     - -53.3
+     - -35.9
+     - mV
+     - not met
+   * - Model bandwidth error
+     - max 10
+     - 1.23
+     - 1.32
+     - 1.84
+     - 1.68
+     - %
+     - met
+   * - Model resistor law error (project row)
+     - max 10
+     - 7.24
+     - 6.24
+     - 7.95
+     - 7.94
+     - %
+     - met
 
 The bandwidth and headroom rows are not met. Three attempts at each, and the
 analysis that puts the bandwidth out of reach within the 2 mW power bound,
@@ -148,7 +270,7 @@ of ``signoff sim signoff/rxamp.toml trimmed --corner tt_1v20_27c``).
 The curves come from the model, fitted at each corner by bench model and swept
 from -20 to 85 C in 5 C steps at every code (``make sweeps``, results in
 results/model_sweep_CORNER.csv). The model agrees with the transistors within
-@MODEL_ERROR@ % in bandwidth at the four corners (section 13).
+1.9 % in bandwidth at the four corners (section 13).
 
 .. image:: figures/bandwidth_temperature.png
 
@@ -156,7 +278,44 @@ results/model_sweep_CORNER.csv). The model agrees with the transistors within
 
 .. image:: figures/bandwidth_code.png
 
-@SWEEP_TABLE@
+The table gives the model's figures at code 5, the code of every corner's
+part, over -20 to 85 C in 5 C steps (drift over the bandwidth at 25 C, peaking
+the largest over every code and temperature). Bandwidth against code is
+plotted at 25 C, the grid point next to the trim temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v08_m20c
+     - ff_1v32_85c
+     - ff_1v08_85c
+     - Unit
+   * - Bandwidth, code 5
+     - 721 to 754
+     - 547 to 583
+     - 900 to 948
+     - 782 to 848
+     - MHz
+   * - Bandwidth drift, code 5
+     - 4.55
+     - 6.36
+     - 5.19
+     - 8.20
+     - %
+   * - Gain at 100 MHz, code 5
+     - 21.25 to 22.87
+     - 22.00 to 24.10
+     - 21.12 to 22.66
+     - 20.29 to 22.16
+     - dB
+   * - Nominal peaking, every code
+     - 0.18
+     - 0.12
+     - 0.14
+     - 0.03
+     - dB
 
 7 Peaking under mismatch
 ========================
@@ -164,7 +323,27 @@ results/model_sweep_CORNER.csv). The model agrees with the transistors within
 The peaking at the trimmed code, worst over -20, 27 and 85 C, of 10 mismatch
 samples at each corner is given below (bench trimmed in the CI run, extracted).
 
-@PEAKING_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v08_m20c
+     - ff_1v32_85c
+     - ff_1v08_85c
+     - Unit
+   * - Worst peaking
+     - 0.50
+     - 0.58
+     - 0.31
+     - 0.19
+     - dB
+   * - Samples with no peaking
+     - 4 of 10
+     - 4 of 10
+     - 6 of 10
+     - 8 of 10
+     - 
 
 8 Enable timing
 ===============
@@ -174,7 +353,21 @@ their bias, boosts the slow bias lines, and then opens. The gain is within 1 dB
 of its final value after the times below (bench enable in the CI run,
 extracted, slowest of codes 0, 8 and 15, 2 mV tone).
 
-@ENABLE_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v08_m20c
+     - ff_1v32_85c
+     - ff_1v08_85c
+     - Unit
+   * - Settle time, slowest code
+     - 150
+     - 150
+     - 90
+     - 120
+     - ns
 
 9 Power
 =======
@@ -183,12 +376,38 @@ The enabled power and the power-down current are given below (bench supply in
 the CI run, extracted). The trim procedure never chooses a code whose supply
 current in the trim table would exceed 1.9 mW at 1.2 V.
 
-@POWER_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v08_m20c
+     - ff_1v32_85c
+     - ff_1v08_85c
+     - Unit
+   * - Enabled power, code 5
+     - 1.834
+     - 
+     - 
+     - 
+     - mW
+   * - Power-down current
+     - 
+     - 
+     - 0.50
+     - 
+     - uA
+   * - Power-down current, model fit's operating point at the corner temperature
+     - 0.013
+     - 0.0005
+     - 0.503
+     - 0.454
+     - uA
 
 10 Noise
 ========
 
-The differential input-referred noise at 100 MHz is @NOISE@ nV/rtHz at the
+The differential input-referred noise at 100 MHz is 4.35 nV/rtHz at the
 typical corner (bench noise in the CI run, extracted). It is an estimate from
 .noise on the transistors, which ngspice gives for the small-signal operating
 point only.
@@ -203,7 +422,13 @@ results/compression_tt_1v20_27c.csv).
 
 .. image:: figures/compression.png
 
-@COMPRESSION_TEXT@
+The gain is flat within 0.1 dB up to about 5 mV peak differential, then
+expands by up to 2.8 dB near 25 mV, because Mr's conductance follows the swing
+on its channel and the peaking of the active inductors grows, and only then
+compresses. It falls 1 dB below its small-signal value (22.39 dB) at an input
+of 72.3 mV peak differential (-15.8 dBm into 100 ohm, taking the source
+amplitude as the pin voltage). The gain is within 0.5 dB of its small-signal
+value up to about 10 mV peak.
 
 12 Trim procedure
 =================
@@ -215,7 +440,7 @@ and a supply power of 1.9 mW from the trim table. When no code qualifies it
 returns the code of most bandwidth within both bounds and says so. The code is
 then held over temperature. The trim table (rxamp/trim_table.csv) is generated
 from the model fitted at typical by ``make trim-table``. Its code 8 bandwidth
-at 27 C is @TABLE_CENTRE@ MHz, and the codes span @TABLE_SPAN@ of it.
+at 27 C is 799.3 MHz, and the codes span 0.76 to 1.16 of it.
 
 13 Verilog-A model
 ==================
@@ -235,10 +460,42 @@ the operating point of the core's devices) and compares the model's bandwidth
 with the transistors' at the three temperatures and codes 0, 15 and the
 trimmed code, which is not a fit point. Its figures in the CI run are below.
 
-@MODEL_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27c
+     - ss_1v08_m20c
+     - ff_1v32_85c
+     - ff_1v08_85c
+     - Unit
+   * - Largest bandwidth error
+     - 1.23
+     - 1.32
+     - 1.84
+     - 1.68
+     - %
+   * - Largest resistor law error
+     - 7.24
+     - 6.24
+     - 7.95
+     - 7.94
+     - %
+   * - Trim offset n0
+     - 11.33
+     - 11.16
+     - 11.40
+     - 11.39
+     - 
+   * - kr1, kr2
+     - 2.05, 1.82
+     - 2.14, 1.92
+     - 1.99, 1.74
+     - 2.08, 1.82
+     - 
 
 The model's compression comes from the pairs' current limit only, because Mr
-is linear in it, so its 1 dB compression point (@MODEL_COMPRESSION@) lies
+is linear in it, so its 1 dB compression point (27.4 mV peak differential at tt, 27 C and code 5, ``make sweeps``) lies
 above the transistors'. Quote the transistor figure of section 11.
 
 14 Layout
@@ -248,7 +505,7 @@ The gain core is drawn by layout/gain_core.py from the sizes in
 circuits/gain_core.sp: common-centroid pairs with dummies and their MIM
 neutralization, Md and Mr of each side in one row, active-inductor and bleed
 devices interleaved, and the halves mirrored about the centre line. It measures
-@AREA@ um2, has no DRC error and matches its schematic in LVS
+15760 um2, has no DRC error and matches its schematic in LVS
 (``signoff run signoff/gain_core.toml`` in the CI run). The other blocks are
 not drawn yet and are simulated as schematics with estimated wire loads.
 
@@ -261,12 +518,12 @@ not drawn yet and are simulated as schematics with estimated wire loads.
   a high-pass corner near 2.7 MHz), so the source needs no DC path and sets no
   bias. The bottom plates of the coupling capacitors face the pins.
 * The outputs are source followers with their DC level set inside the macro
-  (near @OUTPUT_LEVEL@ V at typical); a mixer that needs another level must be
+  (near 0.40 V at typical, bench model's operating point); a mixer that needs another level must be
   AC coupled. The bandwidth above holds for 100 fF per side, and the
   follower's pole moves with the load as gf / (co + C_load) in the model.
 * The linear input range is small because Mr's conductance follows the swing
   on its channel; keep the input below the compression point of section 11 and
-  expect the following mixer to see at most about @OUTPUT_SWING@ mV peak
+  expect the following mixer to see at most about 300 mV peak
   differential in the linear range.
 * The trim code must be held static while enabled. After pd falls, allow the
   enable time of section 8 before the gain is used.

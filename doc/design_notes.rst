@@ -538,15 +538,20 @@ Closing the row needs another replica (the pair's drain lifted above vtail by
 a follower in the loop), which changes the drawn core.
 
 4. The replica pair's drain lifted above vtail by an rppd level shift
-   (0.5 um by 150 um from the pair's drain to vtail, a 1/0.26 diode sink on
-   vtail, the replica tail at 9.69 um), the schematic core in five sizings
-   (``signoff sim signoff/rxamp.toml headroom --schematic`` at each corner):
-   tt from -0.7 to between 11.4 and 14.7 mV, ss_1v08_m20c from -1.2 to
-   between -1.7 and 5.4 mV, ff_1v32_85c from -48.9 to between -48.5 and
-   -17.8 mV and ff_1v08_85c from -32.2 to between -38.0 and -21.5 mV. Short of
-   50 mV at every corner, so it was taken back and the layout was not
-   changed. A resistive shift tracks neither the tail's VDsat nor the pair's
-   VGS over the corners; an active follower in the loop was not tried.
+   (0.5 um by 150 um from the replica pair's drain to vtail, carrying the
+   current of a 1/0.26 diode sink on vtail, the replica tail at 9.69 um so
+   that the tail current at tt and code 5 is unchanged), schematic core
+   (``signoff sim signoff/rxamp.toml headroom --schematic``): tt from -0.65 to
+   14.67 mV, ss_1v08_m20c from -1.22 to -1.32 mV, ff_1v32_85c from -48.91 to
+   -17.79 mV and ff_1v08_85c from -32.19 to -21.54 mV. The replica devices
+   then clear 50 mV except xrtail at ff_1v08_85c (2.8 mV), and the least
+   margins move to the real tails at tt and ss (tail 2 needs about 35 and
+   51 mV more) and to the bias block's DAC reference diodes at ff. The shift
+   also changed the core current law, so the worst peaking of 10 samples at
+   tt rose from 1.27 to 1.54 dB (bench trimmed, schematic). Taken back; the
+   layout was not changed. A divider of two 77 um rppd cleared xrpair too but
+   moved the tail current by -5.7 % at ss. An NMOS follower was not tried
+   because its VGS would put the reference's drain near 0.9 V at ss, 1.08 V.
 
 10 Crossings
 ============

@@ -214,3 +214,15 @@ part is trimmed to code 5.
 * V9: fixed. Nominal peaking is at most 0.16 dB at the trimmed code, and the
   cold peaking of the trim table is at most 0.50 dB over all sixteen codes.
 
+
+3 State after the model
+=======================
+
+The model work changed no circuit, so the findings stand as in section 2.
+Bench model fits the Verilog-A model at each corner from block runs and meets
+the model's agreement row with 1.23, 1.32, 1.84 and 1.68 % of bandwidth error
+at the four corners (``signoff sim signoff/rxamp.toml model``). Its resistor
+law, judged by the project row model_resistor, is within 7.24, 6.24, 7.95 and
+7.94 % of Mr's resistance, and the planted fault fault_md_model (Md of stage 1
+at 2 um) gave 48.6 % at tt. A fourth headroom attempt (V8) is recorded in the
+design notes, section 9.2, and the row stays open.

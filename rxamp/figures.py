@@ -29,7 +29,7 @@ MODEL_FIELDS = ("temperature_c", "code", "gain_db", "bw_mhz", "peaking_db", "sta
 TYPICAL = "tt_1v20_27c"
 SHOWN_CODES = (0, 5, 8, 15)
 AC_TEMPERATURES = (-20, 27, 85)
-CODE_TEMPERATURE = 27
+CODE_TEMPERATURE = 25
 
 WIDTH_INCHES    = 6.0
 HEIGHT_INCHES   = 4.0

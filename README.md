@@ -27,21 +27,27 @@ after enable and a source-follower buffer complete the macro.
                      trimmed core (vbp) and I_R (vtp) references, settle window
 ```
 
-## Status
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
+characteristics at the four corners, curves, trim procedure, model, layout and
+integration notes. The macro contains no clocked logic, so it has no logic
+testbench, reset test or digital implementation flow.
+
+## Results
 
 Every block is a hand-written SPICE subcircuit in `circuits/`. The gain core is
 drawn by `layout/gain_core.py` (gdstk, the kit's PCells) and signed off on its
 own in `signoff/gain_core.toml` (DRC, LVS, extraction and a block row); the
 macro's rows in `signoff/rxamp.toml` simulate that extracted core (capacitance
-only) with the other blocks as schematics. The Verilog-A model is not built yet.
+only) with the other blocks as schematics ("extracted" below). The Verilog-A
+model `model/rxamp.va` is compiled by `make model` and fitted at each corner by
+bench model ("model").
 
 The table gives the figures of `signoff sim signoff/rxamp.toml BENCH --corner
 CORNER` runs of the finished design (10 mismatch samples for peaking), each
 part trimmed by the production procedure at 27 C: every corner's part gets code
-5, where the power bound of the trim stops it. "extracted" marks a figure with
-the drawn core extracted, "schematic" one where the bench runs the schematic of
-every block. Rows that are not met stand in `signoff/pending` with their
-reasons; the design notes (section 9) record the attempts at them.
+5, where the power bound of the trim stops it. Rows that are not met stand in
+`signoff/pending` with their reasons; the design notes (section 9) record the
+attempts at them.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_m20c | ff_1v32_85c | ff_1v08_85c | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,19 +63,17 @@ reasons; the design notes (section 9) record the attempts at them.
 | bias current after a 10 us ramp | at least 5 uA | 10.76 | 7.56 | 14.90 | 13.54 | extracted | met |
 | phase margin of the level drivers | at least 45 deg | 67.5 | 65.7 | 67.4 | 67.7 | extracted | met |
 | least VDS - VDsat (project row) | at least 50 mV | -0.7 | -1.2 | -53.3 | -35.9 | extracted | open |
-| model bandwidth error | at most 10 % | | | | | | model not built |
+| model bandwidth error | at most 10 % | 1.23 | 1.32 | 1.84 | 1.68 | model against extracted | met |
+| model resistor law error (project row) | at most 10 % | 7.24 | 6.24 | 7.95 | 7.94 | model against extracted | met |
 
-`bash .ci/run` on a clean clone of this design ran in 10 minutes: `signoff run
-signoff/gain_core.toml` ends SIGNOFF PASS (DRC clean, LVS match, core gain row
-met, the layout fault caught, 15760 um2), and `signoff run signoff/rxamp.toml`
-ends SIGNOFF OPEN (not signed off) with the same worst figures as the table and
-the start-up fault caught.
-
-The settle time meets its row with no margin at code 0 at tt and ss (design
-notes, 5.12). The crossings of process, passives, supply and temperature that
-the corners leave out were run once outside CI on the schematic
-(`python3 -m rxamp.crossings`); their figures are in the design notes,
-section 10.
+The model rows come from `signoff sim signoff/rxamp.toml model --corner
+CORNER`. The transistor input 1 dB compression point at typical is 72 mV peak
+differential, after up to 2.8 dB of gain expansion near 25 mV (`make
+compression`, extracted). The settle time meets its row with no margin at code
+0 at tt and ss (design notes, 5.12). The crossings of process, passives, supply
+and temperature that the corners leave out were run once outside CI on the
+schematic (`python3 -m rxamp.crossings`); their figures are in the design
+notes, section 10.
 
 ## Layout of the gain core
 
@@ -97,8 +101,9 @@ The macro has the pins below. Trim and pd are static CMOS levels held by the hos
 ## Set-up
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the
-kit's OSDI models, Magic, Netgen and KLayout for the drawn core, Python 3 with
-NumPy, pytest and gdstk, and `signoff`. `signoff` is the sign-off command that
+kit's OSDI models, OpenVAF for the model, Magic, Netgen and KLayout for the
+drawn core, Python 3 with NumPy, pytest and gdstk (matplotlib for `make
+figures` only), and `signoff`. `signoff` is the sign-off command that
 this project needs: it is installed with the kit tools, runs the benches of a
 configuration at its corners, checks DRC, LVS and extraction of a drawn block,
 and holds each figure to the locked limits. Only a run whose last line is
@@ -110,10 +115,13 @@ make            # gm/ID tables from the kit, then the sign-off runs
 make test       # pytest, then the layout and signoff run of each configuration
 ```
 
-`make layout` draws the gain core, `make trim-table` regenerates the trim
-table at typical, `make blocks` runs the gain core's block testbenches and
-`make analysis` prints the core's small-signal parameters against temperature
-and current.
+`make layout` draws the gain core and `make model` compiles the model.
+`make trim-table` regenerates the trim table from the model fitted at typical,
+`make sweeps` runs the model's long sweeps at every corner into `results/`,
+`make compression` the transistor amplitude sweep, and `make figures` the
+datasheet's plots; none of these is part of CI. `make blocks` runs the gain
+core's block testbenches and `make analysis` prints the core's small-signal
+parameters against temperature and current.
 
 ## Layout of the repository
 
@@ -122,7 +130,9 @@ and current.
 | circuits/ | one leaf block a file and the top level rxamp.sp |
 | layout/ | the gdstk script of the gain core, its PCell calls and rule measures |
 | benches/ | ngspice decks of the sign-off benches, block testbenches in blocks/ |
-| rxamp/ | gm/ID tables, measurements, trim procedure, command benches |
+| rxamp/ | gm/ID tables, measurements, trim procedure, command benches, model fit and sweeps |
+| model/ | the Verilog-A model rxamp.va |
+| results/ | the model's long sweeps and the compression sweep, each with its command |
 | signoff/ | rxamp.toml, gain_core.toml, the locked limits, the pending list |
 | tests/ | pytest tests, own inputs in cases/, planted faults in faults/ |
-| doc/ | design review table, design notes and figures |
+| doc/ | datasheet, design review table, design notes and figures |
