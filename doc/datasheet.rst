@@ -119,7 +119,7 @@ here.
 ============================
 
 The table gives the figures of ``signoff run signoff/rxamp.toml`` in the CI run
-of this release (@CI_RUN@), extracted, at the four sign-off corners. Each part
+of this release (``bash .ci/run`` on a clean clone, commit 3986b7c), extracted, at the four sign-off corners. Each part
 is trimmed as in production (section 12) at 27 C and 1.2 V on its own process,
 and every corner's part gets code 5. Gain and bandwidth are the lowest, drift
 the change and peaking the largest over -20, 27 and 85 C at the corner's

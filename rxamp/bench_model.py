@@ -29,6 +29,8 @@ TEMPERATURES = (-20, 27, 85)
 FIT_CODES = (0, 8, 15)
 TRIM_TEMPERATURE = 27
 TRIM_SUPPLY = 1.2
+POWERDOWN_RAMP = 20e-9
+POWERDOWN_STOP = 1e-6
 PARAMETERS_FILE = "model_parameters.json"
 
 # differential probes, block input and output nets
@@ -148,8 +150,31 @@ def powerdown_deck(header, netlist, temperature, supply):
     return "\n".join(lines) + "\n"
 
 
+def powerdown_transient_deck(header, netlist, temperature, supply):
+    lines = acbench.macro("rxamp power-down", header, netlist, trim.CENTRE_CODE, temperature, supply,
+                          f"pwl(0 0 {POWERDOWN_RAMP} {supply})")
+    lines = [f"vpd pd 0 {supply}" if line == "vpd pd 0 0" else line for line in lines]
+    lines += [f"rsourcep inp 0 {acbench.SOURCE_OHMS}",
+              f"rsourcen inn 0 {acbench.SOURCE_OHMS}",
+              ".option method=gear",
+              f".tran 1n {POWERDOWN_STOP}",
+              ".control",
+              "run",
+              f"meas tran idle avg i(vsupply) from={POWERDOWN_STOP * 0.8} to={POWERDOWN_STOP}",
+              "let powerdown = idle",
+              "print powerdown",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def powerdown_current(folder, header_text, netlist_text, temperature, supply):
-    """Supply current with pd high, from an operating point."""
+    """Supply current with pd high, from an operating point.
+
+    Where the operating point finds no solution (the power-down state has
+    floating nodes), the current is averaged at the end of a transient from a
+    supply ramp instead.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text)
@@ -157,12 +182,18 @@ def powerdown_current(folder, header_text, netlist_text, temperature, supply):
     try:
         printed = spice.run(folder, "powerdown", powerdown_deck(folder / "header.spice", folder / "cells.spice",
                                                                 temperature, supply))
-    except spice.SpiceError as error:
-        raise ModelBenchError(str(error)) from None
+        name = "i(vsupply)"
+    except spice.SpiceError:
+        try:
+            printed = spice.run(folder, "powerdown_tran", powerdown_transient_deck(
+                folder / "header.spice", folder / "cells.spice", temperature, supply))
+            name = "powerdown"
+        except spice.SpiceError as error:
+            raise ModelBenchError(str(error)) from None
     values = printed_values(printed)
-    if "i(vsupply)" not in values:
+    if name not in values:
         raise ModelBenchError(f"{folder}: no power-down supply current printed")
-    return -values["i(vsupply)"]
+    return -values[name]
 
 
 def printed_values(text):
