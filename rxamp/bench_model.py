@@ -48,7 +48,8 @@ STAGE_NETS = {
     1: {"p": ("x1p", "a1p", "vrg1p"), "n": ("x1n", "a1n", "vrg1n"), "tail": "tail1"},
     2: {"p": ("outp", "a2p", "vrg2p"), "n": ("outn", "a2n", "vrg2n"), "tail": "tail2"},
 }
-FOLLOWERS = ("xdut.xbuffer.xfp", "xdut.xbuffer.xsinkp")
+BUFFER = "xdut.xbuffer"
+FOLLOWER, SINK = "xfp", "xsinkp"
 LAW_QUANTITIES = ("gm", "gmp", "go", "cl", "cg", "imd", "it")
 
 
@@ -104,8 +105,8 @@ def quantities(roles):
         measured = {"tail": ("ids",), "pair": ("gds",), "bleed": ("gds",), "inductor": ("gds", "gm"),
                     "resistor": ("gds",), "diode": ("ids",)}[role[0]]
         wanted += [vector(name, kind, quantity) for name, kind in found for quantity in measured]
-    wanted += [vector(path.rsplit(".", 1)[1], "sg13_lv_nmos", quantity, path.rsplit(".", 1)[0])
-               for path in FOLLOWERS for quantity in ("gm", "gds")]
+    wanted += [vector(name, "sg13_lv_nmos", quantity, BUFFER) for name in (FOLLOWER, SINK)
+               for quantity in ("gm", "gds")]
     return wanted
 
 
@@ -263,9 +264,8 @@ def fit_point(frequency, responses, values, roles, temperature, code):
     point["kc"], point["tc"] = model_fit.highpass_fit(frequency, responses["gate2"] / responses["stage1"])
     buffer = responses["output"] / responses["stage2"]
     flat, point["tb"] = model_fit.highpass_fit(frequency, buffer)
-    follower = sum(abs(values[vector(path.rsplit(".", 1)[1], "sg13_lv_nmos", quantity,
-                                     path.rsplit(".", 1)[0]).lower()])
-                   for path, quantity in ((FOLLOWERS[0], "gm"), (FOLLOWERS[0], "gds"), (FOLLOWERS[1], "gds")))
+    follower = sum(abs(values[vector(name, "sg13_lv_nmos", quantity, BUFFER).lower()])
+                   for name, quantity in ((FOLLOWER, "gm"), (FOLLOWER, "gds"), (SINK, "gds")))
     point["gf"] = follower
     point["kf"], point["co"] = model_fit.follower_fit(frequency, buffer, follower, acbench.LOAD_FARADS)
     at_ghz = abs(frequency - 1e9).argmin()

@@ -7,10 +7,8 @@ import argparse
 import concurrent.futures
 import csv
 import math
-import os
 import pathlib
 import shlex
-import subprocess
 import sys
 
 from rxamp import acbench, measure, spice, trim
@@ -153,18 +151,10 @@ def deck(header, netlist, code, volts):
 def output_amplitude(folder, header, netlist, code, volts):
     """Differential output fundamental in volts after the settle time."""
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        spice.write_init(folder)
-    (folder / "tone.txt").unlink(missing_ok=True)
-    (folder / "tone.sp").write_text(deck(header, netlist, code, volts))
-    done = subprocess.run(["ngspice", "-b", "tone.sp"], cwd=folder, env=dict(os.environ, PDK="ihp-sg13g2"),
-                          capture_output=True, text=True, timeout=1800)
-    (folder / "tone.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in done.stdout.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise acbench.BenchError(f"ngspice failed in {folder}: {failed[:3] or done.returncode}")
+    try:
+        spice.run(folder, "tone", deck(header, netlist, code, volts), timeout=1800, outputs=("tone.txt",))
+    except spice.SpiceError as error:
+        raise acbench.BenchError(str(error)) from None
     time, output = measure.read_columns(folder / "tone.txt", 2)
     return settled_amplitude(time, output)
 
@@ -188,7 +178,7 @@ def run_step(work, header, netlist, code, step):
     volts = amplitude(step)
     try:
         output = output_amplitude(work / f"step{step:02d}", header, netlist, code, volts)
-    except (acbench.BenchError, measure.MeasureError, subprocess.TimeoutExpired) as problem:
+    except (acbench.BenchError, measure.MeasureError) as problem:
         return step, volts, None, " ".join(str(problem).split())
     return step, volts, output, "ok"
 

@@ -11,10 +11,8 @@ the channel conductance of Mr in weak inversion following its matched Md.
 
 import dataclasses
 import math
-import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
@@ -228,29 +226,12 @@ def simulate(folder, name, text, outputs, osdi=OSDI):
     folder = pathlib.Path(folder)
     if not pathlib.Path(osdi).is_file():
         raise ModelError(f"missing compiled model {osdi}; build it with make model")
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Outputs of an earlier run in the folder must never be read as this run's
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        try:
-            spice.write_init(folder)
-        except OSError as problem:
-            raise ModelError(f"no .spiceinit for {folder}: {problem}") from None
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=900)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"ngspice timed out in {folder}") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    failed = [line.strip() for line in (done.stdout + "\n" + done.stderr).splitlines() if FAILURE.search(line)]
-    if done.returncode != 0 or failed:
-        raise ModelError(f"ngspice failed in {folder}: {failed[:3] or done.returncode}")
+        spice.run(folder, name, text, outputs=outputs, failure=FAILURE)
+    except spice.SpiceError as problem:
+        raise ModelError(str(problem)) from None
+    except OSError as problem:
+        raise ModelError(f"no .spiceinit for {folder}: {problem}") from None
 
 
 def read_op(folder):

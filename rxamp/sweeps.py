@@ -14,7 +14,7 @@ import math
 import pathlib
 import sys
 
-from rxamp import measure, model
+from rxamp import compression, measure, model
 
 TEMPERATURES = tuple(range(-20, 86, 5))
 CODES = tuple(range(16))
@@ -69,16 +69,9 @@ def amplitude_sweep(folder, params, temperature, code, supply):
 
 
 def compression_point(rows):
-    """Input amplitude where the gain is 1 dB below the first point's, by interpolation in dB."""
+    """Input amplitude 1 dB below the first good point's gain, over the rows whose status is ok."""
     good = [(amplitude, gain) for amplitude, _, gain, status in rows if status == "ok"]
-    if len(good) < 2:
-        raise ValueError("fewer than two amplitude points")
-    small = good[0][1]
-    for (low, low_gain), (high, high_gain) in zip(good, good[1:]):
-        if high_gain <= small - 1 < low_gain:
-            fraction = (low_gain - (small - 1)) / (low_gain - high_gain)
-            return 10 ** (math.log10(low) + fraction * (math.log10(high) - math.log10(low)))
-    raise ValueError("the sweep does not reach 1 dB of compression")
+    return compression.compression_point(good)[0]
 
 
 def write(path, command, header, rows, notes=()):

@@ -10,7 +10,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from rxamp import measure, model
+from rxamp import measure, model, spice
 
 CASES = model.ROOT / "tests" / "cases"
 SUPPLY = 1.2
@@ -272,7 +272,7 @@ def fake_ngspice(monkeypatch, stdout="", stderr="", output=None):
         if output is not None:
             shutil.copy(output, cwd / "ac.txt")
         return subprocess.CompletedProcess(command, 0, stdout, stderr)
-    monkeypatch.setattr(model.subprocess, "run", run)
+    monkeypatch.setattr(spice.subprocess, "run", run)
 
 
 def test_garbled_output_fails(osdi, tmp_path, monkeypatch):
