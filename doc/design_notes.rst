@@ -282,13 +282,40 @@ inverter of high threshold on the delay node; the folding node stands at vbn
 in the window; the delay resistor is 150 um. ``signoff sim
 signoff/rxamp.toml enable`` then gives 150 ns at ss_1v08_m20c and
 tt_1v20_27c (code 0 the slowest), 90 ns at ff_1v32_85c and 120 ns at
-ff_1v08_85c. The row is met with no margin at code 0; the slow part is the Md
-gate node, charged by 1.8 uA at code 0.
+ff_1v08_85c. The row is met with no margin at code 0. The slow part was
+first taken to be the Md gate node, charged by 1.8 uA at code 0; the runs
+below show that it is the vcm step at the window's close.
 
-A repair for margin (a window boost of the Md gate lines) was taken up after
-the corner work, but only its baseline runs of bench enable at the four
-corners were made before this release; the row stays met at 150 ns with no
-margin.
+Repair attempt for margin, after the model work. The deck of bench enable at
+ss_1v08_m20c (extracted core) was rerun with each bias edit applied to its
+netlist, and the settle time taken by the bench's own measure (tone gain
+period by period, 1 dB window) at codes 0, 8 and 15:
+
+* as built: 150, 120, 120 ns
+* vtp window bank of three diodes instead of seven (vtp at the level of
+  twice the code's current in the window): 150, 120, 120 ns
+* the same with one diode (four times): 150, 120, 120 ns
+* vcmb driver boosted in the window: 160, 150, 150 ns, with its folding
+  node held at vbn as the vcm driver's the same; with that and the one-diode
+  vtp bank: 160, 150, 130 ns, with the three-diode bank 160, 150, 150 ns
+* vcm driver's boost at two thirds (48 um): 160, 150, 150 ns; at half:
+  190, 120, 120 ns
+* vcm driver's folding node released when the boost ends instead of when
+  the window closes: 270 ns at code 0; not held at all: 270 ns at code 0
+
+None gave margin; the bias is kept as built. Gains stage by stage in the
+same run (code 0, as built) show where the time goes: the gain reaches its
+final value inside the window, 120 ns after pd falls, and the Md gate lines
+are within 10 mV of their level 110 ns after pd falls (with the one-diode
+vtp bank 20 ns earlier, at no gain in settle time), so the Md gate node noted above is not what sets
+the figure. When the window closes, vcm, held about 100 mV high inside it
+by the boost against the sink at vbn, falls and undershoots by 47 mV. The
+stage 1 inputs stand on their 40 kohm bias networks and do not follow, so
+the pair's common source moves against the replica that sets vtail, tail 1
+carries more current, the inductor current moves 3.3 times as much (notes
+6.6), and stage 1 loses 0.7 to 1.0 dB (up to 1.4 dB in all) for 30 ns. A repair
+needs vcm held by its own loop at its level inside the window, so that the
+close is no step; that is a rework of the vcm driver and is not done.
 
 5.13 The chosen laws against the laws that null the drift
 ---------------------------------------------------------
@@ -505,8 +532,23 @@ near code 5 (0.93 of code 8's bandwidth at tt).
 After the model was built, its trim table (``make trim-table``, fitted at tt,
 extracted) puts code 15 at 1.16 times code 8's bandwidth for 2.14 mA
 (2.57 mW at 1.2 V), and bench model at tt gives 922 MHz on the transistors at
-code 15 and 27 C. A repair that moves the output buffer's current into the
-core's code was taken up but not run before this release.
+code 15 and 27 C.
+
+4. The output buffer's current given to the core's code (after the model
+   work). The follower sinks went from 15 to 10 fingers of the vbn diode
+   (150 to 100 uA a side), which lowers the supply by 0.101 mA at tt, 27 C,
+   1.2 V (operating point, codes 5 and 7), so the power bound lets the trim
+   reach code 7 instead of 5. The production trim and the held code of
+   bench trimmed were replayed on the nominal part (no mismatch, extracted
+   core) through ``rxamp.acbench`` with the table's supply lowered by the
+   same 0.101 mA. As built, code 5: 729.8 MHz at tt, 554.8 MHz at
+   ss_1v08_m20c and 795.3 MHz at ff_1v08_85c (the pending figures again).
+   With the smaller sinks, code 7: 747.2, 571.8 and 809.2 MHz, 1.8 to 3.1 %
+   more; the follower's lower gm took 2.9 % of the bandwidth at code 8
+   (804.4 to 780.8 MHz at tt) from the 5.9 % that the two codes gave. The
+   gain rose about 0.3 dB. Taken back: the slow part stays 36 % short of
+   900 MHz, and the follower would drive the mixer load with two thirds of
+   its current.
 
 Out of reach as the plan stands: from code 8 to code 15 the core's current
 rises 38 % and the bandwidth 13.6 % (trim table), the typical part is at its

@@ -209,7 +209,7 @@ part is trimmed to code 5.
   and bench enable 150 ns at tt and ss at its slowest code (code 0).
 * V8: open. Bench headroom gives -0.7 mV (tt) and -1.2 mV (ss) on the tail
   replica and -53.3 and -35.9 mV at the two fast corners on the replica pair;
-  the row stands in the pending list with three attempts in the design
+  the row stands in the pending list with four attempts in the design
   notes, section 9.2.
 * V9: fixed. Nominal peaking is at most 0.16 dB at the trimmed code, and the
   cold peaking of the trim table is at most 0.50 dB over all sixteen codes.
@@ -226,3 +226,11 @@ law, judged by the project row model_resistor, is within 7.24, 6.24, 7.95 and
 7.94 % of Mr's resistance, and the planted fault fault_md_model (Md of stage 1
 at 2 um) gave 48.6 % at tt. A fourth headroom attempt (V8) is recorded in the
 design notes, section 9.2, and the row stays open.
+
+After the model, two more repairs were run and neither was kept. For margin
+on the enable row (V7), ten bias edits in the deck of bench enable at
+ss_1v08_m20c gave no settle time below 150 ns at code 0; the stage gains of
+that run put the limit on the step of vcm when the window closes, not on the
+Md gate lines (design notes, section 5.12). A fourth bandwidth attempt gave
+the output buffer's current to the core's code and reached 571.8 MHz at
+ss_1v08_m20c against 554.8 MHz (nominal part, design notes, section 9.1).
