@@ -4,10 +4,11 @@
 """Write and run one ngspice .ac deck of rxamp at one code, temperature and supply."""
 
 import dataclasses
+import os
 import pathlib
 import re
 
-from rxamp import measure, spice
+from rxamp import measure, spice, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "rxamp.sp"
@@ -159,3 +160,29 @@ def read_levels(path, printed, units):
             resistances.append(1 / total)
         levels[stage] = ((plus + minus) / 2, *resistances)
     return levels
+
+
+def signoff_inputs(bench):
+    """Header text, netlist text, run folder and supply that signoff hands a command bench."""
+    values = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        values[name] = os.environ.get(name)
+        if not values[name]:
+            raise BenchError(f"${name} is not set; bench {bench} runs under signoff")
+    try:
+        supply = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"$SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']}") from None
+    return (pathlib.Path(values["SIGNOFF_HEADER"]).read_text(), pathlib.Path(values["SIGNOFF_NETLIST"]).read_text(),
+            pathlib.Path(values["SIGNOFF_DIR"]), supply)
+
+
+def production_trim(folder, header_text, netlist_text, centre_hz=None):
+    """The tester's trim: the bandwidth at the centre code at 27 C and 1.2 V, then the table's choice.
+
+    A caller that already ran the centre code at those conditions passes its bandwidth.
+    """
+    if centre_hz is None:
+        centre_hz = run(folder, header_text, netlist_text, trim.CENTRE_CODE, trim.TEMPERATURE_C,
+                        trim.SUPPLY_VOLTS).bandwidth_hz
+    return centre_hz, trim.choose(centre_hz, trim.load_table())

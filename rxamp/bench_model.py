@@ -15,7 +15,6 @@ $SIGNOFF_VDD set.
 
 import json
 import math
-import os
 import pathlib
 import re
 import statistics
@@ -27,8 +26,7 @@ from rxamp import acbench, headroom, measure, model, model_fit, spice, trim
 
 TEMPERATURES = (-20, 27, 85)
 FIT_CODES = (0, 8, 15)
-TRIM_TEMPERATURE = 27
-TRIM_SUPPLY = 1.2
+REFERENCE_C = 27  # the laws' reference temperature (model_fit.REFERENCE_KELVIN)
 POWERDOWN_RAMP = 20e-9
 POWERDOWN_STOP = 1e-6
 PARAMETERS_FILE = "model_parameters.json"
@@ -286,7 +284,7 @@ def fit_point(frequency, responses, values, roles, temperature, code):
 
 def parameters(points, powerdown):
     """The model's parameters from block runs over temperature and code, and power-down currents."""
-    centre = [point for point in points if point["temperature"] == TRIM_TEMPERATURE]
+    centre = [point for point in points if point["temperature"] == REFERENCE_C]
     n0 = model_fit.trim_offset([point["code"] for point in centre],
                                [point["it1"] + point["it2"] for point in centre])
     result = {"n0": n0}
@@ -317,13 +315,6 @@ def resistor_error(points, fitted):
 # Bench
 # ------------------------------------------------------------------------------
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelBenchError(f"${name} is not set; bench model runs under signoff")
-    return value
-
-
 def fit_corner(folder, header, netlist, supply, report=print):
     """Block runs at the fit points and the parameters fitted from them."""
     points = []
@@ -346,10 +337,7 @@ def fit_corner(folder, header, netlist, supply, report=print):
 
 
 def main():
-    header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    supply = float(environment("SIGNOFF_VDD"))
+    header, netlist, folder, supply = acbench.signoff_inputs("model")
 
     # Fit
     points, fitted = fit_corner(folder, header, netlist, supply)
@@ -359,13 +347,12 @@ def main():
     print(f"r_error_pct = {resistor_error(points, fitted):.3f}")
 
     # Trimmed code, as bench trimmed picks it
-    if supply == TRIM_SUPPLY:
-        centre = next(point for point in points if point["temperature"] == TRIM_TEMPERATURE
-                      and point["code"] == trim.CENTRE_CODE)["bw_hz"]
-    else:
-        centre = acbench.run(folder / "trim", header, netlist, trim.CENTRE_CODE, TRIM_TEMPERATURE,
-                             TRIM_SUPPLY).bandwidth_hz
-    trimmed = trim.choose(centre, trim.load_table()).code
+    fit_centre = None
+    if supply == trim.SUPPLY_VOLTS:
+        fit_centre = next(point for point in points if point["temperature"] == trim.TEMPERATURE_C
+                          and point["code"] == trim.CENTRE_CODE)["bw_hz"]
+    centre, choice = acbench.production_trim(folder / "trim", header, netlist, fit_centre)
+    trimmed = choice.code
     print(f"trim: {centre / 1e6:.1f} MHz at code {trim.CENTRE_CODE}, code {trimmed}")
 
     # Model against transistors

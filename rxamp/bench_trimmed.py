@@ -10,35 +10,19 @@ $SIGNOFF_DIR and $SIGNOFF_VDD set.
 """
 
 import math
-import os
-import pathlib
 import sys
 
 from rxamp import acbench, measure, trim
 
-TRIM_TEMPERATURE = 27
-TRIM_SUPPLY = 1.2
 TEMPERATURES = (-20, 27, 85)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise acbench.BenchError(f"${name} is not set; bench trimmed runs under signoff")
-    return value
-
-
 def main():
-    header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    supply = float(environment("SIGNOFF_VDD"))
-    table = trim.load_table()
+    header, netlist, folder, supply = acbench.signoff_inputs("trimmed")
 
     # Production trim
-    centre = acbench.run(folder / "trim", header, netlist, trim.CENTRE_CODE, TRIM_TEMPERATURE, TRIM_SUPPLY)
-    choice = trim.choose(centre.bandwidth_hz, table)
-    print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
+    centre, choice = acbench.production_trim(folder / "trim", header, netlist)
+    print(f"trim: {centre / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
     print(f"trim: code {choice.code} {'qualified' if choice.qualified else 'did not qualify'}")
 
     # Held code over temperature

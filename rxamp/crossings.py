@@ -91,8 +91,7 @@ def run_crossing(name):
     result = {}
 
     # trim at 27 C and 1.2 V, then the held code
-    centre = acbench.run(folder / "trim", header, acbench.cell_netlist(), trim.CENTRE_CODE, 27, 1.2)
-    choice = trim.choose(centre.bandwidth_hz, trim.load_table())
+    _, choice = acbench.production_trim(folder / "trim", header, acbench.cell_netlist())
     held = acbench.run(folder / "held", header, acbench.cell_netlist(), choice.code, temperature, supply)
     result.update(code=choice.code, qualified=choice.qualified, gain_db=held.gain_db,
                   bw_mhz=held.bandwidth_hz / 1e6, peaking_db=held.peaking_db,

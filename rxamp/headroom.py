@@ -212,9 +212,8 @@ def main():
         raise HeadroomError(f"no Mr or lower Md unit found in {TRIODE_CELL}")
 
     # Production trim
-    centre = acbench.run(folder / "trim", header.read_text(), netlist.read_text(), trim.CENTRE_CODE, 27, 1.2)
-    choice = trim.choose(centre.bandwidth_hz, trim.load_table())
-    print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
+    centre, choice = acbench.production_trim(folder / "trim", header.read_text(), netlist.read_text())
+    print(f"trim: {centre / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
 
     least = min(judge_code(folder / f"code{code}", header, netlist, listed, code, triode_paths)[0][1]
                 for code in codes_to_judge(corner, choice.code))

@@ -24,9 +24,6 @@ OSDI = ROOT / "build" / "model" / "rxamp.osdi"
 MODULE = "rxamp_model"
 CARD = "rxamp_va"
 
-KELVIN = 273.15
-NOMINAL_C = 27.0
-CENTRE_CODE = 8
 
 LOAD_FARADS = acbench.LOAD_FARADS
 SOURCE_OHMS = acbench.SOURCE_OHMS
@@ -118,10 +115,8 @@ def law(params, name, temperature_c, code):
         raise ModelError(f"{name} is not a law quantity")
     check(params)
     _check_code(code)
-    scale = (params["n0"] + code) / (params["n0"] + CENTRE_CODE)
-    delta = temperature_c - NOMINAL_C
-    return (params[name] * scale ** params[f"{name}_a"]
-            * math.exp(params[f"{name}_b1"] * delta + params[f"{name}_b2"] * delta ** 2))
+    fitted = (params[name], params[f"{name}_a"], params[f"{name}_b1"], params[f"{name}_b2"])
+    return model_fit.law(fitted, temperature_c, code, params["n0"])
 
 
 def resistance(params, stage, temperature_c, code):

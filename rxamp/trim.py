@@ -26,6 +26,7 @@ TARGET_HZ = 1.0e9
 PEAKING_BOUND_DB = 1.0
 POWER_BOUND_W = 1.9e-3
 SUPPLY_VOLTS = 1.2
+TEMPERATURE_C = 27
 TABLE = pathlib.Path(__file__).resolve().parent / "trim_table.csv"
 FIELDS = ("code", "bw_ratio", "peaking_cold_db", "supply_ma")
 CENTRE_PATTERN = re.compile(r"code 8 bandwidth ([0-9.]+) MHz")

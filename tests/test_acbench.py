@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from rxamp import acbench
+from rxamp import acbench, trim
 
 NETLIST = """.subckt gain_core vdd vss
 xr1p_1 x1p vrg1p a1p vss sg13_lv_nmos w=6.2u l=0.4u
@@ -79,3 +79,60 @@ def test_garbled_levels_fail(tmp_path):
     values = {"xr1p_1": 1e-4, "xr1p_2": 1e-4, "xr1n_1": 1e-4, "xr2p_1": 1e-4, "xr2n_1": 1e-4}
     with pytest.raises(Exception):
         acbench.read_levels(tmp_path / "levels.txt", printed(values), units)
+
+
+# ------------------------------------------------------------------------------
+# Inputs from signoff and the production trim
+# ------------------------------------------------------------------------------
+
+def _signoff_environment(monkeypatch, tmp_path, vdd="1.08"):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+
+
+def test_signoff_inputs_read_the_four_variables(monkeypatch, tmp_path):
+    _signoff_environment(monkeypatch, tmp_path)
+    header, netlist, folder, supply = acbench.signoff_inputs("trimmed")
+    assert (header, netlist, folder, supply) == ("* header\n", "* cells\n", tmp_path, 1.08)
+
+
+def test_signoff_inputs_fail_on_a_missing_variable(monkeypatch, tmp_path):
+    _signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(acbench.BenchError, match="SIGNOFF_NETLIST.*bench model"):
+        acbench.signoff_inputs("model")
+
+
+def test_signoff_inputs_fail_on_a_garbled_supply(monkeypatch, tmp_path):
+    _signoff_environment(monkeypatch, tmp_path, vdd="1v08")
+    with pytest.raises(acbench.BenchError, match="SIGNOFF_VDD"):
+        acbench.signoff_inputs("trimmed")
+
+
+def test_production_trim_runs_the_centre_code_at_27_c_and_1v2(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(folder, header, netlist, code, temperature, supply):
+        calls.append((code, temperature, supply))
+        return acbench.Response(20.0, 700e6, 0.0, {})
+
+    monkeypatch.setattr(acbench, "run", fake_run)
+    centre, choice = acbench.production_trim(tmp_path, "", "")
+    assert calls == [(8, 27, 1.2)]
+    assert centre == 700e6
+    assert choice == trim.choose(700e6, trim.load_table())
+
+
+def test_production_trim_takes_a_centre_already_run(monkeypatch, tmp_path):
+    def no_run(*args):
+        raise AssertionError("the centre code was run again")
+
+    monkeypatch.setattr(acbench, "run", no_run)
+    slow, fast = acbench.production_trim(tmp_path, "", "", 600e6), acbench.production_trim(tmp_path, "", "", 1.2e9)
+    assert slow[1] == trim.choose(600e6, trim.load_table())
+    assert fast[1] == trim.choose(1.2e9, trim.load_table())
+    assert slow[1].code > fast[1].code
