@@ -2,7 +2,7 @@
 * gain_core.sp  two-stage active-inductor gain core
 * ------------------------------------------------------------------------------
 
-.subckt gain_core vdd vss inp inn outp outn pd pdb vbn vbp vtn vtp vcm settle settleb
+.subckt gain_core vdd vss inp inn outp outn pd pdb vbn vbp vtn vtp vcm settle settleb vb1 vg1 vb2 vg2
 
 * ------------------------------------------------------------------------------
 * Tail bias
@@ -57,28 +57,29 @@ xai1p_2   x1p   a1p   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_1   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 xai1n_2   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 
-* Bleed carries 76.6 % of the branch (231 uA x s(code), 23.1 x the vbp diode),
-* which sets the gain against g_mp. Its error moves the inductor current
-* 3.3 times over. Each point of share trades about 2.3 % of bandwidth for
-* 0.27 dB of gain and 0.09 dB of peaking. An even finger count puts the
-* drains inside, with 14 % less junction on the output than ng=5.
-xbleed1p_1 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1p_2 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1p_3 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1p_4 x1p  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1n_1 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1n_2 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1n_3 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1n_4 x1n  vbp   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+* Bleed, about 75 % of the branch at tt. Its gate vg1 is joined to vb1 at
+* the top level, so that the stability bench can break the loop there, and
+* vb1 comes from the stage's gain hold below, so the inductor current no longer carries the
+* bleed's mirror error 3.3 times over. An even finger count puts the drains
+* inside, with 14 % less junction on the output than ng=5.
+xbleed1p_1 x1p  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1p_2 x1p  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1p_3 x1p  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1p_4 x1p  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1n_1 x1n  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1n_2 x1n  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1n_3 x1n  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+xbleed1n_4 x1n  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
 
-* Gyrator resistor, about 5.5 kohm at code 8. Mr is three 5.4u/0.4u units,
-* 6.5 um2 against the 8 um2 of Md.
-xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
-xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
-xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
-xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
-xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
-xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=5.4u   l=0.4u  ng=1
+* Gyrator resistor, about 4.6 kohm at code 8. Mr is three 6.48u/0.4u units,
+* 7.8 um2 against the 8 um2 of Md. The held g_mp is higher at ss and cold,
+* so Mr is 20 % wider than before the hold to keep that peaking near 0.65 dB.
+xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
 
 * added gate capacitance, 16 fF MIM to vdd
 xcg1p     vdd   a1p   cap_cmim w=3.3u l=3.3u
@@ -169,25 +170,26 @@ xai2p_2   outp  a2p   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_1   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_2   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 
-* bleed, 154 uA x s(code), 15.4 x the vbp diode, 76.6 % as in stage 1
-xbleed2p_1 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2p_2 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2p_3 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2p_4 outp vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2n_1 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2n_2 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2n_3 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2n_4 outn vbp   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+* bleed, held by the stage 2 loop as in stage 1
+xbleed2p_1 outp vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2p_2 outp vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2p_3 outp vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2p_4 outp vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2n_1 outn vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2n_2 outn vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2n_3 outn vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2n_4 outn vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
 
-* Gyrator resistor, about 8.8 kohm at code 8, AI gate capacitance only
-xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
-xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
-xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
-xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
-xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
-xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
-xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
-xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.3u   l=0.4u  ng=1
+* Gyrator resistor, about 7.3 kohm at code 8, AI gate capacitance only,
+* 20 % wider than before the hold as in stage 1
+xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.96u  l=0.4u  ng=1
+xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.96u  l=0.4u  ng=1
+xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.96u  l=0.4u  ng=1
+xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.96u  l=0.4u  ng=1
+xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.96u  l=0.4u  ng=1
+xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.96u  l=0.4u  ng=1
+xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.96u  l=0.4u  ng=1
+xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.96u  l=0.4u  ng=1
 
 * resistor reference, as in stage 1, k2 = 2.9
 xsrc2p    vrg2p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
@@ -203,6 +205,56 @@ xmd2n_1   vrg2n vrg2n m2na  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2n_2   m2na  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2n_3   vrg2n vrg2n m2nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd2n_4   m2nb  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
+
+* ------------------------------------------------------------------------------
+* Gain hold
+* ------------------------------------------------------------------------------
+
+* Each stage's bleed is set by a current loop that holds the inductor current
+* at a share of the half-tail current. Sense PMOS on the inductor gates (the
+* output level at DC, so nothing loads the outputs) copy 0.175 of each AI
+* device in stage 1 and 0.26 in stage 2. A tail copy cascoded from vcm, at
+* the tail's own VDS, takes its share back, and the rest runs in xh1d and is
+* mirrored 80:1 into the bleeds. Loop gain is 7 to 10, enough to cut the
+* bleed error about ten times. A copy of I_R adds a temperature term, so the
+* share falls as the pair's gm/ID falls with heat. The core keeps 23.2 dB at
+* ss, 1.08 V, -20 C and code 8, which sets the share.
+
+* stage 1, share about 0.23 at tt, 0.28 at ss and 0.21 at ff, 85 C
+xh1sp     hs1   a1p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xh1sn     hs1   a1n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xh1i      hs1   vtp   vdd   vdd sg13_lv_pmos w=12u    l=2u    ng=1
+xh1tc     hs1   vcm   h1c   vss sg13_lv_nmos w=2.1u   l=0.13u ng=1
+xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.4u  l=0.26u ng=1
+xh1d      hs1   hs1   vss   vss sg13_lv_nmos w=2u     l=0.5u  ng=1
+xh1m      vb1   hs1   vss   vss sg13_lv_nmos w=3u     l=0.5u  ng=1
+xh1b      vb1   vb1   vdd   vdd sg13_lv_pmos w=1.73u l=0.5u  ng=1
+
+* stage 2, two thirds of stage 1 at the same share; the sense is 0.5 um
+* wide because narrower ones left Metal1 under its least area
+xh2sp     hs2   a2p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xh2sn     hs2   a2n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xh2i      hs2   vtp   vdd   vdd sg13_lv_pmos w=11.7u  l=2u    ng=1
+xh2tc     hs2   vcm   h2c   vss sg13_lv_nmos w=1.2u   l=0.13u ng=1
+xh2t      h2c   vtail vss   vss sg13_lv_nmos w=5.0u   l=0.26u ng=1
+xh2d      hs2   hs2   vss   vss sg13_lv_nmos w=1.4u   l=0.5u  ng=1
+xh2m      vb2   hs2   vss   vss sg13_lv_nmos w=1.4u   l=0.5u  ng=1
+xh2b      vb2   vb2   vdd   vdd sg13_lv_pmos w=1.54u  l=0.5u  ng=1
+
+* Bleed gates tied to vbp in the settle window. The loop alone slews 0.85 pF
+* of bleed gate from vdd with a few uA, which held code 0 at ss and -20 C to
+* 210 ns after enable. vbp gives the level of the old fixed share, a few
+* percent from where the loop settles.
+xh1wn     vb1   settle  vbp vss sg13_lv_nmos w=1u     l=0.13u ng=1
+xh1wp     vb1   settleb vbp vdd sg13_lv_pmos w=2u     l=0.13u ng=1
+xh2wn     vb2   settle  vbp vss sg13_lv_nmos w=1u     l=0.13u ng=1
+xh2wp     vb2   settleb vbp vdd sg13_lv_pmos w=2u     l=0.13u ng=1
+
+* hold off
+xh1off    vb1   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xh2off    vb2   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
+xh1pd     hs1   pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
+xh2pd     hs2   pd    vss   vss sg13_lv_nmos w=0.5u   l=0.5u  ng=1
 
 * ------------------------------------------------------------------------------
 * Power-down clamps

@@ -70,16 +70,16 @@ SEGMENT_SPACE = "0.86u"
 # to the right, so the two halves are mirror images. Stage 1 sits below the
 # coupling capacitors and stage 2 above them, to keep the signal nets short.
 ROWS = [
-    ("tail1",     "nmos",    ["tail1", "tailbias"]),
+    ("tail1",     "nmos",    ["tail1", "tailbias", "hold1n"]),
     ("pair1",     "nmos",    ["pair1"]),
     ("gyrator1",  "nmos",    ["gyrator1"]),
-    ("load1",     "pmos",    ["load1"]),
+    ("load1",     "pmos",    ["load1", "hold1p"]),
     ("passive",   "passive", ["bias2", "coupling", "gatecap"]),
     ("switch",    "pmos",    ["settlep", "fixsource", "tailref"]),
     ("pair2",     "nmos",    ["pair2"]),
     ("gyrator2",  "nmos",    ["gyrator2"]),
-    ("load2",     "pmos",    ["load2"]),
-    ("tail2",     "nmos",    ["tail2", "fixsink"]),
+    ("load2",     "pmos",    ["load2", "hold2p"]),
+    ("tail2",     "nmos",    ["tail2", "fixsink", "hold2n"]),
 ]
 
 # Stage 2's transistor pair faces its gates down to the coupling capacitors'
@@ -110,6 +110,10 @@ GROUPS = {
     "pair2":     [r"xpair2[pn]_\d+", r"xneut2[pn]_\d+", r"xsn2[pn]"],
     "gyrator2":  [r"xr2[pn]_\d+", r"xmd2[pn]_\d+", r"xpd2[pn]"],
     "load2":     [r"xai2[pn]_\d+", r"xbleed2[pn]_\d+", r"xpu2[pn]", r"xsrc2[pn]", r"xfix2[pn]"],
+    "hold1n":    [r"xh1(tc|t|d|m|pd|wn)"],
+    "hold1p":    [r"xh1(sp|sn|i|b|off|wp)"],
+    "hold2n":    [r"xh2(tc|t|d|m|pd|wn)"],
+    "hold2p":    [r"xh2(sp|sn|i|b|off|wp)"],
 }
 
 # Drains and sources of these nets meet a Metal3 bus over their row, on

@@ -80,7 +80,7 @@ def core_devices(netlist_text):
             roles[("pair", stage, side)] = [(name, kind) for name, kind, gate, ends in mos
                                             if ends == {output, tail}]
             roles[("bleed", stage, side)] = [(name, kind) for name, kind, gate, ends in mos
-                                             if gate == "vbp" and ends == {output, "vdd"}]
+                                             if gate == f"vg{stage}" and ends == {output, "vdd"}]
             roles[("inductor", stage, side)] = [(name, kind) for name, kind, gate, ends in mos
                                                 if gate == inductor_gate and ends == {output, "vdd"}]
             roles[("resistor", stage, side)] = [(name, kind) for name, kind, gate, ends in mos

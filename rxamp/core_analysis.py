@@ -185,7 +185,7 @@ def deck(corner, temperature, core_scale, ir_scale, devices):
              *code_pins(supply),
              "xbias   vdd 0 pd trim3 trim2 trim1 trim0 pdb vbn own_vbp own_vtn own_vtp vcm vcmb settle settleb bias",
              "xinput  vdd 0 inp inn gp gn vcm settle settleb input_coupling",
-             "xcore   vdd 0 gp gn corep coren pd pdb vbn vbp vtn vtp vcm settle settleb gain_core",
+             "xcore   vdd 0 gp gn corep coren pd pdb vbn vbp vtn vtp vcm settle settleb vb1 vb1 vb2 vb2 gain_core",
              "xbuffer vdd 0 corep coren outp outn pd vbn vcmb settle settleb output_buffer",
              "",
              "* core references",

@@ -17,8 +17,14 @@ import numpy as np
 
 from rxamp import measure
 
-LOOPS = {"cm": "vcm driver", "cb": "vcmb driver"}
-STATES = {"closed": "window closed", "open": "window open"}
+# Each loop's runs, by the state the deck sets for them. The gain holds are
+# broken at their bleed gates outside the settle window, where they act.
+WINDOW = {"closed": "window closed", "open": "window open"}
+CODES = {"code0": "code 0", "code15": "code 15"}
+LOOPS = {"cm": ("vcm driver", WINDOW),
+         "cb": ("vcmb driver", WINDOW),
+         "h1": ("stage 1 gain hold", CODES),
+         "h2": ("stage 2 gain hold", CODES)}
 
 
 class StabilityError(ValueError):
@@ -80,11 +86,11 @@ def phase_margin(frequency, gain):
 # Bench
 # ------------------------------------------------------------------------------
 
-def judge(folder, loops=LOOPS, states=STATES):
+def judge(folder, loops=LOOPS):
     """Phase margin of every loop and state in `folder`; the least is the figure."""
     folder = pathlib.Path(folder)
     results = []
-    for loop, loop_name in loops.items():
+    for loop, (loop_name, states) in loops.items():
         for state, state_name in states.items():
             runs = [read_run(folder / f"loop_{loop}_{state}_{kind}.txt") for kind in ("voltage", "current")]
             frequency, gain = loop_gain(*runs)

@@ -43,6 +43,13 @@ def analytic_margin(gain, first_pole, second_pole):
     return 180 + math.degrees(np.angle(loop[index])), fine[index]
 
 
+def write_all(folder, poles):
+    """Every loop and state of the bench, each loop with its own second pole."""
+    for loop, (_, states) in stability.LOOPS.items():
+        for state in states:
+            write_runs(folder, loop, state, *two_pole_loop(100, 1e6, poles[loop], 1.0)[:2])
+
+
 def write_runs(folder, loop, state, voltage_run, current_run):
     for kind, (frequency, x, y, current) in (("voltage", voltage_run), ("current", current_run)):
         columns = np.column_stack([frequency, x.real, x.imag, y.real, y.imag, current.real, current.imag])
@@ -85,12 +92,10 @@ def test_voltage_ratio_alone_is_not_used():
 # Least over loops and states
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("order", [("cm", "cb"), ("cb", "cm")])
-def test_least_margin_over_loops_in_both_orders(tmp_path, order):
-    poles = {order[0]: 1e9, order[1]: 3e7}
-    for loop, second_pole in poles.items():
-        for state in ("closed", "open"):
-            write_runs(tmp_path, loop, state, *two_pole_loop(100, 1e6, second_pole, 1.0)[:2])
+@pytest.mark.parametrize("worst", ["cm", "cb", "h1", "h2"])
+def test_least_margin_over_loops_whichever_is_worst(tmp_path, worst):
+    poles = {loop: 3e7 if loop == worst else 1e9 for loop in stability.LOOPS}
+    write_all(tmp_path, poles)
     least = stability.judge(tmp_path)
     expected, _ = analytic_margin(100, 1e6, 3e7)
     assert least == pytest.approx(expected, abs=0.5)
@@ -107,10 +112,16 @@ def test_missing_run_fails(tmp_path):
     assert "missing" in str(raised.value)
 
 
+def test_missing_hold_run_fails(tmp_path):
+    write_all(tmp_path, {loop: 1e8 for loop in stability.LOOPS})
+    (tmp_path / "loop_h2_code15_voltage.txt").unlink()
+    with pytest.raises(Exception) as raised:
+        stability.judge(tmp_path)
+    assert "missing" in str(raised.value)
+
+
 def test_garbled_run_fails(tmp_path):
-    for loop in ("cm", "cb"):
-        for state in ("closed", "open"):
-            write_runs(tmp_path, loop, state, *two_pole_loop(100, 1e6, 1e8, 1.0)[:2])
+    write_all(tmp_path, {loop: 1e8 for loop in stability.LOOPS})
     path = tmp_path / "loop_cb_open_current.txt"
     path.write_text(path.read_text().replace("e+", "x+", 1))
     with pytest.raises(Exception):

@@ -149,7 +149,7 @@ vsp   sp    0    dc 0 ac 0.5
 vsn   sn    0    dc 0 ac -0.5
 xin   vdd 0 sp sn inp inn vcm settle settleb input_coupling
 
-xdut  vdd 0 inp inn outp outn pd pdb vbn vbp vtn vtp vcm settle settleb gain_core {PARAMS}
+xdut  vdd 0 inp inn outp outn pd pdb vbn vbp vtn vtp vcm settle settleb vb1 vb1 vb2 vb2 gain_core {PARAMS}
 
 * output buffer into the mixer, 100 fF a side
 xbuf  vdd 0 outp outn bop bon pd vbn vcmb settle settleb output_buffer
