@@ -8,7 +8,7 @@ OPENVAF ?= openvaf
 CONFIGS := signoff/gain_core.toml signoff/rxamp.toml
 TRIMMED := $(SIGNOFF) sim signoff/rxamp.toml trimmed --corner tt_1v20_27c --samples 0 --out build/figures/trimmed
 
-.PHONY: all tables trim-table sweeps model layout blocks analysis compression figures pytest signoff test clean
+.PHONY: all tables trim-table sweeps model layout wiring blocks analysis compression figures pytest signoff test clean
 
 all: tables signoff
 
@@ -54,6 +54,16 @@ sweeps: model layout
 
 layout:
 	$(PYTHON) layout/gain_core.py
+
+# Wire loads of the extracted core against their budgets, and its bandwidth
+# over the schematic's at typical. The sim exits 1 while a row of bench
+# trimmed is missed, so that status is let through.
+CODE ?= 5
+
+wiring: layout
+	$(SIGNOFF) run signoff/gain_core.toml
+	$(SIGNOFF) sim signoff/rxamp.toml trimmed --corner tt_1v20_27c --samples 0 --out build/wiring/sim || test $$? -eq 1
+	$(PYTHON) layout/wiring.py --sim build/wiring/sim/spec/trimmed/tt_1v20_27c --code $(CODE)
 
 # ------------------------------------------------------------------------------
 # Block runs outside sign-off

@@ -34,9 +34,10 @@ METAL3   = (30, 0)
 NWELL    = (31, 0)
 VIA3     = (49, 0)
 METAL4   = (50, 0)
-METAL4_PIN   = (50, 2)
-METAL4_LABEL = (50, 25)
+VIA4     = (66, 0)
 METAL5   = (67, 0)
+METAL5_PIN   = (67, 2)
+METAL5_LABEL = (67, 25)
 
 # ------------------------------------------------------------------------------
 # Wiring scheme, um
@@ -49,6 +50,7 @@ RISER         = 1.00     # least distance between risers
 RISER_GRID    = 0.50
 RISER_SIGNAL  = 3.00     # least distance from a signal riser to any other
 VIA           = 0.19
+PAD           = 0.40     # via pad on Metal3 and Metal4, for their least area
 GAP           = 1.00     # active to active between devices of a row
 RING          = 0.40     # tap ring active width
 RING_CLEAR    = 0.45     # ring to the nearest device shape
@@ -69,16 +71,17 @@ SEGMENT_SPACE = "0.86u"
 # from the centre line outward, the p side to the left, the n side mirrored
 # to the right, so the two halves are mirror images. Stage 1 sits below the
 # coupling capacitors and stage 2 above them, to keep the signal nets short.
+# A group listed in several rows gives each row the devices of its type.
 ROWS = [
     ("tail1",     "nmos",    ["tail1", "tailbias"]),
     ("pair1",     "nmos",    ["pair1"]),
-    ("gyrator1",  "nmos",    ["gyrator1"]),
-    ("load1",     "pmos",    ["load1"]),
-    ("passive",   "passive", ["bias2", "coupling", "gatecap"]),
+    ("gyrator1",  "nmos",    ["gyrator1", "extra1"]),
+    ("load1",     "pmos",    ["load1", "extra1"]),
+    ("passive",   "passive", ["bias2", "coupling", "gatecap", "extra1", "extra2"]),
     ("switch",    "pmos",    ["settlep", "fixsource", "tailref"]),
     ("pair2",     "nmos",    ["pair2"]),
-    ("gyrator2",  "nmos",    ["gyrator2"]),
-    ("load2",     "pmos",    ["load2"]),
+    ("gyrator2",  "nmos",    ["gyrator2", "extra2"]),
+    ("load2",     "pmos",    ["load2", "extra2"]),
     ("tail2",     "nmos",    ["tail2", "fixsink"]),
 ]
 
@@ -88,9 +91,18 @@ ROWS = [
 FLIPPED_ROWS = {"pair2"}
 FLIPPED      = [r"xrb2[pn]"]
 
-# Fingers drawn where the schematic has one; LVS merges them back. Two
-# fingers halve the row height and put Mr's drain on one inner strip.
-DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2}
+# Fingers drawn other than in the schematic; LVS merges them back. Two
+# fingers halve the row height and put Mr's drain on one inner strip. The
+# pairs are drawn with two wide fingers, because Magic writes every finger
+# as a device of its own and the extracted core lost 7 % of its bandwidth
+# with six (design notes, layout section).
+DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2, r"xpair[12][pn]_\d+": 2}
+
+# Rows of one side from the centre out: two interleaved unit sets, then singles
+INTERLEAVED = {
+    "load":    ("bleed", "ai", "pu", "src", "fix"),
+    "gyrator": ("r", "md", "pd"),
+}
 
 # Instance groups, by name. Every instance of the netlist must fall in one.
 GROUPS = {
@@ -110,9 +122,11 @@ GROUPS = {
     "pair2":     [r"xpair2[pn]_\d+", r"xneut2[pn]_\d+", r"xsn2[pn]"],
     "gyrator2":  [r"xr2[pn]_\d+", r"xmd2[pn]_\d+", r"xpd2[pn]"],
     "load2":     [r"xai2[pn]_\d+", r"xbleed2[pn]_\d+", r"xpu2[pn]", r"xsrc2[pn]", r"xfix2[pn]"],
+    "extra1":    [r"xh1\w*"],
+    "extra2":    [r"xh2\w*"],
 }
 
-# Drains and sources of these nets meet a Metal3 bus over their row, on
+# Drains and sources of these nets meet a Metal4 bus over their row, on
 # devices whose active area is tall enough to hold one
 BUS_NETS         = {"x1p", "x1n", "a1p", "a1n", "outp", "outn", "a2p", "a2n"}
 BUS_LEAST_HEIGHT = 0.90
@@ -177,6 +191,18 @@ def group_of(instance):
         raise SystemExit(f"gain_core: instance {instance['name']} matches "
                          f"{found or 'no group'}, cannot place it")
     return found[0]
+
+
+def kind_of(instance):
+    return {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(instance["model"], "passive")
+
+
+def row_members(row, placed):
+    """Instances of a row's groups; a group shared between rows goes by device type."""
+    _, kind, groups = row
+    shared = {group for group in groups if sum(group in g for _, _, g in ROWS) > 1}
+    return [i for i in placed if i["group"] in groups
+            and (i["group"] not in shared or kind_of(i) == kind)]
 
 
 def side_of(name):
@@ -499,20 +525,12 @@ def row_order(group, names):
         order = ["dummy"] + pair[:half] + middle + pair[half:] + ["dummy"]
         return [(name, i >= len(order) / 2) for i, name in enumerate(order)]
 
-    if group.startswith("load"):
-        stage = group[-1]
+    if group[:-1] in INTERLEAVED:
+        stage, (major, minor, *rest) = group[-1], INTERLEAVED[group[:-1]]
         left, right = [], []
         for half, side_name in ((left, "p"), (right, "n")):
-            half += interleave(pick(rf"xbleed{stage}{side_name}_\d+"), pick(rf"xai{stage}{side_name}_\d+"))
-            half += pick(rf"xpu{stage}{side_name}") + pick(rf"xsrc{stage}{side_name}") + pick(rf"xfix{stage}{side_name}")
-        return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
-
-    if group.startswith("gyrator"):
-        stage = group[-1]
-        left, right = [], []
-        for half, side_name in ((left, "p"), (right, "n")):
-            half += interleave(pick(rf"xr{stage}{side_name}_\d+"), pick(rf"xmd{stage}{side_name}_\d+"))
-            half += pick(rf"xpd{stage}{side_name}")
+            half += interleave(pick(rf"x{major}{stage}{side_name}_\d+"), pick(rf"x{minor}{stage}{side_name}_\d+"))
+            half += [n for prefix in rest for n in pick(rf"x{prefix}{stage}{side_name}")]
         return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
 
     left, right = halves(names)
@@ -537,7 +555,7 @@ def compose_row(groups, members):
 # Build
 # ------------------------------------------------------------------------------
 
-def build(netlist, output, work, verbose=False):
+def build(netlist, output, work):
     ports, instances = read_netlist(netlist)
     placed = [i for i in instances if i["model"] not in WIRE_LOADS]
     skipped = len(instances) - len(placed)
@@ -564,10 +582,9 @@ def build(netlist, output, work, verbose=False):
     stub_list = []    # (net, x, y, direction, row)
     row_tops, y_cursor = [], 0.0
     by_name = {i["name"]: i for i in placed}
-    all_nets = {net for i in placed for net in i["nodes"]}
 
     for row_name, kind, groups in ROWS:
-        members = [i for i in placed if i["group"] in groups]
+        members = row_members((row_name, kind, groups), placed)
         if not members:
             continue
         order = compose_row(groups, members)
@@ -721,20 +738,20 @@ def build(netlist, output, work, verbose=False):
         raise SystemExit(f"gain_core: not placed: {missing}")
 
     # stubs to their tracks on Metal2, tracks on Metal3
-    spans, lengths = {}, {}
+    spans = {}
     for net, sx, sy, direction, row_name in stub_list:
         ty = tracks[(row_name, direction)][net]
-        lengths.setdefault(net, [0.0, 0.0, 0.0])
         if direction:
             top.add(rect(sx - WIRE / 2, sy, sx + WIRE / 2, ty + direction * WIRE / 2, METAL2))
-            lengths[net][0] += abs(ty - sy)
         top.add(square(sx, ty, VIA, VIA2))
+        if not direction:
+            top.add(square(sx, ty, PAD, METAL3), square(sx, ty, VIA, VIA3))
         key = (row_name, direction, net)
         spans.setdefault(key, []).append(sx)
 
-    # risers: one Metal4 line a net, near its own stubs, joining its tracks
-    obstacles = [shape.bounding_box() for shape in top.polygons if (shape.layer, shape.datatype) == METAL4]
-    # a riser under a capacitor plate would couple to the plate over its whole width
+    # risers: one Metal5 line a net, near its own stubs, joining its tracks
+    obstacles = [shape.bounding_box() for shape in top.polygons if (shape.layer, shape.datatype) == METAL5]
+    # a riser over a capacitor would couple to its plate over its whole width
     for reference in top.references:
         for layer in (METAL4, METAL5):
             for polygon in reference.get_polygons(layer=layer[0], datatype=layer[1]):
@@ -745,28 +762,29 @@ def build(netlist, output, work, verbose=False):
         reach.setdefault(net, []).extend(xs)
     risers = place_risers(levels, reach, ports, obstacles)
 
+    # channel tracks on Metal3, buses over the rows on Metal4
     for (row_name, direction, net), xs in spans.items():
         ty = tracks[(row_name, direction)][net]
         ends = xs + ([risers[net]] if net in risers else [])
         left, right = min(ends) - WIRE / 2, max(max(ends) + WIRE / 2, min(ends) + 0.5)
-        top.add(rect(left, ty - WIRE / 2, right, ty + WIRE / 2, METAL3))
-        lengths[net][1] += right - left
+        top.add(rect(left, ty - WIRE / 2, right, ty + WIRE / 2, METAL3 if direction else METAL4))
         if net in risers:
-            top.add(square(risers[net], ty, VIA, VIA3))
+            if direction:
+                top.add(square(risers[net], ty, VIA, VIA3), square(risers[net], ty, PAD, METAL4))
+            top.add(square(risers[net], ty, VIA, VIA4))
     for net, x in risers.items():
         low, high = min(levels[net]), max(max(levels[net]), min(levels[net]) + 0.5)
-        top.add(rect(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL4))
-        lengths[net][2] += high - low
+        top.add(rect(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL5))
         if net in ports:
-            top.add(rect(x - WIRE / 2, high - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL4_PIN))
-            top.add(gdstk.Label(net, (x, high), layer=METAL4_LABEL[0], texttype=METAL4_LABEL[1]))
+            top.add(rect(x - WIRE / 2, high - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL5_PIN))
+            top.add(gdstk.Label(net, (x, high), layer=METAL5_LABEL[0], texttype=METAL5_LABEL[1]))
     unplaced = [net for net in ports if net not in levels]
     for k, net in enumerate(unplaced):
         # a port that no device uses still gets its labelled piece of metal
         x, y = snap(min(box[0] for _, box in row_tops) - 2.0 - RISER * k), snap(y_cursor)
-        top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL4))
-        top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL4_PIN))
-        top.add(gdstk.Label(net, (x, y + 1.0), layer=METAL4_LABEL[0], texttype=METAL4_LABEL[1]))
+        top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL5))
+        top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL5_PIN))
+        top.add(gdstk.Label(net, (x, y + 1.0), layer=METAL5_LABEL[0], texttype=METAL5_LABEL[1]))
 
     for cell in top.dependencies(True):
         if cell.name not in [c.name for c in library.cells]:
@@ -774,9 +792,6 @@ def build(netlist, output, work, verbose=False):
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
 
-    if verbose:
-        for net in sorted(lengths, key=lambda n: -sum(lengths[n])):
-            print("wire %-8s  metal2 %6.1f  metal3 %6.1f  metal4 %6.1f um" % (net, *lengths[net]))
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"gain_core: {len(used)} devices placed in {len(row_tops)} rows, "
           f"{skipped} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
@@ -921,12 +936,11 @@ def main():
     parser.add_argument("--netlist", default=str(ROOT / "circuits/gain_core.sp"))
     parser.add_argument("--out", default=str(ROOT / "build/gds/gain_core.gds"))
     parser.add_argument("--figure", help="also write a PNG of the layout here")
-    parser.add_argument("--wires", action="store_true", help="print the wire length of every net")
     args = parser.parse_args()
     output = Path(args.out)
     work = output.parent / "pcells"
     work.mkdir(parents=True, exist_ok=True)
-    build(args.netlist, output, work, args.wires)
+    build(args.netlist, output, work)
     rules.report(output)
     if args.figure:
         subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("figure.py")),

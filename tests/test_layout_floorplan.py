@@ -6,11 +6,13 @@ import re
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import gain_core  # noqa: E402
+import rules  # noqa: E402
 
 
 def swap_side(name):
@@ -86,8 +88,8 @@ def test_every_row_of_the_core_is_a_mirror_image():
     for instance in placed:
         instance["group"] = gain_core.group_of(instance)
     seen = []
-    for _, _, groups in gain_core.ROWS:
-        order = gain_core.compose_row(groups, [i for i in placed if i["group"] in groups])
+    for row in gain_core.ROWS:
+        order = gain_core.compose_row(row[2], gain_core.row_members(row, placed))
         left = [n for n, mirrored in order if not mirrored]
         right = [n for n, mirrored in order if mirrored]
         assert len(left) == len(right) or abs(len(left) - len(right)) == 1
@@ -96,3 +98,36 @@ def test_every_row_of_the_core_is_a_mirror_image():
                 assert swap_side(a) == b
         seen += [n for n, _ in order if n != "dummy"]
     assert sorted(seen) == sorted(i["name"] for i in placed)
+
+
+# ------------------------------------------------------------------------------
+# Devices added to a stage
+# ------------------------------------------------------------------------------
+
+EXTRA = ROOT / "tests/cases/layout_extra_devices.sp"
+
+
+def test_added_devices_go_beside_their_stage_by_type():
+    _, instances = gain_core.read_netlist(EXTRA)
+    placed = [i for i in instances if i["model"] not in gain_core.WIRE_LOADS]
+    for instance in placed:
+        instance["group"] = gain_core.group_of(instance)
+    rows = {}
+    for row in gain_core.ROWS:
+        for instance in gain_core.row_members(row, placed):
+            rows.setdefault(instance["name"], []).append(row[0])
+    assert all(len(found) == 1 for found in rows.values())
+    assert sorted(rows) == sorted(i["name"] for i in placed)
+    assert rows["xh1p"] == ["gyrator1"] and rows["xh2t"] == ["gyrator2"]
+    assert rows["xh1lp"] == ["load1"] and rows["xh2ln"] == ["load2"]
+    assert rows["xh1rp"] == rows["xh2rn"] == rows["xh1c"] == ["passive"]
+    assert rows["xbleed1p_1"] == ["load1"]
+
+
+def test_added_devices_are_drawn_and_keep_the_rules(tmp_path):
+    output = gain_core.build(EXTRA, tmp_path / "gain_core.gds", tmp_path)
+    figures = rules.measure(rules.flat_polygons(output))
+    assert not rules.failures(figures)
+    library = gdstk.read_gds(str(output))
+    labels = {label.text for label in library.top_level()[0].labels}
+    assert {"vb1", "vb2", "vbp"} <= labels
