@@ -504,10 +504,50 @@ above the transistors'. Quote the transistor figure of section 11.
 The gain core is drawn by layout/gain_core.py from the sizes in
 circuits/gain_core.sp: common-centroid pairs with dummies and their MIM
 neutralization, Md and Mr of each side in one row, active-inductor and bleed
-devices interleaved, and the halves mirrored about the centre line. It measures
-15760 um2, has no DRC error and matches its schematic in LVS
-(``signoff run signoff/gain_core.toml`` in the CI run). The other blocks are
-not drawn yet and are simulated as schematics with estimated wire loads.
+devices interleaved, and the halves mirrored about the centre line. Both tails
+lie along the bottom edge. Stage 1, the coupling capacitors and stage 2 follow
+upward, so the outputs reach the top edge, which faces the buffer. Signal
+buses over the rows are on Metal4 and the risers on Metal5. Each pair unit is
+drawn as two fingers, where the schematic has four or six, and LVS merges them
+back. Devices of a loop added to a stage (names beginning xh1 or xh2) are
+placed beside that stage in the row of their type.
+
+The core measures 16104 um2, has no DRC error, matches its schematic in LVS and
+catches its planted LVS fault (``signoff run signoff/gain_core.toml``). The
+other blocks are not drawn yet and are simulated as schematics with estimated
+wire loads.
+
+``make wiring`` sums the extracted capacitance on each signal net and runs
+rxamp.acbench at tt_1v20_27c, 27 C, 1.2 V and code 5 (``CODE`` sets another)
+on the schematic and on the extracted core of ``signoff sim signoff/rxamp.toml
+trimmed``. Its figures for this release are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted capacitance (fF)
+     - Budget (fF)
+   * - x1p, x1n
+     - 37.5, 38.3
+     - 15
+   * - outp, outn
+     - 22.8, 22.9
+     - 15
+   * - a1p, a1n
+     - 13.1, 13.2
+     - 10
+   * - a2p, a2n
+     - 9.3, 9.3
+     - 10
+   * - g2p, g2n
+     - 21.5, 19.8
+     - none
+
+The extracted core reaches 810 MHz against 941 MHz for the schematic, a ratio
+of 0.861 against an aim of 0.90. The budgets of the stage outputs cannot be met
+with these device sizes, because the kit's cells alone put about 23.5 fF on
+x1p and x1n and 9.6 fF on outp and outn (design notes, section 7.10).
 
 .. image:: figures/gain_core.png
 

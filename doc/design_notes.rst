@@ -430,8 +430,8 @@ xsinkp and xsinkn.
 =========================
 
 Figures in this section come from ``make layout``, ``signoff run`` of the
-gain core configuration with a schematic copy without wire loads, and
-``signoff sim`` of bench trimmed with the drawn core.
+gain core configuration with a schematic copy without wire loads,
+``signoff sim`` of bench trimmed with the drawn core, and ``make wiring``.
 
 7.1 Gates not joined by the PCell
 ---------------------------------
@@ -488,6 +488,60 @@ is placed by the stack's centre now.
 
 Bias risers under the Metal5 plates each added about 3 fF to x1p. Capacitor
 plates are obstacles for risers.
+
+7.9 Buses shorted through the neutralization plates
+---------------------------------------------------
+
+Signal buses moved from Metal3 to Metal5 crossed the Metal5 bottom plates of
+the neutralization capacitors in the pair rows, and LVS found inp shorted to
+inn and outp to outn. The buses are on Metal4 and every riser on Metal5, which
+the capacitor plates and via stacks already keep clear of. The move changed
+the wire load of x1p by less than 0.3 fF (``make wiring``).
+
+7.10 Wire budgets below the devices' own capacitance
+----------------------------------------------------
+
+With the first floorplan the extracted core reached 741.6 MHz at tt, 27 C and
+code 5 against 941.0 MHz for the schematic (``make wiring``). Without its
+wire capacitors the same extracted netlist gave 914 MHz, so most of the loss
+is in the extracted capacitance. Much of that capacitance is inside the kit's
+cells, though. Each PCell of the core was extracted alone with Magic (outside
+the project) and its capacitance assigned to the nets of its instance. This
+gave 23.5 fF on x1p and x1n (8.2 fF from the Metal5 plate of the coupling
+capacitor to substrate, 5.9 fF between drain and source strips of the pair),
+9.6 fF on outp and outn, 7.9 fF on g2p and g2n, and 3.0 and 1.8 fF on the AI
+gates. The 15 fF budget of x1p and x1n is below that floor. Wider pitches for
+signal tracks and risers, Metal4 buses and moving the bias PMOS out of the
+signal path each changed the signal nets by less than 1 fF and the bandwidth
+by at most 1 MHz.
+
+With capacitors to ground at the floor added to the schematic, the macro gave
+847 MHz (ratio 0.90), and 857 MHz at the budgets. These lumped runs read about
+4 % high, because the extracted netlist lumped the same way gave 773 MHz
+against 742 MHz for the extracted run itself. Removing 8 fF from the AI gates
+of stage 2 lowered the bandwidth by 21 MHz, because that capacitance adds to
+the inductance, so the budget of a2p and a2n works against bandwidth. All of
+these were scratch rxamp.acbench runs at tt_1v20_27c, code 5, 27 C, 1.2 V,
+not kept in the project.
+
+7.11 Pair fingers written as separate devices
+---------------------------------------------
+
+Magic writes every finger as a device of its own. The pairs drawn with six
+and four fingers gave 914 MHz without wire capacitors, against 941 MHz for the
+schematic. Drawn with two wider fingers each, the extracted core gives
+975 MHz without wire capacitors and 810.2 MHz with them, against 740.4 MHz with
+six and four (``make wiring``). The schematic with two fingers gives 959 MHz,
+so the drawn pair and the schematic differ by this choice. The extracted
+capacitance of x1p fell by 3 fF and that of inp by 4 fF. Bench trimmed on the
+extracted core now gives 798.5 MHz at tt, 21.21 dB of gain and 0.40 dB of
+peaking at nominal mismatch (``signoff sim signoff/rxamp.toml trimmed
+--corner tt_1v20_27c --samples 0``). The same bench gives 621.4 MHz at
+ss_1v08_m20c, 984.3 MHz at ff_1v32_85c and 867.4 MHz at ff_1v08_85c, where the
+gain is 20.40 dB against its 20 dB limit. Bleeds drawn with two fingers as well
+gave 862 MHz, but their current changed with the finger width and the core
+gain of the gain core configuration fell below its 23.2 dB, so they keep
+four.
 
 8 Benches
 =========

@@ -69,10 +69,12 @@ SEGMENT_SPACE = "0.86u"
 
 # Rows from bottom to top. Each row holds one device type; its groups are placed
 # from the centre line outward, the p side to the left, the n side mirrored
-# to the right, so the two halves are mirror images. Stage 1 sits below the
-# coupling capacitors and stage 2 above them, to keep the signal nets short.
+# to the right, so the two halves are mirror images. Both tails sit at the
+# bottom edge, then stage 1, the coupling capacitors and stage 2, so the
+# signal path runs up to the outputs at the top edge, which faces the buffer.
 # A group listed in several rows gives each row the devices of its type.
 ROWS = [
+    ("tail2",     "nmos",    ["tail2", "fixsink"]),
     ("tail1",     "nmos",    ["tail1", "tailbias"]),
     ("pair1",     "nmos",    ["pair1"]),
     ("gyrator1",  "nmos",    ["gyrator1", "extra1"]),
@@ -82,7 +84,6 @@ ROWS = [
     ("pair2",     "nmos",    ["pair2"]),
     ("gyrator2",  "nmos",    ["gyrator2", "extra2"]),
     ("load2",     "pmos",    ["load2", "extra2"]),
-    ("tail2",     "nmos",    ["tail2", "fixsink"]),
 ]
 
 # Stage 2's transistor pair faces its gates down to the coupling capacitors'
