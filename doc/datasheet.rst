@@ -545,9 +545,13 @@ trimmed``. Its figures for this release are given below.
      - none
 
 The extracted core reaches 810 MHz against 941 MHz for the schematic, a ratio
-of 0.861 against an aim of 0.90. The budgets of the stage outputs cannot be met
-with these device sizes, because the kit's cells alone put about 23.5 fF on
-x1p and x1n and 9.6 fF on outp and outn (design notes, section 7.10).
+of 0.861 against an aim of 0.90. The budget of x1p and x1n cannot be met with
+these device sizes, because the kit's cells alone put about 23.5 fF on them.
+On outp and outn they put 9.6 fF, which leaves 5.4 fF for the wiring (design
+notes, section 7.10).
+
+The picture below is written by ``python3 layout/gain_core.py --figure
+doc/figures/gain_core.png``.
 
 .. image:: figures/gain_core.png
 
