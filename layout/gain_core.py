@@ -154,13 +154,7 @@ def parse_value(text):
 
 
 def read_netlist(path, name="gain_core"):
-    lines, joined = Path(path).read_text().splitlines(), []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-
+    joined = re.sub(r"\n\+", " ", Path(path).read_text()).splitlines()
     ports, instances, inside = None, [], False
     for line in joined:
         words = line.split("$")[0].split()
@@ -468,11 +462,7 @@ def number(name):
 
 
 def halves(names):
-    """Splits a group into left (p side) and right (n side) lists, centre first.
-
-    Instances without a side alternate between the halves, each numbered set
-    on its own and the single ones among themselves.
-    """
+    """Left (p side) and right (n side) lists, centre first; others alternate set by set."""
     names = sorted(names, key=lambda n: (number(n), n))
     left = [n for n in names if side_of(n) == "p"]
     right = [n for n in names if side_of(n) == "n"]
@@ -487,12 +477,8 @@ def halves(names):
 
 
 def centroid(first, second):
-    """Order A B B A B A A B ... of two equal sets, centred on the row.
-
-    Every second quad is turned round, so the right half is the mirror image
-    of the left with A and B exchanged and the gate tracks of A and B have
-    mirrored spans.
-    """
+    """Order A B B A B A A B ... of two equal sets; every second quad is turned
+    round, so the right half mirrors the left with A and B exchanged."""
     if len(first) != len(second) or len(first) % 2:
         raise SystemExit(f"gain_core: cannot make a common centroid of {first} and {second}")
     order, a, b = [], list(first), list(second)
@@ -800,10 +786,8 @@ def build(netlist, output, work):
 
 
 def track_offsets(slots):
-    """Distance of each slot's centre from the channel's device edge, and the channel width.
-
-    Slots holding a signal net are spaced wider from their neighbours.
-    """
+    """Each slot's centre from the channel's device edge, and the channel width;
+    slots holding a signal net keep a wider pitch."""
     count = max(slots.values(), default=-1) + 1
     signal = [any(pair_side(net) for net, k in slots.items() if k == slot) for slot in range(count)]
     offsets = []
