@@ -34,15 +34,17 @@ xtail1_4  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail1_5  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 xtail1_6  tail1 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 
-* pair, gm/ID 16 at 5.1 uA/um, L 0.13, tt table
-xpair1p_1 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
-xpair1p_2 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
-xpair1p_3 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
-xpair1p_4 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
-xpair1n_1 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
-xpair1n_2 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
-xpair1n_3 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
-xpair1n_4 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=6
+* pair, gm/ID 16 at 5.1 uA/um, L 0.13, tt table. Two wide fingers a unit
+* put less drain strip beside the source than six and gave 9 % more
+* extracted bandwidth at tt.
+xpair1p_1 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=2
+xpair1p_2 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=2
+xpair1p_3 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=2
+xpair1p_4 x1n   inp   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=2
+xpair1n_1 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=2
+xpair1n_2 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=2
+xpair1n_3 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=2
+xpair1n_4 x1p   inn   tail1 vss sg13_lv_nmos w=14.4u  l=0.13u ng=2
 
 * Neutralization by MIM from each gate to the opposite drain, 21 fF against
 * the pair's Cgd of 0.44 fF/um (25 fF). The full 25 fF gave 1.3 % less
@@ -149,14 +151,14 @@ xtail2_4  tail2 vtail vss   vss sg13_lv_nmos w=50u    l=0.26u ng=10
 * Pair, 14 % denser than stage 1. Against 9.6u units it loads stage 1 with
 * less capacitance and gave 1.1 % more bandwidth and 0.05 dB more gain, but
 * its higher VGS leaves tail 2 about 8 mV below tail 1.
-xpair2p_1 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
-xpair2p_2 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
-xpair2p_3 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
-xpair2p_4 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
-xpair2n_1 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
-xpair2n_2 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
-xpair2n_3 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
-xpair2n_4 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=4
+xpair2p_1 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=2
+xpair2p_2 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=2
+xpair2p_3 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=2
+xpair2p_4 outn  g2p   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=2
+xpair2n_1 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=2
+xpair2n_2 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=2
+xpair2n_3 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=2
+xpair2n_4 outp  g2n   tail2 vss sg13_lv_nmos w=8.4u   l=0.13u ng=2
 
 * Neutralization, 17 fF MIM against the pair's 15 fF of Cgd. Against an
 * exact match it gave 0.9 % more bandwidth and 0.04 dB more gain for
