@@ -799,3 +799,98 @@ The model limits each pair's differential current to its tail current
 its channel, is linear in it. Its input 1 dB compression point is therefore
 higher than the transistors', and the datasheet quotes the transistor
 sweep.
+
+12 Gain hold
+============
+
+Each stage's bleed is now set by a current loop (gain_core.sp, section gain
+hold). Two sense PMOS on the inductor gates copy 0.175 (stage 1) and 0.26
+(stage 2) of the AI devices, a tail copy cascoded from vcm takes a share of
+the tail current back, a copy of I_R adds a temperature term, and the rest
+runs in a diode mirrored into the bleeds. Schematic runs of the macro below
+are ``rxamp.acbench`` decks with the schematic core, run outside the project
+(not kept); extracted runs are ``signoff sim signoff/rxamp.toml BENCH
+--corner CORNER``.
+
+12.1 Share of the first loop
+----------------------------
+
+With the share set only by the sense ratio and the tail copy, the chain at
+code 5 gave 22.62 dB at ss, 1.08 V, -20 C, 23.62 dB at tt, -20 C and
+22.01 dB at ff, 1.08 V, 85 C (schematic), against 24.87, 23.45 and 20.86 dB
+as built. The gain then fell 1.5 dB from -20 to 85 C at ss, code 15,
+because the pair's gm/ID falls with heat while the loop held the inductor
+current. A copy of I_R (12 um by 2 um from vtp, rising about 44 % over the
+range against 12 % for the tails) now feeds the sense node, so the share
+falls as the temperature rises. At ss, code 15 that took the span over
+temperature from 1.5 to 0.9 dB.
+
+12.2 Peaking at slow and cold
+-----------------------------
+
+With the share held, g_mp at ss, -20 C rose while R stayed set by I_R, and
+the nominal peaking reached 1.68 dB at code 15 and 1.39 dB at code 5
+(schematic). Mr of both stages is 20 % wider, which gave 0.65 dB at code 15
+and 0.85 dB at code 5 at the final share. Each 15 % of Mr width cost about
+5 % of bandwidth at ss and tt. Bench trimmed at ss_1v08_m20c with 10
+mismatch samples gives 0.85 dB nominal and 1.24 dB in the worst sample
+(sample 1) at code 5, extracted, against 0.58 dB before the hold. The sense
+devices are small, so the share carries their mismatch; the bandwidth
+spread in the same run is 587 to 722 MHz.
+
+12.3 Sense drain level and the supply
+-------------------------------------
+
+The sense drains sit at the diode's VGS (0.30 to 0.41 V) while the AI
+devices sit at their own VSG below vdd. At 1.32 V the sense devices see about
+0.3 V more VSD than the AI devices, copy more of their current, and the loop
+cuts the inductor current. The chain gain at ff, 85 C, code 5 rose 2.1 dB from
+1.08 to 1.32 V (schematic), against 1.4 dB with an ideal hold. Three
+repairs were tried and none was kept:
+
+1. An NMOS cascode on each sense drain, gated from that side's Md gate line.
+   The diode below it sat lower than the cascode's source, so the cascode
+   ran in triode, and at ss, code 15 the loop found a second operating
+   point with both outputs near 0.19 V and the inductors at 159 uA.
+2. A PMOS cascode gated from the bleed line vb1. The loop started with vb1
+   high, the cascode off and the sense current blocked, and stayed there at
+   every corner but ff, 85 C: the chain gain was 10 to 17 dB.
+3. Sense devices at 0.26 um and 0.5 um length (same W/L). The supply step
+   fell from 2.1 to 1.7 and 1.6 dB, but the copy ratio moved with process
+   and the ss gain at code 5 rose to 26.8 and 29.5 dB.
+
+A supply term from an rppd into a mirrored sink on the sense node was also
+run. 52 kohm took 0.64 dB off the supply step for 14 uA a stage, and the
+whole step needs about three times that. It was not kept. The repair that
+remains is a sense drain held at the output level by the loop's own
+amplifier, as in a replica comparison of the output level.
+
+12.4 Bleed gates slewing after enable
+-------------------------------------
+
+In power-down the bleed gates are held at vdd. After enable the loop alone
+pulled 0.85 pF of stage 1 bleed gate down with a few microamperes, and bench
+enable at ss_1v08_m20c gave 210 ns at code 0 (extracted). The bleed gates
+are now tied to vbp in the settle window (160 ns), and the bleed mirror of
+stage 1 runs 53:1 instead of 80:1 with a 1.5:1 sense mirror, so the loop
+pulls harder (120, 120 and 120 ns at codes 8, 0 and 15 at ss_1v08_m20c, and
+120, 120 and 100 ns at tt_1v20_27c).
+
+12.5 Phase margin of the loops
+------------------------------
+
+A 40:1 bleed mirror with a 2:1 sense mirror in both stages left stage 2 with
+30 to 43 degrees at code 0 (schematic, double injection at the bleed gates).
+Stage 2 went back to 1:1, and stage 1 then gave 50 degrees at tt, code 0,
+extracted. Stage 1 is now at 53:1 and 1.5:1. Bench stability, which breaks
+each loop between its bleed master and the bleed gates at codes 0 and 15,
+gives at least 61 degrees at tt_1v20_27c (stage 1, code 0).
+
+12.6 Power of the loops
+-----------------------
+
+The loops add their sense, bleed-master and temperature branches, about
+45 uA at tt and code 5. Bench supply at tt_1v20_27c and code 5 gives
+1.923 mW against 1.834 mW before the hold. The trim table regenerated from
+the model fitted on the held design puts code 5 at about 1.95 mW, so the
+power bound of the trim moves every part from code 5 to code 4.

@@ -234,3 +234,62 @@ that run put the limit on the step of vcm when the window closes, not on the
 Md gate lines (design notes, section 5.12). A fourth bandwidth attempt gave
 the output buffer's current to the core's code and reached 571.8 MHz at
 ss_1v08_m20c against 554.8 MHz (nominal part, design notes, section 9.1).
+
+4 Review of the gain hold
+=========================
+
+After the model work the chain was found to be gain-bandwidth limited, with
+the bandwidth spread following a gain spread of 24.5 dB (ss, 1.08 V, -20 C)
+to 20.45 dB (ff, 1.08 V, 85 C) that came from the bleed's share of each
+branch. The plan then held each stage's inductor current with a loop on its
+bleed, and a review worked the cases below through it with an ideal hold in
+schematic decks of the whole macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A fixed share of the half-tail current leaves 2.05 dB of chain gain
+       spread at code 5 and 2.7 dB at each part's own code, and the gain at
+       ff, 85 C rises 1.4 dB from 1.08 to 1.32 V.
+     - high
+     - A current loop on each stage's bleed (sense PMOS on the inductor gates
+       against a cascoded tail copy) with a temperature term from I_R. No
+       supply term was found that fits the power (design notes, sections
+       12.1 and 12.3).
+     - Bench trimmed's gain at the four corners and three temperatures; the
+       schematic sweeps of the design notes, section 12.
+   * - W2
+     - The hold raises the nominal peaking at ss, 1.08 V, -20 C to 1.0 to
+       1.75 dB, because g_mp rises while R stays set by I_R.
+     - high
+     - Mr of both stages 20 % wider (design notes, section 12.2).
+     - Bench trimmed's peaking under 10 mismatch samples at every corner.
+   * - W3
+     - With the hold the typical part needs code 8 to 10 for 1.0 GHz, 2.08 to
+       2.23 mW, and the loops add their own current.
+     - high
+     - Open. The trim still bounds every part's code by the table's supply
+       current, because the typical part does not reach its target within
+       2 mW (design notes, section 12.6).
+     - Bench supply at the typical part's code, tied to the trim procedure by
+       ``tests/test_supply_code.py``.
+   * - W4
+     - A gain-bandwidth target of 10.5 GHz gives 854 MHz at the top of the
+       gain window.
+     - medium
+     - The target follows the highest gain that the slow part keeps (about
+       0.95 GHz times that gain).
+     - Bench trimmed's gain and bandwidth at ss_1v08_m20c.
+   * - W5
+     - With a hold at ss, -20 C and code 15 the real tails keep 17.7 mV
+       (stage 1) and 9.2 mV (stage 2) of margin.
+     - high
+     - Open: the tail-bias replica and vcm are not reworked yet.
+     - Bench headroom and the project row headroom, pending.
