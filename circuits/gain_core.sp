@@ -217,23 +217,25 @@ xmd2n_4   m2nb  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 * output level at DC, so nothing loads the outputs) copy 0.175 of each AI
 * device in stage 1 and 0.26 in stage 2. A tail copy cascoded from vcm, at
 * the tail's own VDS, takes its share back, and the rest runs in xh1d and is
-* mirrored 80:1 into the bleeds. Loop gain is 7 to 10, enough to cut the
-* bleed error about ten times. A copy of I_R adds a temperature term, so the
+* mirrored into the bleeds (53:1 from a 1.5:1 sense mirror in stage 1, 40:1
+* from 1:1 in stage 2, so the bleed gates slew fast enough after enable).
+* Loop gain is 3.5 to 7 (bench stability), which cuts the bleed error four
+* to eight times. A copy of I_R adds a temperature term, so the
 * share falls as the pair's gm/ID falls with heat. The core keeps 23.2 dB at
 * ss, 1.08 V, -20 C and code 8, which sets the share.
 
-* stage 1, share about 0.23 at tt, 0.28 at ss and 0.21 at ff, 85 C
+* stage 1, share 0.20 to 0.26 at code 5, falling with heat
 xh1sp     hs1   a1p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh1sn     hs1   a1n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh1i      hs1   vtp   vdd   vdd sg13_lv_pmos w=12u    l=2u    ng=1
 xh1tc     hs1   vcm   h1c   vss sg13_lv_nmos w=2.4u   l=0.13u ng=1
-xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.9u  l=0.26u ng=1
+xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.9u   l=0.26u ng=1
 xh1d      hs1   hs1   vss   vss sg13_lv_nmos w=2u     l=0.5u  ng=1
 xh1m      vb1   hs1   vss   vss sg13_lv_nmos w=3u     l=0.5u  ng=1
-xh1b      vb1   vb1   vdd   vdd sg13_lv_pmos w=1.73u l=0.5u  ng=1
+xh1b      vb1   vb1   vdd   vdd sg13_lv_pmos w=1.73u  l=0.5u  ng=1
 
-* stage 2, two thirds of stage 1 at the same share; the sense is 0.5 um
-* wide because narrower ones left Metal1 under its least area
+* stage 2, share 0.25 to 0.32 at code 5; the sense is 0.5 um wide because
+* narrower ones left Metal1 under its least area
 xh2sp     hs2   a2p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh2sn     hs2   a2n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh2i      hs2   vtp   vdd   vdd sg13_lv_pmos w=11.7u  l=2u    ng=1
@@ -245,8 +247,8 @@ xh2b      vb2   vb2   vdd   vdd sg13_lv_pmos w=1.54u  l=0.5u  ng=1
 
 * Bleed gates tied to vbp in the settle window. The loop alone slews 0.85 pF
 * of bleed gate from vdd with a few uA, which held code 0 at ss and -20 C to
-* 210 ns after enable. vbp gives the level of the old fixed share, a few
-* percent from where the loop settles.
+* 210 ns after enable. vbp gives the level of the old fixed share, a
+* few dB of gain from where the loop settles.
 xh1wn     vb1   settle  vbp vss sg13_lv_nmos w=1u     l=0.13u ng=1
 xh1wp     vb1   settleb vbp vdd sg13_lv_pmos w=2u     l=0.13u ng=1
 xh2wn     vb2   settle  vbp vss sg13_lv_nmos w=1u     l=0.13u ng=1

@@ -22,8 +22,11 @@ shunt-peaked. Mr's gate is set by a matched diode-connected weak-inversion
 device Md on each output, which carries a copy of the beta-multiplier current
 I_R, so R = U_T / (k I_Md) follows that current's temperature law. The core's
 tails and bleeds come from a second beta multiplier with a flatter law of its
-own. A 4-bit binary trim scales the whole bias, and a power-down pin, a settle
-window after enable and a source-follower output buffer complete the macro.
+own. Each stage's inductor current is held at a share of its half-tail
+current by a current loop on the stage's bleed (section 1.1), so the gain
+does not follow the bleed's mirror errors. A 4-bit binary trim scales the
+whole bias, and a power-down pin, a settle window after enable and a
+source-follower output buffer complete the macro.
 The input, the interstage and the buffer are AC coupled through cap_cmim with
 rppd bias resistors.
 
@@ -36,6 +39,42 @@ rppd bias resistors.
                         +------+------+       +------+------+      +------+------+
      pd, trim[3:0] --> bias: two beta multipliers, start-up, trim DACs, vcm, vcmb,
                        trimmed core (vbp) and I_R (vtp) references, settle window
+
+1.1 Gain hold
+-------------
+
+Two sense PMOS of each stage have their gates on the inductor gates, which sit
+at the output level at DC, so they copy the inductor current without loading
+the outputs. A copy of the tail, cascoded from vcm so that it sees the tail's
+own VDS, takes back the share of the branch that the inductor must carry, and
+a copy of I_R adds to the sense current so that the share falls as the pair's
+gm/ID falls with temperature. The difference runs in a diode whose mirror is
+the bleed's master, so a surplus of inductor current turns the bleed up. The
+loop gain is about 5 to 7 (bench stability). While the settle window is open
+the bleed gates are tied to vbp, so they start near their level after
+enable. The sense drains do not follow the supply, so the held share falls
+as the supply rises and the gain rises by about 2 dB from 1.08 to 1.32 V at
+ff, 85 C.
+
+The table gives the share of the half-tail current that each side's
+inductor carries at code 5, stage 1 and stage 2 (schematic, operating points
+of ``rxamp.acbench`` decks run outside the project).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -20 C
+     - 85 C
+   * - ss, 1.08 V
+     - 0.257 and 0.320
+     - 0.226 and 0.287
+   * - tt, 1.2 V
+     - 0.220 and 0.275
+     - 0.198 and 0.253
+   * - ff, 1.08 V
+     - 0.218 and 0.273
+     - 0.198 and 0.253
 
 The macro contains no clocked logic, so it has no logic testbench, reset test
 or digital implementation flow.

@@ -13,7 +13,11 @@ carries a copy of the beta-multiplier current I_R, so the resistance follows tha
 current's temperature law. The core's tails and bleeds come from a second beta
 multiplier with a flatter law of its own, chosen with I_R's from the core's
 sensitivities to temperature and current, which holds the bandwidth drift to
-3.7 to 6.2 % at the four corners. A 4-bit trim scales
+a few percent at the four corners. Each stage's gain is held by a current
+loop on its bleed: sense PMOS on the inductor gates copy the inductor
+current, a tail copy and a copy of I_R set the share of the branch that it
+must carry, and the error sets the bleed gates, so the gain no longer
+follows the mirror errors of the bleed. A 4-bit trim scales
 the core's currents and I_R together, and a power-down pin, a settle window
 after enable and a source-follower buffer complete the macro.
 
