@@ -894,3 +894,45 @@ The loops add their sense, bleed-master and temperature branches, about
 1.923 mW against 1.834 mW before the hold. The trim table regenerated from
 the model fitted on the held design puts code 5 at about 1.95 mW, so the
 power bound of the trim moves every part from code 5 to code 4.
+
+12.7 One operating point
+------------------------
+
+The loops were started from either rail at ss, 1.08 V, -20 C, at codes 0 and
+15, with the extracted core. A deck run outside the project (the netlist of
+bench enable, pd falling at 50 ns, a test fixture that holds vb1 and vb2 at
+vss or at vdd through 1 kohm until 250 ns, then releases them) gave the
+figures below at 590 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Start
+     - vb1 (V)
+     - vb2 (V)
+     - Tone gain (dB)
+   * - 0
+     - vss
+     - 0.4994
+     - 0.5123
+     - 20.95
+   * - 0
+     - vdd
+     - 0.4997
+     - 0.5122
+     - 20.96
+   * - 15
+     - vss
+     - 0.4140
+     - 0.4321
+     - 21.50
+   * - 15
+     - vdd
+     - 0.4145
+     - 0.4320
+     - 21.51
+
+Both starts reach the same point within 0.5 mV, so each loop has one
+operating point there. With the bleeds off the tail pulls the outputs down,
+and with the bleeds fully on the tail cannot sink them, so neither rail holds.
