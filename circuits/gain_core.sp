@@ -228,10 +228,10 @@ xmd2n_4   m2nb  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xh1sp     hs1   a1p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh1sn     hs1   a1n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh1i      hs1   vtp   vdd   vdd sg13_lv_pmos w=12u    l=2u    ng=1
-xh1tc     hs1   vcm   h1c   vss sg13_lv_nmos w=2.4u   l=0.13u ng=1
-xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.9u   l=0.26u ng=1
-xh1d      hs1   hs1   vss   vss sg13_lv_nmos w=2u     l=0.5u  ng=1
-xh1m      vb1   hs1   vss   vss sg13_lv_nmos w=3u     l=0.5u  ng=1
+xh1tc     hs1   vcm   h1c   vss sg13_lv_nmos w=2.1u   l=0.13u ng=1
+xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.3u   l=0.26u ng=1
+xh1d      hs1   hs1   vss   vss sg13_lv_nmos w=1u     l=1u    ng=1
+xh1m      vb1   hs1   vss   vss sg13_lv_nmos w=1.5u   l=1u    ng=1
 xh1b      vb1   vb1   vdd   vdd sg13_lv_pmos w=1.73u  l=0.5u  ng=1
 
 * stage 2, share 0.25 to 0.32 at code 5; the sense is 0.5 um wide because
@@ -239,10 +239,10 @@ xh1b      vb1   vb1   vdd   vdd sg13_lv_pmos w=1.73u  l=0.5u  ng=1
 xh2sp     hs2   a2p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh2sn     hs2   a2n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh2i      hs2   vtp   vdd   vdd sg13_lv_pmos w=11.7u  l=2u    ng=1
-xh2tc     hs2   vcm   h2c   vss sg13_lv_nmos w=2.2u   l=0.13u ng=1
-xh2t      h2c   vtail vss   vss sg13_lv_nmos w=5.2u   l=0.26u ng=1
-xh2d      hs2   hs2   vss   vss sg13_lv_nmos w=1.4u   l=0.5u  ng=1
-xh2m      vb2   hs2   vss   vss sg13_lv_nmos w=1.4u   l=0.5u  ng=1
+xh2tc     hs2   vcm   h2c   vss sg13_lv_nmos w=1.95u  l=0.13u ng=1
+xh2t      h2c   vtail vss   vss sg13_lv_nmos w=4.6u   l=0.26u ng=1
+xh2d      hs2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
+xh2m      vb2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2b      vb2   vb2   vdd   vdd sg13_lv_pmos w=1.54u  l=0.5u  ng=1
 
 * Bleed gates tied to vbp in the settle window. The loop alone slews 0.85 pF
