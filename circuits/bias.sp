@@ -12,19 +12,25 @@ XPDBP   pdb      pd       vdd      vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2
 XPDBN   pdb      pd       vss      vss  sg13_lv_nmos w=2u    l=0.5u
 
 * ------------------------------------------------------------------------------
-* I_R multiplier, rppd, 20 uA a branch
+* I_R multiplier, rppd, 20 uA in the ngate branch and 10 uA in the pgate branch
 * ------------------------------------------------------------------------------
 * I_R law, sizing choice: the pair runs in moderate inversion (gm/ID about 14,
 * 2.2 uA/um at l=1u, tt table), which gives a rise of about 44 % from -20 to
 * 85 C. Widening the pair or raising K moves it towards n phi_t ln(K) / R
 * (PTAT over rppd), shrinking it towards constant-gm.
 
+* The pgate branch runs at half the ngate branch's current, at the same
+* densities, so the law and every pgate and ngate copy stay as they were.
 XMN1    ngate    ngate    vss      vss  sg13_lv_nmos w=8u    l=1u    ng=2
-XMN2    ndrain   ngate    nsource  vss  sg13_lv_nmos w=32u   l=1u    ng=8
-XMN2EN  pgate    pdb      ndrain   vss  sg13_lv_nmos w=2u    l=0.5u
-XRS     nsource  vss      vss           rppd         w=1u    l=15.7u
+* half width, half current
+XMN2    ndrain   ngate    nsource  vss  sg13_lv_nmos w=16u   l=1u    ng=4
+* half current
+XMN2EN  pgate    pdb      ndrain   vss  sg13_lv_nmos w=1u    l=0.5u
+* twice R with the heads, same drop at half current
+XRS     nsource  vss      vss           rppd         w=1u    l=31.67u
 XMP1    ngate    pgate    vdd      vdd  sg13_lv_pmos w=16u   l=1u    ng=4
-XMP2    pgate    pgate    vdd      vdd  sg13_lv_pmos w=16u   l=1u    ng=4
+* half width, half current
+XMP2    pgate    pgate    vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
 
 * multiplier off
 * XMN2EN stacks a second off device under pgate. XMN2 alone leaked 0.45 uA at
@@ -33,20 +39,26 @@ XOFFP   pgate    pdb      vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
 XOFFN   ngate    pd       vss      vss  sg13_lv_nmos w=1u    l=0.5u
 
 * ------------------------------------------------------------------------------
-* Core multiplier, rsil and rppd, 10 uA a branch
+* Core multiplier, rsil and rppd, 10 uA in the ngatec branch, 5 uA in pgatec
 * ------------------------------------------------------------------------------
 * Core law, sizing choice: the rsil share of the source resistance. With
 * rsil alone (+3100 ppm/K) the current falls about 9 % from -20 to 85 C, with
 * rppd alone it rises about 30 %. 5.1 kohm of rsil over 2.1 kohm of rppd gives
 * +12 % at tt. Move both lengths together so that the current stays at 10 uA.
+* The pgatec branch is halved at the same densities, as in the I_R multiplier.
 
 XMC1    ngatec   ngatec   vss      vss  sg13_lv_nmos w=8u    l=1u    ng=2
-XMC2    ndrainc  ngatec   nsourcec vss  sg13_lv_nmos w=32u   l=1u    ng=8
-XMC2EN  pgatec   pdb      ndrainc  vss  sg13_lv_nmos w=2u    l=0.5u
-XRSC    nsourcec nmidc    vss           rsil         w=0.5u  l=365u
-XRPC    nmidc    vss      vss           rppd         w=1u    l=8u
+* half width, half current
+XMC2    ndrainc  ngatec   nsourcec vss  sg13_lv_nmos w=16u   l=1u    ng=4
+* half current
+XMC2EN  pgatec   pdb      ndrainc  vss  sg13_lv_nmos w=1u    l=0.5u
+* twice R, same split
+XRSC    nsourcec nmidc    vss           rsil         w=0.5u  l=730u
+* twice R with the heads, same split
+XRPC    nmidc    vss      vss           rppd         w=1u    l=16.27u
 XMPC1   ngatec   pgatec   vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
-XMPC2   pgatec   pgatec   vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
+* half width, half current
+XMPC2   pgatec   pgatec   vdd      vdd  sg13_lv_pmos w=4u    l=1u
 
 XOFFPC  pgatec   pdb      vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
 XOFFNC  ngatec   pd       vss      vss  sg13_lv_nmos w=1u    l=0.5u
@@ -129,11 +141,14 @@ XBSTN2  bstmid   running  bstmid2  vss  sg13_lv_nmos w=0.5u  l=1u
 XBSTN3  bstmid2  early    vss      vss  sg13_lv_nmos w=0.5u  l=1u
 
 * ------------------------------------------------------------------------------
-* vbn, 10 uA untrimmed
+* vbn, 5 uA untrimmed
 * ------------------------------------------------------------------------------
 
-XCBN    vbn      pgate    vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
-XDBN    vbn      vbn      vss      vss  sg13_lv_nmos w=5u    l=0.26u
+* half current
+XCBN    vbn      pgate    vdd      vdd  sg13_lv_pmos w=4u    l=1u
+* Half current at the same vbn. A single 2.5 um finger ran 12 mV high (narrow
+* channel), so the width is set at tt to give the old vbn.
+XDBN    vbn      vbn      vss      vss  sg13_lv_nmos w=3.05u l=0.26u
 XOFFBN  vbn      pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 * vcm driver's folding node held at vbn in the window
@@ -317,11 +332,16 @@ xcmdrv  vdd vss pd pdb pgate ngate boostb cmlevel vcm cmfold cmfold  level_drive
 * vcmb level
 * ------------------------------------------------------------------------------
 * Follower replica at the follower's own density (5.1 uA/um, l=0.13u) with
-* its source on an rppd drop of 0.30 V, so the body effect matches.
+* its source on an rppd drop of 0.30 V, so the body effect matches. The
+* source also feeds the driver's level shift (2.5 uA), so only the replica's
+* share is halved.
 
-XCBSRC  cblevel  pgate    vdd      vdd  sg13_lv_pmos w=6u    l=1u
-XCBFOLR cblevel  cblevel  cbsrc    vss  sg13_lv_nmos w=0.98u l=0.13u
-XCBRES  cbsrc    vss      vss           rppd         w=0.5u  l=115u
+* 2.5 uA for the driver and 2.3 uA for the replica
+XCBSRC  cblevel  pgate    vdd      vdd  sg13_lv_pmos w=4u    l=1u
+* Half the replica current against the followers' 120 uA. Width and resistor
+* are set at tt for the old output level (0.39 V).
+XCBFOLR cblevel  cblevel  cbsrc    vss  sg13_lv_nmos w=0.88u l=0.13u
+XCBRES  cbsrc    vss      vss           rppd         w=0.5u  l=211u
 XCBOFF1 cblevel  pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 * The vcmb driver takes no boost, so its boost input is tied off. Its load

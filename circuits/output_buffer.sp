@@ -39,8 +39,8 @@ xspn      fn      settleb vcmb    vdd     sg13_lv_pmos    w=4u    l=0.13u   ng=2
 xpdp      drain   pd      vdd     vdd     sg13_lv_pmos    w=10u   l=0.5u    ng=2
 xpdn      drain   pd      vdd     vdd     sg13_lv_pmos    w=10u   l=0.5u    ng=2
 
-* gm/ID near 18 at 150 uA. The -3 dB point sits near 2.5 GHz because the sink
-* drain adds about 45 fF to the mixer load.
+* gm/ID near 18 at 150 uA (first cut). The -3 dB point sits near 2.5 GHz
+* because the sink drain adds about 45 fF to the mixer load.
 * Each follower sits in its own isolbox with its bulk on its source, which
 * removes the body effect (about 0.8 dB of chain gain) for the isosub junction
 * on the output (about 4 % of bandwidth). The isolbox NWell is tied to the
@@ -51,9 +51,11 @@ xfn       drain   fn      outn    outn    sg13_lv_nmos    w=40u   l=0.13u   ng=8
 xisop     outp    drain   vss     isolbox   w=9u    l=9u
 xison     outn    drain   vss     isolbox   w=9u    l=9u
 
-* sinks, 15 fingers of the 5 um vbn reference diode for 150 uA
-xsinkp    outp    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
-xsinkn    outn    vbn     vss     vss     sg13_lv_nmos    w=75u   l=0.26u   ng=15
+* sinks at the vbn reference diode's density, 120 uA
+* Cut from 150 uA to free supply current for the core's code, at a cost of
+* 1.2 to 1.6 % of the macro's bandwidth at code 5.
+xsinkp    outp    vbn     vss     vss     sg13_lv_nmos    w=60u   l=0.26u   ng=12
+xsinkn    outn    vbn     vss     vss     sg13_lv_nmos    w=60u   l=0.26u   ng=12
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -372,36 +372,77 @@ extracted, slowest of codes 0, 8 and 15, 2 mV tone).
 9 Power
 =======
 
-The enabled power and the power-down current are given below (bench supply in
-the CI run, extracted). The trim procedure never chooses a code whose supply
-current in the trim table would exceed 1.9 mW at 1.2 V.
+The enabled power at code 5 and the power-down current are given below
+(``signoff sim signoff/rxamp.toml supply --corner CORNER``, extracted core).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt_1v20_27c
-     - ss_1v08_m20c
      - ff_1v32_85c
-     - ff_1v08_85c
      - Unit
    * - Enabled power, code 5
-     - 1.834
-     - 
-     - 
+     - 1.727
      - 
      - mW
    * - Power-down current
-     - 
-     - 
-     - 0.50
-     - 
+     - 0.014
+     - 0.474
      - uA
-   * - Power-down current, model fit's operating point at the corner temperature
-     - 0.013
-     - 0.0005
-     - 0.503
-     - 0.454
+
+The supply current at tt, 1.2 V and 27 C is split by block below. The figures
+are the mean over the last 0.2 us of a 3 us transient of the supply bench's
+circuit after enable, with the device currents saved (not kept in the
+project). The bias block's share is 139 uA against a budget of 120 uA, of
+which the vcm level and the two level drivers take 61 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Code 5
+     - Code 8
+     - Unit
+   * - Gain core
+     - 1048.0
+     - 1238.7
+     - uA
+   * - Followers, two sinks of 120 uA
+     - 250.7
+     - 250.7
+     - uA
+   * - Beta multipliers, I_R (20 + 10 uA) and core (10 + 5 uA)
+     - 45.0
+     - 45.0
+     - uA
+   * - vbn reference
+     - 5.0
+     - 5.0
+     - uA
+   * - Core DAC reference and vbp
+     - 15.5
+     - 17.5
+     - uA
+   * - I_R DAC reference, vtp and vtn
+     - 3.0
+     - 3.4
+     - uA
+   * - vcm level and vcm driver
+     - 40.5
+     - 41.5
+     - uA
+   * - vcmb level and vcmb driver
+     - 24.9
+     - 24.9
+     - uA
+   * - Off DAC units and the rest of the bias block
+     - 5.3
+     - 3.1
+     - uA
+   * - Total
+     - 1437.8
+     - 1629.8
      - uA
 
 10 Noise
@@ -435,12 +476,33 @@ value up to about 10 mV peak.
 
 The part is trimmed once on the tester, at 27 C and 1.2 V. The bandwidth is
 measured at code 8, and ``python3 -m rxamp.trim BANDWIDTH_HZ`` picks the lowest
-code whose predicted bandwidth reaches 1.0 GHz, within a cold peaking of 1 dB
-and a supply power of 1.9 mW from the trim table. When no code qualifies it
-returns the code of most bandwidth within both bounds and says so. The code is
-then held over temperature. The trim table (rxamp/trim_table.csv) is generated
-from the model fitted at typical by ``make trim-table``. Its code 8 bandwidth
-at 27 C is 799.3 MHz, and the codes span 0.76 to 1.16 of it.
+code whose predicted bandwidth from the trim table reaches 0.97 GHz within a
+cold peaking of 1 dB. When no code qualifies it returns the code of most
+predicted bandwidth within the peaking bound, or else the least-peaked code,
+and says so. The code is then held over temperature. The supply current of the
+chosen code is reported but does not bound the choice, because a slow part
+draws less than the typical table at the same code and the power row is judged
+on the typical part at its own code.
+
+The target covers the bandwidth row (900 MHz from -20 to 85 C and down to
+1.08 V) with the allowances below, about 7 % in all, so it is 900 MHz / 0.93.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Allowance
+     - Value
+   * - Loss of the held code over -20 to 85 C
+     - 0.4 to 1.4 %
+   * - Loss from 1.2 V to 1.08 V
+     - 4 to 5 %
+   * - Error of the trim table against the transistors (model bandwidth error, section 13)
+     - 1 to 2 %
+
+The trim table (rxamp/trim_table.csv) is generated from the model fitted at
+typical by ``make trim-table``. Its code 8 bandwidth at 27 C is 799.3 MHz, and
+the codes span 0.76 to 1.16 of it, so the typical part of that table gets
+code 15 (928 MHz predicted) and does not qualify.
 
 13 Verilog-A model
 ==================

@@ -370,6 +370,70 @@ measured by bench trimmed on the extracted core; m then falls about 15 % from
 -20 to 85 C, which leaves the cold end with the most peaking, 0.50 dB at
 most in the trim table.
 
+5.14 Narrow vbn diode
+---------------------
+
+The vbn reference was halved to 5 uA at the same vbn. A single 2.5 um finger
+of the diode ran 12 mV above the old vbn, because of its narrow channel, and
+the follower sinks drew 12 % more current (transient of the supply deck's
+circuit at tt and code 5, device currents saved, not kept in the project). The
+diode is 3.05 um wide, set at tt for the old vbn (0.347 V).
+
+5.15 vcmb level source shared with the driver
+---------------------------------------------
+
+The source of the vcmb replica also feeds the level-shift diode of the vcmb
+driver (2.5 uA from an ngate copy). Halved with the replica, it left the
+replica about 1.3 uA and vcmb fell from 0.84 V to 0.75 V (same transient).
+Only the replica's share is halved now. Its width and resistor are set at tt
+for the old output level (0.39 V) with the followers at 120 uA.
+
+5.16 Halved branches and the resistor heads
+-------------------------------------------
+
+With the pgate branches of both multipliers at half current, the source
+resistors at twice their drawn length ran 1.2 % (I_R) and 0.6 % (core) high,
+because the rppd heads (35 ohm um at each end) do not scale with length. The
+lengths are 31.67 um and 16.27 um, which restore the currents within 0.5 %
+(same transient).
+
+5.17 vbp slow at half the DAC current
+-------------------------------------
+
+With the core DAC at half current (units of 1/6 uA, vbp diode 1 um wide) the
+macro settled in 220 ns at ss_1v08_m20c and code 0, against 150 ns before,
+and in 100 ns at tt (``signoff sim signoff/rxamp.toml enable``). At code 0 the
+vbp line and the core's copies are charged by 3.5 uA only. With the DAC back
+at full current and the other cuts kept, code 0 settled in 130 ns at ss
+(bench enable's deck at code 0, not kept in the project). The DAC and the vbp
+diode keep their first sizes.
+
+5.18 Settle time after the current cuts (open)
+----------------------------------------------
+
+With the cuts of notes 5.14 to 5.16, bench enable gives 130, 130 and 120 ns at
+codes 0, 8 and 15 at ss_1v08_m20c, against 150, 120 and 120 ns before, and
+110, 100 and 100 ns at tt. Code 8 at ss overshoots by 1.04 dB when the window
+closes and stays one period longer outside the 1 dB band. The settle window
+and the boost set this timing, and each cut moves it. Runs of bench enable's
+deck (not kept in the project), codes 0, 8 and 15 in that order:
+
+* vbn, the replica or the followers taken back alone: code 8 still 130 ns
+  at ss
+* the I_R multiplier taken back: code 8 120 ns but code 0 170 ns at ss
+* both multipliers taken back, the other cuts kept: 160, 130 and 140 ns at ss
+* I_R pgate branch at three quarters: code 8 130 ns at ss
+* kick devices at 0.5u/2u: code 8 140 ns at ss
+* kick devices at 1u/1u: 120, 110 and 110 ns at ss, 130 ns at every code at tt
+  (``signoff sim signoff/rxamp.toml enable``), where the gain dipped 1.9 dB
+  when the window closed
+* kick devices at 0.8u/1u: 110, 110 and 130 ns at ss, code 8 and 15 120 ns at
+  tt, code 8 within 0.11 dB of the band's edge
+
+The kick devices keep their first size. A window that closes on the level of
+the core and buffer bias rather than on a fixed delay would remove the
+dependence, but the settle one-shot is outside this change.
+
 6 Gain core, corner work
 ========================
 
@@ -509,9 +573,9 @@ same run then gives -52.7 mV, on the replica pair.
 -------------
 
 The row asks 900 MHz at the held code over -20 to 85 C. The power row holds
-the typical part to 2 mW, and the trim procedure bounds every part's code by
-the power that the typical table gives for it, so every corner's part is held
-near code 5 (0.93 of code 8's bandwidth at tt).
+the typical part to 2 mW. Until attempt 5 the trim procedure bounded every
+part's code by the power that the typical table gives for it, so every
+corner's part was held near code 5 (0.93 of code 8's bandwidth at tt).
 
 1. Trim on the whole bias (design review V1). Before: the code moved I_R alone
    and the bandwidth spanned 0.933 to 1.034 of code 8's; the first cut gave
@@ -554,6 +618,25 @@ Out of reach as the plan stands: from code 8 to code 15 the core's current
 rises 38 % and the bandwidth 13.6 % (trim table), the typical part is at its
 power bound, the drawn wiring takes about 16 % and the slow part needs 57 %
 more.
+
+5. Supply current found outside the core, and the trim freed. The bias block
+   went from 161.3 to 139.2 uA and the followers from 318.0 to 250.7 uA at tt
+   and code 5 (notes 5.14 to 5.18), 1.834 to 1.727 mW in bench supply. The
+   cuts cost 1.2 to 1.6 % of bandwidth at code 5 (the followers' gm fell,
+   the core's operating point is within 0.5 %): 729.8 to 719.7 MHz at tt,
+   555 to 546.7 MHz at ss_1v08_m20c, 912 to 900.6 MHz at ff_1v32_85c and
+   795 to 782.7 MHz at ff_1v08_85c, while the gain rose 0.06 to 0.08 dB and
+   the drift 0.5 to 0.8 points. The trim now bounds the code by the cold
+   peaking only, with a target of 0.97 GHz (datasheet, section 12). Bench
+   trimmed then gives code 15 at tt and ss and code 10 at both ff corners:
+   881.5, 686.5, 1007.1 and 878.2 MHz, gain at least 22.15, 22.89, 21.62 and
+   20.89 dB (``signoff sim signoff/rxamp.toml trimmed --corner CORNER
+   --samples 0``, extracted core). The typical part draws 2.14 mA at code 15
+   in the present trim table, less the 89 uA of the cuts, so the power row
+   needs the core's current at code 15 to fall or the table to move after the
+   core changes. The cold end loses 1.9 to 3.3 % against 27 C at the trimmed
+   code on the present core, more than the 0.4 to 1.4 % that the target
+   allows for.
 
 9.2 Headroom
 ------------

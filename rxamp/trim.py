@@ -7,9 +7,9 @@ The code scales the core's currents and I_R together, so a higher code gives
 more current and more bandwidth at nearly the same gain and peaking. The
 committed table gives, per code, the bandwidth relative to code 8 at 27 C, the
 peaking at -20 C and the supply current at 27 C, all at the typical corner.
-A code whose supply current from the table would exceed the power bound at
-1.2 V is never chosen, because the enabled power is judged at the code that
-the typical part gets.
+The supply current is reported with the choice but does not bound it: the
+table holds the typical part, a slow part draws less at the same code, and the
+power row is judged on the typical part at its own code.
 """
 
 import argparse
@@ -22,9 +22,14 @@ import sys
 
 CODES = range(16)
 CENTRE_CODE = 8
-TARGET_HZ = 1.0e9
+
+# The target at 27 C and 1.2 V covers the 900 MHz row from -20 to 85 C at
+# 1.08 V. The held code drifts 0.4 to 1.4 % over temperature, a part loses 4 to
+# 5 % from 1.2 to 1.08 V, and the table reads 1 to 2 % off the transistors.
+# About 7 % in all, so 900 MHz / 0.93.
+TARGET_HZ = 0.97e9
+
 PEAKING_BOUND_DB = 1.0
-POWER_BOUND_W = 1.9e-3
 SUPPLY_VOLTS = 1.2
 TEMPERATURE_C = 27
 TABLE = pathlib.Path(__file__).resolve().parent / "trim_table.csv"
@@ -105,23 +110,20 @@ def centre_bandwidth(path=TABLE):
 # Choice
 # ------------------------------------------------------------------------------
 
-def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOUND_DB,
-           power_bound_w=POWER_BOUND_W):
-    """Lowest code that meets the target within the cold peaking and power bounds.
+def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOUND_DB):
+    """Lowest code that meets the target within the cold peaking bound.
 
     The lowest such code also draws the least power. When no code qualifies,
-    the code with the most bandwidth within both bounds is returned, or among
-    the codes within the power bound the least-peaked one, or else the code of
-    least supply current, and the choice says so.
+    the code with the most bandwidth within the bound is returned, or else the
+    least-peaked code, and the choice says so.
     """
     if isinstance(measured_hz, bool) or not isinstance(measured_hz, (int, float)) \
             or not math.isfinite(measured_hz) or measured_hz <= 0:
         raise TrimError(f"measured bandwidth must be a positive number, not {measured_hz!r}")
     predicted = {code: measured_hz * entry.bw_ratio for code, entry in table.items()}
-    powered = [code for code, entry in table.items() if entry.supply_ma * 1e-3 * SUPPLY_VOLTS <= power_bound_w]
-    bounded = [code for code in powered if table[code].peaking_cold_db <= peaking_bound_db]
+    bounded = [code for code, entry in table.items() if entry.peaking_cold_db <= peaking_bound_db]
     qualified = [code for code in bounded if predicted[code] >= target_hz]
-    bounds = f"{peaking_bound_db} dB of cold peaking and {power_bound_w * 1e3:.2f} mW of power"
+    bounds = f"{peaking_bound_db} dB of cold peaking"
 
     def result(code, ok, message):
         entry = table[code]
@@ -134,14 +136,9 @@ def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOU
         code = max(bounded, key=lambda candidate: (predicted[candidate], -candidate))
         return result(code, False, f"no code qualifies: the best within {bounds} is code {code}, "
                                    f"predicted {predicted[code] / 1e6:.0f} MHz against {target_hz / 1e6:.0f} MHz")
-    if powered:
-        code = min(powered, key=lambda candidate: (table[candidate].peaking_cold_db, candidate))
-        return result(code, False, f"no code qualifies: no code within the power bound is within "
-                                   f"{peaking_bound_db} dB of cold peaking, code {code} has the least "
-                                   f"({table[code].peaking_cold_db:.2f} dB)")
-    code = min(table, key=lambda candidate: (table[candidate].supply_ma, candidate))
-    return result(code, False, f"no code qualifies: every code exceeds {power_bound_w * 1e3:.2f} mW of power, "
-                               f"code {code} draws the least")
+    code = min(table, key=lambda candidate: (table[candidate].peaking_cold_db, candidate))
+    return result(code, False, f"no code qualifies: no code is within {peaking_bound_db} dB of cold "
+                               f"peaking, code {code} has the least ({table[code].peaking_cold_db:.2f} dB)")
 
 
 # ------------------------------------------------------------------------------

@@ -28,7 +28,7 @@ def steps3(request):
 
 
 @pytest.fixture(params=["forward", "reversed"])
-def power_bounded(request, tmp_path):
+def power_table(request, tmp_path):
     name = "trim_power.csv"
     path = CASES / name if request.param == "forward" else reversed_copy(name, tmp_path)
     return trim.load_table(path)
@@ -45,35 +45,45 @@ def top_peaked(request, tmp_path):
 # Known answers
 # ------------------------------------------------------------------------------
 
+def test_target_value():
+    assert trim.TARGET_HZ == pytest.approx(0.97e9)
+
+
 def test_just_under_target_gets_next_code_up(steps3):
-    choice = trim.choose(0.99e9, steps3)
+    # code 8 predicts 0.960 GHz, code 9 0.989 GHz
+    choice = trim.choose(0.96e9, steps3)
     assert choice.code == 9 and choice.qualified
-    assert choice.predicted_hz == pytest.approx(0.99e9 * 1.03)
+    assert choice.predicted_hz == pytest.approx(0.96e9 * 1.03)
     assert choice.supply_ma == pytest.approx(1.26)
 
 
 def test_part_on_target_keeps_code_8(steps3):
-    choice = trim.choose(1.0e9, steps3)
+    choice = trim.choose(0.97e9, steps3)
     assert choice.code == 8 and choice.qualified
 
 
 def test_fast_part_gets_a_lower_code(steps3):
-    # code 5 predicts 1.019 GHz, code 4 0.986 GHz
-    choice = trim.choose(1.12e9, steps3)
+    # code 5 predicts 1.001 GHz, code 4 0.968 GHz
+    choice = trim.choose(1.10e9, steps3)
     assert choice.code == 5 and choice.qualified
-    assert choice.predicted_hz == pytest.approx(1.12e9 * 0.91)
+    assert choice.predicted_hz == pytest.approx(1.10e9 * 0.91)
+
+
+def test_target_argument_moves_the_code(steps3):
+    assert trim.choose(0.96e9, steps3, target_hz=0.95e9).code == 8
+    assert trim.choose(0.96e9, steps3, target_hz=1.0e9).code == 10
 
 
 def test_lowest_code_is_bounded_by_cold_peaking(steps3):
-    # every code meets 1 GHz, codes 0 to 2 peak above 1 dB
+    # every code meets the target, codes 0 to 2 peak above 1 dB
     choice = trim.choose(2.0e9, steps3)
     assert choice.code == 3 and choice.qualified
     assert choice.predicted_peaking_db == pytest.approx(0.95)
 
 
 def test_peaked_top_codes_are_skipped(top_peaked):
-    # codes 12 to 15 meet the target, 13 to 15 peak above 1 dB
-    choice = trim.choose(0.91e9, top_peaked)
+    # code 12 predicts 0.986 GHz, code 11 0.959 GHz; 13 to 15 peak above 1 dB
+    choice = trim.choose(0.88e9, top_peaked)
     assert choice.code == 12 and choice.qualified
 
 
@@ -82,11 +92,11 @@ def test_peaked_top_codes_are_skipped(top_peaked):
 # ------------------------------------------------------------------------------
 
 def test_slow_part_gets_the_most_bandwidth(steps3):
-    # 0.80 GHz at code 8: code 15 predicts 0.968 GHz, short of 1 GHz
-    choice = trim.choose(0.80e9, steps3)
+    # 0.78 GHz at code 8: code 15 predicts 0.944 GHz, short of 0.97 GHz
+    choice = trim.choose(0.78e9, steps3)
     assert choice.code == 15 and not choice.qualified
     assert "no code qualifies" in choice.message
-    assert choice.predicted_hz == pytest.approx(0.80e9 * 1.21)
+    assert choice.predicted_hz == pytest.approx(0.78e9 * 1.21)
 
 
 def test_slow_part_stays_within_the_peaking_bound(top_peaked):
@@ -105,36 +115,39 @@ def test_no_code_within_peaking_bound_gets_least_peaking(order, tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Power bound
+# Supply current does not bound the code
 # ------------------------------------------------------------------------------
 
-def test_code_over_the_power_bound_is_never_chosen(power_bounded):
-    # 0.99 GHz at code 8 needs code 9, which draws 1.64 mA, 1.97 mW at 1.2 V
-    choice = trim.choose(0.99e9, power_bounded)
-    assert choice.code == 8 and not choice.qualified
-    assert "power" in choice.message
+def test_code_above_the_old_power_bound_is_chosen(power_table):
+    # 0.96 GHz at code 8 needs code 9, which draws 1.64 mA, 1.97 mW at 1.2 V
+    choice = trim.choose(0.96e9, power_table)
+    assert choice.code == 9 and choice.qualified
+    assert choice.supply_ma == pytest.approx(1.64)
 
 
-def test_slow_part_gets_the_most_bandwidth_within_power(power_bounded):
-    choice = trim.choose(0.80e9, power_bounded)
-    assert choice.code == 8 and not choice.qualified
-    assert choice.supply_ma * trim.SUPPLY_VOLTS <= trim.POWER_BOUND_W * 1e3
+def test_slow_part_gets_the_top_code_whatever_its_supply(power_table):
+    choice = trim.choose(0.78e9, power_table)
+    assert choice.code == 15 and not choice.qualified
+    assert choice.supply_ma == pytest.approx(2.0)
 
 
-def test_fast_part_within_power_still_gets_the_lowest_code(power_bounded):
-    choice = trim.choose(1.10e9, power_bounded)
+def test_fast_part_still_gets_the_lowest_code(power_table):
+    choice = trim.choose(1.10e9, power_table)
     assert choice.code == 5 and choice.qualified
 
 
-def test_every_code_over_the_power_bound_gets_the_least_power(tmp_path):
+@pytest.mark.parametrize("measured", [0.78e9, 0.96e9, 1.10e9])
+def test_supply_column_leaves_the_choice_unchanged(measured, tmp_path):
     lines = (CASES / "trim_power.csv").read_text().splitlines()
     rows = [line for line in lines if line[:1].isdigit()]
     hungry = [f"{code},{ratio},{peaking},{float(supply) + 1:.3f}"
               for code, ratio, peaking, supply in (row.split(",") for row in rows)]
     path = tmp_path / "hungry.csv"
     path.write_text("\n".join([line for line in lines if not line[:1].isdigit()] + hungry[::-1]) + "\n")
-    choice = trim.choose(1.2e9, trim.load_table(path))
-    assert choice.code == 0 and not choice.qualified
+    hungry_choice = trim.choose(measured, trim.load_table(path))
+    choice = trim.choose(measured, trim.load_table(CASES / "trim_power.csv"))
+    assert (hungry_choice.code, hungry_choice.qualified) == (choice.code, choice.qualified)
+    assert hungry_choice.supply_ma == pytest.approx(choice.supply_ma + 1)
 
 
 # ------------------------------------------------------------------------------
@@ -147,11 +160,13 @@ def test_centre_bandwidth_from_comment():
 
 def test_command_exit_codes(capsys):
     table = str(CASES / "trim_steps3.csv")
-    assert trim.main(["0.99e9", "--table", table]) == 0
+    assert trim.main(["0.96e9", "--table", table]) == 0
     assert "code 9 " in capsys.readouterr().out
     assert trim.main(["--table", table]) == 0
-    assert "code 9 " in capsys.readouterr().out
-    assert trim.main(["0.80e9", "--table", table]) == 1
+    assert "code 8 " in capsys.readouterr().out
+    assert trim.main(["0.96e9", "--table", table, "--target", "1.0e9"]) == 0
+    assert "code 10 " in capsys.readouterr().out
+    assert trim.main(["0.78e9", "--table", table]) == 1
     assert trim.main(["1.0e9", "--table", str(CASES / "trim_garbled.csv")]) == 2
     assert trim.main(["--table", str(CASES / "trim_all_peaked.csv")]) == 2
 
