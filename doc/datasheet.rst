@@ -411,36 +411,77 @@ extracted, slowest of codes 0, 8 and 15, 2 mV tone).
 9 Power
 =======
 
-The enabled power and the power-down current are given below (bench supply in
-the CI run, extracted). The trim procedure never chooses a code whose supply
-current in the trim table would exceed 1.9 mW at 1.2 V.
+The enabled power at code 5 and the power-down current are given below
+(``signoff sim signoff/rxamp.toml supply --corner CORNER``, extracted core).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt_1v20_27c
-     - ss_1v08_m20c
      - ff_1v32_85c
-     - ff_1v08_85c
      - Unit
    * - Enabled power, code 5
-     - 1.834
-     - 
-     - 
+     - 1.727
      - 
      - mW
    * - Power-down current
-     - 
-     - 
-     - 0.50
-     - 
+     - 0.014
+     - 0.474
      - uA
-   * - Power-down current, model fit's operating point at the corner temperature
-     - 0.013
-     - 0.0005
-     - 0.503
-     - 0.454
+
+The supply current at tt, 1.2 V and 27 C is split by block below. The figures
+are the mean over the last 0.2 us of a 3 us transient of the supply bench's
+circuit after enable, with the device currents saved (not kept in the
+project). The bias block's share is 139 uA against a budget of 120 uA, of
+which the vcm level and the two level drivers take 61 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Code 5
+     - Code 8
+     - Unit
+   * - Gain core
+     - 1048.0
+     - 1238.7
+     - uA
+   * - Followers, two sinks of 120 uA
+     - 250.7
+     - 250.7
+     - uA
+   * - Beta multipliers, I_R (20 + 10 uA) and core (10 + 5 uA)
+     - 45.0
+     - 45.0
+     - uA
+   * - vbn reference
+     - 5.0
+     - 5.0
+     - uA
+   * - Core DAC reference and vbp
+     - 15.5
+     - 17.5
+     - uA
+   * - I_R DAC reference, vtp and vtn
+     - 3.0
+     - 3.4
+     - uA
+   * - vcm level and vcm driver
+     - 40.5
+     - 41.5
+     - uA
+   * - vcmb level and vcmb driver
+     - 24.9
+     - 24.9
+     - uA
+   * - Off DAC units and the rest of the bias block
+     - 5.3
+     - 3.1
+     - uA
+   * - Total
+     - 1437.8
+     - 1629.8
      - uA
 
 10 Noise
@@ -478,8 +519,16 @@ code whose predicted bandwidth reaches 1.0 GHz, within a cold peaking of 1 dB
 and a supply power of 1.9 mW from the trim table. When no code qualifies it
 returns the code of most bandwidth within both bounds and says so. The code is
 then held over temperature. The trim table (rxamp/trim_table.csv) is generated
-from the model fitted at typical by ``make trim-table``. Its code 8 bandwidth
-at 27 C is 799.3 MHz, and the codes span 0.76 to 1.16 of it.
+from the model fitted at typical by ``make trim-table``.
+
+The power bound holds every corner's part near the same code, so the trim
+does not yet give the slow part the higher code that it needs. A rule bounded
+by the cold peaking alone, with a target of 0.97 GHz (900 MHz over the 0.4 to
+1.4 % lost over temperature at the held code, the 4 to 5 % lost from 1.2 to
+1.08 V and the 1 to 2 % error of the table), was built and run. With the
+table of the held design it gives the typical part code 13, which draws more
+than 2 mW, so it is not used while the typical part's bandwidth per current
+stays short of the target.
 
 13 Verilog-A model
 ==================
