@@ -1115,3 +1115,45 @@ figures below at 590 ns.
 Both starts reach the same point within 0.5 mV, so each loop has one
 operating point there. With the bleeds off the tail pulls the outputs down,
 and with the bleeds fully on the tail cannot sink them, so neither rail holds.
+
+12.8 Sensitivities of the held design
+-------------------------------------
+
+``make analysis`` on the held design (schematic core, ideal references at
+code 8) gives the sensitivities below. With the hold the bandwidth falls
+slightly with temperature at a fixed current, and m falls about three times
+faster, so the laws that would hold both now ask a falling core current and
+an I_R that falls by a fifth over the range, against the rising laws that the
+bias block gives. The present laws were kept, because the drift at the held
+code is 2.1 to 4.7 % (bench trimmed, extracted) against the 12 % row, and
+the nominal peaking stays at or under 0.76 dB. The rerun of the laws is left
+for the supply term of section 12.3, which moves the share again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d ln BW / dT (1e-3/K)
+     - d ln m / dT (1e-3/K)
+     - Core law for both (over -20 to 85 C)
+     - I_R law for both
+   * - tt_1v20_27c
+     - -0.315
+     - -0.961
+     - -4.7 %
+     - -22.5 %
+   * - ss_1v08_m20c
+     - -0.177
+     - -0.835
+     - -5.0 %
+     - -19.7 %
+   * - ff_1v32_85c
+     - -0.300
+     - -0.898
+     - -5.0 %
+     - -22.4 %
+   * - ff_1v08_85c
+     - -0.247
+     - -1.051
+     - -7.4 %
+     - -26.9 %
