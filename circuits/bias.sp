@@ -136,13 +136,6 @@ XCBN    vbn      pgate    vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
 XDBN    vbn      vbn      vss      vss  sg13_lv_nmos w=5u    l=0.26u
 XOFFBN  vbn      pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
-* vcm driver's folding node held at vbn in the window
-* Its sink then stands near its working gate voltage when the window closes.
-* Left free, the node sat at 0 V while the boost held vcm low, took about
-* 70 ns to rise after the window, and vcm overshot 50 mV at ss and -20 C.
-XCMPRN  cmfold   settle   vbn      vss  sg13_lv_nmos w=1u    l=0.13u
-XCMPRP  cmfold   settleb  vbn      vdd  sg13_lv_pmos w=1u    l=0.13u
-
 * ------------------------------------------------------------------------------
 * Code drive
 * ------------------------------------------------------------------------------
@@ -311,6 +304,20 @@ XCMDROP cmtail   pgate    vdd      vdd  sg13_lv_pmos w=12u   l=1u    ng=2
 XCMTAIL cmtail   vss      vss           rppd         w=0.5u  l=16u
 XCMOFF1 cmlevel  pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
+* folding node floor in the window
+* The vcm driver's loop stays closed in the window. While vcm is below its
+* level the folding node fell to 0 V, took 30 to 45 ns to climb back to the
+* sink's gate voltage through its RC, and vcm overshot 60 to 100 mV (ss,
+* -20 C). A follower keeps the node above a replica of the sink at about a
+* third of its working density (0.3 uA), where it passes about 0.1 uA. The
+* replica runs only in the window.
+XFLSW   flsrc    settleb  vdd      vdd  sg13_lv_pmos w=1u    l=0.13u
+XFLSRC  flgate   pgate    flsrc    vdd  sg13_lv_pmos w=1u    l=4u
+XFLTOP  flgate   flgate   flmid    vss  sg13_lv_nmos w=4u    l=0.13u
+XFLBOT  flmid    flmid    vss      vss  sg13_lv_nmos w=1u    l=0.13u
+XFLOFF  flgate   settleb  vss      vss  sg13_lv_nmos w=0.5u  l=0.13u
+XFLOOR  vdd      flgate   cmfold   vss  sg13_lv_nmos w=4u    l=0.13u
+
 xcmdrv  vdd vss pd pdb pgate ngate boostb cmlevel vcm cmfold cmfold  level_driver
 
 * ------------------------------------------------------------------------------
@@ -359,8 +366,11 @@ XSHK    shift   ngate   shmid   vss  sg13_lv_nmos w=1u    l=1u
 XSHEN   shmid   pdb     vss     vss  sg13_lv_nmos w=1u    l=0.5u
 
 * super source follower
-XFOL    fold    shift   out     vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
-XFOK    fold    ngate   vss     vss  sg13_lv_nmos w=1u    l=1u
+* The follower runs at twice the shift device's current and width, so both
+* stand at one density and the folding node slews at 5 uA. Its current is
+* taken from the sink's share of the pull-up, so the supply is unchanged.
+XFOL    fold    shift   out     vdd  sg13_lv_pmos w=16u   l=0.5u  ng=4
+XFOK    fold    ngate   vss     vss  sg13_lv_nmos w=2u    l=1u
 XSNK    out     sinkgate vss    vss  sg13_lv_nmos w=10u   l=0.13u ng=4
 * The pull-up carries 20 uA. At 5 uA it could not hold the output against the
 * coupling networks after the window, and vcmb settled 0.14 V below its level
@@ -372,6 +382,17 @@ XSUEN   supmid  pd      vdd     vdd  sg13_lv_pmos w=8u    l=0.5u  ng=2
 * window boost; the vcmb driver has its boost switch tied off
 XBST    boost   pgate   vdd     vdd  sg13_lv_pmos w=72u   l=0.5u  ng=12
 XBSW    out     boostb  boost   vdd  sg13_lv_pmos w=10u   l=0.13u ng=4
+
+* boost sink, twelve times the sink, switched with the boost
+* The loop sinks the boost current, so vcm holds its level in the window and
+* the sink's gate stands near its working point when the boost ends. Held at
+* vbn instead, the gate stood 0.14 V above it and vcm stepped when the window
+* closed (ss, -20 C). The inverter is sized so that the boost sink turns
+* off with the boost switch. In the vcmb driver both stay off.
+XBINP   sinkon  boostb  vdd     vdd  sg13_lv_pmos w=1u    l=0.25u
+XBINN   sinkon  boostb  vss     vss  sg13_lv_nmos w=2u    l=0.13u
+XBSNK   out     sinkgate bsnkmid vss sg13_lv_nmos w=120u  l=0.13u ng=48
+XBSNKS  bsnkmid sinkon  vss     vss  sg13_lv_nmos w=40u   l=0.13u ng=8
 
 XC      out     vss                  cap_cmim     w=30u   l=30u
 XPOUT   out     vss                  cparasitic   c=14f

@@ -315,7 +315,7 @@ the pair's common source moves against the replica that sets vtail, tail 1
 carries more current, the inductor current moves 3.3 times as much (notes
 6.6), and stage 1 loses 0.7 to 1.0 dB (up to 1.4 dB in all) for 30 ns. A repair
 needs vcm held by its own loop at its level inside the window, so that the
-close is no step; that is a rework of the vcm driver and is not done.
+close is no step. Note 5.14 records that rework.
 
 5.13 The chosen laws against the laws that null the drift
 ---------------------------------------------------------
@@ -369,6 +369,173 @@ multiplier's own I_R law of +44 %. By the sensitivities above they give
 measured by bench trimmed on the extracted core; m then falls about 15 % from
 -20 to 85 C, which leaves the cold end with the most peaking, 0.50 dB at
 most in the trim table.
+
+5.14 vcm driver loop closed in the window
+----------------------------------------
+
+Bench enable's measure took the tone gain over whole periods from pd falling,
+so its figure moved in 10 ns steps. It now slides a one-period window in 0.25
+ns steps, and the settle time is placed 0.15 of a period into the first window
+after the last one outside 1 dB. An amplitude step then reads within 2 ns of
+its time (the measure's tests). With this measure the design as built gives
+the times below (``signoff sim signoff/rxamp.toml enable --corner CORNER
+--samples 0``, extracted core), in ns for codes 8, 0 and 15:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 8
+     - Code 0
+     - Code 15
+   * - tt_1v20_27c
+     - 133.50
+     - 143.25
+     - 133.25
+   * - ss_1v08_m20c
+     - 127.75
+     - 144.25
+     - 132.00
+   * - ff_1v32_85c
+     - 107.75
+     - 108.75
+     - 107.00
+   * - ff_1v08_85c
+     - 113.25
+     - 113.75
+     - 113.75
+
+The settle switches short the stage 1 and stage 2 gates to vcm, so the tone
+is 5 dB or more below its final gain until the window closes, about 120 ns
+after pd falls at ss and -20 C and 105 ns at tt. Every figure is that close
+plus the disturbance that follows it. The repair closes the vcm driver's loop
+inside the window (the folding node is no longer held at vbn), adds a boost
+sink of twelve sink widths on the same gate, switched off with the boost, so
+that the loop can sink the boost current with its gate near its working
+point, and keeps the folding node above a floor while vcm is still below its
+level. The attempts ran the deck that ``signoff sim`` wrote for bench enable
+in ngspice at one code with the bias netlist edited (decks not kept), at
+ss_1v08_m20c unless named, settle time in ns:
+
+1. Loop closed, boost sink switched with the boost by an inverter of
+   0.5u/0.5u, boost timing as built: code 0 133.0. In the window vcm sat
+   20 to 40 mV above its level instead of 100 mV, but while vcm charged the
+   folding node stood at 0 V and then took 30 ns to reach the sink's gate
+   voltage through its RC, and vcm overshot 100 mV.
+2. As 1, with the follower and its current source at twice their width and
+   current (same density as the level shift, the current taken from the
+   sink's share of the 20 uA pull-up) and the boost sink switched by a PMOS
+   from vcm: 144.25. The PMOS opened before the boost switch, vcm rose and
+   the folding node climbed to 0.56 V.
+3. As 1 with the doubled follower, and the boost ended by a one-shot of its
+   own (150 um rppd, 18 um square MIM), about 45 ns before the window
+   closes: codes 8, 0 and 15 124.75, 125.50 and 148.00 (``signoff sim``),
+   tt code 0 104.25, ff_1v32_85c 98.00, 98.50 and 98.00 (``signoff sim``).
+   At code 15 vcm had not reached its higher level when the boost ended, the
+   folding node then took 45 ns to rise, and vcm stood 60 mV high when the
+   window closed.
+4. As 3, with the folding node held in the window at a replica of the sink
+   (8 uA into 8u/0.13u): code 0 138.00, code 15 172.75. The held gate made
+   the boost sink take 20 to 35 uA of the boost while vcm charged, and at
+   code 15 vcm was still 30 mV low when the window closed.
+5. As 3, with the floor on the folding node: code 15 124.50, code 0 148.50.
+   After the short boost the 20 uA pull-up alone could not hold vcm against
+   its load in the window, vcm fell 30 mV below its level, and it overshot 35
+   mV when the window closed.
+6. As 5, with the boost sink's inverter at 2u/0.13u and 1u/0.25u: 124.50
+   and 148.75.
+7. As 6, with the one-shot's MIM at 22 um (boost about 18 ns longer): code 0
+   138.50.
+8. As 6, with the boost ended by the window's own delay node as built
+   (kept): codes 8, 0 and 15 123.75, 133.75 and 124.75, tt code 0 117.75.
+9. As 8, with the boost device at 36u/0.25u (a quarter of the gate area on
+   pgate): code 0 139.00.
+10. As 8, with the follower and its current source back at 8u and 1u:
+    code 0 144.25.
+
+Kept: attempt 8. ``signoff sim signoff/rxamp.toml enable --corner CORNER
+--samples 0`` gives, in ns for codes 8, 0 and 15:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 8
+     - Code 0
+     - Code 15
+   * - tt_1v20_27c
+     - 117.75
+     - 117.75
+     - 117.75
+   * - ss_1v08_m20c
+     - 123.75
+     - 133.75
+     - 124.75
+   * - ff_1v32_85c
+     - 92.50
+     - 97.25
+     - 92.50
+   * - ff_1v08_85c
+     - 94.25
+     - 94.50
+     - 94.25
+
+The doubled follower and the boost sink's gate load raise the drivers' loop
+gain, so the least phase margin falls from 65.7 to 67.7 degrees to 47.96 to
+52.12 degrees (``signoff sim signoff/rxamp.toml stability --corner CORNER
+--samples 0``), still above the 45 degree row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcm driver, closed
+     - vcm driver, open
+     - vcmb driver, closed
+     - vcmb driver, open
+   * - tt_1v20_27c
+     - 57.5
+     - 56.9
+     - 54.1
+     - 49.7
+   * - ss_1v08_m20c
+     - 58.9
+     - 60.9
+     - 55.7
+     - 52.1
+   * - ff_1v32_85c
+     - 55.3
+     - 50.0
+     - 51.3
+     - 48.0
+   * - ff_1v08_85c
+     - 57.3
+     - 54.9
+     - 54.0
+     - 51.2
+
+The least margin is the vcmb driver's with the window open, a state that the
+bench gives both copies although the macro's vcmb driver never takes the
+boost. The floor on the folding node sits outside the driver and is not in
+the bench. It passes about 0.1 uA at the working point and only loads the
+node further, so it lowers the loop gain in the window.
+
+The boost sink and the floor carry current only in the window, and the
+follower's extra 2.5 uA is taken from the sink's share of the pull-up. Bench
+supply at tt_1v20_27c gives 1.8328 mW with the repair against 1.8340 mW as
+built (bias block 161.55 against 161.56 uA, ``signoff sim
+signoff/rxamp.toml supply --corner tt_1v20_27c --samples 0``, both run on
+the extracted core), and the power-down current at ff_1v32_85c is 0.515 uA
+(0.50 uA in the last CI run), from the two boost-sink inverters.
+
+The target of 130 ns is missed at ss_1v08_m20c and code 0. In that run vcm
+sits about 20 mV above its level in the window, and the level itself falls
+about 30 mV over the window's last 30 ns, 12 mV of it within a nanosecond of
+the boost switching off. The sink's gate then rises 40 mV above its working
+point and returns in about 15 ns at the folding node's 5 uA, so vcm dips 18 mV
+below its final value just after the window, while the stage 1 gates stay
+where the window left them. Reaching 130 ns there needs a level that is
+settled before the boost ends, or a boost that ends without moving the level.
 
 6 Gain core, corner work
 ========================

@@ -136,26 +136,68 @@ def tone_gain_db(time, output, frequency, start, stop, input_amplitude):
     return 20 * math.log10(amplitude / input_amplitude)
 
 
-def settle_time(time, output, frequency, enable, input_amplitude, window=1.0, final_periods=10):
-    """Time from `enable` until the tone gain stays within `window` dB of its final value.
-
-    The gain is taken period by period. The final value is the mean gain of the last
-    `final_periods` periods, which must themselves lie within the window.
-    """
+def sliding_gains(time, output, frequency, starts, input_amplitude):
+    """Tone gain in dB over one period from each of `starts`."""
     time, output = _check_sweep(time, output)
     period = 1.0 / frequency
+    starts = np.asarray(starts, dtype=float)
+    if starts.size < 1 or not np.all(np.isfinite(starts)):
+        raise MeasureError("no window starts")
+    if starts.min() < time[0] or starts.max() + period > time[-1] * (1 + 1e-12):
+        raise MeasureError("window lies outside the transient")
+
+    # one period of 400 points, so a window start falls on the grid within T/400
+    points = 400
+    spacing = period / points
+    first = starts.min()
+    count = int(math.ceil((starts.max() + period - first) / spacing - 1e-6)) + 1
+    grid = first + spacing * np.arange(count)
+    grid = np.minimum(grid, time[-1])
+    samples = np.interp(grid, time, output)
+    phase = 2 * np.pi * frequency * grid
+    real = np.concatenate(([0.0], np.cumsum(samples * np.cos(phase))))
+    imaginary = np.concatenate(([0.0], np.cumsum(samples * np.sin(phase))))
+
+    begin = np.rint((starts - first) / spacing).astype(int)
+    end = begin + points
+    amplitude = 2 / points * np.hypot(real[end] - real[begin], imaginary[end] - imaginary[begin])
+    return 20 * np.log10(np.maximum(amplitude, 1e-30) / input_amplitude)
+
+
+def settle_time(time, output, frequency, enable, input_amplitude, window=1.0, final_periods=10,
+                step=0.25e-9):
+    """Time from `enable` until the tone gain stays within `window` dB of its final value.
+
+    The gain is taken over one period that slides by `step`. The final value is the
+    mean gain of the last `final_periods` whole periods, and every sliding period
+    that starts among them must lie within the window.
+
+    The settle time is placed 0.15 of a period after the start of the first sliding
+    period that follows the last one outside the window. When a period first reads
+    within 1 dB after an amplitude step, a tenth to a quarter of it still lies before
+    the step, so a step reads within 2 ns of its time at any phase of the tone.
+    """
+    time, output = _check_sweep(time, output)
+    if not (frequency > 0 and input_amplitude > 0 and window > 0 and step > 0):
+        raise MeasureError("frequency, input amplitude, window and step must be positive")
+    period = 1.0 / frequency
+    if step > period / 4:
+        raise MeasureError("step longer than a quarter period")
+    if not time[0] <= enable < time[-1]:
+        raise MeasureError("enable lies outside the transient")
     count = math.floor((time[-1] - enable) / period + 1e-9)
     if count < final_periods + 1:
         raise MeasureError("transient too short after enable for a final value")
-    gains = []
-    for index in range(count):
-        start = enable + index * period
-        amplitude = tone_amplitude(time, output, frequency, start, start + period)
-        gains.append(20 * math.log10(max(amplitude, 1e-30) / input_amplitude))
-    gains = np.array(gains)
-    final = float(np.mean(gains[-final_periods:]))
+
+    whole = sliding_gains(time, output, frequency, enable + period * np.arange(count), input_amplitude)
+    final = float(np.mean(whole[-final_periods:]))
+
+    last = enable + (count - 1) * period
+    starts = enable + step * np.arange(math.floor((last - enable) / step + 1e-6) + 1)
+    gains = sliding_gains(time, output, frequency, starts, input_amplitude)
     outside = np.nonzero(np.abs(gains - final) > window)[0]
-    if outside.size and outside[-1] >= count - final_periods:
+    if outside.size and starts[outside[-1]] >= enable + (count - final_periods) * period - 1e-15:
         raise MeasureError("gain has not settled by the end of the transient")
-    settled_index = outside[-1] + 1 if outside.size else 0
-    return settled_index * period, final
+    if not outside.size:
+        return 0.0, final
+    return starts[outside[-1] + 1] - enable + 0.15 * period, final

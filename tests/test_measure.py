@@ -102,20 +102,71 @@ def test_tone_gain_other_frequency_is_rejected():
 
 
 def test_settle_time_of_a_rising_envelope():
-    # envelope 1 - exp(-t / 20 ns) from enable at 50 ns: within 1 dB after about 44 ns
+    # envelope 1 - exp(-t / 20 ns) from enable at 50 ns: within 1 dB after 44.3 ns
     enable = 50e-9
     time, output = tone(lambda t: np.where(t > enable, 1 - np.exp(-(t - enable) / 20e-9), 0), stop=400e-9)
     settle, final = measure.settle_time(time, output, 100e6, enable, 1.0)
-    assert 35e-9 <= settle <= 60e-9
-    assert final == pytest.approx(0.0, abs=0.1)
+    assert 38e-9 <= settle <= 45e-9
+    assert final == pytest.approx(0.0, abs=0.01)
 
 
 def test_settle_time_of_a_falling_envelope():
+    # 3 exp(-t / 20 ns) < 0.122 after 64 ns
     enable = 50e-9
     time, output = tone(lambda t: np.where(t > enable, 1 + 3 * np.exp(-(t - enable) / 20e-9), 4), stop=400e-9)
     settle, _ = measure.settle_time(time, output, 100e6, enable, 1.0)
-    # 3 exp(-t/tau) < 0.122 after 64 ns
-    assert 55e-9 <= settle <= 80e-9
+    assert 57e-9 <= settle <= 65e-9
+
+
+def stepped(before, edge, after=1.0, phase=0.3, stop=450e-9):
+    time = np.arange(0, stop, 20e-12)
+    return time, np.where(time < edge, before, after) * np.sin(2 * np.pi * 100e6 * time + phase)
+
+
+@pytest.mark.parametrize("before", [0.0, 0.5, 2.0])
+@pytest.mark.parametrize("phase", [0.0, 0.8, 1.6, 2.4, 3.2, 4.0, 4.8, 5.6])
+def test_settle_time_of_an_amplitude_step(before, phase):
+    time, output = stepped(before, 143.7e-9, phase=phase)
+    settle, final = measure.settle_time(time, output, 100e6, 50e-9, 1.0)
+    assert settle == pytest.approx(93.7e-9, abs=2e-9)
+    assert final == pytest.approx(0.0, abs=0.01)
+
+
+def test_settle_time_follows_a_late_step():
+    early = measure.settle_time(*stepped(0.5, 120e-9), 100e6, 50e-9, 1.0)[0]
+    late = measure.settle_time(*stepped(0.5, 220e-9), 100e6, 50e-9, 1.0)[0]
+    assert late - early == pytest.approx(100e-9, abs=0.5e-9)
+
+
+def test_settle_time_counts_from_enable():
+    time, output = stepped(0.0, 180e-9)
+    at_50 = measure.settle_time(time, output, 100e6, 50e-9, 1.0)[0]
+    at_80 = measure.settle_time(time, output, 100e6, 80e-9, 1.0)[0]
+    assert at_50 - at_80 == pytest.approx(30e-9, abs=0.5e-9)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_settle_time_sees_a_factor_of_two(factor):
+    # settled by 100 ns, then off by the factor from 200 to 230 ns
+    time = np.arange(0, 450e-9, 20e-12)
+    amplitude = np.where((time >= 200e-9) & (time < 230e-9), factor, 1.0) * (time >= 100e-9)
+    output = amplitude * np.sin(2 * np.pi * 100e6 * time)
+    settle, _ = measure.settle_time(time, output, 100e6, 50e-9, 1.0)
+    assert settle == pytest.approx(180e-9, abs=2e-9)
+
+
+def test_settle_time_final_value_known():
+    # 0.1 V out of 2 mV in: 33.98 dB; twice the amplitude reads 6.02 dB more
+    time, output = stepped(0.0, 100e-9, after=0.1)
+    _, final = measure.settle_time(time, output, 100e6, 50e-9, 2e-3)
+    _, double = measure.settle_time(time, 2 * output, 100e6, 50e-9, 2e-3)
+    assert final == pytest.approx(20 * math.log10(50), abs=0.01)
+    assert double - final == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_settle_time_already_settled_is_zero():
+    time, output = stepped(1.0, 0.0)
+    assert measure.settle_time(time, output, 100e6, 50e-9, 1.0)[0] == 0.0
 
 
 def test_settle_never_settled_fails():
@@ -123,6 +174,38 @@ def test_settle_never_settled_fails():
     time, output = tone(lambda t: 1 + t / 20e-9, stop=400e-9)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, output, 100e6, enable, 1.0)
+
+
+def test_settle_dip_among_the_final_periods_fails():
+    time = np.arange(0, 450e-9, 20e-12)
+    amplitude = np.where((time >= 400e-9) & (time < 410e-9), 0.5, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, amplitude * np.sin(2 * np.pi * 100e6 * time), 100e6, 50e-9, 1.0)
+
+
+@pytest.mark.parametrize("change", ["reversed", "repeated", "not_finite", "short", "enable_late",
+                                    "enable_early", "step", "amplitude"])
+def test_settle_garbled_input_fails(change):
+    time, output = stepped(0.0, 100e-9)
+    enable, step, amplitude = 50e-9, 0.25e-9, 1.0
+    if change == "reversed":
+        time = time[::-1].copy()
+    elif change == "repeated":
+        time[500] = time[499]
+    elif change == "not_finite":
+        output[9000] = np.nan
+    elif change == "short":
+        time, output = time[:7500], output[:7500]
+    elif change == "enable_late":
+        enable = 500e-9
+    elif change == "enable_early":
+        enable = -1e-9
+    elif change == "step":
+        step = 0.0
+    elif change == "amplitude":
+        amplitude = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, output, 100e6, enable, amplitude, step=step)
 
 
 # ------------------------------------------------------------------------------

@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------------------
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
 from rxamp import measure, post
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture
@@ -32,8 +35,13 @@ def settling(time_constant):
     return lambda t: np.where(t > 50e-9, 0.02 * (1 - np.exp(-(t - 50e-9) / time_constant)), 0)
 
 
+def stepping(edge):
+    return lambda t: np.where(t >= edge, 0.02, 0.005)
+
+
 def enable_figure(capsys):
     figure = [line for line in capsys.readouterr().out.splitlines() if line.startswith("settle_ns")]
+    assert len(figure) == 1
     return float(figure[0].split("=")[1])
 
 
@@ -41,21 +49,48 @@ def test_enable_settle_known(run_folder, capsys):
     for code in post.ENABLE_CODES:
         write_tone(run_folder / f"tone_code{code}.txt", settling(20e-9), stop=450e-9)
     post.enable()
-    assert 35 <= enable_figure(capsys) <= 60
+    assert 38 <= enable_figure(capsys) <= 45
 
 
-@pytest.mark.parametrize("slow_code", [0, 15])
-def test_enable_takes_the_slowest_code(run_folder, capsys, slow_code):
-    for code in post.ENABLE_CODES:
-        write_tone(run_folder / f"tone_code{code}.txt", settling(40e-9 if code == slow_code else 10e-9),
-                   stop=450e-9)
+@pytest.mark.parametrize("edges", [(170e-9, 200e-9, 185e-9), (200e-9, 170e-9, 185e-9),
+                                   (185e-9, 170e-9, 200e-9), (170e-9, 185e-9, 200e-9)])
+def test_enable_takes_the_slowest_code(run_folder, capsys, edges):
+    # 12 dB steps at known times, in codes 8, 0 and 15; the slowest is 150 ns after pd falls
+    for code, edge in zip(post.ENABLE_CODES, edges):
+        write_tone(run_folder / f"tone_code{code}.txt", stepping(edge), stop=450e-9)
     post.enable()
-    assert 80 <= enable_figure(capsys) <= 120
+    assert enable_figure(capsys) == pytest.approx(150, abs=2)
+
+
+def test_enable_reports_every_code(run_folder, capsys):
+    for code, edge in zip(post.ENABLE_CODES, (120e-9, 160e-9, 140e-9)):
+        write_tone(run_folder / f"tone_code{code}.txt", stepping(edge), stop=450e-9)
+    post.enable()
+    lines = {line.split(":")[0]: line for line in capsys.readouterr().out.splitlines() if line.startswith("code")}
+    assert sorted(lines) == ["code 0", "code 15", "code 8"]
+    for code, expected in ((8, 70), (0, 110), (15, 90)):
+        assert float(lines[f"code {code}"].split()[4]) == pytest.approx(expected, abs=2)
+        assert "to 20.00 dB" in lines[f"code {code}"]
 
 
 def test_enable_with_a_code_missing_fails(run_folder):
     for code in post.ENABLE_CODES[:-1]:
         write_tone(run_folder / f"tone_code{code}.txt", settling(20e-9), stop=450e-9)
+    with pytest.raises(measure.MeasureError):
+        post.enable()
+
+
+def test_enable_with_a_garbled_code_fails(run_folder):
+    for code in post.ENABLE_CODES:
+        write_tone(run_folder / f"tone_code{code}.txt", settling(20e-9), stop=450e-9)
+    (run_folder / "tone_code0.txt").write_text((CASES / "enable_tone_garbled.txt").read_text())
+    with pytest.raises(measure.MeasureError):
+        post.enable()
+
+
+def test_enable_with_a_short_run_fails(run_folder):
+    for code in post.ENABLE_CODES:
+        write_tone(run_folder / f"tone_code{code}.txt", settling(20e-9), stop=450e-9 if code else 150e-9)
     with pytest.raises(measure.MeasureError):
         post.enable()
 
