@@ -481,9 +481,10 @@ Kept: attempt 8. ``signoff sim signoff/rxamp.toml enable --corner CORNER
      - 94.25
 
 The doubled follower and the boost sink's gate load raise the drivers' loop
-gain, so the least phase margin falls from 65.7 to 67.7 degrees to 47.96 to
-52.12 degrees (``signoff sim signoff/rxamp.toml stability --corner CORNER
---samples 0``), still above the 45 degree row:
+gain and unity frequency, so the least phase margin falls from 65.7 to 67.7
+degrees (last CI run) to 47.96 to 52.12 degrees (``signoff sim
+signoff/rxamp.toml stability --corner CORNER --samples 0``), still above the
+45 degree row:
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +527,12 @@ supply at tt_1v20_27c gives 1.8328 mW with the repair against 1.8340 mW as
 built (bias block 161.55 against 161.56 uA, ``signoff sim
 signoff/rxamp.toml supply --corner tt_1v20_27c --samples 0``, both run on
 the extracted core), and the power-down current at ff_1v32_85c is 0.515 uA
-(0.50 uA in the last CI run), from the two boost-sink inverters.
+(0.50 uA in the last CI run).
+
+Bench startup gives 10.76, 7.56, 14.90 and 13.54 uA and bench function
+22.727, 24.835, 21.407 and 20.702 dB at tt_1v20_27c, ss_1v08_m20c,
+ff_1v32_85c and ff_1v08_85c (``signoff sim`` at each corner, ``--samples
+0``), within 0.02 dB and 0.01 uA of the last CI run.
 
 The target of 130 ns is missed at ss_1v08_m20c and code 0. In that run vcm
 sits about 20 mV above its level in the window, and the level itself falls

@@ -139,6 +139,8 @@ def tone_gain_db(time, output, frequency, start, stop, input_amplitude):
 def sliding_gains(time, output, frequency, starts, input_amplitude):
     """Tone gain in dB over one period from each of `starts`."""
     time, output = _check_sweep(time, output)
+    if not (frequency > 0 and input_amplitude > 0):
+        raise MeasureError("frequency and input amplitude must be positive")
     period = 1.0 / frequency
     starts = np.asarray(starts, dtype=float)
     if starts.size < 1 or not np.all(np.isfinite(starts)):
@@ -146,7 +148,7 @@ def sliding_gains(time, output, frequency, starts, input_amplitude):
     if starts.min() < time[0] or starts.max() + period > time[-1] * (1 + 1e-12):
         raise MeasureError("window lies outside the transient")
 
-    # one period of 400 points, so a window start falls on the grid within T/400
+    # running sums on a grid of 400 points a period
     points = 400
     spacing = period / points
     first = starts.min()
@@ -175,7 +177,8 @@ def settle_time(time, output, frequency, enable, input_amplitude, window=1.0, fi
     The settle time is placed 0.15 of a period after the start of the first sliding
     period that follows the last one outside the window. When a period first reads
     within 1 dB after an amplitude step, a tenth to a quarter of it still lies before
-    the step, so a step reads within 2 ns of its time at any phase of the tone.
+    the step, so a step reads within 0.2 of a period (2 ns at 100 MHz) of its time
+    at any phase of the tone.
     """
     time, output = _check_sweep(time, output)
     if not (frequency > 0 and input_amplitude > 0 and window > 0 and step > 0):

@@ -101,6 +101,18 @@ def test_tone_gain_other_frequency_is_rejected():
     assert measure.tone_gain_db(time, output, 100e6, 100e-9, 300e-9, 2e-3) < 0
 
 
+def test_sliding_gains_known():
+    time, output = tone(lambda t: 0.1 + 0 * t)
+    gains = measure.sliding_gains(time, output, 100e6, [100e-9, 100.25e-9, 187.3e-9], 2e-3)
+    assert gains == pytest.approx([20 * math.log10(50)] * 3, abs=0.01)
+
+
+def test_sliding_gains_outside_the_transient_fails():
+    time, output = tone(lambda t: 0.1 + 0 * t)
+    with pytest.raises(measure.MeasureError):
+        measure.sliding_gains(time, output, 100e6, [295e-9], 2e-3)
+
+
 def test_settle_time_of_a_rising_envelope():
     # envelope 1 - exp(-t / 20 ns) from enable at 50 ns: within 1 dB after 44.3 ns
     enable = 50e-9
