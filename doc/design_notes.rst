@@ -4,7 +4,7 @@
 
 ===================
 rxamp design notes
-===================
+==================
 
 Each note below is a failure met while the first cut was designed, with its
 cause and the fix, or the reason it is still open. Block figures come from the
@@ -435,7 +435,7 @@ the core and buffer bias rather than on a fixed delay would remove the
 dependence, but the settle one-shot is outside this change.
 
 5.19 vcm driver loop closed in the window
-----------------------------------------
+-----------------------------------------
 
 Bench enable's measure took the tone gain over whole periods from pd falling,
 so its figure moved in 10 ns steps. It now slides a one-period window in 0.25
