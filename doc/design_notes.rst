@@ -4,7 +4,7 @@
 
 ===================
 rxamp design notes
-==================
+===================
 
 Each note below is a failure met while the first cut was designed, with its
 cause and the fix, or the reason it is still open. Block figures come from the
