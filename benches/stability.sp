@@ -54,7 +54,8 @@ epgate   pgate   0 xbias.pgate   0 1
 engate   ngate   0 xbias.ngate   0 1
 
 xcmdrv  vdd 0 pd pdb pgate ngate boostb cmlevel vcm  cmfold cmsink  level_driver
-xcbdrv  vdd 0 pd pdb pgate ngate boostb cblevel vcmb cbfold cbsink  level_driver
+* The vcmb driver takes no boost in the macro, so its copy has none either.
+xcbdrv  vdd 0 pd pdb pgate ngate vdd    cblevel vcmb cbfold cbsink  level_driver
 
 * break sources: series voltage from fold to sink gate, shunt current into the sink gate
 vinjcm  cmsink cmfold dc 0 ac 0
