@@ -303,6 +303,55 @@ of ``signoff sim signoff/rxamp.toml trimmed --corner tt_1v20_27c``).
 
 .. image:: figures/frequency_response.png
 
+The gain of each part of the chain at 100 MHz and code 5 is given below, from
+the source EMF to the mixer load (an ngspice .ac deck built on
+``rxamp.acbench`` with probes at each block's ports, run outside the project
+on the netlist of bench enable, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the chain
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, -20 C
+     - ff, 1.08 V, 85 C
+     - Unit
+   * - Input coupling (100 ohm source, 1 pF, 40 kohm)
+     - -0.84
+     - -0.73
+     - -0.97
+     - dB
+   * - Stage 1
+     - 13.05
+     - 12.73
+     - 12.59
+     - dB
+   * - Interstage coupling
+     - -0.66
+     - -0.57
+     - -0.79
+     - dB
+   * - Stage 2 with the buffer's input
+     - 11.75
+     - 11.33
+     - 11.37
+     - dB
+   * - Buffer coupling
+     - -0.26
+     - -0.23
+     - -0.30
+     - dB
+   * - Follower into 100 fF
+     - -0.95
+     - -0.88
+     - -1.11
+     - dB
+   * - Chain
+     - 22.10
+     - 21.65
+     - 20.79
+     - dB
+
 6 Gain and bandwidth against temperature and trim code
 ======================================================
 
