@@ -158,7 +158,7 @@ here.
 ============================
 
 The table gives the figures of ``signoff run signoff/rxamp.toml`` in the CI run
-of this release (``bash .ci/run`` on a clean clone, commit 3986b7c), extracted, at the four sign-off corners. Each part
+of this release (``bash .ci/run`` on a clean clone of the release), extracted, at the four sign-off corners. Each part
 is trimmed as in production (section 12) at 27 C and 1.2 V on its own process,
 and every corner's part gets code 5. Gain and bandwidth are the lowest, drift
 the change and peaking the largest over -20, 27 and 85 C at the corner's
@@ -177,47 +177,47 @@ supply; peaking is the worst of 10 fixed-seed mismatch samples.
      - Status
    * - Differential gain at 100 MHz, trimmed code
      - min 20
-     - 21.32
-     - 22.22
-     - 21.16
-     - 20.45
+     - 21.57
+     - 20.76
+     - 22.73
+     - 20.80
      - dB
      - met
    * - -3 dB bandwidth at the held code
      - min 900
-     - 730
-     - 555
-     - 912
-     - 795
+     - 751
+     - 673
+     - 835
+     - 835
      - MHz
      - not met
    * - Bandwidth drift, -20 to 85 C
      - max 12
-     - 3.67
-     - 5.79
-     - 3.79
-     - 6.21
+     - 3.76
+     - 3.56
+     - 2.04
+     - 1.26
      - %
      - met
    * - Peaking, 10 mismatch samples
      - max 1.5
-     - 0.50
-     - 0.58
-     - 0.31
-     - 0.19
+     - 0.37
+     - 0.90
+     - 0.00
+     - 0.15
      - dB
      - met
    * - Settle time after enable
      - max 150
-     - 150
-     - 150
-     - 90
-     - 120
+     - 112.75
+     - 117.25
+     - 92.5
+     - 107.25
      - ns
      - met
    * - Enabled power, code 5
      - max 2
-     - 1.834
+     - 1.814
      - 
      - 
      - 
@@ -227,13 +227,13 @@ supply; peaking is the worst of 10 fixed-seed mismatch samples.
      - max 1
      - 
      - 
-     - 0.50
+     - 0.56
      - 
      - uA
      - met
    * - Input noise at 100 MHz (stretch)
      - max 6
-     - 4.35
+     - 4.09
      - 
      - 
      - 
@@ -241,56 +241,57 @@ supply; peaking is the worst of 10 fixed-seed mismatch samples.
      - met
    * - Tone gain from power-up
      - min 20
-     - 22.73
-     - 24.85
-     - 21.41
+     - 22.17
+     - 21.82
+     - 22.60
      - 20.70
      - dB
      - met
    * - Bias current after a slow supply ramp
      - min 5
-     - 10.76
-     - 7.56
-     - 14.90
-     - 13.54
+     - 10.77
+     - 7.55
+     - 14.93
+     - 13.57
      - uA
      - met
-   * - Phase margin of the level drivers
+   * - Phase margin of the level drivers and gain holds
      - min 45
-     - 67.5
-     - 65.7
-     - 67.4
-     - 67.7
+     - 51.2
+     - 49.6
+     - 48.8
+     - 49.8
      - deg
      - met
    * - Least VDS - VDsat (project row)
      - min 50
-     - -0.7
-     - -1.2
-     - -53.3
-     - -35.9
+     - 1.3
+     - 2.8
+     - -53.4
+     - -36.0
      - mV
      - not met
    * - Model bandwidth error
      - max 10
-     - 1.23
-     - 1.32
-     - 1.84
-     - 1.68
+     - 2.64
+     - 3.70
+     - 2.32
+     - 3.25
      - %
      - met
    * - Model resistor law error (project row)
      - max 10
-     - 7.24
-     - 6.24
-     - 7.95
-     - 7.94
+     - 6.00
+     - 5.27
+     - 6.98
+     - 6.98
      - %
      - met
 
-The bandwidth and headroom rows are not met. Three attempts at each, and the
-analysis that puts the bandwidth out of reach within the 2 mW power bound,
-stand in the design notes (sections 9.1 and 9.2). The model's resistor law
+The bandwidth and headroom rows are not met. The attempts at each stand in
+the design notes (sections 9.1 and 9.2). The gain hold (section 1.1) raised
+the least bandwidth from 555 to 673 MHz and lowered the gain at 1.08 and
+1.2 V to 20.76 to 22.33 dB over the corners and temperatures. The model's resistor law
 (project row) is judged because the bandwidth moves little with R (design
 notes, section 11.2).
 
@@ -421,16 +422,16 @@ samples at each corner is given below (bench trimmed in the CI run, extracted).
      - ff_1v08_85c
      - Unit
    * - Worst peaking
-     - 0.50
-     - 0.58
-     - 0.31
-     - 0.19
+     - 0.37
+     - 0.90
+     - 0.00
+     - 0.15
      - dB
    * - Samples with no peaking
+     - 1 of 10
+     - 0 of 10
+     - 10 of 10
      - 4 of 10
-     - 4 of 10
-     - 6 of 10
-     - 8 of 10
      - 
 
 8 Enable timing
@@ -451,17 +452,23 @@ extracted, slowest of codes 0, 8 and 15, 2 mV tone).
      - ff_1v08_85c
      - Unit
    * - Settle time, slowest code
-     - 150
-     - 150
-     - 90
-     - 120
+     - 112.75
+     - 117.25
+     - 92.5
+     - 107.25
      - ns
+
+The measure slides a one-period window of the 100 MHz tone in 0.25 ns steps,
+so the times are good to 2 ns.
 
 9 Power
 =======
 
 The enabled power at code 5 and the power-down current are given below
-(``signoff sim signoff/rxamp.toml supply --corner CORNER``, extracted core).
+(bench supply in the CI run, extracted core). Every corner's part is trimmed
+to code 5, so the ff_1v32_85c column is also the most power that any
+corner's part draws at its own code at 1.32 V. The power row applies at
+tt_1v20_27c only.
 
 .. list-table::
    :header-rows: 1
@@ -471,19 +478,21 @@ The enabled power at code 5 and the power-down current are given below
      - ff_1v32_85c
      - Unit
    * - Enabled power, code 5
-     - 1.727
-     - 
+     - 1.814
+     - 2.964
      - mW
    * - Power-down current
-     - 0.014
-     - 0.474
+     - 0.016
+     - 0.555
      - uA
 
-The supply current at tt, 1.2 V and 27 C is split by block below. The figures
-are the mean over the last 0.2 us of a 3 us transient of the supply bench's
-circuit after enable, with the device currents saved (not kept in the
-project). The bias block's share is 139 uA against a budget of 120 uA, of
-which the vcm level and the two level drivers take 61 uA.
+The supply current at tt, 1.2 V and 27 C is split by block below, before the
+gain hold was added (the gain hold's loops take about 75 uA more, 1.814
+against 1.727 mW in bench supply). The figures are the mean over the last
+0.2 us of a 3 us transient of the supply bench's circuit after enable, with
+the device currents saved (not kept in the project). The bias block's share
+is 139 uA against a budget of 120 uA, of which the vcm level and the two
+level drivers take 61 uA.
 
 .. list-table::
    :header-rows: 1

@@ -46,38 +46,47 @@ only) with the other blocks as schematics ("extracted" below). The Verilog-A
 model `model/rxamp.va` is compiled by `make model` and fitted at each corner by
 bench model ("model").
 
-The table gives the figures of `signoff sim signoff/rxamp.toml BENCH --corner
-CORNER` runs of the finished design (10 mismatch samples for peaking), each
-part trimmed by the production procedure at 27 C: every corner's part gets code
-5, where the power bound of the trim stops it. Rows that are not met stand in
-`signoff/pending` with their reasons; the design notes (section 9) record the
-attempts at them.
+The table gives the figures of the CI run of this release (`bash .ci/run` on a
+clean clone, `signoff run signoff/rxamp.toml`, 10 mismatch samples for
+peaking), each part trimmed by the production procedure at 27 C: every
+corner's part gets code 5, where the power bound of the trim stops it. Rows
+that are not met stand in `signoff/pending` with their reasons; the design
+notes (section 9) record the attempts at them.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_m20c | ff_1v32_85c | ff_1v08_85c | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| gain, lowest over -20 to 85 C | at least 20 dB | 21.32 | 22.22 | 21.16 | 20.45 | extracted | met |
-| bandwidth, lowest over -20 to 85 C | at least 900 MHz | 730 | 555 | 912 | 795 | extracted | open |
-| bandwidth drift, -20 to 85 C | at most 12 % | 3.67 | 5.79 | 3.79 | 6.21 | extracted | met |
-| peaking, worst of 10 mismatch samples | at most 1.5 dB | 0.50 | 0.58 | 0.31 | 0.19 | extracted | met |
-| settle time after enable, codes 0, 8, 15 | at most 150 ns | 150 | 150 | 90 | 120 | extracted | met |
-| enabled power, code 5 | at most 2 mW | 1.834 | | | | extracted | met |
-| power-down current | at most 1 uA | | | 0.50 | | extracted | met |
-| input noise at 100 MHz (stretch) | at most 6 nV/rtHz | 4.35 | | | | extracted | met |
-| tone gain from power-up | at least 20 dB | 22.73 | 24.85 | 21.41 | 20.70 | extracted | met |
-| bias current after a 10 us ramp | at least 5 uA | 10.76 | 7.56 | 14.90 | 13.54 | extracted | met |
-| phase margin of the level drivers | at least 45 deg | 67.5 | 65.7 | 67.4 | 67.7 | extracted | met |
-| least VDS - VDsat (project row) | at least 50 mV | -0.7 | -1.2 | -53.3 | -35.9 | extracted | open |
-| model bandwidth error | at most 10 % | 1.23 | 1.32 | 1.84 | 1.68 | model against extracted | met |
-| model resistor law error (project row) | at most 10 % | 7.24 | 6.24 | 7.95 | 7.94 | model against extracted | met |
+| gain, lowest over -20 to 85 C | at least 20 dB | 21.57 | 20.76 | 22.73 | 20.80 | extracted | met |
+| bandwidth, lowest over -20 to 85 C | at least 900 MHz | 751 | 673 | 835 | 835 | extracted | open |
+| bandwidth drift, -20 to 85 C | at most 12 % | 3.76 | 3.56 | 2.04 | 1.26 | extracted | met |
+| peaking, worst of 10 mismatch samples | at most 1.5 dB | 0.37 | 0.90 | 0.00 | 0.15 | extracted | met |
+| settle time after enable, codes 0, 8, 15 | at most 150 ns | 112.75 | 117.25 | 92.5 | 107.25 | extracted | met |
+| enabled power, code 5 | at most 2 mW | 1.814 | | | | extracted | met |
+| power-down current | at most 1 uA | | | 0.56 | | extracted | met |
+| input noise at 100 MHz (stretch) | at most 6 nV/rtHz | 4.09 | | | | extracted | met |
+| tone gain from power-up | at least 20 dB | 22.17 | 21.82 | 22.60 | 20.70 | extracted | met |
+| bias current after a 10 us ramp | at least 5 uA | 10.77 | 7.55 | 14.93 | 13.57 | extracted | met |
+| phase margin of the level drivers and gain holds | at least 45 deg | 51.2 | 49.6 | 48.8 | 49.8 | extracted | met |
+| least VDS - VDsat (project row) | at least 50 mV | 1.3 | 2.8 | -53.4 | -36.0 | extracted | open |
+| model bandwidth error | at most 10 % | 2.64 | 3.70 | 2.32 | 3.25 | model against extracted | met |
+| model resistor law error (project row) | at most 10 % | 6.00 | 5.27 | 6.98 | 6.98 | model against extracted | met |
 
-The model rows come from `signoff sim signoff/rxamp.toml model --corner
-CORNER`. The transistor input 1 dB compression point at typical is 72 mV peak
+The chain gain at code 5 over the four corners and -20, 27 and 85 C spans
+20.76 dB (ss_1v08_m20c, 85 C) to 23.64 dB (ff_1v32_85c, -20 C), 2.88 dB; at
+1.08 and 1.2 V it spans 20.76 to 22.33 dB, 1.57 dB. The gain hold's share
+falls as the supply rises, so the 1.32 V corner carries the top of the
+spread (design notes, section 12.3). The drawn core keeps 0.865 of the
+schematic's bandwidth at tt, code 5 and 27 C (767.1 against 886.8 MHz,
+`make wiring`), against the aim of 0.90. The typical part draws 1.814 mW at
+its code (bench supply), and the fast part at 1.32 V and 85 C draws
+2.96 mW at the same code (bench supply at ff_1v32_85c, where the power row
+does not apply).
+
+The transistor input 1 dB compression point at typical is 72 mV peak
 differential, after up to 2.8 dB of gain expansion near 25 mV (`make
-compression`, extracted). The settle time meets its row with no margin at code
-0 at tt and ss (design notes, 5.12). The crossings of process, passives, supply
-and temperature that the corners leave out were run once outside CI on the
-schematic (`python3 -m rxamp.crossings`); their figures are in the design
-notes, section 10.
+compression`, extracted, run before the gain hold and not rerun). The
+crossings of process, passives, supply and temperature that the corners leave
+out were run once outside CI on the schematic (`python3 -m rxamp.crossings`);
+their figures are in the design notes, sections 10 and 10.1.
 
 ## Layout of the gain core
 
@@ -120,6 +129,8 @@ make test       # pytest, then the layout and signoff run of each configuration
 ```
 
 `make layout` draws the gain core and `make model` compiles the model.
+`make wiring` prints the wiring capacitance of each signal net of the drawn
+core and its bandwidth against the schematic's at tt.
 `make trim-table` regenerates the trim table from the model fitted at typical,
 `make sweeps` runs the model's long sweeps at every corner into `results/`,
 `make compression` the transistor amplitude sweep, and `make figures` the
