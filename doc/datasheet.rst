@@ -359,7 +359,7 @@ on the netlist of bench enable, extracted core).
 The curves come from the model, fitted at each corner by bench model and swept
 from -20 to 85 C in 5 C steps at every code (``make sweeps``, results in
 results/model_sweep_CORNER.csv). The model agrees with the transistors within
-1.9 % in bandwidth at the four corners (section 13).
+3.7 % in bandwidth at the four corners (section 13).
 
 .. image:: figures/bandwidth_temperature.png
 
@@ -382,28 +382,28 @@ plotted at 25 C, the grid point next to the trim temperature.
      - ff_1v08_85c
      - Unit
    * - Bandwidth, code 5
-     - 721 to 754
-     - 547 to 583
-     - 900 to 948
-     - 782 to 848
+     - 745 to 776
+     - 672 to 701
+     - 829 to 840
+     - 837 to 839
      - MHz
    * - Bandwidth drift, code 5
-     - 4.55
-     - 6.36
-     - 5.19
-     - 8.20
+     - 3.98
+     - 4.16
+     - 1.43
+     - 0.31
      - %
    * - Gain at 100 MHz, code 5
-     - 21.25 to 22.87
-     - 22.00 to 24.10
-     - 21.12 to 22.66
-     - 20.29 to 22.16
+     - 21.42 to 22.11
+     - 20.27 to 21.15
+     - 22.69 to 23.57
+     - 20.52 to 21.51
      - dB
    * - Nominal peaking, every code
-     - 0.18
-     - 0.12
-     - 0.14
-     - 0.03
+     - 0.23
+     - 0.63
+     - 0.02
+     - 0.07
      - dB
 
 7 Peaking under mismatch
@@ -616,32 +616,32 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - ff_1v08_85c
      - Unit
    * - Largest bandwidth error
-     - 1.23
-     - 1.32
-     - 1.84
-     - 1.68
+     - 2.64
+     - 3.70
+     - 2.32
+     - 3.25
      - %
    * - Largest resistor law error
-     - 7.24
-     - 6.24
-     - 7.95
-     - 7.94
+     - 6.00
+     - 5.27
+     - 6.98
+     - 6.98
      - %
    * - Trim offset n0
+     - 11.48
      - 11.33
-     - 11.16
-     - 11.40
-     - 11.39
+     - 11.53
+     - 11.55
      - 
    * - kr1, kr2
-     - 2.05, 1.82
-     - 2.14, 1.92
-     - 1.99, 1.74
-     - 2.08, 1.82
+     - 2.66, 2.38
+     - 2.81, 2.55
+     - 2.55, 2.26
+     - 2.66, 2.35
      - 
 
 The model's compression comes from the pairs' current limit only, because Mr
-is linear in it, so its 1 dB compression point (27.4 mV peak differential at tt, 27 C and code 5, ``make sweeps``) lies
+is linear in it, so its 1 dB compression point (25.4 mV peak differential at tt, 27 C and code 5, ``make sweeps``) lies
 above the transistors'. Quote the transistor figure of section 11.
 
 14 Layout
