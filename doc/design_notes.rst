@@ -1223,10 +1223,13 @@ amplifier, as in a replica comparison of the output level.
 In power-down the bleed gates are held at vdd. After enable the loop alone
 pulled 0.85 pF of stage 1 bleed gate down with a few microamperes, and bench
 enable at ss_1v08_m20c gave 210 ns at code 0 (extracted). The bleed gates
-are now tied to vbp in the settle window (160 ns), and the bleed mirror of
-stage 1 runs 53:1 instead of 80:1 with a 1.5:1 sense mirror, so the loop
-pulls harder (120, 120 and 120 ns at codes 8, 0 and 15 at ss_1v08_m20c, and
-120, 120 and 100 ns at tt_1v20_27c).
+are now tied to vbp in the settle window (160 ns), and the bleed masters
+run 53:1 (stage 1, from a 1.5:1 sense mirror) and 40:1 (stage 2) instead of
+80:1, so the loop pulls harder (120, 120 and 120 ns at codes 8, 0 and 15 at
+ss_1v08_m20c, and 120, 120 and 100 ns at tt_1v20_27c, by the measure in
+whole tone periods). With the vcm driver rework of note 5.19 and the finer
+measure, the CI run gives 117.25 ns at ss_1v08_m20c and 112.75 ns at
+tt_1v20_27c, slowest of the three codes.
 
 12.5 Phase margin of the loops
 ------------------------------
@@ -1234,9 +1237,12 @@ pulls harder (120, 120 and 120 ns at codes 8, 0 and 15 at ss_1v08_m20c, and
 A 40:1 bleed mirror with a 2:1 sense mirror in both stages left stage 2 with
 30 to 43 degrees at code 0 (schematic, double injection at the bleed gates).
 Stage 2 went back to 1:1, and stage 1 then gave 50 degrees at tt, code 0,
-extracted. Stage 1 is now at 53:1 and 1.5:1. Bench stability, which breaks
-each loop between its bleed master and the bleed gates at codes 0 and 15,
-gives at least 61 degrees at tt_1v20_27c (stage 1, code 0).
+extracted. Stage 1 is now at 53:1 and 1.5:1, with its diodes at 1 um length.
+Bench stability, which breaks each loop between its bleed master and the
+bleed gates at codes 0 and 15, gives at least 60.9 degrees for the gain holds
+at the four corners (stage 1, code 0, at ff_1v32_85c) in the CI run, with a
+low-frequency loop gain of 12.6 to 15.1 dB in stage 1 and 9.5 to 12.4 dB in
+stage 2.
 
 12.6 Power of the loops
 -----------------------
