@@ -219,8 +219,8 @@ xmd2n_4   m2nb  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 * the tail's own VDS, takes its share back, and the rest runs in xh1d and is
 * mirrored into the bleeds (53:1 from a 1.5:1 sense mirror in stage 1, 40:1
 * from 1:1 in stage 2, so the bleed gates slew fast enough after enable).
-* Loop gain is 3.5 to 7 (bench stability), which cuts the bleed error four
-* to eight times. A copy of I_R adds a temperature term, so the
+* Loop gain is 3 to 6 (bench stability), which cuts the bleed error four
+* to seven times. A copy of I_R adds a temperature term, so the
 * share falls as the pair's gm/ID falls with heat. The core keeps 23.2 dB at
 * ss, 1.08 V, -20 C and code 8, which sets the share.
 

@@ -50,7 +50,7 @@ own VDS, takes back the share of the branch that the inductor must carry, and
 a copy of I_R adds to the sense current so that the share falls as the pair's
 gm/ID falls with temperature. The difference runs in a diode whose mirror is
 the bleed's master, so a surplus of inductor current turns the bleed up. The
-loop gain is about 5 to 7 (bench stability). While the settle window is open
+loop gain is about 3 to 6 (bench stability). While the settle window is open
 the bleed gates are tied to vbp, so they start near their level after
 enable. The sense drains do not follow the supply, so the held share falls
 as the supply rises and the gain rises by about 2 dB from 1.08 to 1.32 V at
