@@ -556,7 +556,9 @@ point only.
 The input 1 dB compression point comes from a transient amplitude sweep of the
 typical part at code 5, 27 C and 1.2 V, extracted, with a 100 MHz tone from
 2 mV up in 1 dB steps (``make compression``, results in
-results/compression_tt_1v20_27c.csv).
+results/compression_tt_1v20_27c.csv). The sweep was run before the gain hold
+was added and has not been rerun on the held design, whose run takes about an
+hour on two threads.
 
 .. image:: figures/compression.png
 
