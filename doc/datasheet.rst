@@ -656,11 +656,10 @@ devices interleaved, and the halves mirrored about the centre line. Both tails
 lie along the bottom edge. Stage 1, the coupling capacitors and stage 2 follow
 upward, so the outputs reach the top edge, which faces the buffer. Signal
 buses over the rows are on Metal4 and the risers on Metal5. Each pair unit is
-drawn as two fingers, where the schematic has four or six, and LVS merges them
-back. Devices of a loop added to a stage (names beginning xh1 or xh2) are
+drawn as two fingers, as in the schematic. Devices of a loop added to a stage (names beginning xh1 or xh2) are
 placed beside that stage in the row of their type.
 
-The core measures 16104 um2, has no DRC error, matches its schematic in LVS and
+The core measures 21534 um2 with the gain holds, has no DRC error, matches its schematic in LVS and
 catches its planted LVS fault (``signoff run signoff/gain_core.toml``). The
 other blocks are not drawn yet and are simulated as schematics with estimated
 wire loads.
@@ -677,23 +676,24 @@ trimmed``. Its figures for this release are given below.
      - Extracted capacitance (fF)
      - Budget (fF)
    * - x1p, x1n
-     - 37.5, 38.3
+     - 39.2, 39.9
      - 15
    * - outp, outn
-     - 22.8, 22.9
+     - 23.5, 23.5
      - 15
    * - a1p, a1n
-     - 13.1, 13.2
+     - 20.2, 19.9
      - 10
    * - a2p, a2n
-     - 9.3, 9.3
+     - 15.9, 15.7
      - 10
    * - g2p, g2n
-     - 21.5, 19.8
+     - 21.5, 19.7
      - none
 
-The extracted core reaches 810 MHz against 941 MHz for the schematic, a ratio
-of 0.861 against an aim of 0.90. The budget of x1p and x1n cannot be met with
+The extracted core reaches 767.1 MHz against 886.8 MHz for the schematic, a
+ratio of 0.865 against an aim of 0.90. The inductor gates carry 6 to 7 fF more
+than before the gain hold, the sense devices' gates and their wiring. The budget of x1p and x1n cannot be met with
 these device sizes, because the kit's cells alone put about 23.5 fF on them.
 On outp and outn they put 9.6 fF, which leaves 5.4 fF for the wiring (design
 notes, section 7.10).
