@@ -43,8 +43,9 @@ XOFFN   ngate    pd       vss      vss  sg13_lv_nmos w=1u    l=0.5u
 * ------------------------------------------------------------------------------
 * Core law, sizing choice: the rsil share of the source resistance. With
 * rsil alone (+3100 ppm/K) the current falls about 9 % from -20 to 85 C, with
-* rppd alone it rises about 30 %. 5.1 kohm of rsil over 2.1 kohm of rppd gives
-* +12 % at tt. Move both lengths together so that the current stays at 10 uA.
+* rppd alone it rises about 30 %. 10.2 kohm of rsil over 4.2 kohm of rppd
+* gives +12 % at tt. Move both lengths together so that the pgatec current
+* stays at 5 uA.
 * The pgatec branch is halved at the same densities, as in the I_R multiplier.
 
 XMC1    ngatec   ngatec   vss      vss  sg13_lv_nmos w=8u    l=1u    ng=2

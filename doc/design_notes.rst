@@ -870,10 +870,12 @@ more.
    hot one. With the redrawn core (notes 7.9 to 7.11) and the cuts of
    attempt 5, bench trimmed at code 5 gives the figures of the README's
    table (CI run). The least bandwidth over the corners rose from 555 MHz
-   to about 680 MHz (ss_1v08_m20c), but at ff_1v32_85c it fell from 912 to
-   about 840 MHz, because the held share falls as the supply rises (section
+   to 673 MHz (ss_1v08_m20c, CI run), but at ff_1v32_85c it fell from 912 to
+   835 MHz, because the held share falls as the supply rises (section
    12.3). The gain spread over the four corners at code 5 went from 1.77 dB
-   (20.45 to 22.22 dB) to about 1.9 dB, 0.8 dB of it at 1.08 and 1.2 V.
+   (20.45 to 22.22 dB, the lowest over temperature) to 1.97 dB (20.76 to
+   22.73 dB). Over every temperature it spans 20.76 to 23.64 dB at the four
+   corners and 20.76 to 22.33 dB (1.57 dB) at 1.08 and 1.2 V.
 
 9.2 Headroom
 ------------
@@ -1184,11 +1186,13 @@ With the share held, g_mp at ss, -20 C rose while R stayed set by I_R, and
 the nominal peaking reached 1.68 dB at code 15 and 1.39 dB at code 5
 (schematic). Mr of both stages is 20 % wider, which gave 0.65 dB at code 15
 and 0.85 dB at code 5 at the final share. Each 15 % of Mr width cost about
-5 % of bandwidth at ss and tt. Bench trimmed at ss_1v08_m20c with 10
-mismatch samples gives 0.85 dB nominal and 1.24 dB in the worst sample
-(sample 1) at code 5, extracted, against 0.58 dB before the hold. The sense
-devices are small, so the share carries their mismatch; the bandwidth
-spread in the same run is 587 to 722 MHz.
+5 % of bandwidth at ss and tt. At a share about 10 % above the final one,
+bench trimmed at ss_1v08_m20c with 10 mismatch samples gave 0.85 dB nominal
+and 1.24 dB in the worst sample (sample 1) at code 5, extracted, against
+0.58 dB before the hold, and a bandwidth spread of 587 to 722 MHz. The sense
+devices are small, so the share carries their mismatch. At the final share
+the CI run gives 0.64 dB nominal (-20 C) and 0.90 dB in the worst sample
+(sample 9) at ss_1v08_m20c.
 
 12.3 Sense drain level and the supply
 -------------------------------------
@@ -1250,8 +1254,11 @@ stage 2.
 The loops add their sense, bleed-master and temperature branches, about
 45 uA at tt and code 5. Bench supply at tt_1v20_27c and code 5 gives
 1.923 mW against 1.834 mW before the hold. The trim table regenerated from
-the model fitted on the held design puts code 5 at about 1.95 mW, so the
-power bound of the trim moves every part from code 5 to code 4.
+the model fitted on the held design then put code 5 at about 1.95 mW, so the
+power bound of the trim would have moved every part from code 5 to code 4.
+With the current cuts of notes 5.14 to 5.16 the CI run gives 1.814 mW at
+code 5, and the table regenerated after them keeps every part at code 5
+(code 6 is 1.914 mW in the table, over the 1.9 mW bound).
 
 12.7 One operating point
 ------------------------
