@@ -63,15 +63,18 @@ xai1n_2   x1n   a1n   vdd   vdd sg13_lv_pmos w=2.86u  l=0.13u ng=2
 * the top level, so that the stability bench can break the loop there, and
 * vb1 comes from the stage's gain hold below, so the inductor current no longer carries the
 * bleed's mirror error 3.3 times over. An even finger count puts the drains
-* inside, with 14 % less junction on the output than ng=5.
-xbleed1p_1 x1p  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1p_2 x1p  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1p_3 x1p  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1p_4 x1p  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1n_1 x1n  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1n_2 x1n  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1n_3 x1n  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
-xbleed1n_4 x1n  vg1   vdd   vdd sg13_lv_pmos w=11.54u l=0.5u  ng=4
+* inside, with 14 % less junction on the output than ng=5. L is 0.2 um at the
+* W/L of the former L 0.5 um, because the bleed's drain junction was a large
+* share of the output node. The shorter bleed gave 11 % more bandwidth for
+* 0.45 dB of gain (schematic, tt, code 5), and the loop holds its current.
+xbleed1p_1 x1p  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
+xbleed1p_2 x1p  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
+xbleed1p_3 x1p  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
+xbleed1p_4 x1p  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
+xbleed1n_1 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
+xbleed1n_2 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
+xbleed1n_3 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
+xbleed1n_4 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
 
 * Gyrator resistor, about 4.6 kohm at code 8. Mr is three 6.48u/0.4u units,
 * 7.8 um2 against the 8 um2 of Md. The held g_mp is higher at ss and cold,
@@ -173,14 +176,14 @@ xai2n_1   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 xai2n_2   outn  a2n   vdd   vdd sg13_lv_pmos w=1.91u  l=0.13u ng=2
 
 * bleed, held by the stage 2 loop as in stage 1
-xbleed2p_1 outp vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2p_2 outp vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2p_3 outp vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2p_4 outp vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2n_1 outn vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2n_2 outn vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2n_3 outn vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
-xbleed2n_4 outn vg2   vdd   vdd sg13_lv_pmos w=7.69u  l=0.5u  ng=4
+xbleed2p_1 outp vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
+xbleed2p_2 outp vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
+xbleed2p_3 outp vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
+xbleed2p_4 outp vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
+xbleed2n_1 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
+xbleed2n_2 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
+xbleed2n_3 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
+xbleed2n_4 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
 
 * Gyrator resistor, about 7.3 kohm at code 8, AI gate capacitance only,
 * 20 % wider than before the hold as in stage 1
@@ -232,7 +235,7 @@ xh1tc     hs1   vcm   h1c   vss sg13_lv_nmos w=2.1u   l=0.13u ng=1
 xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.3u   l=0.26u ng=1
 xh1d      hs1   hs1   vss   vss sg13_lv_nmos w=1u     l=1u    ng=1
 xh1m      vb1   hs1   vss   vss sg13_lv_nmos w=1.5u   l=1u    ng=1
-xh1b      vb1   vb1   vdd   vdd sg13_lv_pmos w=1.73u  l=0.5u  ng=1
+xh1b      vb1   vb1   vdd   vdd sg13_lv_pmos w=0.69u  l=0.2u  ng=1
 
 * stage 2, share 0.25 to 0.32 at code 5; the sense is 0.5 um wide because
 * narrower ones left Metal1 under its least area
@@ -243,7 +246,7 @@ xh2tc     hs2   vcm   h2c   vss sg13_lv_nmos w=1.95u  l=0.13u ng=1
 xh2t      h2c   vtail vss   vss sg13_lv_nmos w=4.6u   l=0.26u ng=1
 xh2d      hs2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2m      vb2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
-xh2b      vb2   vb2   vdd   vdd sg13_lv_pmos w=1.54u  l=0.5u  ng=1
+xh2b      vb2   vb2   vdd   vdd sg13_lv_pmos w=0.62u  l=0.2u  ng=1
 
 * Bleed gates tied to vbp in the settle window. The loop alone slews 0.85 pF
 * of bleed gate from vdd with a few uA, which held code 0 at ss and -20 C to
