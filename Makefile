@@ -23,6 +23,7 @@ tables:
 trim-table: model layout
 	$(SIGNOFF) sim signoff/rxamp.toml model --corner tt_1v20_27c --out build/trim_table/sim
 	$(PYTHON) -m rxamp.trim_table --parameters build/trim_table/sim/spec/model/tt_1v20_27c/model_parameters.json \
+		--centre build/trim_table/sim/spec/model/tt_1v20_27c/trim_centre.json \
 		--work build/trim_table/runs
 
 model: build/model/rxamp.osdi

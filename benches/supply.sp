@@ -8,7 +8,7 @@ rxamp supply: power-down leakage and enabled power
 * ------------------------------------------------------------------------------
 * Supply, pd and trim
 * ------------------------------------------------------------------------------
-* The trim pins hold code 5, the code that the production trim gives the
+* The trim pins hold code 6, the code that the production trim gives the
 * typical part (a pytest ties the two).
 * pd is high for the first 20 us, so that floating mid-nodes settle, then
 * falls with a 200 ps edge
@@ -17,8 +17,8 @@ vpdhost pdhost 0 pwl(0 0 1n {vdd} 20u {vdd} 20.0002u 0)
 rpd     pdhost pd 1k
 rtrim3  trim3 0   1k
 rtrim2  trim2 vdd 1k
-rtrim1  trim1 0   1k
-rtrim0  trim0 vdd 1k
+rtrim1  trim1 vdd 1k
+rtrim0  trim0 0   1k
 
 vbias   vdd vdd_bias   0
 vinput  vdd vdd_input  0

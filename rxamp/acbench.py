@@ -37,6 +37,7 @@ class Response:
     bandwidth_hz: float
     peaking_db: float
     levels: dict
+    supply_ma: float
 
     def resistance_spread(self):
         """Largest |ln(R_plus / R_minus)| over the stages."""
@@ -107,6 +108,7 @@ def deck(header, netlist, code, temperature, supply, units):
               f"rsourcen sn inn {SOURCE_OHMS}",
               ".control",
               "op",
+              "print i(vsupply)",
               f"wrdata levels.txt {probes}",
               *[f"print {vector}" for vector in conductances],
               "ac dec 40 10meg 20g",
@@ -133,7 +135,22 @@ def run(folder, header_text, netlist_text, code, temperature, supply):
     return Response(measure.value_at(frequency, gain, 100e6),
                     measure.bandwidth(frequency, gain),
                     measure.peaking(frequency, gain),
-                    read_levels(folder / "levels.txt", printed, units))
+                    read_levels(folder / "levels.txt", printed, units),
+                    read_supply(printed))
+
+
+def read_supply(printed):
+    """Supply current in mA from the operating point; the source sinks it, so ngspice prints it negative."""
+    found = re.findall(r"^i\(vsupply\)\s*=\s*(\S+)", printed, re.M)
+    if len(found) != 1:
+        raise BenchError(f"expected one supply current in the output, found {len(found)}")
+    try:
+        current = -float(found[0]) * 1e3
+    except ValueError:
+        raise BenchError(f"unreadable supply current {found[0]}") from None
+    if not current > 0:
+        raise BenchError(f"supply current {current} mA is not positive")
+    return current
 
 
 def read_levels(path, printed, units):
@@ -177,12 +194,11 @@ def signoff_inputs(bench):
             pathlib.Path(values["SIGNOFF_DIR"]), supply)
 
 
-def production_trim(folder, header_text, netlist_text, centre_hz=None):
-    """The tester's trim: the bandwidth at the centre code at 27 C and 1.2 V, then the table's choice.
+def production_trim(folder, header_text, netlist_text, centre=None):
+    """The tester's trim: bandwidth and supply current at the centre code, 27 C and 1.2 V, then the table's choice.
 
-    A caller that already ran the centre code at those conditions passes its bandwidth.
+    A caller that already ran the centre code at those conditions passes its Response.
     """
-    if centre_hz is None:
-        centre_hz = run(folder, header_text, netlist_text, trim.CENTRE_CODE, trim.TEMPERATURE_C,
-                        trim.SUPPLY_VOLTS).bandwidth_hz
-    return centre_hz, trim.choose(centre_hz, trim.load_table())
+    if centre is None:
+        centre = run(folder, header_text, netlist_text, trim.CENTRE_CODE, trim.TEMPERATURE_C, trim.SUPPLY_VOLTS)
+    return centre, trim.choose(centre.bandwidth_hz, trim.load_table(), supply_ma=centre.supply_ma)

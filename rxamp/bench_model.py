@@ -30,6 +30,7 @@ REFERENCE_C = 27  # the laws' reference temperature (model_fit.REFERENCE_KELVIN)
 POWERDOWN_RAMP = 20e-9
 POWERDOWN_STOP = 1e-6
 PARAMETERS_FILE = "model_parameters.json"
+CENTRE_FILE = "trim_centre.json"
 
 # differential probes, block input and output nets
 PROBES = {
@@ -347,13 +348,12 @@ def main():
     print(f"r_error_pct = {resistor_error(points, fitted):.3f}")
 
     # Trimmed code, as bench trimmed picks it
-    fit_centre = None
-    if supply == trim.SUPPLY_VOLTS:
-        fit_centre = next(point for point in points if point["temperature"] == trim.TEMPERATURE_C
-                          and point["code"] == trim.CENTRE_CODE)["bw_hz"]
-    centre, choice = acbench.production_trim(folder / "trim", header, netlist, fit_centre)
+    centre, choice = acbench.production_trim(folder / "trim", header, netlist)
     trimmed = choice.code
-    print(f"trim: {centre / 1e6:.1f} MHz at code {trim.CENTRE_CODE}, code {trimmed}")
+    print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz and {centre.supply_ma:.4f} mA at code {trim.CENTRE_CODE}, "
+          f"code {trimmed}")
+    (folder / CENTRE_FILE).write_text(json.dumps({"bandwidth_hz": centre.bandwidth_hz,
+                                                  "supply_ma": centre.supply_ma}, indent=1) + "\n")
 
     # Model against transistors
     errors = []

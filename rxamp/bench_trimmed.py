@@ -22,8 +22,10 @@ def main():
 
     # Production trim
     centre, choice = acbench.production_trim(folder / "trim", header, netlist)
-    print(f"trim: {centre / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
-    print(f"trim: code {choice.code} {'qualified' if choice.qualified else 'did not qualify'}")
+    print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz and {centre.supply_ma:.4f} mA at code {trim.CENTRE_CODE}; "
+          f"{choice.message}")
+    print(f"trim: code {choice.code} {'qualified' if choice.qualified else 'did not qualify'}, "
+          f"supply {choice.part_supply_ma:.3f} mA at 27 C and 1.2 V from the table and the part's own draw")
 
     # Held code over temperature
     results = {}

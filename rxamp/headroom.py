@@ -213,7 +213,7 @@ def main():
 
     # Production trim
     centre, choice = acbench.production_trim(folder / "trim", header.read_text(), netlist.read_text())
-    print(f"trim: {centre / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
+    print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
 
     least = min(judge_code(folder / f"code{code}", header, netlist, listed, code, triode_paths)[0][1]
                 for code in codes_to_judge(corner, choice.code))

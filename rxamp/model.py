@@ -271,7 +271,8 @@ def run_ac(folder, params, temperature_c, code, supply, load_farads=LOAD_FARADS,
     except measure.MeasureError as problem:
         raise ModelError(f"ac output of {folder}: {problem}") from None
     return acbench.Response(*figures, {"stage 1": (math.nan, point.resistance_1, point.resistance_1),
-                                       "stage 2": (math.nan, point.resistance_2, point.resistance_2)})
+                                       "stage 2": (math.nan, point.resistance_2, point.resistance_2)},
+                            point.supply_current * 1e3)
 
 
 def run_op(folder, params, temperature_c, code, supply, osdi=OSDI, powered_down=False):

@@ -7,9 +7,13 @@ The code scales the core's currents and I_R together, so a higher code gives
 more current and more bandwidth at nearly the same gain and peaking. The
 committed table gives, per code, the bandwidth relative to code 8 at 27 C, the
 peaking at -20 C and the supply current at 27 C, all at the typical corner.
-A code whose supply current from the table would exceed the power bound at
-1.2 V is never chosen, because the enabled power is judged at the code that
-the typical part gets.
+
+The enabled power is judged on the typical part, so a code is allowed when the
+typical part would draw no more than the power bound at it. A part that draws
+less than the typical part may also take the codes that its own draw allows,
+which is its supply current at code 8 (read in the same set-up as the
+bandwidth) scaled by the table. A slow part, which needs the higher code, then
+gets it, and a fast part is never held below the typical part's codes.
 """
 
 import argparse
@@ -22,6 +26,9 @@ import sys
 
 CODES = range(16)
 CENTRE_CODE = 8
+
+# Target over the 900 MHz row, for 3.5 % of drift from 27 C to the worse end,
+# 5 % from 1.2 to 1.08 V and 2 % of table error against the transistors
 TARGET_HZ = 1.0e9
 PEAKING_BOUND_DB = 1.0
 POWER_BOUND_W = 1.9e-3
@@ -30,6 +37,7 @@ TEMPERATURE_C = 27
 TABLE = pathlib.Path(__file__).resolve().parent / "trim_table.csv"
 FIELDS = ("code", "bw_ratio", "peaking_cold_db", "supply_ma")
 CENTRE_PATTERN = re.compile(r"code 8 bandwidth ([0-9.]+) MHz")
+SUPPLY_PATTERN = re.compile(r"code 8 supply ([0-9.]+) mA")
 
 
 class TrimError(ValueError):
@@ -49,6 +57,7 @@ class Choice:
     predicted_hz: float
     predicted_peaking_db: float
     supply_ma: float
+    part_supply_ma: float
     qualified: bool
     message: str
 
@@ -91,14 +100,23 @@ def load_table(path=TABLE):
     return table
 
 
-def centre_bandwidth(path=TABLE):
-    """Code 8 bandwidth of the typical part, from the table's comment line."""
+def _comment_value(path, pattern, text):
     path, lines = _read(path)
     found = [float(match.group(1)) for line in lines if line.startswith("#")
-             for match in [CENTRE_PATTERN.search(line)] if match]
+             for match in [pattern.search(line)] if match]
     if len(found) != 1 or not math.isfinite(found[0]) or found[0] <= 0:
-        raise TrimError(f"{path}: needs one comment line with 'code 8 bandwidth N MHz'")
-    return found[0] * 1e6
+        raise TrimError(f"{path}: needs one comment line with '{text}'")
+    return found[0]
+
+
+def centre_bandwidth(path=TABLE):
+    """Code 8 bandwidth of the typical part, from the table's comment line."""
+    return _comment_value(path, CENTRE_PATTERN, "code 8 bandwidth N MHz") * 1e6
+
+
+def centre_supply(path=TABLE):
+    """Code 8 supply current of the typical part in mA, from the table's comment line."""
+    return _comment_value(path, SUPPLY_PATTERN, "code 8 supply N mA")
 
 
 # ------------------------------------------------------------------------------
@@ -106,26 +124,32 @@ def centre_bandwidth(path=TABLE):
 # ------------------------------------------------------------------------------
 
 def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOUND_DB,
-           power_bound_w=POWER_BOUND_W):
+           power_bound_w=POWER_BOUND_W, supply_ma=None):
     """Lowest code that meets the target within the cold peaking and power bounds.
 
-    The lowest such code also draws the least power. When no code qualifies,
-    the code with the most bandwidth within both bounds is returned, or among
-    the codes within the power bound the least-peaked one, or else the code of
-    least supply current, and the choice says so.
+    supply_ma is the part's own supply current at code 8; without it the part
+    draws the table's currents. The lowest qualifying code also draws the least
+    power. When no code qualifies, the code with the most bandwidth within both
+    bounds is returned, or among the codes within the power bound the
+    least-peaked one, or else the code of least supply current, and the choice
+    says so.
     """
-    if isinstance(measured_hz, bool) or not isinstance(measured_hz, (int, float)) \
-            or not math.isfinite(measured_hz) or measured_hz <= 0:
+    if not _positive(measured_hz):
         raise TrimError(f"measured bandwidth must be a positive number, not {measured_hz!r}")
+    if supply_ma is not None and not _positive(supply_ma):
+        raise TrimError(f"measured supply current must be a positive number, not {supply_ma!r}")
+    scale = 1.0 if supply_ma is None else supply_ma / table[CENTRE_CODE].supply_ma
     predicted = {code: measured_hz * entry.bw_ratio for code, entry in table.items()}
-    powered = [code for code, entry in table.items() if entry.supply_ma * 1e-3 * SUPPLY_VOLTS <= power_bound_w]
+    powered = [code for code, entry in table.items()
+               if min(1.0, scale) * entry.supply_ma * 1e-3 * SUPPLY_VOLTS <= power_bound_w]
     bounded = [code for code in powered if table[code].peaking_cold_db <= peaking_bound_db]
     qualified = [code for code in bounded if predicted[code] >= target_hz]
     bounds = f"{peaking_bound_db} dB of cold peaking and {power_bound_w * 1e3:.2f} mW of power"
 
     def result(code, ok, message):
         entry = table[code]
-        return Choice(code, predicted[code], entry.peaking_cold_db, entry.supply_ma, ok, message)
+        return Choice(code, predicted[code], entry.peaking_cold_db, entry.supply_ma, entry.supply_ma * scale,
+                      ok, message)
 
     if qualified:
         code = min(qualified)
@@ -144,6 +168,10 @@ def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOU
                                f"code {code} draws the least")
 
 
+def _positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
@@ -151,18 +179,23 @@ def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOU
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim code from the bandwidth measured at code 8, 27 C, 1.2 V")
     parser.add_argument("bandwidth_hz", nargs="?", type=float,
-                        help="-3 dB bandwidth measured at code 8; without it, the typical part of the table")
+                        help="-3 dB bandwidth measured at code 8; without it, the table's typical part")
+    parser.add_argument("--supply-ma", type=float,
+                        help="supply current measured at code 8 in mA; without it, the table's")
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--target", type=float, default=TARGET_HZ)
     args = parser.parse_args(argv)
     try:
-        measured = args.bandwidth_hz if args.bandwidth_hz is not None else centre_bandwidth(args.table)
-        choice = choose(measured, load_table(args.table), args.target)
+        if args.bandwidth_hz is None:
+            measured, supply = centre_bandwidth(args.table), centre_supply(args.table)
+        else:
+            measured, supply = args.bandwidth_hz, args.supply_ma
+        choice = choose(measured, load_table(args.table), args.target, supply_ma=supply)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
     print(f"code {choice.code}  predicted {choice.predicted_hz / 1e6:.0f} MHz  "
-          f"cold peaking {choice.predicted_peaking_db:.2f} dB  supply {choice.supply_ma:.3f} mA  "
+          f"cold peaking {choice.predicted_peaking_db:.2f} dB  supply {choice.part_supply_ma:.3f} mA  "
           f"({choice.message})")
     return 0 if choice.qualified else 1
 

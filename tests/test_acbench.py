@@ -50,7 +50,7 @@ def test_resistance_of_parallel_units_and_levels(tmp_path):
     levels = acbench.read_levels(tmp_path / "levels.txt", printed(values), units)
     assert levels["stage 1"] == pytest.approx((0.61, 5e3, 4e3))
     assert levels["stage 2"] == pytest.approx((0.60, 1e4, 1e4))
-    response = acbench.Response(20.0, 1e9, 0.5, levels)
+    response = acbench.Response(20.0, 1e9, 0.5, levels, 1.5)
     assert response.resistance_spread() == pytest.approx(math.log(5 / 4))
 
 
@@ -61,7 +61,7 @@ def test_spread_is_the_same_in_both_orders(tmp_path):
     for first, second in ((2e-4, 2.5e-4), (2.5e-4, 2e-4)):
         values = {"xr1p_1": first / 2, "xr1p_2": first / 2, "xr1n_1": second, "xr2p_1": 1e-4, "xr2n_1": 1e-4}
         levels = acbench.read_levels(tmp_path / "levels.txt", printed(values), units)
-        spreads.append(acbench.Response(20.0, 1e9, 0.5, levels).resistance_spread())
+        spreads.append(acbench.Response(20.0, 1e9, 0.5, levels, 1.5).resistance_spread())
     assert spreads[0] == pytest.approx(spreads[1]) == pytest.approx(math.log(1.25))
 
 
@@ -118,13 +118,13 @@ def test_production_trim_runs_the_centre_code_at_27_c_and_1v2(monkeypatch, tmp_p
 
     def fake_run(folder, header, netlist, code, temperature, supply):
         calls.append((code, temperature, supply))
-        return acbench.Response(20.0, 700e6, 0.0, {})
+        return acbench.Response(20.0, 700e6, 0.0, {}, 1.4)
 
     monkeypatch.setattr(acbench, "run", fake_run)
     centre, choice = acbench.production_trim(tmp_path, "", "")
     assert calls == [(8, 27, 1.2)]
-    assert centre == 700e6
-    assert choice == trim.choose(700e6, trim.load_table())
+    assert centre.bandwidth_hz == 700e6
+    assert choice == trim.choose(700e6, trim.load_table(), supply_ma=1.4)
 
 
 def test_production_trim_takes_a_centre_already_run(monkeypatch, tmp_path):
@@ -132,7 +132,29 @@ def test_production_trim_takes_a_centre_already_run(monkeypatch, tmp_path):
         raise AssertionError("the centre code was run again")
 
     monkeypatch.setattr(acbench, "run", no_run)
-    slow, fast = acbench.production_trim(tmp_path, "", "", 600e6), acbench.production_trim(tmp_path, "", "", 1.2e9)
-    assert slow[1] == trim.choose(600e6, trim.load_table())
-    assert fast[1] == trim.choose(1.2e9, trim.load_table())
+    typical = trim.load_table()[trim.CENTRE_CODE].supply_ma
+    slow = acbench.production_trim(tmp_path, "", "", acbench.Response(20.0, 600e6, 0.0, {}, typical))
+    fast = acbench.production_trim(tmp_path, "", "", acbench.Response(20.0, 1.2e9, 0.0, {}, typical))
+    assert slow[1] == trim.choose(600e6, trim.load_table(), supply_ma=typical)
+    assert fast[1] == trim.choose(1.2e9, trim.load_table(), supply_ma=typical)
     assert slow[1].code > fast[1].code
+
+
+def test_production_trim_passes_the_part_supply(monkeypatch, tmp_path):
+    # a slow part drawing 20 % less than the table may take a higher code
+    typical = trim.load_table()[trim.CENTRE_CODE].supply_ma
+    lean = acbench.production_trim(tmp_path, "", "", acbench.Response(20.0, 600e6, 0.0, {}, 0.8 * typical))
+    full = acbench.production_trim(tmp_path, "", "", acbench.Response(20.0, 600e6, 0.0, {}, typical))
+    assert lean[1].code > full[1].code
+    assert lean[1].part_supply_ma == pytest.approx(0.8 * lean[1].supply_ma)
+
+
+def test_supply_current_is_read_positive():
+    assert acbench.read_supply("op done\ni(vsupply) = -1.51230e-03\n") == pytest.approx(1.5123)
+
+
+@pytest.mark.parametrize("printed", ["op done\n", "i(vsupply) = -1.5e-03\ni(vsupply) = -1.6e-03\n",
+                                     "i(vsupply) = nonsense\n", "i(vsupply) = 1.5e-03\n"])
+def test_missing_garbled_or_reversed_supply_current_fails(printed):
+    with pytest.raises(acbench.BenchError):
+        acbench.read_supply(printed)

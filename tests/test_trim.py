@@ -137,6 +137,41 @@ def test_every_code_over_the_power_bound_gets_the_least_power(tmp_path):
     assert choice.code == 0 and not choice.qualified
 
 
+# Code 8 draws 1.58 mA in the table; 10 % less puts codes 9 and 10 within 1.9 mW.
+
+def test_part_drawing_less_may_take_a_higher_code(power_bounded):
+    choice = trim.choose(0.99e9, power_bounded, supply_ma=0.9 * 1.58)
+    assert choice.code == 9 and choice.qualified
+    assert choice.part_supply_ma == pytest.approx(0.9 * 1.64)
+
+
+def test_slow_part_drawing_less_gets_the_most_within_its_own_power(power_bounded):
+    choice = trim.choose(0.80e9, power_bounded, supply_ma=0.9 * 1.58)
+    assert choice.code == 10 and not choice.qualified
+    assert choice.part_supply_ma * trim.SUPPLY_VOLTS <= trim.POWER_BOUND_W * 1e3
+
+
+@pytest.mark.parametrize("ratio", [1.1, 1.5])
+def test_part_drawing_more_keeps_the_typical_codes(power_bounded, ratio):
+    slow = trim.choose(0.80e9, power_bounded, supply_ma=ratio * 1.58)
+    assert slow.code == 8 and not slow.qualified
+    assert slow.part_supply_ma == pytest.approx(ratio * 1.58)
+    fast = trim.choose(1.10e9, power_bounded, supply_ma=ratio * 1.58)
+    assert fast.code == 5 and fast.qualified
+
+
+def test_supply_at_the_table_draw_changes_nothing(power_bounded):
+    assert trim.choose(0.80e9, power_bounded, supply_ma=1.58).code == trim.choose(0.80e9, power_bounded).code
+
+
+def test_command_takes_the_part_supply(capsys):
+    table = str(CASES / "trim_power.csv")
+    assert trim.main(["0.80e9", "--table", table, "--supply-ma", "1.422"]) == 1
+    assert "code 10 " in capsys.readouterr().out
+    assert trim.main(["0.80e9", "--table", table]) == 1
+    assert "code 8 " in capsys.readouterr().out
+
+
 # ------------------------------------------------------------------------------
 # Command and typical part
 # ------------------------------------------------------------------------------
@@ -182,3 +217,9 @@ def test_missing_centre_comment_fails():
 def test_bad_measurement_fails(steps3, value):
     with pytest.raises(trim.TrimError):
         trim.choose(value, steps3)
+
+
+@pytest.mark.parametrize("value", [0.0, -1.5, math.nan, math.inf, "1.5", True])
+def test_bad_supply_measurement_fails(power_bounded, value):
+    with pytest.raises(trim.TrimError):
+        trim.choose(1.0e9, power_bounded, supply_ma=value)
