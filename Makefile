@@ -59,7 +59,7 @@ layout:
 # Wire loads of the extracted core against their budgets, and its bandwidth
 # over the schematic's at typical. The sim exits 1 while a row of bench
 # trimmed is missed, so that status is let through.
-CODE ?= 5
+CODE ?= 6
 
 wiring: layout
 	$(SIGNOFF) run signoff/gain_core.toml
