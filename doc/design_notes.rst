@@ -800,9 +800,10 @@ same run then gives -52.7 mV, on the replica pair.
 -------------
 
 The row asks 900 MHz at the held code over -20 to 85 C. The power row holds
-the typical part to 2 mW. The trim procedure bounds every part's code by the
-power that the typical table gives for it, so every corner's part is held
-near code 5 (0.93 of code 8's bandwidth at tt).
+the typical part to 2 mW. Up to attempt 7 the trim procedure bounded every
+part's code by the power that the typical table gives for it, so every
+corner's part was held near code 5. Since attempt 8 a part that draws less
+than the typical part may take the codes that its own draw allows.
 
 1. Trim on the whole bias (design review V1). Before: the code moved I_R alone
    and the bandwidth spanned 0.933 to 1.034 of code 8's; the first cut gave
@@ -876,6 +877,40 @@ more.
    (20.45 to 22.22 dB, the lowest over temperature) to 1.97 dB (20.76 to
    22.73 dB). Over every temperature it spans 20.76 to 23.64 dB at the four
    corners and 20.76 to 22.33 dB (1.57 dB) at 1.08 and 1.2 V.
+
+7. Shorter bleeds. The bleed PMOS of both stages went from L 0.5 um to 0.2 um
+   at the same W/L (11.54 to 4.62 um and 7.69 to 3.08 um a unit, the loops'
+   bleed masters with them), because the bleeds' drain junction was a large
+   share of each output node. Schematic at tt, code 5, 27 C: 886.8 to
+   983.7 MHz for 22.19 to 21.75 dB. L 0.26 um gave 960.8 MHz and 21.93 dB,
+   L 0.18 um 991.1 MHz and 21.67 dB, L 0.13 um 1024.4 MHz and 21.05 dB; below
+   0.2 um the gain fell faster than a lower gain share would have given the
+   same bandwidth, and the least gain (ff, 1.08 V, 85 C) came within 0.3 dB
+   of the row. Bench trimmed at tt (extracted core, code 5): 751 to
+   827.1 MHz; the core's gain at ss_1v08_m20c and code 8 fell from 23.69 to
+   23.31 dB (gain_core.toml, limit 23.2 dB). Headroom did not move (bench
+   headroom at ss_1v08_m20c and ff_1v08_85c). Schematic runs of the macro
+   through ``rxamp.acbench`` (deck outside the project).
+   Also run and not kept: stage 2 pair 15 and 25 % narrower with Mr2 wider
+   to hold the peaking (5 to 7 % more bandwidth for 0.2 to 0.35 dB of gain,
+   but the core's gain at ss_1v08_m20c would fall below 23.2 dB), one tail
+   unit moved from stage 1 to stage 2 or half a unit back (1 % less
+   bandwidth either way), followers at 30 and 50 um against 40 um (within
+   0.5 %), and Mr at L 0.3 um (peaking 2.2 to 3.4 dB at cold).
+8. Trim bounded by each part's own draw. The tester reads the supply current
+   in the same set-up as the bandwidth at code 8, and the trim allows a code
+   when either the typical part (the table) or this part (its current at
+   code 8 scaled by the table) draws 1.9 mW or less there. The slow part,
+   which draws 19 % less than the typical part at 27 C and 1.2 V (1.390
+   against 1.715 mA at code 8, schematic), gets code 11 instead of 5. The
+   typical part on the transistors draws 0.7 % less than the model's table
+   and gets code 6 (1.8955 mW in bench supply at code 6). The fast part
+   keeps code 5. Bench trimmed, extracted core: tt 827.1 to 859.5 MHz
+   (code 6), ss_1v08_m20c 886.0 MHz (code 11, gain 20.26 dB at 85 C,
+   peaking 0.79 dB at -20 C), ff_1v08_85c 922.3 MHz and ff_1v32_85c
+   934.5 MHz (code 5). A trim bounded by the part's own draw alone (not
+   kept) would hold the fast part at code 1, because it draws 23 % more
+   than the typical part, and its bandwidth would fall to about 770 MHz.
 
 9.2 Headroom
 ------------
@@ -1343,3 +1378,49 @@ for the supply term of section 12.3, which moves the share again.
      - -1.051
      - -7.4 %
      - -26.9 %
+
+12.9 Peaking spread over process
+--------------------------------
+
+The slow part peaks about 0.55 dB more than the typical part at the same
+code and -20 C (0.68 against 0.14 dB at code 6, schematic), so the peaking
+margin that the slow part uses cannot be spent as inductance at typical. The
+untrimmed part of the Md current (xfix1p to xfix2n from vfix) sets how much of
+R follows the vbn reference instead of I_R, and was swept with Mr narrowed to
+win the bandwidth back (schematic macro at codes 6, -20 and 85 C, through
+``rxamp.acbench``, deck outside the project). The table below gives the cold
+peaking and the bandwidth at tt and ss. The fixed current cuts the spread, but
+at equal peaking of the slow part the typical part gains at most 1.6 % of
+bandwidth, so the present 3.2 um units and Mr widths were kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixed units (um)
+     - Mr width
+     - Peaking tt / ss (dB)
+     - Bandwidth tt / ss (MHz)
+   * - 0.5
+     - as built
+     - 1.85 / 2.76
+     - 1121 / 971
+   * - 3.2
+     - as built
+     - 0.14 / 0.68
+     - 1025 / 918
+   * - 4.8
+     - 0.85
+     - 0.16 / 0.76
+     - 1039 / 931
+   * - 4.8
+     - 0.75
+     - 0.66 / 1.42
+     - 1085 / 960
+   * - 6.4
+     - as built
+     - 0.00 / 0.00
+     - 895 / 820
+   * - 6.4
+     - 0.75
+     - 0.13 / 0.74
+     - 1041 / 934
