@@ -573,22 +573,26 @@ value up to about 10 mV peak.
 12 Trim procedure
 =================
 
-The part is trimmed once on the tester, at 27 C and 1.2 V. The bandwidth is
-measured at code 8, and ``python3 -m rxamp.trim BANDWIDTH_HZ`` picks the lowest
-code whose predicted bandwidth reaches 1.0 GHz, within a cold peaking of 1 dB
-and a supply power of 1.9 mW from the trim table. When no code qualifies it
-returns the code of most bandwidth within both bounds and says so. The code is
-then held over temperature. The trim table (rxamp/trim_table.csv) is generated
-from the model fitted at typical by ``make trim-table``.
+The part is trimmed once on the tester, at 27 C and 1.2 V. The bandwidth and
+the supply current are measured at code 8, and ``python3 -m rxamp.trim
+BANDWIDTH_HZ --supply-ma CURRENT`` picks the lowest code whose predicted
+bandwidth reaches 1.0 GHz within a cold peaking of 1 dB and a supply power of
+1.9 mW. When no code qualifies it returns the code of most bandwidth within
+both bounds and says so. The code is then held over temperature. The trim
+table (rxamp/trim_table.csv) is generated from the model fitted at typical by
+``make trim-table``, which also records the typical part's supply current at
+code 8 on the transistors.
 
-The power bound holds every corner's part near the same code, so the trim
-does not yet give the slow part the higher code that it needs. A rule bounded
-by the cold peaking alone, with a target of 0.97 GHz (900 MHz over the 0.4 to
-1.4 % lost over temperature at the held code, the 4 to 5 % lost from 1.2 to
-1.08 V and the 1 to 2 % error of the table), was built and run. With the
-table of the held design it gives the typical part code 13, which draws more
-than 2 mW, so it is not used while the typical part's bandwidth per current
-stays short of the target.
+The target is 900 MHz over the 3.5 % lost from 27 C to the worse end of the
+temperature range, the 5 % lost from 1.2 to 1.08 V and the 2 % error of the
+table against the transistors.
+
+A code is within the power bound when the typical part would draw 1.9 mW or
+less at it (the table's current), or when this part would (its own current at
+code 8 scaled by the table). The power row judges the typical part, so a
+fast part is never held below the typical part's codes, while a slow part,
+which draws less at every code, may take a higher one. In the CI run the
+typical part gets code 6, the slow part code 11 and both fast parts code 5.
 
 13 Verilog-A model
 ==================
