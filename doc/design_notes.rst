@@ -1256,6 +1256,17 @@ whole step needs about three times that. It was not kept. The repair that
 remains is a sense drain held at the output level by the loop's own
 amplifier, as in a replica comparison of the output level.
 
+With the shorter bleeds (section 9.1, attempt 7) the step at tt and code 6 is
+2.0 dB from 1.08 to 1.32 V at 85 C (20.13 to 22.15 dB, schematic). A sink on
+each sense node that grows with the supply was run next: an rppd of 40 kohm
+from vdd into a PMOS gated from vcm, whose drain current is mirrored 1:1 onto
+hs1 and hs2, with the tail copies narrowed to keep the share. It cut the
+step to 1.3 dB for about 2 uA a stage, but the sink at 1.08 V ran from
+0.36 uA at ss to 1.77 uA at ff, because the PMOS's VSG sets where it starts.
+A full repair would lower the fast part's gain at 1.08 V, the corner where the
+gain is least, so it was not kept (schematic macro through ``rxamp.acbench``,
+deck outside the project).
+
 12.4 Bleed gates slewing after enable
 -------------------------------------
 
