@@ -275,11 +275,14 @@ schematic decks of the whole macro.
      - With the hold the typical part needs code 8 to 10 for 1.0 GHz, 2.08 to
        2.23 mW, and the loops add their own current.
      - high
-     - Open. The trim still bounds every part's code by the table's supply
-       current, because the typical part does not reach its target within
-       2 mW (design notes, section 12.6).
+     - Partly fixed. A code is allowed when the typical part's table current
+       or the part's own current, read at code 8 and scaled by the table, is
+       within 1.9 mW, so the slow part gets a higher code than the typical
+       part. The typical part still falls short of 1.0 GHz within 1.9 mW
+       (design notes, section 9.1, attempts 7 and 8).
      - Bench supply at the typical part's code, tied to the trim procedure by
-       ``tests/test_supply_code.py``.
+       ``tests/test_supply_code.py``; the own-draw bound by
+       ``tests/test_trim.py``; the codes of bench trimmed at each corner.
    * - W4
      - A gain-bandwidth target of 10.5 GHz gives 854 MHz at the top of the
        gain window.
