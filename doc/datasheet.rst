@@ -652,22 +652,27 @@ above the transistors'. Quote the transistor figure of section 11.
 The gain core is drawn by layout/gain_core.py from the sizes in
 circuits/gain_core.sp: common-centroid pairs with dummies and their MIM
 neutralization, Md and Mr of each side in one row, active-inductor and bleed
-devices interleaved, and the halves mirrored about the centre line. Both tails
+devices side by side, and the halves mirrored about the centre line. Parallel
+units of one instance (tails, bleeds, active inductors, Mr) are drawn as one
+device of all their fingers, so they share strips and straps. The pair units
+stay apart for the common centroid, and the two neutralization capacitors of a
+pair row are 3 um apart with their via stacks facing outward. Both tails
 lie along the bottom edge. Stage 1, the coupling capacitors and stage 2 follow
 upward, so the outputs reach the top edge, which faces the buffer. Signal
 buses over the rows are on Metal4 and the risers on Metal5. Each pair unit is
 drawn as two fingers, as in the schematic. Devices of a loop added to a stage (names beginning xh1 or xh2) are
 placed beside that stage in the row of their type.
 
-The core measures 21534 um2 with the gain holds, has no DRC error, matches its schematic in LVS and
+The core measures 19996 um2 with the gain holds, has no DRC error, matches its schematic in LVS and
 catches its planted LVS fault (``signoff run signoff/gain_core.toml``). The
 other blocks are not drawn yet and are simulated as schematics with estimated
 wire loads.
 
 ``make wiring`` sums the extracted capacitance on each signal net and runs
-rxamp.acbench at tt_1v20_27c, 27 C, 1.2 V and code 5 (``CODE`` sets another)
-on the schematic and on the extracted core of ``signoff sim signoff/rxamp.toml
-trimmed``. Its figures for this release are given below.
+rxamp.acbench at tt_1v20_27c, 27 C, 1.2 V and code 6, the typical part's code
+(``CODE`` sets another), on the schematic and on the extracted core of
+``signoff sim signoff/rxamp.toml trimmed``. Its figures for this release are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -676,27 +681,28 @@ trimmed``. Its figures for this release are given below.
      - Extracted capacitance (fF)
      - Budget (fF)
    * - x1p, x1n
-     - 39.2, 39.9
+     - 35.7, 36.4
      - 15
    * - outp, outn
-     - 23.5, 23.5
+     - 19.7, 19.6
      - 15
    * - a1p, a1n
-     - 20.2, 19.9
+     - 16.7, 16.8
      - 10
    * - a2p, a2n
-     - 15.9, 15.7
+     - 12.6, 12.5
      - 10
    * - g2p, g2n
-     - 21.5, 19.7
+     - 21.8, 20.0
      - none
 
-The extracted core reaches 767.1 MHz against 886.8 MHz for the schematic, a
-ratio of 0.865 against an aim of 0.90. The inductor gates carry 6 to 7 fF more
-than before the gain hold, the sense devices' gates and their wiring. The budget of x1p and x1n cannot be met with
-these device sizes, because the kit's cells alone put about 23.5 fF on them.
-On outp and outn they put 9.6 fF, which leaves 5.4 fF for the wiring (design
-notes, section 7.10).
+The extracted core reaches 880.0 MHz against 1016.2 MHz for the schematic, a
+ratio of 0.866 against an aim of 0.90. The budget of x1p and x1n cannot be
+met with these device sizes, because the kit's cells alone put about 23.5 fF
+on them. On outp and outn they put 9.6 fF, which leaves 5.4 fF for the wiring
+(design notes, section 7.10). The inductor gates are left above their budget,
+because capacitance taken off them lowers the bandwidth (design notes,
+sections 7.10 and 7.12).
 
 The picture below is written by ``python3 layout/gain_core.py --figure
 doc/figures/gain_core.png``.

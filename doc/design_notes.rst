@@ -780,6 +780,96 @@ gave 862 MHz, but their current changed with the finger width and the core
 gain of the gain core configuration fell below its 23.2 dB, so they keep
 four.
 
+7.12 Wiring of the signal nets after the shorter bleeds
+-------------------------------------------------------
+
+The extracted core kept 0.857 of the schematic's bandwidth at tt, 27 C, 1.2 V
+and code 6 (871.2 against 1016.2 MHz, ``make wiring``). The changes below were
+measured one after the other with ``make wiring``, except where a scratch
+extraction is named. The scratch runs extracted the script's GDS with Magic as
+the sign-off does and ran rxamp.acbench on the netlist of bench trimmed at
+tt_1v20_27c with that core, outside the project. They read within 1 MHz of
+``make wiring``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - x1p (fF)
+     - outp (fF)
+     - a2p (fF)
+     - g2p (fF)
+     - Extracted (MHz)
+     - Ratio
+   * - none
+     - 37.3
+     - 21.9
+     - 15.6
+     - 21.5
+     - 871.2
+     - 0.857
+   * - via stacks of the neutralization capacitors facing outward (scratch)
+     - 36.9
+     - 21.7
+     - 15.6
+     - 21.4
+     - 873.8
+     - 0.860
+   * - and parallel units drawn as one device
+     - 35.9
+     - 19.7
+     - 12.6
+     - 21.7
+     - 878.5
+     - 0.865
+   * - and 3 um between the neutralization capacitors
+     - 35.7
+     - 19.7
+     - 12.6
+     - 21.8
+     - 880.0
+     - 0.866
+
+The two neutralization capacitors of a pair row sat with their via stacks side
+by side at the centre line, and their plates and stacks put 0.56 fF between
+x1p and x1n and 0.37 fF between outp and outn. Merging the units shortened the
+buses over the load and resistor rows and left out a gate stub for each unit.
+It also took 3 fF off each inductor gate, which lowered the peaking at tt from
+0.18 to 0.05 dB (scratch). The core gain of the gain core configuration is
+23.29 dB at ss_1v08_m20c after these changes, against 23.31 dB before.
+
+With every riser, bus, channel track and via pad of x1, outp, outn and g2
+removed from the extracted netlist of the first row of the table, the core
+reached 939 MHz (ratio 0.924, scratch). The buses alone were worth 32 MHz and
+the buses over the pairs 19 MHz of that. The aim of 0.90 therefore needs about
+two thirds of that wiring gone. The pair units spread each drain net over the
+whole row for the common centroid, and a pair drawn as one strip of fingers
+with shared sources and gates strapped on alternate sides would shorten those
+buses most. That is not done.
+
+7.13 Wiring changes that did not help
+-------------------------------------
+
+Each of these was measured against the first row of the table in section 7.12
+and then dropped.
+
+* Keeping the track between the two nets of a pair empty in a channel moved
+  the settle track off the g2 tracks and took 1.0 fF off g2p, but the g2
+  tracks then coupled to each other and the bandwidth stayed at 871.3 MHz
+  (``make wiring``).
+* A track pitch of 1.5 or 2.0 um beside signal nets changed no signal net by
+  more than 0.5 fF (scratch), because the sidewall coupling reaches several
+  um.
+* Devices placed 0.6 um apart instead of 1.0 um moved a riser and put 11 fF
+  more on x1p (scratch).
+* Drawing the tall devices of the load rows with fingers of at most 3.5 um
+  shortened those rows by 20 um, but the narrow fingers of the gain hold's
+  I_R copies moved the held share, so the gain rose by 0.9 dB and the
+  bandwidth fell to 863.0 MHz (scratch). Fingers of the loop devices are kept
+  as in the netlist.
+* 5 um between the neutralization capacitors gave the same bandwidth as 3 um
+  (scratch).
+
 8 Benches
 =========
 

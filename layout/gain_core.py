@@ -99,6 +99,12 @@ FLIPPED      = [r"xrb2[pn]"]
 # with six (design notes, layout section).
 DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2, r"xpair[12][pn]_\d+": 2}
 
+# The pairs keep their units for the common centroid, and their rows keep
+# the two neutralization capacitors 3 um apart, so the plates of the two sides
+# couple less across the centre line. Their via stacks face outward.
+CENTROID_GROUPS = {"pair1", "pair2"}
+CENTRE_GAP      = 3.0
+
 # Rows of one side from the centre out: two interleaved unit sets, then singles
 INTERLEAVED = {
     "load":    ("bleed", "ai", "pu", "src", "fix"),
@@ -200,6 +206,24 @@ def row_members(row, placed):
             and (i["group"] not in shared or kind_of(i) == kind)]
 
 
+def merge_units(placed):
+    """Parallel units of one instance stem are drawn as one device of all their
+    fingers, under the first unit's name, so they share strips and straps."""
+    merged, found = [], {}
+    for instance in placed:
+        stem = re.fullmatch(r"(.+)_\d+", instance["name"])
+        key = (stem.group(1), instance["model"], tuple(instance["nodes"]),
+               tuple(sorted(instance["params"].items()))) if stem else None
+        if key is None or instance["group"] in CENTROID_GROUPS or not instance["model"].startswith("sg13_lv_"):
+            merged.append(instance)
+        elif key in found:
+            found[key]["units"] += 1
+        else:
+            found[key] = dict(instance, units=1)
+            merged.append(found[key])
+    return merged
+
+
 def side_of(name):
     match = re.search(r"\d([pn])(_\d+)?$", name)
     return match.group(1) if match else None
@@ -221,9 +245,10 @@ def pcell_request(instance):
         for pattern, drawn in DRAWN_FINGERS.items():
             if re.fullmatch(pattern, instance["name"]):
                 fingers = drawn
+        units = instance.get("units", 1)
         return ("nmos" if "nmos" in model else "pmos",
-                {"w": um(parse_value(params["w"])), "l": um(parse_value(params["l"])),
-                 "ng": str(fingers)})
+                {"w": um(parse_value(params["w"]) * units), "l": um(parse_value(params["l"])),
+                 "ng": str(fingers * units)})
     if model == "rppd":
         length = parse_value(params["l"])
         segments = 2 * max(1, math.ceil(length * 1e6 / SEGMENT / 2))
@@ -423,16 +448,17 @@ def rppd_macro(instance, pcell):
     return macro
 
 
-def cmim_macro(instance, pcell, via_stack, plate_stack):
-    """Top plate (first node) to a stack above, bottom plate to a stack below, both near the right edge."""
+def cmim_macro(instance, pcell, via_stack, plate_stack, outer=False):
+    """Top plate (first node) to a stack above, bottom plate to a stack below,
+    both near the right edge, or the left one when outer."""
     macro = Macro(instance, pcell)
     top_net, bottom_net = instance["nodes"]
     plate = boxes(pcell, (67, 0))[0]
     top_metal = boxes(pcell, (126, 0))[0]
     (sx0, sy0), (sx1, sy1) = via_stack.bounding_box()
-    # both straps leave at the right-hand edge, which faces the centre line
-    # when the macro sits left of it and turns to face it when mirrored
-    centre = snap(top_metal[2] - 0.82)
+    # the right-hand edge faces the centre line when the macro sits left of
+    # it and turns to face it when mirrored
+    centre = snap(top_metal[0] + 0.82) if outer else snap(top_metal[2] - 0.82)
 
     # top plate strap leaves over the upper edge of the bottom plate
     above = snap(plate[3] + 1.2 - sy0)
@@ -461,8 +487,9 @@ def number(name):
     return int(match.group(1)) if match else 0
 
 
-def halves(names):
-    """Left (p side) and right (n side) lists, centre first; others alternate set by set."""
+def halves(names, lean=0):
+    """Left (p side) and right (n side) lists, centre first; the others alternate,
+    starting on the right when lean is 1."""
     names = sorted(names, key=lambda n: (number(n), n))
     left = [n for n in names if side_of(n) == "p"]
     right = [n for n in names if side_of(n) == "n"]
@@ -470,9 +497,9 @@ def halves(names):
     for name in names:
         if side_of(name) is None:
             sets.setdefault(re.sub(r"_\d+$", "", name) if number(name) else "", []).append(name)
-    for key in sorted(sets):
-        for i, name in enumerate(sets[key]):
-            (left if i % 2 == 0 else right).append(name)
+    for name in [name for key in sorted(sets) for name in sets[key]]:
+        (left if lean % 2 == 0 else right).append(name)
+        lean += 1
     return left, right
 
 
@@ -499,7 +526,7 @@ def interleave(major, minor):
     return order
 
 
-def row_order(group, names):
+def row_order(group, names, lean=0):
     """Returns the row of one group left to right, with a mirror flag each."""
     pick = lambda pattern: sorted((n for n in names if re.fullmatch(pattern, n)), key=lambda n: (number(n), n))
 
@@ -520,7 +547,7 @@ def row_order(group, names):
             half += [n for prefix in rest for n in pick(rf"x{prefix}{stage}{side_name}")]
         return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
 
-    left, right = halves(names)
+    left, right = halves(names, lean)
     return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
 
 
@@ -531,7 +558,7 @@ def compose_row(groups, members):
         names = [n for n in members if n["group"] == group]
         if not names:
             continue
-        order = row_order(group, [n["name"] for n in names])
+        order = row_order(group, [n["name"] for n in names], int(len(left) > len(right)))
         middle = sum(1 for _, mirrored in order if not mirrored)
         left = order[:middle] + left
         right = right + order[middle:]
@@ -548,6 +575,7 @@ def build(netlist, output, work):
     skipped = len(instances) - len(placed)
     for instance in placed:
         instance["group"] = group_of(instance)
+    placed = merge_units(placed)
 
     # one dummy at each end of a pair row, sized as the pair device
     requests = {i["name"]: pcell_request(i) for i in placed}
@@ -593,24 +621,26 @@ def build(netlist, output, work):
             elif instance["model"] == "rppd":
                 macro = rppd_macro(instance, cell)
             else:
-                macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"))
+                macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"),
+                                   row_name in CENTROID_GROUPS)
             # a capacitor stays upright in a turned row, so its bottom plate
             # (the gate's net) joins the gate channel
             turned = (row_name in FLIPPED_ROWS and instance["model"] != "cap_cmim") \
                 or any(re.fullmatch(p, instance["name"]) for p in FLIPPED)
             return flip(macro) if turned else macro
 
-        # the unmirrored half ends GAP / 2 left of the centre line
+        # the unmirrored half ends half the centre gap left of the centre line
         macros = [make(instance, cell, {}) for instance, cell, _ in items]
         widths = [m.extent()[2] - m.extent()[0] for m in macros]
-        total = sum(widths) + GAP * (len(macros) - 1)
         left_width = sum(w for w, (_, _, mirrored) in zip(widths, items) if not mirrored)
         left_count = sum(1 for _, _, mirrored in items if not mirrored)
-        offsets, x = [], snap(-GAP / 2 - left_width - GAP * max(left_count - 1, 0) if left_count else GAP / 2)
-        for macro, width, (_, _, mirrored) in zip(macros, widths, items):
+        centre = CENTRE_GAP if row_name in CENTROID_GROUPS else GAP
+        total = sum(widths) + GAP * (len(macros) - 1) + (centre - GAP if 0 < left_count < len(macros) else 0)
+        offsets, x = [], snap(-centre / 2 - left_width - GAP * max(left_count - 1, 0) if left_count else centre / 2)
+        for k, (macro, width, (_, _, mirrored)) in enumerate(zip(macros, widths, items)):
             x0, _, x1, _ = macro.extent()
             offsets.append((x + x1, -1) if mirrored else (x - x0, 1))
-            x = snap(x + width + GAP)
+            x = snap(x + width + (centre if k == left_count - 1 else GAP))
         row_left = offsets[0][0] + macros[0].extent()[0] if not items[0][2] else offsets[0][0] - macros[0].extent()[2]
 
         # buses over the row for the drains and sources of signal nets

@@ -82,11 +82,34 @@ def test_interleave_spreads_the_minor_list():
     assert gain_core.interleave(["r1", "r2"], ["m1"]) == ["r1", "m1", "r2"]
 
 
+def unit(name, nodes, group, w="4.62u", ng="4"):
+    return {"name": name, "model": "sg13_lv_pmos", "nodes": nodes.split(), "group": group,
+            "params": {"w": w, "l": "0.2u", "ng": ng}}
+
+
+def test_parallel_units_are_drawn_as_one_device():
+    bleeds = [unit(f"xbleed1p_{k}", "x1p vg1 vdd vdd", "load1") for k in (1, 2, 3)]
+    other = unit("xbleed1n_1", "x1n vg1 vdd vdd", "load1")
+    wider = unit("xbleed1p_4", "x1p vg1 vdd vdd", "load1", w="9.24u")
+    for order in (bleeds + [other, wider], [wider, other] + bleeds[::-1]):
+        merged = {i["name"]: i.get("units", 1) for i in gain_core.merge_units(order)}
+        first = order[0]["name"] if order[0] in bleeds else bleeds[-1]["name"]
+        assert merged == {first: 3, "xbleed1n_1": 1, "xbleed1p_4": 1}
+    request = gain_core.pcell_request(gain_core.merge_units(bleeds)[0])
+    assert request == ("pmos", {"w": "13.86u", "l": "0.2u", "ng": "12"})
+
+
+def test_pair_units_stay_apart_for_the_centroid():
+    pair = [dict(unit(f"xpair1p_{k}", "x1n inp tail1 vss", "pair1"), model="sg13_lv_nmos") for k in (1, 2)]
+    assert [i["name"] for i in gain_core.merge_units(pair)] == ["xpair1p_1", "xpair1p_2"]
+
+
 def test_every_row_of_the_core_is_a_mirror_image():
     _, instances = gain_core.read_netlist(ROOT / "circuits/gain_core.sp")
     placed = [i for i in instances if i["model"] not in gain_core.WIRE_LOADS]
     for instance in placed:
         instance["group"] = gain_core.group_of(instance)
+    placed = gain_core.merge_units(placed)
     seen = []
     for row in gain_core.ROWS:
         order = gain_core.compose_row(row[2], gain_core.row_members(row, placed))
