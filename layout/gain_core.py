@@ -76,9 +76,9 @@ SEGMENT_SPACE = "0.86u"
 ROWS = [
     ("tail2",     "nmos",    ["tail2", "fixsink"]),
     ("tail1",     "nmos",    ["tail1", "tailbias"]),
+    ("load1",     "pmos",    ["load1", "extra1"]),
     ("pair1",     "nmos",    ["pair1"]),
     ("gyrator1",  "nmos",    ["gyrator1", "extra1"]),
-    ("load1",     "pmos",    ["load1", "extra1"]),
     ("passive",   "passive", ["bias2", "coupling", "gatecap", "extra1", "extra2"]),
     ("switch",    "pmos",    ["settlep", "fixsource", "tailref"]),
     ("pair2",     "nmos",    ["pair2"]),
@@ -89,7 +89,7 @@ ROWS = [
 # Stage 2's transistor pair faces its gates down to the coupling capacitors'
 # top plates, and the bias resistors turn their terminals up to the same
 # channel.
-FLIPPED_ROWS = {"pair2"}
+FLIPPED_ROWS = {"pair2", "load1"}
 FLIPPED      = [r"xrb2[pn]"]
 
 # Fingers drawn other than in the schematic; LVS merges them back. Two
@@ -97,13 +97,12 @@ FLIPPED      = [r"xrb2[pn]"]
 # pairs are drawn with two wide fingers, because Magic writes every finger
 # as a device of its own and the extracted core lost 7 % of its bandwidth
 # with six (design notes, layout section).
-DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2, r"xpair[12][pn]_\d+": 2}
+DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2, r"xpair[12]([pn]_\d+)?": 2}
 
-# The pairs keep their units for the common centroid, and their rows keep
-# the two neutralization capacitors 3 um apart, so the plates of the two sides
-# couple less across the centre line. Their via stacks face outward.
-CENTROID_GROUPS = {"pair1", "pair2"}
-CENTRE_GAP      = 3.0
+# The units of a pair become one row of fingers in common-centroid order with
+# shared sources, so each drain net is a short comb over its own fingers. A
+# dummy unit closes each end, then the neutralization capacitor of that side.
+PAIRS = {"pair1", "pair2"}
 
 # Rows of one side from the centre out: two interleaved unit sets, then singles
 INTERLEAVED = {
@@ -208,20 +207,35 @@ def row_members(row, placed):
 
 def merge_units(placed):
     """Parallel units of one instance stem are drawn as one device of all their
-    fingers, under the first unit's name, so they share strips and straps."""
+    fingers, under the first unit's name, so they share strips and straps.
+    The units of a pair become one device under the stage's name, with its
+    units in row order."""
     merged, found = [], {}
     for instance in placed:
         stem = re.fullmatch(r"(.+)_\d+", instance["name"])
-        key = (stem.group(1), instance["model"], tuple(instance["nodes"]),
-               tuple(sorted(instance["params"].items()))) if stem else None
-        if key is None or instance["group"] in CENTROID_GROUPS or not instance["model"].startswith("sg13_lv_"):
+        pair = re.fullmatch(r"(xpair\d)[pn]_\d+", instance["name"])
+        key = pair.group(1) if pair else (stem.group(1), instance["model"], tuple(instance["nodes"]),
+                                           tuple(sorted(instance["params"].items()))) if stem else None
+        if key is None or not instance["model"].startswith("sg13_lv_"):
             merged.append(instance)
         elif key in found:
-            found[key]["units"] += 1
+            found[key]["order"].append(instance)
         else:
-            found[key] = dict(instance, units=1)
+            found[key] = dict(instance, name=key if pair else instance["name"], order=[instance])
             merged.append(found[key])
+    for instance in found.values():
+        units = instance["order"]
+        if instance["group"] in PAIRS:
+            if len({tuple(sorted(u["params"].items())) for u in units}) > 1:
+                raise SystemExit(f"gain_core: units of {instance['name']} differ in size")
+            pick = lambda half: sorted((u for u in units if side_of(u["name"]) == half), key=lambda u: number(u["name"]))
+            instance["order"] = centroid(pick("p"), pick("n"))
+        instance["units"] = len(units)
     return merged
+
+
+def units_of(instance):
+    return instance.get("order", [instance])
 
 
 def side_of(name):
@@ -332,33 +346,58 @@ def mos_geometry(pcell):
 
 
 def mos_macro(instance, pcell, buses=None):
-    """A device with its gate strap above, sources joined below and drains joined across.
+    """A device with its gate straps above, sources joined below and drains joined across.
 
-    A drain or source net found in buses is strapped on Metal2 at that height
-    instead and meets a Metal3 bus over the row there, without a stub.
+    Without buses the device is drawn only to be measured. A drain or source net found in buses is strapped on Metal2 at that height
+    instead and meets a Metal4 bus over the row there. A device of several
+    units (a pair) takes each unit's gate and drain from its fingers: a
+    second gate net gets a strap further out with its via at the right-hand
+    end, and every drain net must have a bus.
     """
-    buses = buses or {}
+    sizing, buses = buses is None, buses or {}
     macro = Macro(instance, pcell)
-    drain, gate, source, _ = instance["nodes"]
+    units = units_of(instance)
+    drain, gate, source, _ = units[0]["nodes"]
     active, strips = mos_geometry(pcell)
     height = active[3] - active[1]
     fingers = sorted({(b[0], b[2]) for b in boxes(pcell, GATPOLY)})
+    per = len(fingers) // len(units)
     top = active[3]
 
-    # gate strap above the active area
-    centres = [(a + b) / 2 for a, b in fingers]
-    macro.shapes.append(rect(min(centres) - 0.15, top + 0.15, max(centres) + 0.15, top + 0.50, GATPOLY))
-    for x in centres:
-        macro.shapes.append(rect(x - 0.08, top + 0.25, x + 0.08, top + 0.41, CONT))
-    gate_x = active[0] - 0.40
-    macro.shapes.append(rect(gate_x - 0.20, top + 0.20, max(centres) + 0.13, top + 0.46, METAL1))
-    macro.shapes.append(square(gate_x, top + 0.33, VIA, VIA1))
-    macro.shapes.append(rect(gate_x - WIRE / 2, top + 0.18, gate_x + WIRE / 2, top + 0.50, METAL2))
-    macro.stubs.append((gate, gate_x, top + 0.50, +1))
+    # gate straps above the active area, one level a gate net
+    gates = [units[k // per]["nodes"][1] for k in range(len(fingers))]
+    for level, net in enumerate(dict.fromkeys(gates)):
+        rise = 0.55 * level
+        mine = [k for k, g in enumerate(gates) if g == net]
+        centres = [sum(fingers[k]) / 2 for k in mine]
+        runs = [[mine[0]]]
+        for k in mine[1:]:
+            runs[-1].append(k) if k == runs[-1][-1] + 1 else runs.append([k])
+        for run in runs:
+            first, last = sum(fingers[run[0]]) / 2, sum(fingers[run[-1]]) / 2
+            macro.shapes.append(rect(first - 0.15, top + 0.15 + rise, last + 0.15, top + 0.50 + rise, GATPOLY))
+            if rise:
+                macro.shapes += [rect(fingers[k][0], top, fingers[k][1], top + 0.20 + rise, GATPOLY) for k in run]
+        for x in centres:
+            macro.shapes.append(rect(x - 0.08, top + 0.25 + rise, x + 0.08, top + 0.41 + rise, CONT))
+        gate_x = active[2] + 0.40 if level else active[0] - 0.40
+        macro.shapes.append(rect(min(gate_x - 0.20, min(centres) - 0.13), top + 0.20 + rise,
+                                 max(gate_x + 0.20, max(centres) + 0.13), top + 0.46 + rise, METAL1))
+        macro.shapes.append(square(gate_x, top + 0.33 + rise, VIA, VIA1))
+        macro.shapes.append(rect(gate_x - WIRE / 2, top + 0.18 + rise, gate_x + WIRE / 2, top + 0.50 + rise, METAL2))
+        macro.stubs.append((net, gate_x, top + 0.50 + rise, +1))
 
-    sources, drains = strips[0::2], strips[1::2]
+    # the drain strip between fingers 2k and 2k + 1 belongs to their unit
+    sources, drains = strips[0::2], {}
+    for k, strip in enumerate(strips[1::2]):
+        drains.setdefault(units[2 * k // per]["nodes"][0], []).append(strip)
+    # a device whose source alone is a signal net turns it to the inner strips
+    if source in BUS_NETS and drain not in BUS_NETS and len(units) == 1:
+        sources, drains = strips[1::2], {drain: strips[0::2]}
     if source == drain:
-        drains, sources = strips, []
+        drains, sources = {drain: strips}, []
+    if len(drains) > 1 and not set(drains) <= set(buses) and not sizing:
+        raise SystemExit(f"gain_core: {instance['name']} has drain nets {sorted(drains)} without buses")
     middle = snap(active[1] + height / 2)
 
     def strap(group, y):
@@ -386,20 +425,21 @@ def mos_macro(instance, pcell, buses=None):
         macro.stubs.append((source, source_x, active[1] - 0.50, -1))
 
     # drains on a bus, or joined across the middle with a stub away from the source bus
-    if drain in buses:
-        first, last = strap(drains, buses[drain])
-        macro.stubs.append((drain, snap((first + last) / 2), buses[drain], 0))
-    elif source in buses and buses[source] > middle:
-        low = snap(active[1] + BUS_FIRST)
-        first, last = strap(drains, low)
-        macro.stubs.append((drain, last, low + WIRE / 2, -1))
-    elif source in buses:
-        high = snap(active[3] - BUS_FIRST)
-        first, last = strap(drains, high)
-        macro.stubs.append((drain, last, high - WIRE / 2, +1))
-    else:
-        first, last = strap(drains, middle)
-        macro.stubs.append((drain, last, middle - WIRE / 2, +1))
+    for net, group in drains.items():
+        if net in buses:
+            first, last = strap(group, buses[net])
+            macro.stubs.append((net, snap((first + last) / 2), buses[net], 0))
+        elif source in buses and buses[source] > middle:
+            low = snap(active[1] + BUS_FIRST)
+            first, last = strap(group, low)
+            macro.stubs.append((net, last, low + WIRE / 2, -1))
+        elif source in buses:
+            high = snap(active[3] - BUS_FIRST)
+            first, last = strap(group, high)
+            macro.stubs.append((net, last, high - WIRE / 2, +1))
+        else:
+            first, last = strap(group, middle)
+            macro.stubs.append((net, last, middle - WIRE / 2, +1))
     return macro
 
 
@@ -448,9 +488,9 @@ def rppd_macro(instance, pcell):
     return macro
 
 
-def cmim_macro(instance, pcell, via_stack, plate_stack, outer=False):
+def cmim_macro(instance, pcell, via_stack, plate_stack):
     """Top plate (first node) to a stack above, bottom plate to a stack below,
-    both near the right edge, or the left one when outer."""
+    both near the right edge."""
     macro = Macro(instance, pcell)
     top_net, bottom_net = instance["nodes"]
     plate = boxes(pcell, (67, 0))[0]
@@ -458,7 +498,7 @@ def cmim_macro(instance, pcell, via_stack, plate_stack, outer=False):
     (sx0, sy0), (sx1, sy1) = via_stack.bounding_box()
     # the right-hand edge faces the centre line when the macro sits left of
     # it and turns to face it when mirrored
-    centre = snap(top_metal[0] + 0.82) if outer else snap(top_metal[2] - 0.82)
+    centre = snap(top_metal[2] - 0.82)
 
     # top plate strap leaves over the upper edge of the bottom plate
     above = snap(plate[3] + 1.2 - sy0)
@@ -530,20 +570,21 @@ def row_order(group, names, lean=0):
     """Returns the row of one group left to right, with a mirror flag each."""
     pick = lambda pattern: sorted((n for n in names if re.fullmatch(pattern, n)), key=lambda n: (number(n), n))
 
-    if group in ("pair1", "pair2"):
+    if group in PAIRS:
         stage = group[-1]
-        pair = centroid(pick(rf"xpair{stage}p_\d+"), pick(rf"xpair{stage}n_\d+"))
-        half = len(pair) // 2
-        middle = pick(rf"xsn{stage}p") + pick(rf"xneut{stage}p_\d+") + pick(rf"xneut{stage}n_\d+") \
-            + pick(rf"xsn{stage}n")
-        order = ["dummy"] + pair[:half] + middle + pair[half:] + ["dummy"]
-        return [(name, i >= len(order) / 2) for i, name in enumerate(order)]
+        outward = lambda half: ["dummy"] + pick(rf"xneut{stage}{half}_\d+") + pick(rf"xsn{stage}{half}")
+        return [(n, False) for n in reversed(outward("p"))] + [(f"xpair{stage}", None)] \
+            + [(n, True) for n in outward("n")]
 
     if group[:-1] in INTERLEAVED:
         stage, (major, minor, *rest) = group[-1], INTERLEAVED[group[:-1]]
         left, right = [], []
         for half, side_name in ((left, "p"), (right, "n")):
-            half += interleave(pick(rf"x{major}{stage}{side_name}_\d+"), pick(rf"x{minor}{stage}{side_name}_\d+"))
+            # the second set runs back from its middle, so that the two Md
+            # units on the stage output sit either side of Mr
+            units = pick(rf"x{minor}{stage}{side_name}_\d+")
+            units = units[:len(units) // 2] + units[len(units) // 2:][::-1]
+            half += interleave(pick(rf"x{major}{stage}{side_name}_\d+"), units)
             half += [n for prefix in rest for n in pick(rf"x{prefix}{stage}{side_name}")]
         return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
 
@@ -577,12 +618,12 @@ def build(netlist, output, work):
         instance["group"] = group_of(instance)
     placed = merge_units(placed)
 
-    # one dummy at each end of a pair row, sized as the pair device
+    # one dummy at each end of a pair row, sized as a pair unit
     requests = {i["name"]: pcell_request(i) for i in placed}
-    for stage in "12":
-        pair = [i for i in placed if re.fullmatch(rf"xpair{stage}p_\d+", i["name"])]
-        if pair:
-            requests[f"dummy{stage}"] = requests[pair[0]["name"]]
+    dummies = {i["group"][-1]: dict(units_of(i)[0], nodes=["vss"] * 4) for i in placed
+               if i["group"] in PAIRS and "order" in i}
+    for stage, dummy in dummies.items():
+        requests[f"dummy{stage}"] = pcell_request(dummy)
     requests["via_stack"] = ("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1",
                                            "vn_columns": 1, "vn_rows": 1})
     requests["plate_stack"] = ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5",
@@ -609,11 +650,9 @@ def build(netlist, output, work):
         for name, mirrored in order:
             if name == "dummy":
                 stage = row_name[-1]
-                template = dict(by_name[next(n for n, _ in order if n.startswith("xpair"))])
-                template.update(name=f"dummy{stage}", nodes=["vss", "vss", "vss", "vss"])
-                items.append((template, pcell(f"dummy{stage}"), mirrored))
+                items.append((dict(dummies[stage], name=f"dummy{stage}"), pcell(f"dummy{stage}"), bool(mirrored)))
             else:
-                items.append((by_name[name], pcell(name), mirrored))
+                items.append((by_name[name], pcell(name), bool(mirrored)))
 
         def make(instance, cell, buses):
             if instance["model"].startswith("sg13_lv_"):
@@ -621,27 +660,26 @@ def build(netlist, output, work):
             elif instance["model"] == "rppd":
                 macro = rppd_macro(instance, cell)
             else:
-                macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"),
-                                   row_name in CENTROID_GROUPS)
+                macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"))
             # a capacitor stays upright in a turned row, so its bottom plate
             # (the gate's net) joins the gate channel
             turned = (row_name in FLIPPED_ROWS and instance["model"] != "cap_cmim") \
                 or any(re.fullmatch(p, instance["name"]) for p in FLIPPED)
             return flip(macro) if turned else macro
 
-        # the unmirrored half ends half the centre gap left of the centre line
-        macros = [make(instance, cell, {}) for instance, cell, _ in items]
+        # a centred device sits on the centre line, else the unmirrored half
+        # ends half a gap left of it
+        macros = [make(instance, cell, None) for instance, cell, _ in items]
         widths = [m.extent()[2] - m.extent()[0] for m in macros]
-        left_width = sum(w for w, (_, _, mirrored) in zip(widths, items) if not mirrored)
-        left_count = sum(1 for _, _, mirrored in items if not mirrored)
-        centre = CENTRE_GAP if row_name in CENTROID_GROUPS else GAP
-        total = sum(widths) + GAP * (len(macros) - 1) + (centre - GAP if 0 < left_count < len(macros) else 0)
-        offsets, x = [], snap(-centre / 2 - left_width - GAP * max(left_count - 1, 0) if left_count else centre / 2)
-        for k, (macro, width, (_, _, mirrored)) in enumerate(zip(macros, widths, items)):
+        flags = [mirrored for _, mirrored in order]
+        before = flags.index(None) if None in flags else flags.count(False)
+        lead = widths[before] / 2 if None in flags else -GAP / 2
+        offsets, x = [], snap(-lead - sum(widths[:before]) - GAP * before)
+        row_left, total = x, sum(widths) + GAP * (len(macros) - 1)
+        for macro, width, (_, _, mirrored) in zip(macros, widths, items):
             x0, _, x1, _ = macro.extent()
             offsets.append((x + x1, -1) if mirrored else (x - x0, 1))
-            x = snap(x + width + (centre if k == left_count - 1 else GAP))
-        row_left = offsets[0][0] + macros[0].extent()[0] if not items[0][2] else offsets[0][0] - macros[0].extent()[2]
+            x = snap(x + width + GAP)
 
         # buses over the row for the drains and sources of signal nets
         wanted = {}
@@ -651,9 +689,8 @@ def build(netlist, output, work):
             active, _ = mos_geometry(cell)
             if active[3] - active[1] < BUS_LEAST_HEIGHT:
                 continue
-            drain, _, source, _ = instance["nodes"]
             x0, _, x1, _ = macro.extent()
-            for net in {drain, source} & BUS_NETS:
+            for net in {u["nodes"][k] for u in units_of(instance) for k in (0, 2)} & BUS_NETS:
                 span = sorted((dx + sign * x0, dx + sign * x1))
                 entry = wanted.setdefault(net, [span[0], span[1], active[3] - active[1]])
                 entry[0], entry[1] = min(entry[0], span[0]), max(entry[1], span[1])
