@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import gdstk
@@ -99,9 +100,21 @@ FLIPPED      = [r"xrb2[pn]"]
 # with six (design notes, layout section).
 DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2, r"xpair[12]([pn]_\d+)?": 2}
 
-# The units of a pair become one row of fingers in common-centroid order with
-# shared sources, so each drain net is a short comb over its own fingers. A
-# dummy unit closes each end, then the neutralization capacitor of that side.
+# Units drawn as one row of fingers that share their strips: the name of
+# the row, from the unit's name, and the order of its units. A pair's row is
+# a common centroid of its two halves with shared sources, so each drain net
+# is a short comb over its own fingers; a dummy unit closes each end, then
+# the neutralization capacitor of that side. Each Md chain of two units is
+# one row, its inner node on the outer strips and its output on one inner
+# strip. The first chain runs backward, so that both chains turn their
+# outputs to Mr, which sits between them.
+UNIT_ROWS = [
+    (r"xpair(\d)[pn]_\d+", lambda match: f"xpair{match[1]}",
+     lambda units: centroid([u for u in units if side_of(u["name"]) == "p"],
+                            [u for u in units if side_of(u["name"]) == "n"])),
+    (r"(xmd\d[pn])_(\d+)", lambda match: f"{match[1]}_{int(match[2]) - 1 + int(match[2]) % 2}",
+     lambda units: units[::-1] if number(units[0]["name"]) == 1 else units),
+]
 PAIRS = {"pair1", "pair2"}
 
 # Rows of one side from the centre out: two interleaved unit sets, then singles
@@ -208,29 +221,27 @@ def row_members(row, placed):
 def merge_units(placed):
     """Parallel units of one instance stem are drawn as one device of all their
     fingers, under the first unit's name, so they share strips and straps.
-    The units of a pair become one device under the stage's name, with its
-    units in row order."""
+    The units of a row in UNIT_ROWS become one device under the row's name."""
     merged, found = [], {}
     for instance in placed:
         stem = re.fullmatch(r"(.+)_\d+", instance["name"])
-        pair = re.fullmatch(r"(xpair\d)[pn]_\d+", instance["name"])
-        key = pair.group(1) if pair else (stem.group(1), instance["model"], tuple(instance["nodes"]),
-                                           tuple(sorted(instance["params"].items()))) if stem else None
+        row = [(name(match), order) for pattern, name, order in UNIT_ROWS
+               for match in [re.fullmatch(pattern, instance["name"])] if match]
+        key = row[0][0] if row else (stem.group(1), instance["model"], tuple(instance["nodes"]),
+                                     tuple(sorted(instance["params"].items()))) if stem else None
         if key is None or not instance["model"].startswith("sg13_lv_"):
             merged.append(instance)
         elif key in found:
             found[key]["order"].append(instance)
         else:
-            found[key] = dict(instance, name=key if pair else instance["name"], order=[instance])
+            found[key] = dict(instance, name=key if row else instance["name"], order=[instance],
+                              arrange=row[0][1] if row else list)
             merged.append(found[key])
     for instance in found.values():
-        units = instance["order"]
-        if instance["group"] in PAIRS:
-            if len({tuple(sorted(u["params"].items())) for u in units}) > 1:
-                raise SystemExit(f"gain_core: units of {instance['name']} differ in size")
-            pick = lambda half: sorted((u for u in units if side_of(u["name"]) == half), key=lambda u: number(u["name"]))
-            instance["order"] = centroid(pick("p"), pick("n"))
-        instance["units"] = len(units)
+        units = sorted(instance["order"], key=lambda u: number(u["name"]))
+        if len({tuple(sorted(u["params"].items())) for u in units}) > 1:
+            raise SystemExit(f"gain_core: units of {instance['name']} differ in size")
+        instance["order"], instance["units"] = instance.pop("arrange")(units), len(units)
     return merged
 
 
@@ -345,24 +356,49 @@ def mos_geometry(pcell):
     return active, sorted({(b[0], b[2]) for b in strips})
 
 
-def mos_macro(instance, pcell, buses=None):
-    """A device with its gate straps above, sources joined below and drains joined across.
+def strip_nets(units, count):
+    """Net of each strip under a row of count fingers, unit by unit.
 
-    Without buses the device is drawn only to be measured. A drain or source net found in buses is strapped on Metal2 at that height
-    instead and meets a Metal4 bus over the row there. A device of several
-    units (a pair) takes each unit's gate and drain from its fingers: a
-    second gate net gets a strap further out with its via at the right-hand
-    end, and every drain net must have a bus.
+    A finger joins the strip before it to the next, so every unit takes up
+    the net that the one before it ended on. The first unit's source starts
+    the row, unless only that source is a signal net, which then takes the
+    inner strips.
+    """
+    per = count // len(units)
+    drain, _, source, _ = units[0]["nodes"]
+    for start in (drain, source) if source in BUS_NETS and drain not in BUS_NETS else (source, drain):
+        nets = [start]
+        for k in range(count):
+            drain, _, source, _ = units[k // per]["nodes"]
+            if nets[-1] not in (drain, source):
+                break
+            nets.append(source if nets[-1] == drain else drain)
+        else:
+            return nets
+    raise SystemExit(f"gain_core: units {[u['name'] for u in units]} cannot share their strips")
+
+
+def mos_macro(instance, pcell, buses=None):
+    """A device with its gate straps above, its first strip's net joined below
+    and the other nets joined across.
+
+    Without buses the device is drawn only to be measured. A net found in
+    buses is strapped on Metal2 at that height and meets a Metal4 bus over
+    the row there. Each unit of a device brings its own gate and channel
+    nets: a second gate net gets a strap further out with its via at the
+    right-hand end, strips on the first gate net join its strap, and a net
+    of one strip that no other device uses is left as it is.
     """
     sizing, buses = buses is None, buses or {}
     macro = Macro(instance, pcell)
     units = units_of(instance)
-    drain, gate, source, _ = units[0]["nodes"]
     active, strips = mos_geometry(pcell)
-    height = active[3] - active[1]
     fingers = sorted({(b[0], b[2]) for b in boxes(pcell, GATPOLY)})
     per = len(fingers) // len(units)
-    top = active[3]
+    top, middle = active[3], snap((active[1] + active[3]) / 2)
+    groups = {}
+    for strip, net in zip(strips, strip_nets(units, len(fingers))):
+        groups.setdefault(net, []).append(strip)
 
     # gate straps above the active area, one level a gate net
     gates = [units[k // per]["nodes"][1] for k in range(len(fingers))]
@@ -380,25 +416,16 @@ def mos_macro(instance, pcell, buses=None):
                 macro.shapes += [rect(fingers[k][0], top, fingers[k][1], top + 0.20 + rise, GATPOLY) for k in run]
         for x in centres:
             macro.shapes.append(rect(x - 0.08, top + 0.25 + rise, x + 0.08, top + 0.41 + rise, CONT))
+        joined = [] if level else groups.pop(net, [])
+        for a, b in joined:
+            macro.shapes.append(rect(a, top - 0.10, b, top + 0.46, METAL1))
         gate_x = active[2] + 0.40 if level else active[0] - 0.40
-        macro.shapes.append(rect(min(gate_x - 0.20, min(centres) - 0.13), top + 0.20 + rise,
-                                 max(gate_x + 0.20, max(centres) + 0.13), top + 0.46 + rise, METAL1))
+        macro.shapes.append(rect(min([gate_x - 0.20, min(centres) - 0.13] + [a for a, _ in joined]), top + 0.20 + rise,
+                                 max([gate_x + 0.20, max(centres) + 0.13] + [b for _, b in joined]), top + 0.46 + rise,
+                                 METAL1))
         macro.shapes.append(square(gate_x, top + 0.33 + rise, VIA, VIA1))
         macro.shapes.append(rect(gate_x - WIRE / 2, top + 0.18 + rise, gate_x + WIRE / 2, top + 0.50 + rise, METAL2))
         macro.stubs.append((net, gate_x, top + 0.50 + rise, +1))
-
-    # the drain strip between fingers 2k and 2k + 1 belongs to their unit
-    sources, drains = strips[0::2], {}
-    for k, strip in enumerate(strips[1::2]):
-        drains.setdefault(units[2 * k // per]["nodes"][0], []).append(strip)
-    # a device whose source alone is a signal net turns it to the inner strips
-    if source in BUS_NETS and drain not in BUS_NETS and len(units) == 1:
-        sources, drains = strips[1::2], {drain: strips[0::2]}
-    if source == drain:
-        drains, sources = {drain: strips}, []
-    if len(drains) > 1 and not set(drains) <= set(buses) and not sizing:
-        raise SystemExit(f"gain_core: {instance['name']} has drain nets {sorted(drains)} without buses")
-    middle = snap(active[1] + height / 2)
 
     def strap(group, y):
         for a, b in group:
@@ -410,36 +437,36 @@ def mos_macro(instance, pcell, buses=None):
         macro.shapes.append(rect(first - reach, y - WIRE / 2, last + reach, y + WIRE / 2, METAL2))
         return first, last
 
-    # sources on a bus, or joined below the active area
-    if sources and source in buses:
-        first, last = strap(sources, buses[source])
-        macro.stubs.append((source, snap((first + last) / 2), buses[source], 0))
-    elif sources:
-        for a, b in sources:
-            macro.shapes.append(rect(a, active[1] - 0.50, b, active[1], METAL1))
-        source_x = (sources[0][0] + sources[0][1]) / 2
-        macro.shapes.append(rect(min(sources[0][0], source_x - 0.15), active[1] - 0.50,
-                                 max(sources[-1][1], source_x + 0.15), active[1] - 0.20, METAL1))
-        macro.shapes.append(square(source_x, active[1] - 0.35, VIA, VIA1))
-        macro.shapes.append(rect(source_x - WIRE / 2, active[1] - 0.50, source_x + WIRE / 2, active[1] - 0.20, METAL2))
-        macro.stubs.append((source, source_x, active[1] - 0.50, -1))
-
-    # drains on a bus, or joined across the middle with a stub away from the source bus
-    for net, group in drains.items():
+    # nets on a bus, the first strip's net joined below the active area, and
+    # one more net joined across, away from the buses
+    outer, local = strips[0], instance.get("local", set())
+    across = [net for net, group in groups.items() if net not in buses and outer not in group
+              and not (net in local and len(group) == 1)]
+    if len(across) > 1 and not sizing:
+        raise SystemExit(f"gain_core: {instance['name']} has nets {sorted(across)} without buses")
+    for net, group in groups.items():
         if net in buses:
             first, last = strap(group, buses[net])
             macro.stubs.append((net, snap((first + last) / 2), buses[net], 0))
-        elif source in buses and buses[source] > middle:
-            low = snap(active[1] + BUS_FIRST)
-            first, last = strap(group, low)
-            macro.stubs.append((net, last, low + WIRE / 2, -1))
-        elif source in buses:
-            high = snap(active[3] - BUS_FIRST)
-            first, last = strap(group, high)
-            macro.stubs.append((net, last, high - WIRE / 2, +1))
-        else:
-            first, last = strap(group, middle)
-            macro.stubs.append((net, last, middle - WIRE / 2, +1))
+        elif outer in group:
+            for a, b in group:
+                macro.shapes.append(rect(a, active[1] - 0.50, b, active[1], METAL1))
+            x = (group[0][0] + group[0][1]) / 2
+            macro.shapes.append(rect(min(group[0][0], x - 0.15), active[1] - 0.50,
+                                     max(group[-1][1], x + 0.15), active[1] - 0.20, METAL1))
+            if net not in local:
+                macro.shapes.append(square(x, active[1] - 0.35, VIA, VIA1))
+                macro.shapes.append(rect(x - WIRE / 2, active[1] - 0.50, x + WIRE / 2, active[1] - 0.20, METAL2))
+                macro.stubs.append((net, x, active[1] - 0.50, -1))
+        elif net in across:
+            y = middle
+            if any(buses[n] > middle for n in groups if n in buses):
+                y = snap(active[1] + BUS_FIRST)
+            elif any(n in buses for n in groups):
+                y = snap(active[3] - BUS_FIRST)
+            first, last = strap(group, y)
+            direction = -1 if y < middle else +1
+            macro.stubs.append((net, last, y - WIRE / 2 * direction, direction))
     return macro
 
 
@@ -580,11 +607,7 @@ def row_order(group, names, lean=0):
         stage, (major, minor, *rest) = group[-1], INTERLEAVED[group[:-1]]
         left, right = [], []
         for half, side_name in ((left, "p"), (right, "n")):
-            # the second set runs back from its middle, so that the two Md
-            # units on the stage output sit either side of Mr
-            units = pick(rf"x{minor}{stage}{side_name}_\d+")
-            units = units[:len(units) // 2] + units[len(units) // 2:][::-1]
-            half += interleave(pick(rf"x{major}{stage}{side_name}_\d+"), units)
+            half += interleave(pick(rf"x{major}{stage}{side_name}_\d+"), pick(rf"x{minor}{stage}{side_name}_\d+"))
             half += [n for prefix in rest for n in pick(rf"x{prefix}{stage}{side_name}")]
         return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
 
@@ -617,6 +640,10 @@ def build(netlist, output, work):
     for instance in placed:
         instance["group"] = group_of(instance)
     placed = merge_units(placed)
+    uses = Counter(net for i in placed for u in units_of(i) for net in u["nodes"])
+    for instance in placed:
+        own = Counter(net for u in units_of(instance) for net in u["nodes"])
+        instance["local"] = {net for net, count in own.items() if count == uses[net] and net not in ports}
 
     # one dummy at each end of a pair row, sized as a pair unit
     requests = {i["name"]: pcell_request(i) for i in placed}
@@ -728,11 +755,13 @@ def build(netlist, output, work):
             for net, sx, _, direction in macro.stubs:
                 if direction:
                     spans[direction].setdefault(net, []).append(dx + sign * sx)
+        # the ring ties join the channel on the sources' side
         tie = {"nmos": "vss", "pmos": "vdd"}.get(kind)
+        tie_side = +1 if row_name in FLIPPED_ROWS else -1
         ring = RING + RING_CLEAR if tie else 0.0
         if tie:
-            spans[-1].setdefault(tie, []).extend([row_left - RING_CLEAR - RING / 2,
-                                                  row_left + total + RING_CLEAR + RING / 2])
+            spans[tie_side].setdefault(tie, []).extend([row_left - RING_CLEAR - RING / 2,
+                                                        row_left + total + RING_CLEAR + RING / 2])
         down = pack({net: (min(xs), max(xs)) for net, xs in spans[-1].items()})
         up = pack({net: (min(xs), max(xs)) for net, xs in spans[+1].items()})
         down_offsets, down_width = track_offsets(down)
@@ -773,10 +802,11 @@ def build(netlist, output, work):
                      row_box[2] + RING_CLEAR, row_box[3] + RING_CLEAR]
             outer = [inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING]
             draw_ring(top, inner, outer, kind)
+            edge = outer[3] if tie_side > 0 else outer[1]
             for tx in (outer[0] + RING / 2, outer[2] - RING / 2):
-                top.add(square(tx, outer[1] + RING / 2, VIA, VIA1))
-                top.add(rect(tx - WIRE / 2, outer[1], tx + WIRE / 2, outer[1] + RING, METAL2))
-                stub_list.append((tie, tx, outer[1], -1, row_name))
+                top.add(square(tx, edge - tie_side * RING / 2, VIA, VIA1))
+                top.add(rect(tx - WIRE / 2, edge, tx + WIRE / 2, edge - tie_side * RING, METAL2))
+                stub_list.append((tie, tx, edge, tie_side, row_name))
             row_box = outer
             if kind == "pmos":
                 top.add(rect(outer[0] - 0.35, outer[1] - 0.35, outer[2] + 0.35, outer[3] + 0.35, NWELL))
@@ -929,7 +959,7 @@ def place_risers(levels, reach, ports, obstacles):
             if abs(tx - x) < space - 1e-6 and low < thigh + space and tlow < high + space:
                 return False
         for (x0, y0), (x1, y1) in obstacles:
-            if x + WIRE / 2 + 0.5 > x0 and x - WIRE / 2 - 0.5 < x1 and low - 0.5 < y1 and y0 < high + 0.5:
+            if x + WIRE / 2 + 0.6 > x0 and x - WIRE / 2 - 0.6 < x1 and low - 0.6 < y1 and y0 < high + 0.6:
                 return False
         return True
 
