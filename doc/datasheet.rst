@@ -654,23 +654,30 @@ above the transistors'. Quote the transistor figure of section 11.
 =========
 
 The gain core is drawn by layout/gain_core.py from the sizes in
-circuits/gain_core.sp: common-centroid pairs with dummies and their MIM
-neutralization, Md and Mr of each side in one row, active-inductor and bleed
-devices side by side, and the halves mirrored about the centre line. Parallel
-units of one instance (tails, bleeds, active inductors, Mr) are drawn as one
-device of all their fingers, so they share strips and straps. The pair units
-stay apart for the common centroid, and the two neutralization capacitors of a
-pair row are 3 um apart with their via stacks facing outward. Both tails
-lie along the bottom edge. Stage 1, the coupling capacitors and stage 2 follow
-upward, so the outputs reach the top edge, which faces the buffer. Signal
-buses over the rows are on Metal4 and the risers on Metal5. Each pair unit is
-drawn as two fingers, as in the schematic. Devices of a loop added to a stage (names beginning xh1 or xh2) are
-placed beside that stage in the row of their type.
+circuits/gain_core.sp. Each stage's pair is one row of fingers with shared
+sources, its units in the common-centroid order A B B A B A A B, so the row is
+symmetric about its centre with the two halves exchanged. A dummy unit closes
+each end of the row, and the neutralization capacitor of each side sits
+beyond it. Each drain net is a Metal2 comb over its own four drain strips,
+and the two gate nets are strapped above the fingers at two heights, with
+their vias at opposite ends. Each Md chain of two units is one row of four
+fingers whose output (x1 or out) is a single inner strip, and the two chains
+of a side flank that side's Mr. Parallel units of one instance (tails,
+bleeds, active inductors, Mr) are drawn as one device of all their fingers.
+The halves of every row are mirrored about the centre line.
 
-The core measures 19996 um2 with the gain holds, has no DRC error, matches its schematic in LVS and
-catches its planted LVS fault (``signoff run signoff/gain_core.toml``). The
-other blocks are not drawn yet and are simulated as schematics with estimated
-wire loads.
+Both tails lie along the bottom edge. Stage 1's load row is turned over and
+sits below its pair, so that the bleed and active-inductor drains face the
+pair. Stage 1's resistor row, the coupling capacitors and stage 2 follow
+upward, so the outputs reach the top edge, which faces the buffer. Signal
+buses over the rows are on Metal4 and the risers on Metal5. Devices of a loop
+added to a stage (names beginning xh1 or xh2) are placed beside that stage in
+the row of their type.
+
+The core measures 18854 um2, has no DRC error, matches its schematic in LVS
+and catches its planted LVS fault (``signoff run signoff/gain_core.toml``).
+The other blocks are not drawn yet and are simulated as schematics with
+estimated wire loads.
 
 ``make wiring`` sums the extracted capacitance on each signal net and runs
 rxamp.acbench at tt_1v20_27c, 27 C, 1.2 V and code 6, the typical part's code
@@ -685,23 +692,23 @@ given below.
      - Extracted capacitance (fF)
      - Budget (fF)
    * - x1p, x1n
-     - 35.7, 36.4
+     - 32.5, 32.4
      - 15
    * - outp, outn
-     - 19.7, 19.6
+     - 16.7, 16.3
      - 15
    * - a1p, a1n
-     - 16.7, 16.8
+     - 17.7, 17.7
      - 10
    * - a2p, a2n
-     - 12.6, 12.5
+     - 12.7, 12.6
      - 10
    * - g2p, g2n
-     - 21.8, 20.0
+     - 16.9, 16.8
      - none
 
-The extracted core reaches 880.0 MHz against 1016.2 MHz for the schematic, a
-ratio of 0.866 against an aim of 0.90. The budget of x1p and x1n cannot be
+The extracted core reaches 918.4 MHz against 1016.2 MHz for the schematic, a
+ratio of 0.904 against an aim of 0.90. The budget of x1p and x1n cannot be
 met with these device sizes, because the kit's cells alone put about 23.5 fF
 on them. On outp and outn they put 9.6 fF, which leaves 5.4 fF for the wiring
 (design notes, section 7.10). The inductor gates are left above their budget,

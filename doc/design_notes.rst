@@ -845,7 +845,7 @@ the buses over the pairs 19 MHz of that. The aim of 0.90 therefore needs about
 two thirds of that wiring gone. The pair units spread each drain net over the
 whole row for the common centroid, and a pair drawn as one strip of fingers
 with shared sources and gates strapped on alternate sides would shorten those
-buses most. That is not done.
+buses most. Section 7.14 draws the pairs so.
 
 7.13 Wiring changes that did not help
 -------------------------------------
@@ -869,6 +869,147 @@ and then dropped.
   as in the netlist.
 * 5 um between the neutralization capacitors gave the same bandwidth as 3 um
   (scratch).
+
+7.14 Pairs as one row of fingers
+--------------------------------
+
+The pair units were separate devices in a common centroid, so each drain net
+ran on a Metal4 bus over the whole 41 um row and its neutralization
+capacitors. Each pair is now one device of sixteen fingers with shared
+sources, its units in the same A B B A B A A B order, and each drain net is a
+Metal2 comb over its own four strips. LVS compares parallel devices as one,
+so the eight fingers of each half match the schematic's four units. Both
+gate nets are strapped on the gate side at two heights, because stage 2's
+gates must both reach the coupling capacitors below, and stage 1 is drawn
+the same way. The dummies stay at the ends of the row and the
+neutralization capacitors move beyond them.
+
+The changes below were measured one after the other with ``make wiring``
+(tt_1v20_27c, 27 C, 1.2 V, code 6), and every row was kept. The first row is
+the layout of section 7.12 as it stood.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - x1p, x1n (fF)
+     - outp, outn (fF)
+     - a1p, a2p (fF)
+     - g2p, g2n (fF)
+     - Extracted (MHz)
+     - Ratio
+   * - none
+     - 35.7, 36.4
+     - 19.7, 19.6
+     - 16.7, 12.6
+     - 21.8, 20.0
+     - 880.0
+     - 0.866
+   * - pairs as one row of fingers
+     - 34.3, 34.5
+     - 17.9, 17.7
+     - 16.8, 12.7
+     - 16.9, 16.8
+     - 901.5
+     - 0.887
+   * - and the two Md units on the output either side of Mr
+     - 34.1, 34.3
+     - 17.6, 17.4
+     - 16.7, 12.5
+     - 16.9, 16.8
+     - 902.5
+     - 0.888
+   * - and the output of those Md units on their inner strip
+     - 33.4, 33.7
+     - 16.9, 16.7
+     - 16.7, 12.5
+     - 16.9, 16.8
+     - 910.5
+     - 0.896
+   * - and stage 1's load row turned over below its pair
+     - 32.7, 32.6
+     - 16.7, 16.5
+     - 17.6, 12.5
+     - 17.1, 16.9
+     - 913.1
+     - 0.898
+   * - and diodes joined to their gate strap, ring ties on the sources' side
+     - 32.6, 32.6
+     - 16.8, 16.5
+     - 17.6, 12.5
+     - 16.9, 16.8
+     - 913.2
+     - 0.899
+   * - and each Md chain drawn as one row of four fingers
+     - 32.5, 32.4
+     - 16.7, 16.3
+     - 17.7, 12.7
+     - 16.9, 16.8
+     - 918.4
+     - 0.904
+
+The devices of a pair row span 27 um instead of 41 um, and the combs
+replaced the buses over the pairs. The g2 nets gained most (5 fF), because the gate
+straps of stage 2 now lie in one short row above the coupling capacitors.
+Each Md unit on the output had the output on both outer strips, so the drawn
+junction on x1 and out was twice that of one inner strip. In the turned load
+row the bleed and active-inductor drains face the pair, so the x1 risers
+end at the top of the load row instead of crossing it and its gate channel
+(43 um of riser against 52 and 58 um). The Md chains need no wire for their
+inner nodes, which took their four tracks out of the channel between each
+pair and its resistor row.
+
+The core gain of the gain core configuration is 23.34 dB at ss_1v08_m20c,
+against 23.29 dB before. Bench trimmed on this core gives, at nominal
+mismatch (``signoff sim signoff/rxamp.toml trimmed --corner CORNER
+--samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Drift (%)
+     - Peaking (dB)
+   * - tt_1v20_27c
+     - 21.18
+     - 907.7
+     - 1.96
+     - 0.29
+   * - ss_1v08_m20c
+     - 20.34
+     - 933.7
+     - 0.16
+     - 0.71
+   * - ff_1v08_85c
+     - 20.39
+     - 970.0
+     - 0.41
+     - 0.08
+
+The tt row comes from the sim that ``make wiring`` runs. The planted LVS
+fault patch was regenerated for the new line numbers. It still leaves every
+strap of drain fingers with Via1 on its last strip only, which now opens
+three of the four drain strips of each comb, and LVS still catches it.
+
+7.15 Changes that did not help, or broke a row
+----------------------------------------------
+
+* Md drawn as the schematic writes it, one 5 um finger a unit, all four
+  units of a side in one row of fingers: the extracted core reached
+  981.4 MHz (ratio 0.966), but bench trimmed at tt_1v20_27c gave 1.64 dB of
+  peaking against the 1.5 dB row, and the core gain rose to 23.55 dB
+  (``make wiring``). Md's finger width is the main difference from the
+  kept layout, so the resistor law follows it. With the two 2.5 um fingers
+  a unit that the layout has drawn so far, the peaking row is met, so Md
+  keeps them.
+* Riser columns chosen by the length of track they add, then by their
+  distance from the middle of their stubs: the g2 tracks became 3.6 um
+  shorter, the bandwidth stayed at 913.1 MHz (``make wiring``), and the rule
+  was dropped.
+* Risers of x1, out and g2 placed before all others: their columns did not
+  move, so it was not run through ``make wiring``.
 
 8 Benches
 =========

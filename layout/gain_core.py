@@ -89,12 +89,15 @@ ROWS = [
 
 # Stage 2's transistor pair faces its gates down to the coupling capacitors'
 # top plates, and the bias resistors turn their terminals up to the same
-# channel.
+# channel. Stage 1's load row sits below its pair and is turned over, so its
+# drains face the pair and the x1 risers need not cross the row.
 FLIPPED_ROWS = {"pair2", "load1"}
 FLIPPED      = [r"xrb2[pn]"]
 
 # Fingers drawn other than in the schematic; LVS merges them back. Two
-# fingers halve the row height and put Mr's drain on one inner strip. The
+# fingers halve the row height and put Mr's drain on one inner strip. Md
+# keeps its 2.5 um fingers, because one 5 um finger moved the resistor law
+# and put the peaking at tt over its row (design notes, layout section). The
 # pairs are drawn with two wide fingers, because Magic writes every finger
 # as a device of its own and the extracted core lost 7 % of its bandwidth
 # with six (design notes, layout section).

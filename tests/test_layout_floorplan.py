@@ -99,9 +99,93 @@ def test_parallel_units_are_drawn_as_one_device():
     assert request == ("pmos", {"w": "13.86u", "l": "0.2u", "ng": "12"})
 
 
-def test_pair_units_stay_apart_for_the_centroid():
-    pair = [dict(unit(f"xpair1p_{k}", "x1n inp tail1 vss", "pair1"), model="sg13_lv_nmos") for k in (1, 2)]
-    assert [i["name"] for i in gain_core.merge_units(pair)] == ["xpair1p_1", "xpair1p_2"]
+def pair_unit(name, nodes, w="14.4u"):
+    return {"name": name, "model": "sg13_lv_nmos", "nodes": nodes.split(), "group": "pair1",
+            "params": {"w": w, "l": "0.13u", "ng": "2"}}
+
+
+PAIR = [pair_unit(f"xpair1p_{k}", "x1n inp tail1 vss") for k in (1, 2, 3, 4)] \
+    + [pair_unit(f"xpair1n_{k}", "x1p inn tail1 vss") for k in (1, 2, 3, 4)]
+
+
+def test_pair_units_become_one_row_in_centroid_order():
+    for order in (PAIR, PAIR[::-1]):
+        merged = gain_core.merge_units([dict(unit) for unit in order])
+        assert [i["name"] for i in merged] == ["xpair1"]
+        names = [u["name"][-3:] for u in merged[0]["order"]]
+        assert names == ["p_1", "n_1", "n_2", "p_2", "n_3", "p_3", "p_4", "n_4"]
+    assert gain_core.pcell_request(merged[0]) == ("nmos", {"w": "115.2u", "l": "0.13u", "ng": "16"})
+    with pytest.raises(SystemExit, match="differ in size"):
+        gain_core.merge_units(PAIR[:7] + [pair_unit("xpair1n_4", "x1p inn tail1 vss", w="9.6u")])
+
+
+def md_unit(number, nodes):
+    return {"name": f"xmd1p_{number}", "model": "sg13_lv_nmos", "nodes": nodes.split(), "group": "gyrator1",
+            "params": {"w": "5u", "l": "0.4u", "ng": "1"}}
+
+
+MD = [md_unit(1, "vrg1p vrg1p m1pa vss"), md_unit(2, "m1pa vrg1p x1p vss"),
+      md_unit(3, "vrg1p vrg1p m1pb vss"), md_unit(4, "m1pb vrg1p x1p vss")]
+
+
+def test_md_chains_become_rows_that_turn_their_outputs_inward():
+    for order in (MD, MD[::-1]):
+        merged = {i["name"]: [u["name"] for u in i["order"]] for i in gain_core.merge_units([dict(u) for u in order])}
+        assert merged == {"xmd1p_1": ["xmd1p_2", "xmd1p_1"], "xmd1p_3": ["xmd1p_3", "xmd1p_4"]}
+    assert gain_core.strip_nets(MD[1::-1], 4) == ["m1pa", "x1p", "m1pa", "vrg1p", "m1pa"]
+    assert gain_core.strip_nets(MD[2:], 4) == ["m1pb", "vrg1p", "m1pb", "x1p", "m1pb"]
+
+
+def test_strip_nets_of_one_device_and_of_a_pair():
+    tail = dict(PAIR[0], nodes=["tail1", "vtail", "vss", "vss"])
+    assert gain_core.strip_nets([tail], 3) == ["vss", "tail1", "vss", "tail1"]
+    # a source that alone is a signal net takes the inner strip
+    assert gain_core.strip_nets([MD[1]], 2) == ["m1pa", "x1p", "m1pa"]
+    order = gain_core.merge_units([dict(u) for u in PAIR])[0]["order"]
+    nets = gain_core.strip_nets(order, 16)
+    assert nets[0::2] == ["tail1"] * 9
+    assert nets[1::2] == ["x1n", "x1p", "x1p", "x1n", "x1p", "x1n", "x1n", "x1p"]
+    with pytest.raises(SystemExit, match="cannot share"):
+        gain_core.strip_nets([MD[0], MD[3]], 2)
+
+
+def synthetic_mos(fingers, height=3.0, pitch=0.51):
+    """A bare stand-in for the kit's MOS PCell: active, Metal1 strips and gate fingers."""
+    cell = gdstk.Cell("mos")
+    cell.add(gdstk.rectangle((0, 0), (pitch * fingers + 0.3, height), layer=1))
+    for k in range(fingers + 1):
+        cell.add(gdstk.rectangle((0.07 + pitch * k, 0), (0.23 + pitch * k, height), layer=8))
+    for k in range(fingers):
+        cell.add(gdstk.rectangle((0.34 + pitch * k, -0.18), (0.47 + pitch * k, height + 0.18), layer=5))
+    return cell
+
+
+def test_pair_macro_straps_each_drain_on_its_own_strips():
+    order = gain_core.merge_units([dict(u) for u in PAIR[:2] + PAIR[4:6]])[0]
+    macro = gain_core.mos_macro(order, synthetic_mos(8), {"x1p": 0.35, "x1n": 2.0})
+    _, strips = gain_core.mos_geometry(macro.pcell)
+    centre = lambda k: round((strips[k][0] + strips[k][1]) / 2, 3)
+    vias = {}
+    for shape in macro.shapes:
+        if (shape.layer, shape.datatype) == gain_core.VIA1:
+            (x0, y0), (x1, y1) = shape.bounding_box()
+            vias.setdefault(round((y0 + y1) / 2, 3), []).append(round((x0 + x1) / 2, 3))
+    assert sorted(vias[0.35]) == [centre(3), centre(5)]
+    assert sorted(vias[2.0]) == [centre(1), centre(7)]
+    stubs = {net: (x, direction) for net, x, _, direction in macro.stubs}
+    assert stubs["x1p"][1] == stubs["x1n"][1] == 0
+    assert stubs["tail1"][1] == -1
+    assert stubs["inp"][0] < 0 < 4.38 < stubs["inn"][0]
+    assert stubs["inp"][1] == stubs["inn"][1] == 1
+    with pytest.raises(SystemExit, match="without buses"):
+        gain_core.mos_macro(order, synthetic_mos(8), {})
+
+
+def test_diode_joins_its_gate_strap_and_local_node_gets_no_stub():
+    chain = gain_core.merge_units([dict(u) for u in MD])[0]
+    chain["local"] = {"m1pa"}
+    macro = gain_core.mos_macro(chain, synthetic_mos(2 * len(chain["order"])), {"x1p": 0.35})
+    assert sorted(net for net, *_ in macro.stubs) == ["vrg1p", "x1p"]
 
 
 def test_every_row_of_the_core_is_a_mirror_image():
@@ -113,11 +197,13 @@ def test_every_row_of_the_core_is_a_mirror_image():
     seen = []
     for row in gain_core.ROWS:
         order = gain_core.compose_row(row[2], gain_core.row_members(row, placed))
-        left = [n for n, mirrored in order if not mirrored]
+        left = [n for n, mirrored in order if mirrored is False]
         right = [n for n, mirrored in order if mirrored]
-        assert len(left) == len(right) or abs(len(left) - len(right)) == 1
+        centre = [n for n, mirrored in order if mirrored is None]
+        assert centre == ([f"xpair{row[0][-1]}"] if row[0] in gain_core.PAIRS else [])
+        assert len(left) == len(right) or not centre and abs(len(left) - len(right)) == 1
         for a, b in zip(reversed(left), right):
-            if gain_core.side_of(a) and gain_core.side_of(b) and not a.startswith("xpair") and not a.startswith("xneut"):
+            if gain_core.side_of(a) and gain_core.side_of(b):
                 assert swap_side(a) == b
         seen += [n for n, _ in order if n != "dummy"]
     assert sorted(seen) == sorted(i["name"] for i in placed)

@@ -74,8 +74,8 @@ The chain gain at code 5 over the four corners and -20, 27 and 85 C spans
 20.76 dB (ss_1v08_m20c, 85 C) to 23.64 dB (ff_1v32_85c, -20 C), 2.88 dB; at
 1.08 and 1.2 V it spans 20.76 to 22.33 dB, 1.57 dB. The gain hold's share
 falls as the supply rises, so the 1.32 V corner carries the top of the
-spread (design notes, section 12.3). The drawn core keeps 0.865 of the
-schematic's bandwidth at tt, code 5 and 27 C (767.1 against 886.8 MHz,
+spread (design notes, section 12.3). The drawn core keeps 0.904 of the
+schematic's bandwidth at tt, code 6 and 27 C (918.4 against 1016.2 MHz,
 `make wiring`), against the aim of 0.90. The typical part draws 1.814 mW at
 its code (bench supply), and the fast part at 1.32 V and 85 C draws
 2.96 mW at the same code (bench supply at ff_1v32_85c, where the power row
@@ -91,11 +91,12 @@ their figures are in the design notes, sections 10 and 10.1.
 ## Layout of the gain core
 
 `make layout` draws `build/gds/gain_core.gds` from the sizes in
-`circuits/gain_core.sp`: common-centroid pairs with dummies and their MIM
-neutralization, Md and Mr of each side in one row, active-inductor and bleed
-devices interleaved, halves mirrored about the centre line, substrate ties and
-guard rings. The script measures LU.b and the wide-metal spacing on what it
-drew. No GDS is committed.
+`circuits/gain_core.sp`: each pair as one common-centroid row of fingers with
+shared sources, dummies at its ends and its MIM neutralization beyond them,
+each Md chain as one row of fingers beside Mr, active-inductor and bleed
+devices side by side, halves mirrored about the centre line, substrate ties
+and guard rings. The script measures LU.b and the wide-metal spacing on what
+it drew. No GDS is committed.
 
 ![gain core layout](doc/figures/gain_core.png)
 
