@@ -76,16 +76,15 @@ xbleed1n_2 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
 xbleed1n_3 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
 xbleed1n_4 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
 
-* Gyrator resistor, about 4.8 kohm at code 8. Mr is three 6.16u/0.4u units,
-* 7.4 um2 against the 8 um2 of Md. The held g_mp is higher at ss and cold,
-* so Mr is 14 % wider than before the hold, which keeps the slow part's
-* peaking within 1.2 dB under mismatch at its own code.
-xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.16u  l=0.4u  ng=1
-xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.16u  l=0.4u  ng=1
-xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.16u  l=0.4u  ng=1
-xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.16u  l=0.4u  ng=1
-xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.16u  l=0.4u  ng=1
-xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.16u  l=0.4u  ng=1
+* Gyrator resistor, about 4.6 kohm at code 8. Mr is three 6.48u/0.4u units,
+* 7.8 um2 against the 8 um2 of Md. The held g_mp is higher at ss and cold,
+* so Mr is 20 % wider than before the hold to keep that peaking near 0.65 dB.
+xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
 
 * added gate capacitance, 16 fF MIM to vdd
 xcg1p     vdd   a1p   cap_cmim w=3.3u l=3.3u
