@@ -185,18 +185,19 @@ xbleed2n_2 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
 xbleed2n_3 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
 xbleed2n_4 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
 
-* Gyrator resistor, about 8.1 kohm at code 8, AI gate capacitance only. 8 %
-* wider than before the hold. Against the 20 % of stage 1 it spends part of
-* the slow part's peaking margin on the output, where inductance buys the most
-* bandwidth (2.1 % at tt, code 6, for 0.2 dB more peaking at ss, schematic).
-xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.56u  l=0.4u  ng=1
-xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.56u  l=0.4u  ng=1
-xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.56u  l=0.4u  ng=1
-xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.56u  l=0.4u  ng=1
-xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.56u  l=0.4u  ng=1
-xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.56u  l=0.4u  ng=1
-xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.56u  l=0.4u  ng=1
-xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.56u  l=0.4u  ng=1
+* Gyrator resistor, about 7.7 kohm at code 8, AI gate capacitance only. 14 %
+* wider than before the hold, against 20 % in stage 1, so that the output,
+* where inductance buys the most bandwidth, takes part of the slow part's
+* peaking margin. 10 % narrower still put the slow part at 1.46 dB under
+* mismatch, against the 1.5 dB row.
+xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
+xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
+xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
+xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
+xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
+xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
+xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
+xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
 
 * resistor reference, as in stage 1, k2 = 2.9
 xsrc2p    vrg2p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
