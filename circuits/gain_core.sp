@@ -260,6 +260,12 @@ xh1wp     vb1   settleb vbp vdd sg13_lv_pmos w=2u     l=0.13u ng=1
 xh2wn     vb2   settle  vbp vss sg13_lv_nmos w=1u     l=0.13u ng=1
 xh2wp     vb2   settleb vbp vdd sg13_lv_pmos w=2u     l=0.13u ng=1
 
+* Gate capacitors on the bleed lines, to vdd. The bleeds at L 0.2 um left
+* about 50 fF on vg1, which put the loop's unity gain near 160 MHz with
+* 40 deg at code 0.
+xh1cap    vdd   vg1   vdd   vdd sg13_lv_pmos w=10u    l=2u    ng=2
+xh2cap    vdd   vg2   vdd   vdd sg13_lv_pmos w=6.6u   l=2u    ng=2
+
 * hold off
 xh1off    vb1   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh2off    vb2   pdb   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
