@@ -289,7 +289,10 @@ supply; peaking is the worst of 10 fixed-seed mismatch samples.
      - met
 
 The bandwidth and headroom rows are not met. The attempts at each stand in
-the design notes (sections 9.1 and 9.2). The gain hold (section 1.1) raised
+the design notes (sections 9.1 and 9.2). The least headroom is held by the
+replica of the tail bias in the gain core: its pair half at ff and its tail
+half at tt and ss. The bias block's DACs are next at ff and at ss with
+code 15 (design notes, sections 5.20 and 5.21). The gain hold (section 1.1) raised
 the least bandwidth from 555 to 673 MHz and lowered the gain at 1.08 and
 1.2 V to 20.76 to 22.33 dB over the corners and temperatures. The model's resistor law
 (project row) is judged because the bandwidth moves little with R (design

@@ -607,6 +607,59 @@ below its final value just after the window, while the stage 1 gates stay
 where the window left them. Reaching 130 ns there needs a level that is
 settled before the boost ends, or a boost that ends without moving the level.
 
+5.20 I_R DAC reference under VDsat at ff, 85 C (open)
+----------------------------------------------------
+
+With units of 1u/1u at 1/15 uA the I_R DAC runs in weak inversion, and its
+reference diode XDREF stands at 0.115 V of VGS against a VDsat of 0.131 V at
+ff_1v32_85c (-15.9 mV, -19.7 mV at ff_1v08_85c, bench headroom). With the
+units and the diode at 0.25u/4u (16 times as dense) and the cascodes and
+switches at 0.25u/2u a unit (4 times), at the gate area they had, the
+diode keeps 27.6 mV at ff_1v32_85c and 23.3 mV at ff_1v08_85c, the cascode
+39.0 and 33.9 mV, and the switches 130 mV at ss_1v08_m20c and code 15
+(operating point of the schematic macro at code 5, and code 15 at ss, deck
+run outside the project, not kept). The output current moves by -0.6 % at
+tt_1v20_27c, +1.2 % at ss_1v08_m20c and -3.1 % at ff_1v32_85c (code 5, same
+runs). The narrow fingers lower the threshold, so each step of density buys
+less VGS than in the core DAC. Units
+at 0.5u/8u, the same density at four times the area, gave 38 to 42 mV, but
+the macro then settled in 229.5 ns at ss_1v08_m20c and code 8 against
+123.0 ns (bench enable's deck at code 8 alone, extracted core, not kept), so
+they were taken back. The 0.25u/4u sizes were taken back too, because the
+settle time rose at code 15 (attempt 5 of section 9.2) while the replica
+still sets the headroom row. The DAC needs its density back once the replica
+is repaired, with a settle window that allows for its larger gate swing.
+
+5.21 Core DAC under VDsat at ff, 85 C, and its switches at ss (open)
+--------------------------------------------------------------------
+
+The core DAC's reference diode XDREFC and its units stand at 0.115 V of VGS
+at ff_1v32_85c, 17.7 mV under VDsat (21.5 mV at ff_1v08_85c), and its
+switches keep 21.9 mV at ss_1v08_m20c and code 15, because every unit drain
+sits at the reference VGS (0.28 V there) and vbp stands only 0.40 V above
+vss. A denser DAC lifts the reference VGS at both corners, so the switches
+need a higher vbp. Three repairs were run and none is kept:
+
+1. Units and diode at two 0.5u/1.3u fingers a unit (21 times as dense), the
+   vbp diode, xref_1, xref_2 and XCMSRC three times as wide: the DAC clears
+   58 to 77 mV at ff and the switches 50.4 mV at ss and code 15
+   (operating point, schematic). The lower VSG of vbp also sets the bleed
+   gates in the settle window, and the macro settled in 185.0 ns at
+   ss_1v08_m20c and code 8 against 123.0 ns with the vbp diode at 2 um
+   (bench enable's deck at code 8, extracted core, not kept).
+2. The denser units alone: the window is unchanged (123.0 ns), but the
+   reference VGS rises 0.07 V at ss and -20 C, and the switches at code 15
+   lose as much of their 21.9 mV.
+3. The cascode gate set by a diode on an rppd (170 um) from half of the
+   reference current, so that the unit drains sit near 0.2 V at every
+   corner: every core DAC device clears 40 mV, but the units then work at
+   another VDS than the diode, and the output moved by +2.5 % at tt and
+   -3.4 % at ss
+   (operating point, schematic).
+
+A bleed level in the window that does not follow the vbp diode would let
+repair 1 stand.
+
 6 Gain core, corner work
 ========================
 
@@ -916,6 +969,60 @@ a follower in the loop), which changes the drawn core.
    layout was not changed. A divider of two 77 um rppd cleared xrpair too but
    moved the tail current by -5.7 % at ss. An NMOS follower was not tried
    because its VGS would put the reference's drain near 0.9 V at ss, 1.08 V.
+
+The bench lists the extracted core's devices by number. In its run on the
+design before attempt 5 the least margins at ff are x79 and x271 (the two
+fingers of xrpair, gate on vcm, drain on vtail) and at tt and ss x231 and
+x273 (xrtail), then the tail units. At code 5 the gain hold's tail copies keep 14.7 to
+38.6 mV, as the tails do, and their cascodes at least 72.5 mV.
+
+5. I_R DAC at 16 times the density (note 5.20), taken back. Bench headroom
+   (``signoff sim signoff/rxamp.toml headroom --corner CORNER --samples 0``,
+   extracted core) is unchanged at 1.32, 2.83, -53.44 and -35.99 mV at tt_1v20_27c,
+   ss_1v08_m20c, ff_1v32_85c and ff_1v08_85c, since the replica binds, and
+   the I_R DAC leaves the list of devices under 20 mV. The other benches,
+   same command at the corners named, against the design before the change
+   run the same way: bench trimmed
+   21.09 dB and 830.4 MHz at tt_1v20_27c, 20.40 dB and 733.8 MHz at
+   ss_1v08_m20c (20.40 dB and 733.4 MHz before) and 20.25 dB and 926.2 MHz
+   at ff_1v08_85c (20.29 dB and 922.3 MHz before), bench supply 1.8138 mW at
+   tt_1v20_27c, bench startup 7.55 uA and bench function 21.73 dB at their
+   corners (ss_1v08_m20c, tt_1v20_27c). Bench enable gives 123.25 ns at
+   tt_1v20_27c, 128.5 ns at ss_1v08_m20c (138.25 ns before), 108.25 ns at
+   ff_1v32_85c and 127.75 ns at ff_1v08_85c (103.25 ns before), where code
+   15 settles near the edge of the 1 dB band (19.70 dB final) and codes 8
+   and 0 settle 9 ns sooner than before. Bench stability at ss_1v08_m20c
+   gives 43.83 deg against 43.75 deg before, on the stage 1 gain hold at
+   code 0, so that row is missed there with and without the change. The
+   settle time at code 15 rose by 15.75 ns at tt_1v20_27c (107.5 ns before)
+   and 25.5 ns at ff_1v08_85c for no change in the row, so the DAC went back
+   to its former sizes.
+6. The replica pair's drain lifted by an rppd, with vcm raised and the
+   gain hold's diodes lengthened, on the schematic core. xref_1 and xref_2
+   feed a node of their own on xrpair's drain, an rppd of 0.5 um by 190 um
+   joins it to vtail, and a diode-connected tail copy of 0.9u/0.26u sinks
+   about 1.5 uA (tt) from vtail, so the shift follows the tail current and is
+   largest at ff. xrtail is 9.6 um, which keeps the tail current at tt and
+   code 5 within 3 %. XCMTAIL goes from 16 to 23 um (vcm 66 mV higher at
+   tt). The raised vcm left the stage 1 hold's cascode xh1tc about 4 mV at
+   ff_1v32_85c, and xh1d, xh1m, xh2d and xh2m at 2 um length lift hs1 and
+   hs2 by 0.06 to 0.13 V. Operating points at code 5 (deck run outside the
+   project, schematic core, the bias.sp of attempt 5): tt 72.3 mV
+   (xrtail), ss 51.6 mV (stage 2 tail), ff_1v32_85c 36.4 mV (xrpair) and
+   ff_1v08_85c 45.7 mV (xrpair) on the core, with the core DAC (note 5.21)
+   and the I_R DAC diode (23.3 to 27.6 mV) the least margins at ff. At
+   ss_1v08_m20c and code 15 the stage 2 pair binds at 28.4 mV: vcm and
+   the tails rise with the code, and the stage 2 output stands only 0.35 V
+   above vss there, which the pair and the tail need with 50 mV each to
+   within 3 mV. Not kept, because the layout script of the gain core places
+   a tail-bias device only by the names xrpair, xrtail and xpdt, so the core
+   with the added rppd and diode cannot be drawn until its groups take them. Bench trimmed, enable and stability
+   were not run on it.
+
+At ff the replica cannot keep 50 mV on both of its devices without a shift
+(attempts 1 to 4), at ss and code 15 the stage 2 stack is 3 mV short of
+100 mV of margin in all, and the core DAC needs a higher vbp that the settle
+window does not allow today (note 5.21).
 
 10 Crossings
 ============
