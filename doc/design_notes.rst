@@ -989,7 +989,8 @@ x273 (xrtail), then the tail units. At code 5 the gain hold's tail copies keep 1
    tt_1v20_27c, bench startup 7.55 uA and bench function 21.73 dB at their
    corners (ss_1v08_m20c, tt_1v20_27c). Bench enable gives 123.25 ns at
    tt_1v20_27c, 128.5 ns at ss_1v08_m20c (138.25 ns before), 108.25 ns at
-   ff_1v32_85c and 127.75 ns at ff_1v08_85c (103.25 ns before), where code
+   ff_1v32_85c (103.25 ns before) and 127.75 ns at ff_1v08_85c (103.25 ns
+   before), where code
    15 settles near the edge of the 1 dB band (19.70 dB final) and codes 8
    and 0 settle 9 ns sooner than before. Bench stability at ss_1v08_m20c
    gives 43.83 deg against 43.75 deg before, on the stage 1 gain hold at
