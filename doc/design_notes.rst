@@ -1774,3 +1774,16 @@ bandwidth, so the present 3.2 um units and Mr widths were kept.
      - 0.75
      - 0.13 / 0.74
      - 1041 / 934
+
+12.10 Phase margin after the shorter bleeds
+-------------------------------------------
+
+The bleeds at L 0.2 um (section 9.1, attempt 7) carry a sixth of the gate
+area that they had, and the bleed lines were the loops' dominant pole. Bench
+stability then gave the stage 1 gain hold 40.3 deg at tt_1v20_27c and 42.9 deg
+at ss_1v08_m20c at code 0, with unity gain near 160 MHz, under the 45 deg row
+(``signoff sim signoff/rxamp.toml stability --corner CORNER --samples 0``,
+extracted core). A PMOS gate capacitor from each bleed line to vdd (xh1cap
+10u/2u, xh2cap 6.6u/2u, about 150 and 100 fF) puts the unity gain at 62 to
+145 MHz, and the gain holds keep 58.2 deg or more at tt_1v20_27c,
+ss_1v08_m20c and ff_1v32_85c (same command).
