@@ -1472,6 +1472,99 @@ row and the gain hold's supply term (section 12.3) rather than kept as rows.
      - 69.1
      - -59.6 (xh1tc)
 
+
+10.2 Crossings after the redraw
+------------------------------
+
+The same run on the design with the shorter bleeds, the narrower Mr of stage 2,
+the bleed-line capacitors and the trim bounded by each part's own draw
+(schematic core, the committed trim table) gave the figures below. Each block
+still works at every crossing. The gain at ss, bcs, 1.08 V, 85 C is
+19.89 dB at code 4, 0.11 dB under the gain row (schematic core; the extracted
+core has run 0.05 to 0.1 dB lower at the corners). Its cause was not traced.
+The case is listed in the pending list rather than mended, because a larger
+gain share at every corner would take about 2 % of bandwidth from the
+typical part, whose margin over the row is 2 % (section 9.1). The headroom
+misses are those of the headroom row. The parts at ff with wcs passives get
+code 7 and do not qualify for 1.0 GHz within the power bound, and keep 961
+and 970 MHz at the held code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Bias (uA)
+     - Margin (deg)
+     - Headroom (mV)
+   * - ss, wcs, 1.32 V, -20 C
+     - 9
+     - 23.58
+     - 1054
+     - 0.53
+     - 8.7
+     - 51.2
+     - 27.0 (xrtail)
+   * - ss, wcs, 1.32 V, 85 C
+     - 9
+     - 22.60
+     - 1023
+     - 0.04
+     - 10.0
+     - 53.3
+     - 17.2 (xrtail)
+   * - ff, bcs, 1.08 V, -20 C
+     - 4
+     - 21.36
+     - 1033
+     - 0.00
+     - 11.9
+     - 47.7
+     - -3.7 (xrtail)
+   * - ff, bcs, 1.08 V, 85 C
+     - 4
+     - 20.42
+     - 1030
+     - 0.00
+     - 13.6
+     - 49.2
+     - -34.1 (xrpair)
+   * - ss, bcs, 1.08 V, -20 C
+     - 4
+     - 20.94
+     - 1046
+     - 0.48
+     - 10.1
+     - 46.3
+     - 3.5 (xrtail)
+   * - ss, bcs, 1.08 V, 85 C
+     - 4
+     - 19.89
+     - 1024
+     - 0.00
+     - 11.8
+     - 49.7
+     - -30.4 (vcmb driver pull-up)
+   * - ff, wcs, 1.32 V, -20 C
+     - 7
+     - 23.84
+     - 970
+     - 0.00
+     - 10.1
+     - 51.8
+     - 14.8 (xrtail)
+   * - ff, wcs, 1.32 V, 85 C
+     - 7
+     - 23.06
+     - 961
+     - 0.00
+     - 11.3
+     - 52.1
+     - -56.1 (xrpair)
+
 11 Model
 ========
 
