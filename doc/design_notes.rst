@@ -1077,6 +1077,19 @@ core's devices are renumbered, so the lower Md units were judged and gave
 core gated from an Md gate node with neither channel end on that node. The
 same run then gives -52.7 mV, on the replica pair.
 
+
+8.2 Operating point of the model's block run
+--------------------------------------------
+
+After the pairs were redrawn, bench model at ff_1v08_85c stopped in its block
+run at -20 C and code 0: the operating point failed on the followers'
+isolbox diodes, with gmin and source stepping and the transient start
+(CI run). More iterations, more stepping and gear integration did not help. A
+shunt of 1 Tohm from every node to ground (``.option rshunt``) in that deck
+lets it converge, and bench model at tt_1v20_27c gives the same figures to
+the third decimal (6.00 % and 3.89 %) with and without it
+(``signoff sim signoff/rxamp.toml model --corner CORNER --samples 0``).
+
 9 Rows still missed, and the attempts at them
 =============================================
 
