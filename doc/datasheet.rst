@@ -52,13 +52,16 @@ gm/ID falls with temperature. The difference runs in a diode whose mirror is
 the bleed's master, so a surplus of inductor current turns the bleed up. The
 loop gain is about 3 to 6 (bench stability). While the settle window is open
 the bleed gates are tied to vbp, so they start near their level after
-enable. The sense drains do not follow the supply, so the held share falls
-as the supply rises and the gain rises by about 2 dB from 1.08 to 1.32 V at
-ff, 85 C.
+enable. A PMOS gate capacitor from each bleed line to vdd (about 150 fF in
+stage 1 and 100 fF in stage 2) sets the loops' dominant pole, so the gain
+holds keep 58 degrees or more (bench stability). The sense drains do not
+follow the supply, so the held share falls as the supply rises and the gain
+rises by about 2 dB from 1.08 to 1.32 V at ff, 85 C.
 
 The table gives the share of the half-tail current that each side's
 inductor carries at code 5, stage 1 and stage 2 (schematic, operating points
-of ``rxamp.acbench`` decks run outside the project).
+of ``rxamp.acbench`` decks run outside the project, on the held design before
+the bleeds were shortened; not repeated since).
 
 .. list-table::
    :header-rows: 1
@@ -159,10 +162,11 @@ here.
 
 The table gives the figures of ``signoff run signoff/rxamp.toml`` in the CI run
 of this release (``bash .ci/run`` on a clean clone of the release), extracted, at the four sign-off corners. Each part
-is trimmed as in production (section 12) at 27 C and 1.2 V on its own process,
-and every corner's part gets code 5. Gain and bandwidth are the lowest, drift
-the change and peaking the largest over -20, 27 and 85 C at the corner's
-supply; peaking is the worst of 10 fixed-seed mismatch samples.
+is trimmed as in production (section 12) at 27 C and 1.2 V on its own process:
+the typical part gets code 6, the slow part code 11 and both fast parts code 5.
+Gain and bandwidth are the lowest, drift the change and peaking the largest
+over -20, 27 and 85 C at the corner's supply; peaking is the worst of 10
+fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -177,47 +181,47 @@ supply; peaking is the worst of 10 fixed-seed mismatch samples.
      - Status
    * - Differential gain at 100 MHz, trimmed code
      - min 20
-     - 21.57
-     - 20.76
-     - 22.73
-     - 20.80
+     - 21.21
+     - 20.38
+     - 22.25
+     - 20.41
      - dB
      - met
    * - -3 dB bandwidth at the held code
      - min 900
-     - 751
-     - 673
-     - 835
-     - 835
+     - 930
+     - 951
+     - 1014
+     - 996
      - MHz
-     - not met
+     - met
    * - Bandwidth drift, -20 to 85 C
      - max 12
-     - 3.76
-     - 3.56
-     - 2.04
-     - 1.26
+     - 1.91
+     - 0.17
+     - 0.59
+     - 0.40
      - %
      - met
    * - Peaking, 10 mismatch samples
      - max 1.5
-     - 0.37
      - 0.90
-     - 0.00
-     - 0.15
+     - 1.39
+     - 0.42
+     - 0.61
      - dB
      - met
    * - Settle time after enable
      - max 150
-     - 112.75
      - 117.25
-     - 92.5
-     - 107.25
+     - 138.5
+     - 103.25
+     - 103.0
      - ns
      - met
-   * - Enabled power, code 5
+   * - Enabled power, code 6
      - max 2
-     - 1.814
+     - 1.896
      - 
      - 
      - 
@@ -233,7 +237,7 @@ supply; peaking is the worst of 10 fixed-seed mismatch samples.
      - met
    * - Input noise at 100 MHz (stretch)
      - max 6
-     - 4.09
+     - 4.16
      - 
      - 
      - 
@@ -241,10 +245,10 @@ supply; peaking is the worst of 10 fixed-seed mismatch samples.
      - met
    * - Tone gain from power-up
      - min 20
-     - 22.17
-     - 21.82
-     - 22.60
-     - 20.70
+     - 21.86
+     - 21.60
+     - 22.12
+     - 20.31
      - dB
      - met
    * - Bias current after a slow supply ramp
@@ -257,46 +261,49 @@ supply; peaking is the worst of 10 fixed-seed mismatch samples.
      - met
    * - Phase margin of the level drivers and gain holds
      - min 45
-     - 51.2
-     - 49.6
-     - 48.8
-     - 49.8
+     - 50.3
+     - 49.4
+     - 49.5
+     - 49.2
      - deg
      - met
    * - Least VDS - VDsat (project row)
      - min 50
-     - 1.3
-     - 2.8
+     - 3.7
+     - 11.8
      - -53.4
      - -36.0
      - mV
      - not met
    * - Model bandwidth error
      - max 10
-     - 2.64
-     - 3.70
-     - 2.32
-     - 3.25
+     - 3.89
+     - 4.00
+     - 2.99
+     - 3.75
      - %
      - met
    * - Model resistor law error (project row)
      - max 10
      - 6.00
-     - 5.27
-     - 6.98
-     - 6.98
+     - 4.67
+     - 6.99
+     - 6.99
      - %
      - met
 
-The bandwidth and headroom rows are not met. The attempts at each stand in
-the design notes (sections 9.1 and 9.2). The least headroom is held by the
-replica of the tail bias in the gain core: its pair half at ff and its tail
-half at tt and ss. The bias block's DACs are next at ff and at ss with
-code 15 (design notes, sections 5.20 and 5.21). The gain hold (section 1.1) raised
-the least bandwidth from 555 to 673 MHz and lowered the gain at 1.08 and
-1.2 V to 20.76 to 22.33 dB over the corners and temperatures. The model's resistor law
-(project row) is judged because the bandwidth moves little with R (design
-notes, section 11.2).
+The headroom row is not met. Its attempts stand in the design notes (section
+9.2). The least headroom is held by the replica of the tail bias in the gain
+core: its pair half at ff and its tail half at tt and ss. The bias block's
+DACs are next at ff and at ss with code 15 (design notes, sections 5.20 and
+5.21). The bandwidth row is met at every corner since the bleeds were
+shortened, the pairs redrawn and the trim bounded by each part's own draw
+(design notes, section 9.1, attempts 7 to 9). The chain gain over the four
+corners and -20, 27 and 85 C at each part's code spans 20.38 dB
+(ss_1v08_m20c, 85 C) to 23.23 dB (ff_1v32_85c, -20 C), 2.85 dB, and 20.38 to
+22.08 dB (1.70 dB) at 1.08 and 1.2 V. The model's resistor law (project row)
+is judged because the bandwidth moves little with R (design notes, section
+11.2).
 
 5 Frequency response
 ====================
@@ -310,7 +317,9 @@ of ``signoff sim signoff/rxamp.toml trimmed --corner tt_1v20_27c``).
 The gain of each part of the chain at 100 MHz and code 5 is given below, from
 the source EMF to the mixer load (an ngspice .ac deck built on
 ``rxamp.acbench`` with probes at each block's ports, run outside the project
-on the netlist of bench enable, extracted core).
+on the netlist of bench enable, extracted core). The run was made on the held
+design before the bleeds were shortened and the pairs redrawn, and was not
+repeated.
 
 .. list-table::
    :header-rows: 1
@@ -425,16 +434,16 @@ samples at each corner is given below (bench trimmed in the CI run, extracted).
      - ff_1v08_85c
      - Unit
    * - Worst peaking
-     - 0.37
      - 0.90
-     - 0.00
-     - 0.15
+     - 1.39
+     - 0.42
+     - 0.61
      - dB
    * - Samples with no peaking
-     - 1 of 10
      - 0 of 10
-     - 10 of 10
-     - 4 of 10
+     - 0 of 10
+     - 3 of 10
+     - 0 of 10
      - 
 
 8 Enable timing
@@ -455,10 +464,10 @@ extracted, slowest of codes 0, 8 and 15, 2 mV tone).
      - ff_1v08_85c
      - Unit
    * - Settle time, slowest code
-     - 112.75
      - 117.25
-     - 92.5
-     - 107.25
+     - 138.5
+     - 103.25
+     - 103.0
      - ns
 
 The measure slides a one-period window of the 100 MHz tone in 0.25 ns steps,
@@ -467,11 +476,9 @@ so the times are good to 2 ns.
 9 Power
 =======
 
-The enabled power at code 5 and the power-down current are given below
-(bench supply in the CI run, extracted core). Every corner's part is trimmed
-to code 5, so the ff_1v32_85c column is also the most power that any
-corner's part draws at its own code at 1.32 V. The power row applies at
-tt_1v20_27c only.
+The enabled power at code 6, the typical part's code, and the power-down
+current are given below (bench supply in the CI run, extracted core). The
+power row applies at tt_1v20_27c only.
 
 .. list-table::
    :header-rows: 1
@@ -480,18 +487,47 @@ tt_1v20_27c only.
      - tt_1v20_27c
      - ff_1v32_85c
      - Unit
-   * - Enabled power, code 5
-     - 1.814
-     - 2.964
+   * - Enabled power, code 6
+     - 1.896
+     - 3.092
      - mW
    * - Power-down current
-     - 0.016
-     - 0.555
+     - 0.017
+     - 0.559
      - uA
 
+Each corner's part draws the power below at its own code and 1.32 V, the
+most at 85 C (operating point of the .ac deck of ``rxamp.acbench`` on the CI
+run's netlists, extracted core, run outside CI). The fast part at code 5 and
+85 C draws the most, 2.964 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Code
+     - -20 C
+     - 85 C
+     - Unit
+   * - Typical
+     - 6
+     - 2.052
+     - 2.520
+     - mW
+   * - Slow
+     - 11
+     - 2.032
+     - 2.491
+     - mW
+   * - Fast
+     - 5
+     - 2.422
+     - 2.964
+     - mW
+
 The supply current at tt, 1.2 V and 27 C is split by block below, before the
-gain hold was added (the gain hold's loops take about 75 uA more, 1.814
-against 1.727 mW in bench supply). The figures are the mean over the last
+gain hold was added (the gain hold's loops take about 51 uA at code 6,
+operating point of the schematic macro). The figures are the mean over the last
 0.2 us of a 3 us transient of the supply bench's circuit after enable, with
 the device currents saved (not kept in the project). The bias block's share
 is 139 uA against a budget of 120 uA, of which the vcm level and the two
@@ -548,7 +584,7 @@ level drivers take 61 uA.
 10 Noise
 ========
 
-The differential input-referred noise at 100 MHz is 4.35 nV/rtHz at the
+The differential input-referred noise at 100 MHz is 4.16 nV/rtHz at the
 typical corner (bench noise in the CI run, extracted). It is an estimate from
 .noise on the transistors, which ngspice gives for the small-signal operating
 point only.
@@ -677,7 +713,7 @@ buses over the rows are on Metal4 and the risers on Metal5. Devices of a loop
 added to a stage (names beginning xh1 or xh2) are placed beside that stage in
 the row of their type.
 
-The core measures 18854 um2, has no DRC error, matches its schematic in LVS
+The core measures 19348 um2, has no DRC error, matches its schematic in LVS
 and catches its planted LVS fault (``signoff run signoff/gain_core.toml``).
 The other blocks are not drawn yet and are simulated as schematics with
 estimated wire loads.
@@ -695,23 +731,25 @@ given below.
      - Extracted capacitance (fF)
      - Budget (fF)
    * - x1p, x1n
-     - 32.5, 32.4
+     - 33.1, 33.1
      - 15
    * - outp, outn
-     - 16.7, 16.3
+     - 16.8, 16.4
      - 15
    * - a1p, a1n
-     - 17.7, 17.7
+     - 22.2, 20.0
      - 10
    * - a2p, a2n
-     - 12.7, 12.6
+     - 16.2, 13.9
      - 10
    * - g2p, g2n
-     - 16.9, 16.8
+     - 16.8, 16.9
      - none
 
-The extracted core reaches 918.4 MHz against 1016.2 MHz for the schematic, a
-ratio of 0.904 against an aim of 0.90. The budget of x1p and x1n cannot be
+The extracted core reaches 940.5 MHz against 1026.9 MHz for the schematic, a
+ratio of 0.916 against an aim of 0.90. The bleed-line capacitors (section
+1.1) sit in the rows of their stage, and the inductor gates' wiring around
+them is longer on the p side than on the n side. The budget of x1p and x1n cannot be
 met with these device sizes, because the kit's cells alone put about 23.5 fF
 on them. On outp and outn they put 9.6 fF, which leaves 5.4 fF for the wiring
 (design notes, section 7.10). The inductor gates are left above their budget,

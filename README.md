@@ -48,45 +48,49 @@ bench model ("model").
 
 The table gives the figures of the CI run of this release (`bash .ci/run` on a
 clean clone, `signoff run signoff/rxamp.toml`, 10 mismatch samples for
-peaking), each part trimmed by the production procedure at 27 C: every
-corner's part gets code 5, where the power bound of the trim stops it. Rows
+peaking), each part trimmed by the production procedure at 27 C: the typical
+part gets code 6, the slow part code 11 and both fast parts code 5. Rows
 that are not met stand in `signoff/pending` with their reasons; the design
 notes (section 9) record the attempts at them.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_m20c | ff_1v32_85c | ff_1v08_85c | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| gain, lowest over -20 to 85 C | at least 20 dB | 21.57 | 20.76 | 22.73 | 20.80 | extracted | met |
-| bandwidth, lowest over -20 to 85 C | at least 900 MHz | 751 | 673 | 835 | 835 | extracted | open |
-| bandwidth drift, -20 to 85 C | at most 12 % | 3.76 | 3.56 | 2.04 | 1.26 | extracted | met |
-| peaking, worst of 10 mismatch samples | at most 1.5 dB | 0.37 | 0.90 | 0.00 | 0.15 | extracted | met |
-| settle time after enable, codes 0, 8, 15 | at most 150 ns | 112.75 | 117.25 | 92.5 | 107.25 | extracted | met |
-| enabled power, code 5 | at most 2 mW | 1.814 | | | | extracted | met |
+| gain, lowest over -20 to 85 C | at least 20 dB | 21.21 | 20.38 | 22.25 | 20.41 | extracted | met |
+| bandwidth, lowest over -20 to 85 C | at least 900 MHz | 930 | 951 | 1014 | 996 | extracted | met |
+| bandwidth drift, -20 to 85 C | at most 12 % | 1.91 | 0.17 | 0.59 | 0.40 | extracted | met |
+| peaking, worst of 10 mismatch samples | at most 1.5 dB | 0.90 | 1.39 | 0.42 | 0.61 | extracted | met |
+| settle time after enable, codes 0, 8, 15 | at most 150 ns | 117.25 | 138.5 | 103.25 | 103.0 | extracted | met |
+| enabled power, code 6 | at most 2 mW | 1.896 | | | | extracted | met |
 | power-down current | at most 1 uA | | | 0.56 | | extracted | met |
-| input noise at 100 MHz (stretch) | at most 6 nV/rtHz | 4.09 | | | | extracted | met |
-| tone gain from power-up | at least 20 dB | 22.17 | 21.82 | 22.60 | 20.70 | extracted | met |
+| input noise at 100 MHz (stretch) | at most 6 nV/rtHz | 4.16 | | | | extracted | met |
+| tone gain from power-up | at least 20 dB | 21.86 | 21.60 | 22.12 | 20.31 | extracted | met |
 | bias current after a 10 us ramp | at least 5 uA | 10.77 | 7.55 | 14.93 | 13.57 | extracted | met |
-| phase margin of the level drivers and gain holds | at least 45 deg | 51.2 | 49.6 | 48.8 | 49.8 | extracted | met |
-| least VDS - VDsat (project row) | at least 50 mV | 1.3 | 2.8 | -53.4 | -36.0 | extracted | open |
-| model bandwidth error | at most 10 % | 2.64 | 3.70 | 2.32 | 3.25 | model against extracted | met |
-| model resistor law error (project row) | at most 10 % | 6.00 | 5.27 | 6.98 | 6.98 | model against extracted | met |
+| phase margin of the level drivers and gain holds | at least 45 deg | 50.3 | 49.4 | 49.5 | 49.2 | extracted | met |
+| least VDS - VDsat (project row) | at least 50 mV | 3.7 | 11.8 | -53.4 | -36.0 | extracted | open |
+| model bandwidth error | at most 10 % | 3.89 | 4.00 | 2.99 | 3.75 | model against extracted | met |
+| model resistor law error (project row) | at most 10 % | 6.00 | 4.67 | 6.99 | 6.99 | model against extracted | met |
 
-The chain gain at code 5 over the four corners and -20, 27 and 85 C spans
-20.76 dB (ss_1v08_m20c, 85 C) to 23.64 dB (ff_1v32_85c, -20 C), 2.88 dB; at
-1.08 and 1.2 V it spans 20.76 to 22.33 dB, 1.57 dB. The gain hold's share
-falls as the supply rises, so the 1.32 V corner carries the top of the
-spread (design notes, section 12.3). The drawn core keeps 0.904 of the
-schematic's bandwidth at tt, code 6 and 27 C (918.4 against 1016.2 MHz,
-`make wiring`), against the aim of 0.90. The typical part draws 1.814 mW at
-its code (bench supply), and the fast part at 1.32 V and 85 C draws
-2.96 mW at the same code (bench supply at ff_1v32_85c, where the power row
-does not apply).
+The chain gain at each part's code over the four corners and -20, 27 and
+85 C spans 20.38 dB (ss_1v08_m20c, 85 C) to 23.23 dB (ff_1v32_85c, -20 C),
+2.85 dB; at 1.08 and 1.2 V it spans 20.38 to 22.08 dB, 1.70 dB. The gain
+hold's share falls as the supply rises, so the 1.32 V corner carries the top
+of the spread (design notes, section 12.3). The drawn core keeps 0.916 of the
+schematic's bandwidth at tt, code 6 and 27 C (940.5 against 1026.9 MHz,
+`make wiring`), against the aim of 0.90. The typical part draws 1.896 mW at
+code 6 (bench supply). At 1.32 V the fast part draws the most of any
+corner's part at its own code, 2.964 mW at code 5 and 85 C (datasheet,
+section 9), where the power row does not apply. The trim's target of
+1.0 GHz is reached by both fast parts; the typical and slow parts take the
+highest code within 1.9 mW and keep 930 and 951 MHz.
 
 The transistor input 1 dB compression point at typical is 72 mV peak
 differential, after up to 2.8 dB of gain expansion near 25 mV (`make
 compression`, extracted, run before the gain hold and not rerun). The
 crossings of process, passives, supply and temperature that the corners leave
-out were run once outside CI on the schematic (`python3 -m rxamp.crossings`);
-their figures are in the design notes, sections 10 and 10.1.
+out were run outside CI on the schematic (`python3 -m rxamp.crossings`), last
+on this release; their figures are in the design notes, sections 10 to 10.2.
+At ss with bcs passives, 1.08 V and 85 C the chain gain is 19.89 dB, under
+the gain row, and the case is listed in `signoff/pending`.
 
 ## Layout of the gain core
 
