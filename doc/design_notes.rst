@@ -1209,6 +1209,21 @@ more.
    kept) would hold the fast part at code 1, because it draws 23 % more
    than the typical part, and its bandwidth would fall to about 770 MHz.
 
+9. Pairs redrawn and the peaking margin spent on stage 2. Each pair became
+   one interleaved row of fingers and each Md chain one row (notes 7.12 to
+   7.15), which took the extracted bandwidth at tt and code 6 from 880.0 to
+   918.4 MHz (``make wiring``, ratio 0.866 to 0.904). Mr of stage 2 went from
+   3.96 to 3.56 um and Mr of stage 1 from 6.48 to 6.16 um: bench trimmed gave
+   899.1 MHz at tt and 923.3 MHz at ss_1v08_m20c before the pair redraw,
+   but after it the slow part peaked 1.63 dB in the worst of 10 mismatch
+   samples, over the 1.5 dB row. Mr of stage 1 went back, and stage 2 was
+   set at 3.76 um (1.32 dB at ss, 918.8 MHz at tt, same bench). The
+   bleed-line capacitors of note 12.10 then came in. The CI run gives 930,
+   951, 1014 and 996 MHz at tt_1v20_27c, ss_1v08_m20c, ff_1v32_85c and
+   ff_1v08_85c, so the row is met at every corner, with the worst peaking
+   at 1.39 dB (ss_1v08_m20c). The trim's 1.0 GHz target is reached by the
+   fast parts only.
+
 9.2 Headroom
 ------------
 
