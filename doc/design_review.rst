@@ -294,7 +294,10 @@ schematic decks of the whole macro.
      - With a hold at ss, -20 C and code 15 the real tails keep 17.7 mV
        (stage 1) and 9.2 mV (stage 2) of margin.
      - high
-     - Open: the tail-bias replica and vcm are not reworked yet.
+     - Open after six attempts (design notes, section 9.2). A replica whose
+       pair drain is lifted by an rppd, with vcm raised, kept 36 to 72 mV on
+       the schematic core but is not drawn yet, and at ss and code 15 the
+       stage 2 pair and tail are 3 mV short of 50 mV each.
      - Bench headroom and the project row headroom, pending.
 
 In the CI run of this release (extracted core; the typical part at code 6,
