@@ -1908,3 +1908,17 @@ extracted core). A PMOS gate capacitor from each bleed line to vdd (xh1cap
 10u/2u, xh2cap 6.6u/2u, about 150 and 100 fF) puts the unity gain at 62 to
 145 MHz, and the gain holds keep 58.2 deg or more at tt_1v20_27c,
 ss_1v08_m20c and ff_1v32_85c (same command).
+
+12.11 Settle time of the slow part at code 15 (open)
+----------------------------------------------------
+
+With the bleeds at L 0.2 um, bench enable at ss_1v08_m20c settles in
+138.5 ns at code 15, against 117.25 ns before (CI runs), while codes 0 and 8
+take 124.5 and 127.25 ns and every other corner 92 to 117.25 ns. The 150 ns
+row is met, but the 130 ns aim is not at that one code. The window holds the
+bleed gates at vbp, the level of a PMOS diode at L 0.5 um, while the shorter
+bleeds settle at another gate voltage, so the loop has further to move after
+the window opens. This was read from the design, not traced in a run. A
+window level taken from a diode at the bleeds' own length is the repair to
+try next. The bleed-line capacitors of note 12.10 did not change the figure
+(138.25 against 138.5 ns).
