@@ -703,7 +703,10 @@ their vias at opposite ends. Each Md chain of two units is one row of four
 fingers whose output (x1 or out) is a single inner strip, and the two chains
 of a side flank that side's Mr. Parallel units of one instance (tails,
 bleeds, active inductors, Mr) are drawn as one device of all their fingers.
-The halves of every row are mirrored about the centre line.
+The gate capacitor of each bleed line (xh1cap, xh2cap) is drawn as two
+one-finger halves at the two outer ends of its stage's load row, and LVS
+merges them back into one device. The halves of every row are mirrored about
+the centre line.
 
 Both tails lie along the bottom edge. Stage 1's load row is turned over and
 sits below its pair, so that the bleed and active-inductor drains face the
@@ -713,7 +716,7 @@ buses over the rows are on Metal4 and the risers on Metal5. Devices of a loop
 added to a stage (names beginning xh1 or xh2) are placed beside that stage in
 the row of their type.
 
-The core measures 19348 um2, has no DRC error, matches its schematic in LVS
+The core measures 18854 um2, has no DRC error, matches its schematic in LVS
 and catches its planted LVS fault (``signoff run signoff/gain_core.toml``).
 The other blocks are not drawn yet and are simulated as schematics with
 estimated wire loads.
@@ -731,30 +734,29 @@ given below.
      - Extracted capacitance (fF)
      - Budget (fF)
    * - x1p, x1n
-     - 33.1, 33.1
+     - 32.5, 32.4
      - 15
    * - outp, outn
-     - 16.8, 16.4
+     - 16.6, 16.3
      - 15
    * - a1p, a1n
-     - 22.2, 20.0
+     - 17.6, 17.7
      - 10
    * - a2p, a2n
-     - 16.2, 13.9
+     - 12.5, 12.5
      - 10
    * - g2p, g2n
-     - 16.8, 16.9
+     - 16.9, 16.8
      - none
 
-The extracted core reaches 940.5 MHz against 1026.9 MHz for the schematic, a
-ratio of 0.916 against an aim of 0.90. The bleed-line capacitors (section
-1.1) sit in the rows of their stage, and the inductor gates' wiring around
-them is longer on the p side than on the n side. The budget of x1p and x1n cannot be
-met with these device sizes, because the kit's cells alone put about 23.5 fF
-on them. On outp and outn they put 9.6 fF, which leaves 5.4 fF for the wiring
-(design notes, section 7.10). The inductor gates are left above their budget,
-because capacitance taken off them lowers the bandwidth (design notes,
-sections 7.10 and 7.12).
+The extracted core reaches 929.8 MHz against 1026.9 MHz for the schematic, a
+ratio of 0.905 against an aim of 0.90. The two inductor gates of a stage carry
+equal wiring. The budget of x1p and x1n cannot be met with these device sizes,
+because the kit's cells alone put about 23.5 fF on them. On outp and outn
+they put 9.6 fF, which leaves 5.4 fF for the wiring (design notes, section
+7.10). The inductor gates are left above their budget, because capacitance
+taken off them lowers the bandwidth (design notes, sections 7.10, 7.12 and
+7.16).
 
 The picture below is written by ``python3 layout/gain_core.py --figure
 doc/figures/gain_core.png``.

@@ -1064,6 +1064,81 @@ three of the four drain strips of each comb, and LVS still catches it.
 * Risers of x1, out and g2 placed before all others: their columns did not
   move, so it was not run through ``make wiring``.
 
+7.16 Bleed-line capacitors on one side of the load rows
+-------------------------------------------------------
+
+The gate capacitors of the bleed lines (xh1cap, xh2cap) were drawn as one
+device each on the n half of their load row. The devices of the gain hold
+have no side and alternate between the halves by name, so the extra device
+moved each sense PMOS to the half opposite its inductor gate. Both a1 and a2
+nets then crossed the centre line, on channel tracks of different heights,
+and the p net took the longer route. Each capacitor is now drawn as two
+one-finger halves at the outer ends of its row, and the sense devices are
+back beside their own inductor gates. LVS merges the halves into the
+schematic's single device.
+
+The table gives ``make wiring`` (tt_1v20_27c, 27 C, 1.2 V, code 6) and bench
+trimmed on the same layout, at tt_1v20_27c without mismatch and at
+ss_1v08_m20c with its 10 mismatch samples (``signoff sim
+signoff/rxamp.toml trimmed --corner CORNER``). The first row is the layout
+with one capacitor a stage, and the last is the one kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - a1p, a1n (fF)
+     - a2p, a2n (fF)
+     - Extracted (MHz)
+     - Ratio
+     - tt bandwidth (MHz)
+     - ss peaking, nominal and worst (dB)
+     - ss bandwidth (MHz)
+   * - one capacitor a stage
+     - 22.2, 20.0
+     - 16.2, 13.9
+     - 940.5
+     - 0.916
+     - 929.7
+     - 1.12, 1.39
+     - 951.0
+   * - halves inside the other hold devices
+     - 18.1, 18.0
+     - 13.0, 12.9
+     - 931.6
+     - 0.907
+     - 920.2
+     - 0.83, 1.44
+     - 945.8
+   * - halves at the row ends
+     - 17.6, 17.7
+     - 12.5, 12.5
+     - 929.8
+     - 0.905
+     - 918.5
+     - 0.80, 1.03
+     - 944.3
+
+x1p and x1n fell from 33.1 to 32.5 fF and the outputs by 0.1 to 0.2 fF. The
+core gain of the gain core configuration is 23.35 dB at ss_1v08_m20c,
+against 23.40 dB before. The capacitance taken off the inductor gates lowered
+the peaking and the bandwidth together (section 7.10), so the typical part
+lost 11 MHz. With the halves at the row ends and the sense devices crossed
+over to the far half on purpose, the inductor gates were 21.7 and 19.7 fF and
+15.7 and 13.7 fF, and bench trimmed gave 928.4 MHz at tt_1v20_27c. The
+crossing nets take channel tracks two apart, so crossing cannot make them
+equal, and that layout was dropped. The bandwidth lost at tt would come back
+with more gate capacitance in the schematic (xcg1 and the stage 2 inductor
+gates), at the cost of part of the peaking margin.
+
+The worst of the mismatch samples is a poor measure of a layout change.
+Magic writes the devices of the extracted core in an order that follows the
+drawing, and each sample's draws are assigned in netlist order, so every new
+layout draws the samples afresh. The two layouts with the halves placed
+differently have nearly the same nominal peaking (0.83 and 0.80 dB) but a
+worst of 1.44 and 1.03 dB. Sample 1 went from 1.39 dB before the change to
+0.93 dB, and sample 9 from 0.89 to 1.44 dB.
+
 8 Benches
 =========
 

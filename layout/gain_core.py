@@ -120,6 +120,12 @@ UNIT_ROWS = [
 ]
 PAIRS = {"pair1", "pair2"}
 
+# Devices without a side drawn as two mirrored halves, one at each outer end
+# of their row, and merged back by LVS. A bleed line's gate capacitor drawn
+# whole on one side moved the sense devices across the centre line and left
+# the inductor gates 2 fF apart.
+SPLIT = [r"xh[12]cap"]
+
 # Rows of one side from the centre out: two interleaved unit sets, then singles
 INTERLEAVED = {
     "load":    ("bleed", "ai", "pu", "src", "fix"),
@@ -248,13 +254,32 @@ def merge_units(placed):
     return merged
 
 
+def split_halves(placed):
+    """Each device of SPLIT as a p half and an n half of half its fingers."""
+    drawn = []
+    for instance in placed:
+        if not any(re.fullmatch(p, instance["name"]) for p in SPLIT):
+            drawn.append(instance)
+            continue
+        fingers = int(instance["params"].get("ng", "1"))
+        if fingers % 2:
+            raise SystemExit(f"gain_core: {instance['name']} has {fingers} fingers, cannot halve it")
+        params = dict(instance["params"], w=um(parse_value(instance["params"]["w"]) / 2), ng=str(fingers // 2))
+        drawn += [dict(instance, name=f"{instance['name']}_{side}", params=params) for side in "pn"]
+    return drawn
+
+
 def units_of(instance):
     return instance.get("order", [instance])
 
 
 def side_of(name):
-    match = re.search(r"\d([pn])(_\d+)?$", name)
+    match = re.search(r"\d([pn])(_\d+)?$", name) or re.search(r"_([pn])$", name)
     return match.group(1) if match else None
+
+
+def is_half(name):
+    return re.search(r"_[pn]$", name) is not None
 
 
 # ------------------------------------------------------------------------------
@@ -559,10 +584,10 @@ def number(name):
 
 def halves(names, lean=0):
     """Left (p side) and right (n side) lists, centre first; the others alternate,
-    starting on the right when lean is 1."""
+    starting on the right when lean is 1, and split halves go outermost."""
     names = sorted(names, key=lambda n: (number(n), n))
-    left = [n for n in names if side_of(n) == "p"]
-    right = [n for n in names if side_of(n) == "n"]
+    left = [n for n in names if side_of(n) == "p" and not is_half(n)]
+    right = [n for n in names if side_of(n) == "n" and not is_half(n)]
     sets = {}
     for name in names:
         if side_of(name) is None:
@@ -570,6 +595,8 @@ def halves(names, lean=0):
     for name in [name for key in sorted(sets) for name in sets[key]]:
         (left if lean % 2 == 0 else right).append(name)
         lean += 1
+    left += [n for n in names if is_half(n) and side_of(n) == "p"]
+    right += [n for n in names if is_half(n) and side_of(n) == "n"]
     return left, right
 
 
@@ -642,7 +669,7 @@ def build(netlist, output, work):
     skipped = len(instances) - len(placed)
     for instance in placed:
         instance["group"] = group_of(instance)
-    placed = merge_units(placed)
+    placed = merge_units(split_halves(placed))
     uses = Counter(net for i in placed for u in units_of(i) for net in u["nodes"])
     for instance in placed:
         own = Counter(net for u in units_of(instance) for net in u["nodes"])

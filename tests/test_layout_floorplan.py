@@ -16,7 +16,7 @@ import rules  # noqa: E402
 
 
 def swap_side(name):
-    return re.sub(r"(\d)([pn])(_\d+)?$", lambda m: m.group(1) + {"p": "n", "n": "p"}[m.group(2)] + (m.group(3) or ""), name)
+    return re.sub(r"(\d|_)([pn])(_\d+)?$", lambda m: m.group(1) + {"p": "n", "n": "p"}[m.group(2)] + (m.group(3) or ""), name)
 
 
 def test_unknown_instance_fails_loudly():
@@ -193,7 +193,7 @@ def test_every_row_of_the_core_is_a_mirror_image():
     placed = [i for i in instances if i["model"] not in gain_core.WIRE_LOADS]
     for instance in placed:
         instance["group"] = gain_core.group_of(instance)
-    placed = gain_core.merge_units(placed)
+    placed = gain_core.merge_units(gain_core.split_halves(placed))
     seen = []
     for row in gain_core.ROWS:
         order = gain_core.compose_row(row[2], gain_core.row_members(row, placed))
@@ -207,6 +207,37 @@ def test_every_row_of_the_core_is_a_mirror_image():
                 assert swap_side(a) == b
         seen += [n for n, _ in order if n != "dummy"]
     assert sorted(seen) == sorted(i["name"] for i in placed)
+
+
+# ------------------------------------------------------------------------------
+# Devices drawn as two halves
+# ------------------------------------------------------------------------------
+
+def hold_device(name, w="10u", ng="2"):
+    return {"name": name, "model": "sg13_lv_pmos", "nodes": "vdd vg1 vdd vdd".split(), "group": "extra1",
+            "params": {"w": w, "l": "2u", "ng": ng}}
+
+
+def test_split_device_becomes_two_halves_of_half_its_fingers():
+    other = hold_device("xh1b", w="0.69u", ng="1")
+    for order in ([hold_device("xh1cap"), other], [other, hold_device("xh1cap")]):
+        drawn = {i["name"]: i["params"] for i in gain_core.split_halves(order)}
+        assert drawn == {"xh1cap_p": {"w": "5u", "l": "2u", "ng": "1"},
+                         "xh1cap_n": {"w": "5u", "l": "2u", "ng": "1"},
+                         "xh1b": {"w": "0.69u", "l": "2u", "ng": "1"}}
+    assert gain_core.pcell_request(gain_core.split_halves([hold_device("xh2cap", w="6.6u")])[1]) \
+        == ("pmos", {"w": "3.3u", "l": "2u", "ng": "1"})
+    with pytest.raises(SystemExit, match="cannot halve"):
+        gain_core.split_halves([hold_device("xh1cap", ng="3")])
+
+
+def test_halves_sit_at_the_outer_ends_of_their_group():
+    names = ["xh1sp", "xh1cap_n", "xsrc1n", "xh1b", "xh1cap_p", "xh1sn", "xsrc1p"]
+    for order in (names, names[::-1]):
+        left, right = gain_core.halves(order)
+        assert left == ["xsrc1p", "xh1b", "xh1sp", "xh1cap_p"]
+        assert right == ["xsrc1n", "xh1sn", "xh1cap_n"]
+    assert gain_core.side_of("xh1cap_n") == "n" and gain_core.side_of("xh1sn") is None
 
 
 # ------------------------------------------------------------------------------
