@@ -498,32 +498,24 @@ def mos_macro(instance, pcell, buses=None):
     return macro
 
 
+def move(macro, place, shift, stub):
+    macro.shapes = [gdstk.Reference(s.cell, place(*s.origin)) if isinstance(s, gdstk.Reference) else shift(s)
+                    for s in macro.shapes]
+    macro.stubs = [stub(*s) for s in macro.stubs]
+    return macro
+
+
 def lift(macro, dy):
     """Moves a macro up by dy within its row."""
-    for shape in macro.shapes:
-        if isinstance(shape, gdstk.Reference):
-            shape.origin = (shape.origin[0], shape.origin[1] + dy)
-        else:
-            shape.translate(0, dy)
-    macro.stubs = [(net, x, y + dy, direction) for net, x, y, direction in macro.stubs]
-    macro.y0, macro.y1 = macro.y0 + dy, macro.y1 + dy
-    macro.lift += dy
-    return macro
+    macro.y0, macro.y1, macro.lift = macro.y0 + dy, macro.y1 + dy, macro.lift + dy
+    return move(macro, lambda x, y: (x, y + dy), lambda s: s.translate(0, dy), lambda n, x, y, d: (n, x, y + dy, d))
 
 
 def flip(macro):
     """Mirrors a macro about its x axis, so its gate faces down."""
-    shapes = []
-    for shape in macro.shapes:
-        if isinstance(shape, gdstk.Reference):
-            shapes.append(gdstk.Reference(shape.cell, (shape.origin[0], -shape.origin[1])))
-        else:
-            shapes.append(shape.copy().mirror((0, 0), (1, 0)))
-    macro.shapes = shapes
-    macro.stubs = [(net, x, -y, -direction) for net, x, y, direction in macro.stubs]
-    macro.y0, macro.y1 = -macro.y1, -macro.y0
-    macro.flipped = True
-    return macro
+    macro.y0, macro.y1, macro.flipped = -macro.y1, -macro.y0, True
+    return move(macro, lambda x, y: (x, -y), lambda s: s.copy().mirror((0, 0), (1, 0)),
+                lambda n, x, y, d: (n, x, -y, -d))
 
 
 def rppd_macro(instance, pcell):
@@ -555,21 +547,14 @@ def cmim_macro(instance, pcell, via_stack, plate_stack):
     # it and turns to face it when mirrored
     centre = snap(top_metal[2] - 0.82)
 
-    # top plate strap leaves over the upper edge of the bottom plate
-    above = snap(plate[3] + 1.2 - sy0)
-    macro.shapes.append(rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, (126, 0)))
-    macro.shapes.append(gdstk.Reference(via_stack, (centre, above)))
-    for metal in ((30, 0), (50, 0)):
-        macro.shapes.append(square(centre, above, 0.70, metal))
-    macro.stubs.append((top_net, centre, above, +1))
-
-    # bottom plate strap on Metal5 down to a stack below
-    below = snap(plate[1] - 1.2 - sy1)
-    macro.shapes.append(rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, (67, 0)))
-    macro.shapes.append(gdstk.Reference(plate_stack, (centre, below)))
-    for metal in ((30, 0), (50, 0)):
-        macro.shapes.append(square(centre, below, 0.70, metal))
-    macro.stubs.append((bottom_net, centre, below, -1))
+    # top plate strap over the upper edge of the bottom plate, bottom plate
+    # strap on Metal5 down to a stack below
+    above, below = snap(plate[3] + 1.2 - sy0), snap(plate[1] - 1.2 - sy1)
+    for net, y, strap, stack, direction in (
+            (top_net, above, rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, (126, 0)), via_stack, +1),
+            (bottom_net, below, rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, METAL5), plate_stack, -1)):
+        macro.shapes += [strap, gdstk.Reference(stack, (centre, y))] + [square(centre, y, 0.70, m) for m in (METAL3, METAL4)]
+        macro.stubs.append((net, centre, y, direction))
     return macro
 
 
@@ -703,13 +688,9 @@ def build(netlist, output, work):
         order = compose_row(groups, members)
 
         # devices, left to right, centred on x = 0
-        items = []
-        for name, mirrored in order:
-            if name == "dummy":
-                stage = row_name[-1]
-                items.append((dict(dummies[stage], name=f"dummy{stage}"), pcell(f"dummy{stage}"), bool(mirrored)))
-            else:
-                items.append((by_name[name], pcell(name), bool(mirrored)))
+        dummy = f"dummy{row_name[-1]}"
+        items = [(dict(dummies[row_name[-1]], name=dummy), pcell(dummy), bool(mirrored)) if name == "dummy"
+                 else (by_name[name], pcell(name), bool(mirrored)) for name, mirrored in order]
 
         def make(instance, cell, buses):
             if instance["model"].startswith("sg13_lv_"):
@@ -776,8 +757,7 @@ def build(netlist, output, work):
                     lift(macro, snap(min(m.extent()[1] for m in transistors) + STACK_CLEAR - min(stacks)))
                 else:
                     lift(macro, snap(max(m.extent()[3] for m in transistors) - STACK_CLEAR - max(stacks)))
-        lows = [m.extent()[1] for m in macros]
-        bottom = min(lows)
+        bottom = min(m.extent()[1] for m in macros)
 
         # channel tracks, packed so that mirrored p and n nets share one
         spans = {-1: {}, +1: {}}
@@ -860,16 +840,13 @@ def build(netlist, output, work):
         top.add(square(sx, ty, VIA, VIA2))
         if not direction:
             top.add(square(sx, ty, PAD, METAL3), square(sx, ty, VIA, VIA3))
-        key = (row_name, direction, net)
-        spans.setdefault(key, []).append(sx)
+        spans.setdefault((row_name, direction, net), []).append(sx)
 
     # risers: one Metal5 line a net, near its own stubs, joining its tracks
     obstacles = [shape.bounding_box() for shape in top.polygons if (shape.layer, shape.datatype) == METAL5]
     # a riser over a capacitor would couple to its plate over its whole width
-    for reference in top.references:
-        for layer in (METAL4, METAL5):
-            for polygon in reference.get_polygons(layer=layer[0], datatype=layer[1]):
-                obstacles.append(polygon.bounding_box())
+    obstacles += [polygon.bounding_box() for reference in top.references for layer in (METAL4, METAL5)
+                  for polygon in reference.get_polygons(layer=layer[0], datatype=layer[1])]
     levels, reach = {}, {}
     for (row_name, direction, net), xs in spans.items():
         levels.setdefault(net, []).append(tracks[(row_name, direction)][net])
@@ -890,15 +867,12 @@ def build(netlist, output, work):
         low, high = min(levels[net]), max(max(levels[net]), min(levels[net]) + 0.5)
         top.add(rect(x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL5))
         if net in ports:
-            top.add(rect(x - WIRE / 2, high - WIRE / 2, x + WIRE / 2, high + WIRE / 2, METAL5_PIN))
-            top.add(gdstk.Label(net, (x, high), layer=METAL5_LABEL[0], texttype=METAL5_LABEL[1]))
-    unplaced = [net for net in ports if net not in levels]
-    for k, net in enumerate(unplaced):
-        # a port that no device uses still gets its labelled piece of metal
+            pin(top, net, x, high - WIRE / 2, high + WIRE / 2, high)
+    # a port that no device uses still gets its labelled piece of metal
+    for k, net in enumerate(net for net in ports if net not in levels):
         x, y = snap(min(box[0] for _, box in row_tops) - 2.0 - RISER * k), snap(y_cursor)
         top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL5))
-        top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL5_PIN))
-        top.add(gdstk.Label(net, (x, y + 1.0), layer=METAL5_LABEL[0], texttype=METAL5_LABEL[1]))
+        pin(top, net, x, y, y + 2.0, y + 1.0)
 
     for cell in top.dependencies(True):
         if cell.name not in [c.name for c in library.cells]:
@@ -1023,6 +997,11 @@ def place_risers(levels, reach, ports, obstacles):
         else:
             raise SystemExit(f"gain_core: no column for net {net}")
     return columns
+
+
+def pin(cell, net, x, low, high, at):
+    cell.add(rect(x - WIRE / 2, low, x + WIRE / 2, high, METAL5_PIN),
+             gdstk.Label(net, (x, at), layer=METAL5_LABEL[0], texttype=METAL5_LABEL[1]))
 
 
 def draw_ring(cell, inner, outer, kind):
