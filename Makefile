@@ -36,17 +36,20 @@ build/model/rxamp.osdi: model/rxamp.va
 # Long sweeps of the model, outside CI
 # ------------------------------------------------------------------------------
 # Each corner's model is fitted by bench model at that corner, then swept over
-# temperature and code and over input amplitude into results/.
+# temperature and code, and over input amplitude at the code that bench
+# trimmed gives the corner's part, into results/
 
-SWEEP_CORNERS := tt_1v20_27c:1.2:27 ss_1v08_m20c:1.08:-20 ff_1v32_85c:1.32:85 ff_1v08_85c:1.08:85
+SWEEP_CORNERS := tt_1v20_27c:1.2:27:6 ss_1v08_m20c:1.08:-20:11 ff_1v32_85c:1.32:85:5 ff_1v08_85c:1.08:85:5
 
 sweeps: model layout
 	mkdir -p results
 	status=0; for entry in $(SWEEP_CORNERS); do \
-		corner=$${entry%%:*}; rest=$${entry#*:}; supply=$${rest%%:*}; temperature=$${rest#*:}; \
+		corner=$${entry%%:*}; rest=$${entry#*:}; supply=$${rest%%:*}; rest=$${rest#*:}; \
+		temperature=$${rest%%:*}; code=$${rest#*:}; \
 		$(SIGNOFF) sim signoff/rxamp.toml model --corner $$corner --out build/sweeps/sim_$$corner || status=1; \
 		$(PYTHON) -m rxamp.sweeps --parameters build/sweeps/sim_$$corner/spec/model/$$corner/model_parameters.json \
-			--corner $$corner --supply $$supply --temperature $$temperature --work build/sweeps/runs || status=1; \
+			--corner $$corner --supply $$supply --temperature $$temperature --code $$code \
+			--work build/sweeps/runs || status=1; \
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
