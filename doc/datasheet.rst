@@ -379,10 +379,11 @@ results/model_sweep_CORNER.csv). The model agrees with the transistors within
 
 .. image:: figures/bandwidth_code.png
 
-The table gives the model's figures at code 5, the code of every corner's
-part, over -20 to 85 C in 5 C steps (drift over the bandwidth at 25 C, peaking
-the largest over every code and temperature). Bandwidth against code is
-plotted at 25 C, the grid point next to the trim temperature.
+The table gives the model's figures at each corner's trimmed code (code 6
+at tt_1v20_27c, 11 at ss_1v08_m20c and 5 at both ff corners, bench trimmed in
+the CI run), over -20 to 85 C in 5 C steps (drift over the bandwidth at 25 C,
+peaking the largest over every code and temperature). Bandwidth against code
+is plotted at 25 C, the grid point next to the trim temperature.
 
 .. list-table::
    :header-rows: 1
@@ -393,30 +394,40 @@ plotted at 25 C, the grid point next to the trim temperature.
      - ff_1v32_85c
      - ff_1v08_85c
      - Unit
-   * - Bandwidth, code 5
-     - 745 to 776
-     - 672 to 701
-     - 829 to 840
-     - 837 to 839
+   * - Trimmed code
+     - 6
+     - 11
+     - 5
+     - 5
+     - 
+   * - Bandwidth
+     - 921 to 939
+     - 953 to 968
+     - 1001 to 1004
+     - 987 to 999
      - MHz
-   * - Bandwidth drift, code 5
-     - 3.98
-     - 4.16
-     - 1.43
-     - 0.31
+   * - Bandwidth drift
+     - 1.93
+     - 1.55
+     - 0.33
+     - 1.17
      - %
-   * - Gain at 100 MHz, code 5
-     - 21.42 to 22.11
-     - 20.27 to 21.15
-     - 22.69 to 23.57
-     - 20.52 to 21.51
+   * - Gain at 100 MHz
+     - 21.03 to 21.77
+     - 19.96 to 20.92
+     - 22.17 to 23.11
+     - 20.09 to 21.13
      - dB
    * - Nominal peaking, every code
-     - 0.23
-     - 0.63
-     - 0.02
-     - 0.07
+     - 0.38
+     - 0.82
+     - 0.10
+     - 0.17
      - dB
+
+The model reads the slow part's gain about 0.4 dB under the transistors at
+85 C (20.38 dB in bench trimmed), so its 19.96 dB there is not a miss of the
+gain row, which is judged on the transistors.
 
 7 Peaking under mismatch
 ========================
@@ -686,7 +697,7 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - 
 
 The model's compression comes from the pairs' current limit only, because Mr
-is linear in it, so its 1 dB compression point (25.4 mV peak differential at tt, 27 C and code 5, ``make sweeps``) lies
+is linear in it, so its 1 dB compression point (26.1 mV peak differential at tt, 27 C and code 6, ``make sweeps``) lies
 above the transistors'. Quote the transistor figure of section 11.
 
 14 Layout
