@@ -181,41 +181,41 @@ fixed-seed mismatch samples.
      - Status
    * - Differential gain at 100 MHz, trimmed code
      - min 20
-     - 21.21
-     - 20.38
-     - 22.25
-     - 20.41
+     - 21.18
+     - 20.34
+     - 22.23
+     - 20.39
      - dB
      - met
    * - -3 dB bandwidth at the held code
      - min 900
-     - 930
-     - 951
-     - 1014
-     - 996
+     - 918
+     - 944
+     - 998
+     - 982
      - MHz
      - met
    * - Bandwidth drift, -20 to 85 C
      - max 12
-     - 1.91
+     - 2.06
      - 0.17
-     - 0.59
-     - 0.40
+     - 0.62
+     - 0.38
      - %
      - met
    * - Peaking, 10 mismatch samples
      - max 1.5
-     - 0.90
-     - 1.39
-     - 0.42
-     - 0.61
+     - 0.48
+     - 1.03
+     - 0.06
+     - 0.22
      - dB
      - met
    * - Settle time after enable
      - max 150
      - 117.25
      - 138.5
-     - 103.25
+     - 103.5
      - 103.0
      - ns
      - met
@@ -237,7 +237,7 @@ fixed-seed mismatch samples.
      - met
    * - Input noise at 100 MHz (stretch)
      - max 6
-     - 4.16
+     - 4.15
      - 
      - 
      - 
@@ -245,10 +245,10 @@ fixed-seed mismatch samples.
      - met
    * - Tone gain from power-up
      - min 20
-     - 21.86
-     - 21.60
-     - 22.12
-     - 20.31
+     - 21.83
+     - 21.55
+     - 22.11
+     - 20.29
      - dB
      - met
    * - Bias current after a slow supply ramp
@@ -263,7 +263,7 @@ fixed-seed mismatch samples.
      - min 45
      - 50.3
      - 49.4
-     - 49.5
+     - 49.3
      - 49.2
      - deg
      - met
@@ -277,10 +277,10 @@ fixed-seed mismatch samples.
      - not met
    * - Model bandwidth error
      - max 10
+     - 3.53
      - 3.89
-     - 4.00
-     - 2.99
-     - 3.75
+     - 3.43
+     - 4.47
      - %
      - met
    * - Model resistor law error (project row)
@@ -299,9 +299,9 @@ DACs are next at ff and at ss with code 15 (design notes, sections 5.20 and
 5.21). The bandwidth row is met at every corner since the bleeds were
 shortened, the pairs redrawn and the trim bounded by each part's own draw
 (design notes, section 9.1, attempts 7 to 9). The chain gain over the four
-corners and -20, 27 and 85 C at each part's code spans 20.38 dB
-(ss_1v08_m20c, 85 C) to 23.23 dB (ff_1v32_85c, -20 C), 2.85 dB, and 20.38 to
-22.08 dB (1.70 dB) at 1.08 and 1.2 V. The model's resistor law (project row)
+corners and -20, 27 and 85 C at each part's code spans 20.34 dB
+(ss_1v08_m20c, 85 C) to 23.21 dB (ff_1v32_85c, -20 C), 2.87 dB, and 20.34 to
+22.04 dB (1.70 dB) at 1.08 and 1.2 V. The model's resistor law (project row)
 is judged because the bandwidth moves little with R (design notes, section
 11.2).
 
@@ -371,7 +371,7 @@ repeated.
 The curves come from the model, fitted at each corner by bench model and swept
 from -20 to 85 C in 5 C steps at every code (``make sweeps``, results in
 results/model_sweep_CORNER.csv). The model agrees with the transistors within
-3.7 % in bandwidth at the four corners (section 13).
+4.5 % in bandwidth at the four corners (section 13).
 
 .. image:: figures/bandwidth_temperature.png
 
@@ -445,16 +445,16 @@ samples at each corner is given below (bench trimmed in the CI run, extracted).
      - ff_1v08_85c
      - Unit
    * - Worst peaking
-     - 0.90
-     - 1.39
-     - 0.42
-     - 0.61
+     - 0.48
+     - 1.03
+     - 0.06
+     - 0.22
      - dB
    * - Samples with no peaking
      - 0 of 10
      - 0 of 10
+     - 6 of 10
      - 3 of 10
-     - 0 of 10
      - 
 
 8 Enable timing
@@ -477,7 +477,7 @@ extracted, slowest of codes 0, 8 and 15, 2 mV tone).
    * - Settle time, slowest code
      - 117.25
      - 138.5
-     - 103.25
+     - 103.5
      - 103.0
      - ns
 
@@ -595,7 +595,7 @@ level drivers take 61 uA.
 10 Noise
 ========
 
-The differential input-referred noise at 100 MHz is 4.16 nV/rtHz at the
+The differential input-referred noise at 100 MHz is 4.15 nV/rtHz at the
 typical corner (bench noise in the CI run, extracted). It is an estimate from
 .noise on the transistors, which ngspice gives for the small-signal operating
 point only.
@@ -672,16 +672,16 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - ff_1v08_85c
      - Unit
    * - Largest bandwidth error
-     - 2.64
-     - 3.70
-     - 2.32
-     - 3.25
+     - 3.53
+     - 3.89
+     - 3.43
+     - 4.47
      - %
    * - Largest resistor law error
      - 6.00
-     - 5.27
-     - 6.98
-     - 6.98
+     - 4.67
+     - 6.99
+     - 6.99
      - %
    * - Trim offset n0
      - 11.48
@@ -690,10 +690,10 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - 11.55
      - 
    * - kr1, kr2
-     - 2.66, 2.38
-     - 2.81, 2.55
-     - 2.55, 2.26
-     - 2.66, 2.35
+     - 2.66, 2.20
+     - 2.81, 2.36
+     - 2.55, 2.10
+     - 2.66, 2.19
      - 
 
 The model's compression comes from the pairs' current limit only, because Mr

@@ -1293,11 +1293,14 @@ more.
    but after it the slow part peaked 1.63 dB in the worst of 10 mismatch
    samples, over the 1.5 dB row. Mr of stage 1 went back, and stage 2 was
    set at 3.76 um (1.32 dB at ss, 918.8 MHz at tt, same bench). The
-   bleed-line capacitors of note 12.10 then came in. The CI run gives 930,
-   951, 1014 and 996 MHz at tt_1v20_27c, ss_1v08_m20c, ff_1v32_85c and
-   ff_1v08_85c, so the row is met at every corner, with the worst peaking
-   at 1.39 dB (ss_1v08_m20c). The trim's 1.0 GHz target is reached by the
-   fast parts only.
+   bleed-line capacitors of note 12.10 then came in, first drawn on one
+   half of their rows, which lengthened the p-side inductor gates: 930 MHz
+   at tt and 1.39 dB of worst peaking at ss_1v08_m20c (CI run). Drawn as
+   mirrored halves (note 7.16), the CI run gives 918, 944, 998 and 982 MHz
+   at tt_1v20_27c, ss_1v08_m20c, ff_1v32_85c and ff_1v08_85c, so the row is
+   met at every corner, with the worst peaking at 1.03 dB (ss_1v08_m20c).
+   No part reaches the trim's 1.0 GHz target within 1.9 mW (927, 974 and
+   990 MHz predicted for the typical, slow and fast parts).
 
 9.2 Headroom
 ------------

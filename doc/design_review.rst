@@ -302,11 +302,11 @@ schematic decks of the whole macro.
 
 In the CI run of this release (extracted core; the typical part at code 6,
 the slow part at code 11 and the fast parts at code 5) the least gain over
-the corners and temperatures is 20.38 dB, the gain spans 2.85 dB over all
+the corners and temperatures is 20.34 dB, the gain spans 2.87 dB over all
 four corners and 1.70 dB at 1.08 and 1.2 V (W1), the worst peaking of 10
-samples is 1.39 dB at ss_1v08_m20c (W2), the typical part draws 1.896 mW
-(W3), the least bandwidth is 930 MHz at tt_1v20_27c, so the bandwidth row is
+samples is 1.03 dB at ss_1v08_m20c (W2), the typical part draws 1.896 mW
+(W3), the least bandwidth is 918 MHz at tt_1v20_27c, so the bandwidth row is
 met at every corner (W4), and bench headroom gives 3.7 mV at tt_1v20_27c and
--53.4 mV at ff_1v32_85c (W5). W3 stays partly open, because the typical and
-slow parts do not reach the trim's 1.0 GHz target within 1.9 mW, and W5
-stays open with the headroom row.
+-53.4 mV at ff_1v32_85c (W5). W3 stays partly open, because no part reaches
+the trim's 1.0 GHz target within 1.9 mW, and W5 stays open with the headroom
+row.
