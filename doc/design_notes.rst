@@ -1584,7 +1584,8 @@ row and the gain hold's supply term (section 12.3) rather than kept as rows.
 
 The same run on the design with the shorter bleeds, the narrower Mr of stage 2,
 the bleed-line capacitors and the trim bounded by each part's own draw
-(schematic core, the committed trim table) gave the figures below. Each block
+(schematic core, the committed trim table; run again after the last trim
+table of this release, with the same figures) gave the figures below. Each block
 still works at every crossing. The gain at ss, bcs, 1.08 V, 85 C is
 19.89 dB at code 4, 0.11 dB under the gain row (schematic core; the extracted
 core has run 0.05 to 0.1 dB lower at the corners). Its cause was not traced.
