@@ -604,21 +604,19 @@ point only.
 ==============
 
 The input 1 dB compression point comes from a transient amplitude sweep of the
-typical part at code 5, 27 C and 1.2 V, extracted, with a 100 MHz tone from
+typical part at code 6, 27 C and 1.2 V, extracted, with a 100 MHz tone from
 2 mV up in 1 dB steps (``make compression``, results in
-results/compression_tt_1v20_27c.csv). The sweep was run before the gain hold
-was added and has not been rerun on the held design, whose run takes about an
-hour on two threads.
+results/compression_tt_1v20_27c.csv, run on this release).
 
 .. image:: figures/compression.png
 
-The gain is flat within 0.1 dB up to about 5 mV peak differential, then
-expands by up to 2.8 dB near 25 mV, because Mr's conductance follows the swing
+The gain is flat within 0.1 dB up to about 5.6 mV peak differential, then
+expands by up to 3.1 dB near 32 mV, because Mr's conductance follows the swing
 on its channel and the peaking of the active inductors grows, and only then
-compresses. It falls 1 dB below its small-signal value (22.39 dB) at an input
-of 72.3 mV peak differential (-15.8 dBm into 100 ohm, taking the source
+compresses. It falls 1 dB below its small-signal value (21.79 dB) at an input
+of 75.0 mV peak differential (-15.5 dBm into 100 ohm, taking the source
 amplitude as the pin voltage). The gain is within 0.5 dB of its small-signal
-value up to about 10 mV peak.
+value up to about 11 mV peak.
 
 12 Trim procedure
 =================
@@ -698,7 +696,7 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
 
 The model's compression comes from the pairs' current limit only, because Mr
 is linear in it, so its 1 dB compression point (26.1 mV peak differential at tt, 27 C and code 6, ``make sweeps``) lies
-above the transistors'. Quote the transistor figure of section 11.
+far below the transistors'. Quote the transistor figure of section 11.
 
 14 Layout
 =========

@@ -84,9 +84,9 @@ section 9), where the power row does not apply. No part reaches the trim's
 990 MHz for the typical, slow and fast parts), so each takes its highest code
 within the bound.
 
-The transistor input 1 dB compression point at typical is 72 mV peak
-differential, after up to 2.8 dB of gain expansion near 25 mV (`make
-compression`, extracted, run before the gain hold and not rerun). The
+The transistor input 1 dB compression point at typical is 75 mV peak
+differential, after up to 3.1 dB of gain expansion near 32 mV (`make
+compression`, extracted, code 6, run on this release). The
 crossings of process, passives, supply and temperature that the corners leave
 out were run outside CI on the schematic (`python3 -m rxamp.crossings`), last
 on this release; their figures are in the design notes, sections 10 to 10.2.
