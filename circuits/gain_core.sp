@@ -251,10 +251,10 @@ xh2d      hs2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2m      vb2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2b      vb2   vb2   vdd   vdd sg13_lv_pmos w=0.62u  l=0.2u  ng=1
 
-* Bleed gates tied to vbp in the settle window. The loop alone slews 0.85 pF
-* of bleed gate from vdd with a few uA, which held code 0 at ss and -20 C to
-* 210 ns after enable. vbp gives the level of the old fixed share, a
-* few dB of gain from where the loop settles.
+* Bleed gates tied to vbp in the settle window. The loop alone slewed the
+* bleed gates of the L 0.5 um bleeds (0.85 pF) from vdd with a few uA, which
+* held code 0 at ss and -20 C to 210 ns after enable. vbp gives the level of
+* the old fixed share, a few dB of gain from where the loop settles.
 xh1wn     vb1   settle  vbp vss sg13_lv_nmos w=1u     l=0.13u ng=1
 xh1wp     vb1   settleb vbp vdd sg13_lv_pmos w=2u     l=0.13u ng=1
 xh2wn     vb2   settle  vbp vss sg13_lv_nmos w=1u     l=0.13u ng=1

@@ -194,11 +194,7 @@ def signoff_inputs(bench):
             pathlib.Path(values["SIGNOFF_DIR"]), supply)
 
 
-def production_trim(folder, header_text, netlist_text, centre=None):
-    """The tester's trim: bandwidth and supply current at the centre code, 27 C and 1.2 V, then the table's choice.
-
-    A caller that already ran the centre code at those conditions passes its Response.
-    """
-    if centre is None:
-        centre = run(folder, header_text, netlist_text, trim.CENTRE_CODE, trim.TEMPERATURE_C, trim.SUPPLY_VOLTS)
+def production_trim(folder, header_text, netlist_text):
+    """The tester's trim: bandwidth and supply current at the centre code, 27 C and 1.2 V, then the table's choice."""
+    centre = run(folder, header_text, netlist_text, trim.CENTRE_CODE, trim.TEMPERATURE_C, trim.SUPPLY_VOLTS)
     return centre, trim.choose(centre.bandwidth_hz, trim.load_table(), supply_ma=centre.supply_ma)

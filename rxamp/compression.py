@@ -265,7 +265,7 @@ def main(argv=None):
     try:
         header_text, netlist_text = source_files(args.header, args.netlist)
         description = describe_netlist(netlist_text)
-        code = trim.choose(trim.centre_bandwidth(), trim.load_table(), supply_ma=trim.centre_supply()).code
+        code = trim.typical_choice().code
     except (CompressionError, trim.TrimError) as problem:
         print(f"compression: {problem}", file=sys.stderr)
         return 2

@@ -315,7 +315,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        code = trim.choose(trim.centre_bandwidth(), trim.load_table(), supply_ma=trim.centre_supply()).code
+        code = trim.typical_choice().code
     except trim.TrimError as problem:
         print(f"figures: {problem}", file=sys.stderr)
         return 2

@@ -119,6 +119,11 @@ def centre_supply(path=TABLE):
     return _comment_value(path, SUPPLY_PATTERN, "code 8 supply N mA")
 
 
+def typical_choice(path=TABLE):
+    """The code that the table's typical part gets, from its recorded bandwidth and supply current."""
+    return choose(centre_bandwidth(path), load_table(path), supply_ma=centre_supply(path))
+
+
 # ------------------------------------------------------------------------------
 # Choice
 # ------------------------------------------------------------------------------
@@ -187,10 +192,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.bandwidth_hz is None:
-            measured, supply = centre_bandwidth(args.table), centre_supply(args.table)
+            choice = typical_choice(args.table)
         else:
-            measured, supply = args.bandwidth_hz, args.supply_ma
-        choice = choose(measured, load_table(args.table), args.target, supply_ma=supply)
+            choice = choose(args.bandwidth_hz, load_table(args.table), args.target, supply_ma=args.supply_ma)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2

@@ -127,26 +127,28 @@ def test_production_trim_runs_the_centre_code_at_27_c_and_1v2(monkeypatch, tmp_p
     assert choice == trim.choose(700e6, trim.load_table(), supply_ma=1.4)
 
 
-def test_production_trim_takes_a_centre_already_run(monkeypatch, tmp_path):
-    def no_run(*args):
-        raise AssertionError("the centre code was run again")
+def trimmed_part(monkeypatch, tmp_path, bandwidth_hz, supply_ma):
+    """The production trim of a part whose centre run gives these figures."""
+    monkeypatch.setattr(acbench, "run", lambda *args: acbench.Response(20.0, bandwidth_hz, 0.0, {}, supply_ma))
+    return acbench.production_trim(tmp_path, "", "")[1]
 
-    monkeypatch.setattr(acbench, "run", no_run)
+
+def test_production_trim_gives_the_slow_part_the_higher_code(monkeypatch, tmp_path):
     typical = trim.load_table()[trim.CENTRE_CODE].supply_ma
-    slow = acbench.production_trim(tmp_path, "", "", acbench.Response(20.0, 600e6, 0.0, {}, typical))
-    fast = acbench.production_trim(tmp_path, "", "", acbench.Response(20.0, 1.2e9, 0.0, {}, typical))
-    assert slow[1] == trim.choose(600e6, trim.load_table(), supply_ma=typical)
-    assert fast[1] == trim.choose(1.2e9, trim.load_table(), supply_ma=typical)
-    assert slow[1].code > fast[1].code
+    slow = trimmed_part(monkeypatch, tmp_path, 600e6, typical)
+    fast = trimmed_part(monkeypatch, tmp_path, 1.2e9, typical)
+    assert slow == trim.choose(600e6, trim.load_table(), supply_ma=typical)
+    assert fast == trim.choose(1.2e9, trim.load_table(), supply_ma=typical)
+    assert slow.code > fast.code
 
 
 def test_production_trim_passes_the_part_supply(monkeypatch, tmp_path):
     # a slow part drawing 20 % less than the table may take a higher code
     typical = trim.load_table()[trim.CENTRE_CODE].supply_ma
-    lean = acbench.production_trim(tmp_path, "", "", acbench.Response(20.0, 600e6, 0.0, {}, 0.8 * typical))
-    full = acbench.production_trim(tmp_path, "", "", acbench.Response(20.0, 600e6, 0.0, {}, typical))
-    assert lean[1].code > full[1].code
-    assert lean[1].part_supply_ma == pytest.approx(0.8 * lean[1].supply_ma)
+    lean = trimmed_part(monkeypatch, tmp_path, 600e6, 0.8 * typical)
+    full = trimmed_part(monkeypatch, tmp_path, 600e6, typical)
+    assert lean.code > full.code
+    assert lean.part_supply_ma == pytest.approx(0.8 * lean.supply_ma)
 
 
 def test_supply_current_is_read_positive():

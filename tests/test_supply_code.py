@@ -25,6 +25,5 @@ def test_deck_code_of_a_known_deck():
 
 
 def test_supply_bench_runs_the_typical_parts_code():
-    table = trim.load_table()
-    typical = trim.choose(trim.centre_bandwidth(), table, supply_ma=trim.centre_supply())
+    typical = trim.typical_choice()
     assert deck_code((ROOT / "benches" / "supply.sp").read_text()) == typical.code

@@ -180,6 +180,13 @@ def test_centre_bandwidth_from_comment():
     assert trim.centre_bandwidth(CASES / "trim_steps3.csv") == pytest.approx(990e6)
 
 
+def test_typical_choice_reads_the_recorded_part():
+    # 990 MHz and the table's own 1.22 mA at code 8: code 9 is the first at 1 GHz
+    choice = trim.typical_choice(CASES / "trim_steps3.csv")
+    assert choice == trim.choose(0.99e9, trim.load_table(CASES / "trim_steps3.csv"), supply_ma=1.22)
+    assert choice.code == 9
+
+
 def test_command_exit_codes(capsys):
     table = str(CASES / "trim_steps3.csv")
     assert trim.main(["0.99e9", "--table", table]) == 0
