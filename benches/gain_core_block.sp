@@ -34,10 +34,10 @@ cloadn   outn 0 100f
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xbias   vdd 0 pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb  bias
+xbias   vdd 0 pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb vbf bias
 xinput  vdd 0 inp inn gp gn vcm settle settleb                                        input_coupling
 xdut    vdd 0 gp gn corep coren pd pdb vbn vbp vtn vtp vcm settle settleb vb1 vb1 vb2 vb2            gain_core
-xbuffer vdd 0 corep coren outp outn pd vbn vcmb settle settleb                        output_buffer
+xbuffer vdd 0 corep coren outp outn pd vbf vcmb settle settleb                        output_buffer
 
 * hand-over wiring between the blocks, as at the top level
 xwcorep corep 0 cparasitic c=5f

@@ -31,10 +31,10 @@ eboostb boostb  0 vdd 0 1
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xbias   vdd 0 pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp own_vcm own_vcmb own_settle own_settleb  bias
+xbias   vdd 0 pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp own_vcm own_vcmb own_settle own_settleb vbf bias
 xinput  vdd 0 inp inn gp gn vcm settle settleb                                        input_coupling
 xcore   vdd 0 gp gn corep coren pd pdb vbn vbp vtn vtp vcm settle settleb vb1 vg1 vb2 vg2 gain_core
-xbuffer vdd 0 corep coren outp outn pd vbn vcmb settle settleb                        output_buffer
+xbuffer vdd 0 corep coren outp outn pd vbf vcmb settle settleb                        output_buffer
 
 * wire loads of the top level on the driven nets
 xwvcm   vcm   0 cparasitic c=20f

@@ -20,10 +20,10 @@ rtrim1l trim1 0   1k
 rtrim0h trim0 vdd 1g
 rtrim0l trim0 0   1k
 
-xbias   vdd 0 pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb  bias
+xbias   vdd 0 pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb vbf bias
 xinput  vdd 0 inp inn gp gn vcm settle settleb                                        input_coupling
 xcore   vdd 0 gp gn corep coren pd pdb vbn vbp vtn vtp vcm settle settleb vb1 vb1 vb2 vb2            gain_core
-xbuffer vdd 0 corep coren outp outn pd vbn vcmb settle settleb                        output_buffer
+xbuffer vdd 0 corep coren outp outn pd vbf vcmb settle settleb                        output_buffer
 
 rsourcep inp 0 50
 rsourcen inn 0 50

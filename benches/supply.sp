@@ -25,10 +25,10 @@ vinput  vdd vdd_input  0
 vcore   vdd vdd_core   0
 vbuffer vdd vdd_buffer 0
 
-xbias   vdd_bias   0 pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb  bias
+xbias   vdd_bias   0 pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb vbf bias
 xinput  vdd_input  0 inp inn gp gn vcm settle settleb                                        input_coupling
 xcore   vdd_core   0 gp gn corep coren pd pdb vbn vbp vtn vtp vcm settle settleb vb1 vb1 vb2 vb2            gain_core
-xbuffer vdd_buffer 0 corep coren outp outn pd vbn vcmb settle settleb                        output_buffer
+xbuffer vdd_buffer 0 corep coren outp outn pd vbf vcmb settle settleb                        output_buffer
 
 * ------------------------------------------------------------------------------
 * Source and load

@@ -2,7 +2,7 @@
 * bias.sp  two beta multipliers, trim DACs, drivers and settle window
 * ------------------------------------------------------------------------------
 
-.subckt bias vdd vss pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb
+.subckt bias vdd vss pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb vbf
 
 * ------------------------------------------------------------------------------
 * Power-down inverter
@@ -151,6 +151,15 @@ XCBN    vbn      pgate    vdd      vdd  sg13_lv_pmos w=4u    l=1u
 * channel), so the width is set at tt to give the old vbn.
 XDBN    vbn      vbn      vss      vss  sg13_lv_nmos w=3.05u l=0.26u
 XOFFBN  vbn      pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
+
+* ------------------------------------------------------------------------------
+* vbf, 10 uA untrimmed, for the followers' sinks
+* ------------------------------------------------------------------------------
+* The diode runs at about four times vbn's density, so the sinks carry their
+* current in a quarter of the width and put less drain on the outputs.
+XCBF    vbf      pgate    vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
+XDBF    vbf      vbf      vss      vss  sg13_lv_nmos w=1.25u l=0.26u
+XOFFBF  vbf      pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 * ------------------------------------------------------------------------------
 * Code drive

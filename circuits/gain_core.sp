@@ -227,15 +227,17 @@ xmd2n_4   m2nb  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 * from 1:1 in stage 2, so the bleed gates slew fast enough after enable).
 * Loop gain is 3 to 6 (bench stability), which cuts the bleed error four
 * to seven times. A copy of I_R adds a temperature term, so the
-* share falls as the pair's gm/ID falls with heat. The core keeps 23.2 dB at
-* ss, 1.08 V, -20 C and code 8, which sets the share.
+* share falls as the pair's gm/ID falls with heat. The core's own row, 23.2
+* dB at ss, 1.08 V, -20 C and code 8, sets the share: the tail copies are
+* 2 % wider than at 23.35 dB there (a 3 % step gave 0.75 % of bandwidth at tt), and
+* the core keeps 23.24 dB (block bench).
 
 * stage 1, share 0.20 to 0.26 at code 5, falling with heat
 xh1sp     hs1   a1p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh1sn     hs1   a1n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh1i      hs1   vtp   vdd   vdd sg13_lv_pmos w=12u    l=2u    ng=1
 xh1tc     hs1   vcm   h1c   vss sg13_lv_nmos w=2.1u   l=0.13u ng=1
-xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.3u   l=0.26u ng=1
+xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.39u  l=0.26u ng=1
 xh1d      hs1   hs1   vss   vss sg13_lv_nmos w=1u     l=1u    ng=1
 xh1m      vb1   hs1   vss   vss sg13_lv_nmos w=1.5u   l=1u    ng=1
 xh1b      vb1   vb1   vdd   vdd sg13_lv_pmos w=0.69u  l=0.2u  ng=1
@@ -246,7 +248,7 @@ xh2sp     hs2   a2p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh2sn     hs2   a2n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh2i      hs2   vtp   vdd   vdd sg13_lv_pmos w=11.7u  l=2u    ng=1
 xh2tc     hs2   vcm   h2c   vss sg13_lv_nmos w=1.95u  l=0.13u ng=1
-xh2t      h2c   vtail vss   vss sg13_lv_nmos w=4.6u   l=0.26u ng=1
+xh2t      h2c   vtail vss   vss sg13_lv_nmos w=4.69u  l=0.26u ng=1
 xh2d      hs2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2m      vb2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2b      vb2   vb2   vdd   vdd sg13_lv_pmos w=0.62u  l=0.2u  ng=1

@@ -2,7 +2,7 @@
 * output_buffer.sp  Source followers driving the mixer
 * ------------------------------------------------------------------------------
 
-.subckt output_buffer vdd vss inp inn outp outn pd vbn vcmb settle settleb
+.subckt output_buffer vdd vss inp inn outp outn pd vbf vcmb settle settleb
 
 * ------------------------------------------------------------------------------
 * Coupling capacitors
@@ -39,8 +39,8 @@ xspn      fn      settleb vcmb    vdd     sg13_lv_pmos    w=4u    l=0.13u   ng=2
 xpdp      drain   pd      vdd     vdd     sg13_lv_pmos    w=10u   l=0.5u    ng=2
 xpdn      drain   pd      vdd     vdd     sg13_lv_pmos    w=10u   l=0.5u    ng=2
 
-* gm/ID near 18 at 150 uA (first cut). The -3 dB point sits near 2.5 GHz
-* because the sink drain adds about 45 fF to the mixer load.
+* gm/ID near 18 at 150 uA (first cut), when the -3 dB point sat near 2.5 GHz
+* because the sink drain added about 45 fF to the mixer load.
 * Each follower sits in its own isolbox with its bulk on its source, which
 * removes the body effect (about 0.8 dB of chain gain) for the isosub junction
 * on the output (about 4 % of bandwidth). The isolbox NWell is tied to the
@@ -51,11 +51,12 @@ xfn       drain   fn      outn    outn    sg13_lv_nmos    w=40u   l=0.13u   ng=8
 xisop     outp    drain   vss     isolbox   w=9u    l=9u
 xison     outn    drain   vss     isolbox   w=9u    l=9u
 
-* sinks at the vbn reference diode's density, 120 uA
-* Cut from 150 uA to free supply current for the core's code, at a cost of
-* 1.2 to 1.6 % of the macro's bandwidth at code 5.
-xsinkp    outp    vbn     vss     vss     sg13_lv_nmos    w=60u   l=0.26u   ng=12
-xsinkn    outn    vbn     vss     vss     sg13_lv_nmos    w=60u   l=0.26u   ng=12
+* Sinks from vbf, about 113 uA each at tt. At vbn's density they were 60 um
+* wide for 120 uA, and their drains loaded each output. Denser and 13 um wide,
+* the macro gains 1.9 % of bandwidth and 0.2 dB of gain at tt and code 6
+* (schematic), for 10 uA more in the vbf reference and 7 uA less in the sinks.
+xsinkp    outp    vbf     vss     vss     sg13_lv_nmos    w=13u   l=0.26u   ng=4
+xsinkn    outn    vbf     vss     vss     sg13_lv_nmos    w=13u   l=0.26u   ng=4
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -4,10 +4,10 @@
 
 .subckt rxamp vdd vss inp inn outp outn pd trim3 trim2 trim1 trim0
 
-xbias   vdd vss pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb  bias
+xbias   vdd vss pd trim3 trim2 trim1 trim0 pdb vbn vbp vtn vtp vcm vcmb settle settleb vbf bias
 xinput  vdd vss inp inn gp gn vcm settle settleb                                        input_coupling
 xcore   vdd vss gp gn corep coren pd pdb vbn vbp vtn vtp vcm settle settleb vb1 vb1 vb2 vb2            gain_core
-xbuffer vdd vss corep coren outp outn pd vbn vcmb settle settleb                        output_buffer
+xbuffer vdd vss corep coren outp outn pd vbf vcmb settle settleb                        output_buffer
 
 * ------------------------------------------------------------------------------
 * Wire loads between blocks

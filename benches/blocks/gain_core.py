@@ -43,6 +43,7 @@ IR_SLOPE   = 0.35 / 105
 VBP_AMPS   = 10e-6
 IR_AMPS    = 1.0e-6
 VBN_AMPS   = 10e-6
+VBF_AMPS   = 10e-6
 TAIL_LEVEL = float(os.environ.get("TAIL_LEVEL", 0.16))
 
 TRIM_TARGET_MHZ = float(os.environ.get("TRIM_TARGET_MHZ", 950))
@@ -102,11 +103,13 @@ def bench(vsup, code=8, temp=27, pd=False):
     core = VBP_AMPS * scale(code) * law(CORE_SLOPE, temp)
     resistor = IR_AMPS * scale(code) * law(IR_SLOPE, temp)
     mirror = VBN_AMPS * law(IR_SLOPE, temp)
+    sink = VBF_AMPS * law(IR_SLOPE, temp)
     if pd:
         levels = dict(pd=vsup, pdb=0, settle=0, settleb=vsup)
         bias = f"""
 * bias stand-ins at their power-down rails
 vbn   vbn   0 0
+vbf   vbf   0 0
 vbp   vbp   0 {vsup}
 vtn   vtn   0 0
 vtp   vtp   0 {vsup}
@@ -119,6 +122,8 @@ vcmb  vcmb  0 0
 * bias stand-ins, reference diodes of the bias interface
 ibn   vdd   vbn  {mirror:.4e}
 xdbn  vbn   vbn  0   0   sg13_lv_nmos w=5u  l=0.26u
+ibf   vdd   vbf  {sink:.4e}
+xdbf  vbf   vbf  0   0   sg13_lv_nmos w=1.25u l=0.26u
 ibp   vbp   0    {core:.4e}
 xdbp  vbp   vbp  vdd vdd sg13_lv_pmos w=2u  l=0.5u
 itp   vtp   0    {resistor:.4e}
@@ -152,7 +157,7 @@ xin   vdd 0 sp sn inp inn vcm settle settleb input_coupling
 xdut  vdd 0 inp inn outp outn pd pdb vbn vbp vtn vtp vcm settle settleb vb1 vb1 vb2 vb2 gain_core {PARAMS}
 
 * output buffer into the mixer, 100 fF a side
-xbuf  vdd 0 outp outn bop bon pd vbn vcmb settle settleb output_buffer
+xbuf  vdd 0 outp outn bop bon pd vbf vcmb settle settleb output_buffer
 clp   bop   0    100f
 cln   bon   0    100f
 """
