@@ -128,7 +128,7 @@ def typical_choice(path=TABLE):
 # Choice
 # ------------------------------------------------------------------------------
 
-def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOUND_DB,
+def choose(measured_hz, table, target_hz=None, peaking_bound_db=PEAKING_BOUND_DB,
            power_bound_w=POWER_BOUND_W, supply_ma=None):
     """Lowest code that meets the target within the cold peaking and power bounds.
 
@@ -139,6 +139,7 @@ def choose(measured_hz, table, target_hz=TARGET_HZ, peaking_bound_db=PEAKING_BOU
     least-peaked one, or else the code of least supply current, and the choice
     says so.
     """
+    target_hz = TARGET_HZ if target_hz is None else target_hz
     if not _positive(measured_hz):
         raise TrimError(f"measured bandwidth must be a positive number, not {measured_hz!r}")
     if supply_ma is not None and not _positive(supply_ma):
@@ -188,7 +189,7 @@ def main(argv=None):
     parser.add_argument("--supply-ma", type=float,
                         help="supply current measured at code 8 in mA; without it, the table's")
     parser.add_argument("--table", default=str(TABLE))
-    parser.add_argument("--target", type=float, default=TARGET_HZ)
+    parser.add_argument("--target", type=float)
     args = parser.parse_args(argv)
     try:
         if args.bandwidth_hz is None:

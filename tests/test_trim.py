@@ -12,6 +12,12 @@ from rxamp import trim
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
+@pytest.fixture(autouse=True)
+def one_gigahertz_target(monkeypatch):
+    """The case tables are built around a 1 GHz target."""
+    monkeypatch.setattr(trim, "TARGET_HZ", 1.0e9)
+
+
 def reversed_copy(name, folder):
     """The case table with its data rows in reverse order."""
     lines = (CASES / name).read_text().splitlines()
@@ -44,6 +50,23 @@ def top_peaked(request, tmp_path):
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
+
+def test_default_target_is_the_module_target(steps3, monkeypatch):
+    # 0.99 GHz at code 8: code 8 meets 0.97 GHz, code 9 is needed for 1 GHz
+    assert trim.choose(0.99e9, steps3).code == 9
+    monkeypatch.setattr(trim, "TARGET_HZ", 0.97e9)
+    assert trim.choose(0.99e9, steps3).code == 8
+    assert trim.choose(0.99e9, steps3, target_hz=1.0e9).code == 9
+
+
+def test_command_reads_the_module_target(monkeypatch, capsys):
+    table = str(CASES / "trim_steps3.csv")
+    monkeypatch.setattr(trim, "TARGET_HZ", 0.97e9)
+    assert trim.main(["0.99e9", "--table", table]) == 0
+    assert capsys.readouterr().out.startswith("code 8 ")
+    assert trim.main(["0.99e9", "--table", table, "--target", "1.0e9"]) == 0
+    assert capsys.readouterr().out.startswith("code 9 ")
+
 
 def test_just_under_target_gets_next_code_up(steps3):
     choice = trim.choose(0.99e9, steps3)
