@@ -145,8 +145,12 @@ XBSTN3  bstmid2  early    vss      vss  sg13_lv_nmos w=0.5u  l=1u
 * vbn, 5 uA untrimmed
 * ------------------------------------------------------------------------------
 
-* half current
-XCBN    vbn      pgate    vdd      vdd  sg13_lv_pmos w=4u    l=1u
+* vbn feeds only the untrimmed part of the core's Md current. It follows the
+* core multiplier's law (+12 % from -20 to 85 C) instead of I_R's (+44 %), so
+* R is lower at cold and higher at heat than I_R alone would set it. The slow
+* part's cold peaking fell from 0.85 to 0.70 dB and the typical part's
+* bandwidth drift from 3.7 to 0.6 % (schematic, codes 11 and 6).
+XCBN    vbn      pgatec   vdd      vdd  sg13_lv_pmos w=4u    l=1u
 * Half current at the same vbn. A single 2.5 um finger ran 12 mV high (narrow
 * channel), so the width is set at tt to give the old vbn.
 XDBN    vbn      vbn      vss      vss  sg13_lv_nmos w=3.05u l=0.26u

@@ -76,15 +76,17 @@ xbleed1n_2 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
 xbleed1n_3 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
 xbleed1n_4 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
 
-* Gyrator resistor, about 4.6 kohm at code 8. Mr is three 6.48u/0.4u units,
-* 7.8 um2 against the 8 um2 of Md. The held g_mp is higher at ss and cold,
-* so Mr is 20 % wider than before the hold to keep that peaking near 0.65 dB.
-xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
-xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
-xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
-xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
-xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
-xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.48u  l=0.4u  ng=1
+* Gyrator resistor, about 4.4 kohm at code 8. Mr is three 6.74u/0.4u units,
+* 8.1 um2 against the 8 um2 of Md. The held g_mp is higher at ss and cold, so
+* Mr is 25 % wider than before the hold, which keeps the slow part's cold
+* peaking near 0.5 dB nominal and the worst of 10 mismatch samples below
+* 1.2 dB (schematic, code 11).
+xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.74u  l=0.4u  ng=1
+xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.74u  l=0.4u  ng=1
+xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.74u  l=0.4u  ng=1
+xr1n_1    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.74u  l=0.4u  ng=1
+xr1n_2    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.74u  l=0.4u  ng=1
+xr1n_3    x1n   vrg1n a1n   vss sg13_lv_nmos w=6.74u  l=0.4u  ng=1
 
 * added gate capacitance, 16 fF MIM to vdd
 xcg1p     vdd   a1p   cap_cmim w=3.3u l=3.3u
@@ -109,9 +111,9 @@ xmd1n_2   m1na  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1n_3   vrg1n vrg1n m1nb  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 xmd1n_4   m1nb  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 
-* Untrimmed part of the Md current, 1.1 uA from a vbn copy. With I_R alone,
-* R fell as 1/s(code) while g_mp rose as s^0.6, and the peaking at code 0 was
-* 1 dB above code 15. With 1.1 uA added, R falls about as s^0.5 over the
+* Untrimmed part of the Md current, 1.1 uA from a vbn copy (core law). With
+* I_R alone, R fell as 1/s(code) while g_mp rose as s^0.6, and the peaking at
+* code 0 was 1 dB above code 15. With 1.1 uA added, R falls about as s^0.5 over the
 * codes. Against 0.7 uA, with Mr narrowed to the same peaking at code 0 and
 * -20 C, the typical part gains 0.3 % of bandwidth at code 7 and the slow
 * part 1.7 % at code 15.
@@ -185,19 +187,18 @@ xbleed2n_2 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
 xbleed2n_3 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
 xbleed2n_4 outn vg2   vdd   vdd sg13_lv_pmos w=3.08u  l=0.2u  ng=4
 
-* Gyrator resistor, about 7.7 kohm at code 8, AI gate capacitance only. 14 %
-* wider than before the hold, against 20 % in stage 1, so that the output,
+* Gyrator resistor, about 7.4 kohm at code 8, AI gate capacitance only. 19 %
+* wider than before the hold, against 25 % in stage 1, so that the output,
 * where inductance buys the most bandwidth, takes part of the slow part's
-* peaking margin. 10 % narrower still put the slow part at 1.46 dB under
-* mismatch, against the 1.5 dB row.
-xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
-xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
-xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
-xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
-xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
-xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
-xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
-xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.76u  l=0.4u  ng=1
+* peaking margin.
+xr2p_1    outp  vrg2p a2p   vss sg13_lv_nmos w=3.91u  l=0.4u  ng=1
+xr2p_2    outp  vrg2p a2p   vss sg13_lv_nmos w=3.91u  l=0.4u  ng=1
+xr2p_3    outp  vrg2p a2p   vss sg13_lv_nmos w=3.91u  l=0.4u  ng=1
+xr2p_4    outp  vrg2p a2p   vss sg13_lv_nmos w=3.91u  l=0.4u  ng=1
+xr2n_1    outn  vrg2n a2n   vss sg13_lv_nmos w=3.91u  l=0.4u  ng=1
+xr2n_2    outn  vrg2n a2n   vss sg13_lv_nmos w=3.91u  l=0.4u  ng=1
+xr2n_3    outn  vrg2n a2n   vss sg13_lv_nmos w=3.91u  l=0.4u  ng=1
+xr2n_4    outn  vrg2n a2n   vss sg13_lv_nmos w=3.91u  l=0.4u  ng=1
 
 * resistor reference, as in stage 1, k2 = 2.9
 xsrc2p    vrg2p vtp   vdd   vdd sg13_lv_pmos w=4u     l=2u    ng=1
@@ -228,16 +229,15 @@ xmd2n_4   m2nb  vrg2n outn  vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 * Loop gain is 3 to 6 (bench stability), which cuts the bleed error four
 * to seven times. A copy of I_R adds a temperature term, so the
 * share falls as the pair's gm/ID falls with heat. The core's own row, 23.2
-* dB at ss, 1.08 V, -20 C and code 8, sets the share: the tail copies are
-* 2 % wider than at 23.35 dB there (a 3 % step gave 0.75 % of bandwidth at tt), and
-* the core keeps 23.24 dB (block bench).
+* dB at ss, 1.08 V, -20 C and code 8, sets the share: the tail copies are 1 %
+* wider than at 23.35 dB there (a 3 % step gave 0.75 % of bandwidth at tt).
 
 * stage 1, share 0.20 to 0.26 at code 5, falling with heat
 xh1sp     hs1   a1p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh1sn     hs1   a1n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh1i      hs1   vtp   vdd   vdd sg13_lv_pmos w=12u    l=2u    ng=1
 xh1tc     hs1   vcm   h1c   vss sg13_lv_nmos w=2.1u   l=0.13u ng=1
-xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.39u  l=0.26u ng=1
+xh1t      h1c   vtail vss   vss sg13_lv_nmos w=4.34u  l=0.26u ng=1
 xh1d      hs1   hs1   vss   vss sg13_lv_nmos w=1u     l=1u    ng=1
 xh1m      vb1   hs1   vss   vss sg13_lv_nmos w=1.5u   l=1u    ng=1
 xh1b      vb1   vb1   vdd   vdd sg13_lv_pmos w=0.69u  l=0.2u  ng=1
@@ -248,7 +248,7 @@ xh2sp     hs2   a2p   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh2sn     hs2   a2n   vdd   vdd sg13_lv_pmos w=0.5u   l=0.13u ng=1
 xh2i      hs2   vtp   vdd   vdd sg13_lv_pmos w=11.7u  l=2u    ng=1
 xh2tc     hs2   vcm   h2c   vss sg13_lv_nmos w=1.95u  l=0.13u ng=1
-xh2t      h2c   vtail vss   vss sg13_lv_nmos w=4.69u  l=0.26u ng=1
+xh2t      h2c   vtail vss   vss sg13_lv_nmos w=4.65u  l=0.26u ng=1
 xh2d      hs2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2m      vb2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2b      vb2   vb2   vdd   vdd sg13_lv_pmos w=0.62u  l=0.2u  ng=1
