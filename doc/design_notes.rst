@@ -1302,6 +1302,53 @@ more.
    No part reaches the trim's 1.0 GHz target within 1.9 mW (927, 974 and
    990 MHz predicted for the typical, slow and fast parts).
 
+10. Gain from outside the core, spent on bandwidth. The input coupling
+    capacitors went from 31.6 to 45 um a side (about 1.5 to 3 pF, settle
+    switches 1.5 times wider), which gave 0.40 dB of chain gain for 0.4 % of
+    bandwidth at tt and code 6 (schematic macro, 1026.9 to 1022.8 MHz). The
+    follower sinks got their own reference, vbf, a 10 uA diode at about four
+    times vbn's density, so each sink is 13 um wide instead of 60 um: 1.9 %
+    more bandwidth and 0.2 dB more gain at tt and code 6 for 3 uA less
+    supply current (schematic). The wider hold tail copies then spend gain on
+    bandwidth, but the core's own row (23.2 dB at ss_1v08_m20c and code 8,
+    gain_core.toml) limits them: 4.5 % wider left the core 22.89 dB, so they
+    went 2 % wider (23.24 dB). Bench trimmed, extracted core, on that design:
+    the least bandwidth over temperature rose from 918.5 to 931.1 MHz at tt
+    (code 6), 944.3 to 965.1 MHz at ss_1v08_m20c (code 11), 981.9 to
+    995.1 MHz at ff_1v08_85c and 998.5 to 1007.6 MHz at ff_1v32_85c (code 5),
+    and the least gain from 20.34 to 20.77 dB (ss_1v08_m20c, 85 C). With ten
+    mismatch samples the slow part then peaked 1.76 dB (sample 5, code 10),
+    over the 1.5 dB row; see attempt 11.
+    Also run on the schematic and not kept: followers at L 0.2 and 0.26 um
+    (0.04 dB more gain, 1 % less bandwidth at L 0.26 um), followers at 90 and
+    100 uA with the code that the current frees (less bandwidth than code 6
+    at 120 uA), sinks at L 0.13 um from vbn (their current fell to a
+    fraction, 219 MHz), a stronger I_R term in the gain hold (1.5 and 2 times
+    xh1i and xh2i with the tail copies widened to match: the gain falls 0.1
+    to 0.2 dB less over temperature, but the cold peaking rises), and an
+    isolbox of 6 by 6 um (3 % more bandwidth, but a follower of 40 um does
+    not fit in it, so the 9 um estimate stands).
+11. Peaking under mismatch. The vbf devices shift the mismatch draws of
+    every device after them in the netlist, so the ten samples of bench
+    trimmed are new parts. The sinks were not the cause: with 60 um sinks on
+    vbf the worst was 1.61 dB, and with Mr2 5 % wider 1.62 dB, on the same
+    draws (``signoff sim signoff/rxamp.toml trimmed --corner ss_1v08_m20c``). On
+    the schematic at ss_1v08_m20c, code 11 and -20 C, the ten samples spread
+    the peaking with a deviation of about 0.4 dB around 0.85 dB, so the
+    worst of ten sits near 1.5 dB for any draw (section 12.12). Two changes
+    bring the slow part's cold peaking down. The untrimmed part of the Md
+    current (vbn) now follows the core multiplier's law instead of I_R's, so
+    R is lower at cold and higher at heat: cold peaking 0.85 to 0.70 dB at
+    ss, code 11, and the typical part's drift 3.7 to 0.6 % at code 6
+    (schematic). Mr of both stages went 4 % wider (6.74 and 3.91 um), and
+    the hold tail copies back to 1 % wider than before attempt 10, for
+    23.27 dB in the core's row. The worst of the ten schematic samples fell
+    from 1.46 to 1.09 dB (same run, code 11). Bench trimmed, extracted core:
+    926.0 MHz at tt (code 6, drift 0.16 %), 954.8 MHz at ss_1v08_m20c (code
+    11), 959.9 MHz at ff_1v08_85c and 972.5 MHz at ff_1v32_85c (code 5),
+    least gain 20.81 dB (ss_1v08_m20c, 85 C); the worst of ten samples peaks
+    1.21 dB at ss_1v08_m20c and 0.45 dB at tt.
+
 9.2 Headroom
 ------------
 
@@ -2001,3 +2048,21 @@ the window opens. This was read from the design, not traced in a run. A
 window level taken from a diode at the bleeds' own length is the repair to
 try next. The bleed-line capacitors of note 12.10 did not change the figure
 (138.25 against 138.5 ns).
+
+12.12 Peaking spread under mismatch
+-----------------------------------
+
+Any device added to the macro's netlist shifts the mismatch draws of the
+devices after it, so bench trimmed's ten samples become new parts. Run over
+the same ten seeds on the schematic macro at ss_1v08_m20c, code 11 and -20 C
+(``rxamp.acbench`` on the sample headers of bench trimmed, deck outside the
+project), the peaking of the held design spread from 0.18 to 1.46 dB around
+0.85 dB nominal, and the chain gain over 1.30 dB. With the hold's sense
+devices, I_R copies and tail copies free of mismatch (instance parameter
+mm_ok=0) the gain spread fell to 0.76 dB, but the peaking kept its spread,
+and with Mr, Md and their sources free of mismatch it did too (these draws
+are not the same parts, because a device without mismatch takes no draw).
+The worst of ten samples therefore lies about 1.5 deviations above the
+nominal cold peaking of the slow part, and the nominal is held near 0.5 dB
+on the schematic (section 9.1, attempt 11), for a worst of ten near 1.1 dB
+on the schematic and 1.2 dB extracted.
