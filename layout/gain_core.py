@@ -23,41 +23,48 @@ ROOT = Path(__file__).resolve().parent.parent
 # Layers (IHP SG13G2 GDS numbers)
 # ------------------------------------------------------------------------------
 
-ACTIV    = (1, 0)
-GATPOLY  = (5, 0)
-CONT     = (6, 0)
-METAL1   = (8, 0)
-METAL2   = (10, 0)
-PSD      = (14, 0)
-VIA1     = (19, 0)
-VIA2     = (29, 0)
-METAL3   = (30, 0)
-NWELL    = (31, 0)
-VIA3     = (49, 0)
-METAL4   = (50, 0)
-VIA4     = (66, 0)
-METAL5   = (67, 0)
+ACTIV        = (1, 0)
+GATPOLY      = (5, 0)
+CONT         = (6, 0)
+METAL1       = (8, 0)
+METAL2       = (10, 0)
+PSD          = (14, 0)
+VIA1         = (19, 0)
+VIA2         = (29, 0)
+METAL3       = (30, 0)
+NWELL        = (31, 0)
+VIA3         = (49, 0)
+METAL4       = (50, 0)
+VIA4         = (66, 0)
+METAL5       = (67, 0)
 METAL5_PIN   = (67, 2)
 METAL5_LABEL = (67, 25)
+TOPMETAL1    = (126, 0)
 
 # ------------------------------------------------------------------------------
 # Wiring scheme, um
 # ------------------------------------------------------------------------------
 
-WIRE          = 0.30     # stubs, tracks and risers
-PITCH         = 0.70     # track pitch in a channel
-PITCH_SIGNAL  = 1.00     # track pitch beside a signal net
-RISER         = 1.00     # least distance between risers
-RISER_GRID    = 0.50
-RISER_SIGNAL  = 3.00     # least distance from a signal riser to any other
-VIA           = 0.19
-PAD           = 0.40     # via pad on Metal3 and Metal4, for their least area
-GAP           = 1.00     # active to active between devices of a row
-RING          = 0.40     # tap ring active width
-RING_CLEAR    = 0.45     # ring to the nearest device shape
-CHANNEL       = 0.50     # ring to the first track
-ROW_SPACE     = 0.80     # between the channels of neighbouring rows
-SEGMENT       = 12.5     # longest rppd segment
+WIRE             = 0.30     # stubs, tracks and risers
+PITCH            = 0.70     # track pitch in a channel
+PITCH_SIGNAL     = 1.00     # track pitch beside a signal net
+RISER            = 1.00     # least distance between risers
+RISER_GRID       = 0.50
+RISER_SIGNAL     = 3.00     # least distance from a signal riser to any other
+VIA              = 0.19
+PAD              = 0.40     # via pad on Metal3 and Metal4, for their least area
+GAP              = 1.00     # active to active between devices of a row
+RING             = 0.40     # tap ring active width
+RING_CLEAR       = 0.45     # ring to the nearest device shape
+CHANNEL          = 0.50     # ring to the first track
+ROW_SPACE        = 0.80     # between the channels of neighbouring rows
+SEGMENT          = 12.5     # longest rppd segment
+BUS_LEAST_HEIGHT = 0.90     # active height that holds a bus
+BUS_FIRST        = 0.35     # lowest bus above the active area's lower edge
+BUS_PITCH        = 1.20     # wide, since x1p and x1n run side by side over the pair
+BUS_EDGE         = 0.30     # highest bus below the upper edge
+STRAP_LEAST      = 0.50     # Metal2 strap length, for the 0.144 um2 of M2.d
+STACK_CLEAR      = 0.05     # capacitor via stack centre inside the transistors' gate side
 
 # rppd segment pitch at which the pSD, SalBlock and EXTBlock of neighbouring
 # segments abut; a wider pitch under about 1.3 um leaves gaps below their
@@ -68,31 +75,58 @@ SEGMENT_SPACE = "0.86u"
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Rows from bottom to top. Each row holds one device type; its groups are placed
-# from the centre line outward, the p side to the left, the n side mirrored
-# to the right, so the two halves are mirror images. Both tails sit at the
+# Rows from bottom to top, each of one device type. Both tails sit at the
 # bottom edge, then stage 1, the coupling capacitors and stage 2, so the
 # signal path runs up to the outputs at the top edge, which faces the buffer.
-# A group listed in several rows gives each row the devices of its type.
+# A row's groups nest from the centre line outward, the p side to the left
+# and the n side mirrored to the right. A group listed in several rows gives
+# each row the devices of its type. A turned row is drawn gates down: stage
+# 2's pair faces the coupling capacitors' top plates, and stage 1's load row
+# turns its drains up to its pair, so the x1 risers need not cross the row.
 ROWS = [
-    ("tail2",     "nmos",    ["tail2", "fixsink"]),
-    ("tail1",     "nmos",    ["tail1", "tailbias"]),
-    ("load1",     "pmos",    ["load1", "extra1"]),
-    ("pair1",     "nmos",    ["pair1"]),
-    ("gyrator1",  "nmos",    ["gyrator1", "extra1"]),
-    ("passive",   "passive", ["bias2", "coupling", "gatecap", "extra1", "extra2"]),
-    ("switch",    "pmos",    ["settlep", "fixsource", "tailref"]),
-    ("pair2",     "nmos",    ["pair2"]),
-    ("gyrator2",  "nmos",    ["gyrator2", "extra2"]),
-    ("load2",     "pmos",    ["load2", "extra2"]),
+    # row         kind       turned  groups
+    ("tail2",     "nmos",    False,  ["tail2", "fixsink"]),
+    ("tail1",     "nmos",    False,  ["tail1", "tailbias"]),
+    ("load1",     "pmos",    True,   ["load1", "extra1"]),
+    ("pair1",     "nmos",    False,  ["pair1"]),
+    ("gyrator1",  "nmos",    False,  ["gyrator1", "extra1"]),
+    ("passive",   "passive", False,  ["bias2", "coupling", "gatecap", "extra1", "extra2"]),
+    ("switch",    "pmos",    False,  ["settlep", "fixsource", "tailref"]),
+    ("pair2",     "nmos",    True,   ["pair2"]),
+    ("gyrator2",  "nmos",    False,  ["gyrator2", "extra2"]),
+    ("load2",     "pmos",    False,  ["load2", "extra2"]),
 ]
 
-# Stage 2's transistor pair faces its gates down to the coupling capacitors'
-# top plates, and the bias resistors turn their terminals up to the same
-# channel. Stage 1's load row sits below its pair and is turned over, so its
-# drains face the pair and the x1 risers need not cross the row.
-FLIPPED_ROWS = {"pair2", "load1"}
-FLIPPED      = [r"xrb2[pn]"]
+# Instance groups by name; every instance must fall in exactly one. A group
+# written by side ({} for p or n) lays out each side in the order of its
+# patterns from the centre out, a pair of patterns interleaved, Mr between
+# the two Md chains. Its device without a side (a pair's row) takes the
+# centre with a dummy unit at each end, then the neutralization capacitor
+# of that side. The other groups are laid out by halves().
+GROUPS = {
+    "tail1":     [r"xtail1_\d+"],
+    "tailbias":  [r"xrpair", r"xrtail", r"xpdt"],
+    "pair1":     [r"xpair1{}_\d+", r"xneut1{}_\d+"],
+    "gyrator1":  [(r"xr1{}_\d+", r"xmd1{}_\d+"), r"xpd1{}"],
+    "load1":     [(r"xbleed1{}_\d+", r"xai1{}_\d+"), r"xpu1{}", r"xsrc1{}", r"xfix1{}"],
+    "tailref":   [r"xref_\d+"],
+    "bias2":     [r"xrb2{}"],
+    "coupling":  [r"xcc2{}"],
+    "gatecap":   [r"xcg1{}"],
+    "settlep":   [r"xsp2{}"],
+    "fixsource": [r"xfixd", r"xpufix"],
+    "tail2":     [r"xtail2_\d+"],
+    "fixsink":   [r"xfixc", r"xfixn"],
+    "pair2":     [r"xpair2{}_\d+", r"xneut2{}_\d+", r"xsn2{}"],
+    "gyrator2":  [(r"xr2{}_\d+", r"xmd2{}_\d+"), r"xpd2{}"],
+    "load2":     [(r"xbleed2{}_\d+", r"xai2{}_\d+"), r"xpu2{}", r"xsrc2{}", r"xfix2{}"],
+    "extra1":    [r"xh1\w*"],
+    "extra2":    [r"xh2\w*"],
+}
+
+# The bias resistors turn over in their upright row, so that their terminals
+# face the coupling capacitors' channel with stage 2's gates.
+TURNED = [r"xrb2[pn]"]
 
 # Fingers drawn other than in the schematic; LVS merges them back. Two
 # fingers halve the row height and put Mr's drain on one inner strip. Md
@@ -106,11 +140,9 @@ DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2, r"xpair[12]([pn]_\d+)
 # Units drawn as one row of fingers that share their strips: the name of
 # the row, from the unit's name, and the order of its units. A pair's row is
 # a common centroid of its two halves with shared sources, so each drain net
-# is a short comb over its own fingers; a dummy unit closes each end, then
-# the neutralization capacitor of that side. Each Md chain of two units is
-# one row, its inner node on the outer strips and its output on one inner
-# strip. The first chain runs backward, so that both chains turn their
-# outputs to Mr, which sits between them.
+# is a short comb over its own fingers. Each Md chain of two units is one
+# row, its inner node on the outer strips and its output on one inner strip.
+# The first chain runs backward, so that both chains turn their outputs to Mr.
 UNIT_ROWS = [
     (r"xpair(\d)[pn]_\d+", lambda match: f"xpair{match[1]}",
      lambda units: centroid([u for u in units if side_of(u["name"]) == "p"],
@@ -118,7 +150,6 @@ UNIT_ROWS = [
     (r"(xmd\d[pn])_(\d+)", lambda match: f"{match[1]}_{int(match[2]) - 1 + int(match[2]) % 2}",
      lambda units: units[::-1] if number(units[0]["name"]) == 1 else units),
 ]
-PAIRS = {"pair1", "pair2"}
 
 # Devices without a side drawn as two mirrored halves, one at each outer end
 # of their row, and merged back by LVS. A bleed line's gate capacitor drawn
@@ -126,43 +157,8 @@ PAIRS = {"pair1", "pair2"}
 # the inductor gates 2 fF apart.
 SPLIT = [r"xh[12]cap"]
 
-# Rows of one side from the centre out: two interleaved unit sets, then singles
-INTERLEAVED = {
-    "load":    ("bleed", "ai", "pu", "src", "fix"),
-    "gyrator": ("r", "md", "pd"),
-}
-
-# Instance groups, by name. Every instance of the netlist must fall in one.
-GROUPS = {
-    "tail1":     [r"xtail1_\d+"],
-    "tailbias":  [r"xrpair", r"xrtail", r"xpdt"],
-    "pair1":     [r"xpair1[pn]_\d+", r"xneut1[pn]_\d+"],
-    "gyrator1":  [r"xr1[pn]_\d+", r"xmd1[pn]_\d+", r"xpd1[pn]"],
-    "load1":     [r"xai1[pn]_\d+", r"xbleed1[pn]_\d+", r"xpu1[pn]", r"xsrc1[pn]", r"xfix1[pn]"],
-    "tailref":   [r"xref_\d+"],
-    "bias2":     [r"xrb2[pn]"],
-    "coupling":  [r"xcc2[pn]"],
-    "gatecap":   [r"xcg1[pn]"],
-    "settlep":   [r"xsp2[pn]"],
-    "fixsource": [r"xfixd", r"xpufix"],
-    "tail2":     [r"xtail2_\d+"],
-    "fixsink":   [r"xfixc", r"xfixn"],
-    "pair2":     [r"xpair2[pn]_\d+", r"xneut2[pn]_\d+", r"xsn2[pn]"],
-    "gyrator2":  [r"xr2[pn]_\d+", r"xmd2[pn]_\d+", r"xpd2[pn]"],
-    "load2":     [r"xai2[pn]_\d+", r"xbleed2[pn]_\d+", r"xpu2[pn]", r"xsrc2[pn]", r"xfix2[pn]"],
-    "extra1":    [r"xh1\w*"],
-    "extra2":    [r"xh2\w*"],
-}
-
-# Drains and sources of these nets meet a Metal4 bus over their row, on
-# devices whose active area is tall enough to hold one
-BUS_NETS         = {"x1p", "x1n", "a1p", "a1n", "outp", "outn", "a2p", "a2n"}
-BUS_LEAST_HEIGHT = 0.90
-BUS_FIRST        = 0.35     # lowest bus above the active area's lower edge
-BUS_PITCH        = 1.20     # wide, since x1p and x1n run side by side over the pair
-BUS_EDGE         = 0.30     # highest bus below the upper edge
-STRAP_LEAST      = 0.50     # Metal2 strap length, for the 0.144 um2 of M2.d
-STACK_CLEAR      = 0.05     # capacitor via stack centre inside the transistors' gate side
+# Drains and sources of these nets meet a Metal4 bus over their row
+BUS_NETS = {"x1p", "x1n", "a1p", "a1n", "outp", "outn", "a2p", "a2n"}
 
 # Wire-load elements stand in for the drawn wiring and are not placed.
 WIRE_LOADS = {"cparasitic"}
@@ -181,50 +177,48 @@ def parse_value(text):
 
 
 def read_netlist(path, name="gain_core"):
-    joined = re.sub(r"\n\+", " ", Path(path).read_text()).splitlines()
     ports, instances, inside = None, [], False
-    for line in joined:
+    for line in re.sub(r"\n\+", " ", Path(path).read_text()).splitlines():
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt" and words[1] == name:
             ports, inside = [w for w in words[2:] if "=" not in w], True
-            continue
-        if words[0].lower() == ".ends" and inside:
+        elif words[0].lower() == ".ends" and inside:
             break
-        if not inside:
-            continue
-        if not words[0].lower().startswith("x"):
-            raise SystemExit(f"gain_core: cannot place element {words[0]}")
-        nodes = [w for w in words[1:] if "=" not in w]
-        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-        model = nodes.pop()
-        instances.append({"name": words[0].lower(), "model": model,
-                          "nodes": nodes, "params": params})
+        elif inside:
+            if not words[0].lower().startswith("x"):
+                raise SystemExit(f"gain_core: cannot place element {words[0]}")
+            nodes = [w for w in words[1:] if "=" not in w]
+            instances.append({"name": words[0].lower(), "model": nodes.pop(), "nodes": nodes,
+                              "params": dict(w.split("=", 1) for w in words[1:] if "=" in w)})
     if ports is None:
         raise SystemExit(f"gain_core: no subcircuit {name} in {path}")
     return ports, instances
 
 
+def patterns(group, side="[pn]"):
+    return [p.format(side) for entry in GROUPS[group] for p in (entry if isinstance(entry, tuple) else [entry])]
+
+
+def ordered(group):
+    return any("{}" in p for p in patterns(group, "{}"))
+
+
 def group_of(instance):
-    found = [group for group, patterns in GROUPS.items()
-             if any(re.fullmatch(p, instance["name"]) for p in patterns)]
+    found = [group for group in GROUPS if any(re.fullmatch(p, instance["name"]) for p in patterns(group))]
     if len(found) != 1:
         raise SystemExit(f"gain_core: instance {instance['name']} matches "
                          f"{found or 'no group'}, cannot place it")
     return found[0]
 
 
-def kind_of(instance):
-    return {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(instance["model"], "passive")
-
-
 def row_members(row, placed):
     """Instances of a row's groups; a group shared between rows goes by device type."""
-    _, kind, groups = row
-    shared = {group for group in groups if sum(group in g for _, _, g in ROWS) > 1}
-    return [i for i in placed if i["group"] in groups
-            and (i["group"] not in shared or kind_of(i) == kind)]
+    _, kind, _, groups = row
+    shared = {group for group in groups if sum(group in other[3] for other in ROWS) > 1}
+    kind_of = lambda i: {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(i["model"], "passive")
+    return [i for i in placed if i["group"] in groups and (i["group"] not in shared or kind_of(i) == kind)]
 
 
 def merge_units(placed):
@@ -282,58 +276,54 @@ def is_half(name):
     return re.search(r"_[pn]$", name) is not None
 
 
+def number(name):
+    match = re.search(r"_(\d+)$", name)
+    return int(match.group(1)) if match else 0
+
+
 # ------------------------------------------------------------------------------
 # PCells
 # ------------------------------------------------------------------------------
 
 def um(value):
-    text = f"{value * 1e6:.4f}".rstrip("0").rstrip(".")
-    return text + "u"
+    return f"{value * 1e6:.4f}".rstrip("0").rstrip(".") + "u"
 
 
 def pcell_request(instance):
     model, params = instance["model"], instance["params"]
     if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        fingers = int(params.get("ng", "1"))
-        for pattern, drawn in DRAWN_FINGERS.items():
-            if re.fullmatch(pattern, instance["name"]):
-                fingers = drawn
+        fingers = next((drawn for pattern, drawn in DRAWN_FINGERS.items() if re.fullmatch(pattern, instance["name"])),
+                       int(params.get("ng", "1")))
         units = instance.get("units", 1)
-        return ("nmos" if "nmos" in model else "pmos",
-                {"w": um(parse_value(params["w"]) * units), "l": um(parse_value(params["l"])),
-                 "ng": str(fingers * units)})
+        return (model[-4:], {"w": um(parse_value(params["w"]) * units), "l": um(parse_value(params["l"])),
+                             "ng": str(fingers * units)})
     if model == "rppd":
         length = parse_value(params["l"])
         segments = 2 * max(1, math.ceil(length * 1e6 / SEGMENT / 2))
         # segment length on the 5 nm grid, within 0.1 % of the schematic's total
         segment = round(length / segments / 5e-9) * 5e-9
-        return ("rppd", {"w": um(parse_value(params["w"])), "l": um(segment),
-                         "b": "0", "NumberOfSegments": segments,
-                         "SegmentConnection": "Serial", "SegmentSpacing": SEGMENT_SPACE,
-                         "Calculate": "R"})
+        return ("rppd", {"w": um(parse_value(params["w"])), "l": um(segment), "b": "0",
+                         "NumberOfSegments": segments, "SegmentConnection": "Serial",
+                         "SegmentSpacing": SEGMENT_SPACE, "Calculate": "R"})
     if model == "cap_cmim":
-        return ("cmim", {"w": um(parse_value(params["w"])), "l": um(parse_value(params["l"])),
-                         "Calculate": "C"})
+        return ("cmim", {"w": um(parse_value(params["w"])), "l": um(parse_value(params["l"])), "Calculate": "C"})
     raise SystemExit(f"gain_core: no PCell for {instance['name']} ({model})")
 
 
-def klayout_environment():
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
-    return environment
+def klayout(script, **values):
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+    command = ["klayout", "-zz", "-r", str(Path(__file__).with_name(script))]
+    subprocess.run(command + [word for key, value in values.items() for word in ("-rd", f"{key}={value}")],
+                   check=True, env=environment)
 
 
 def make_pcells(requests, work):
     """Draws every distinct request once in KLayout and returns the cells by key."""
     keys = sorted({json.dumps(r, sort_keys=True) for r in requests})
-    entries = [[f"pc{i}", *json.loads(key)] for i, key in enumerate(keys)]
     spec, out = work / "pcells.json", work / "pcells.gds"
-    spec.write_text(json.dumps(entries))
-    subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("pcells.py")),
-                    "-rd", f"spec={spec}", "-rd", f"out={out}"],
-                   check=True, env=klayout_environment())
-    library = gdstk.read_gds(str(out))
-    cells = {cell.name: cell for cell in library.cells}
+    spec.write_text(json.dumps([[f"pc{i}", *json.loads(key)] for i, key in enumerate(keys)]))
+    klayout("pcells.py", spec=spec, out=out)
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(out)).cells}
     return {key: cells[f"pc{i}"] for i, key in enumerate(keys)}
 
 
@@ -368,14 +358,16 @@ class Macro:
     def __init__(self, instance, pcell):
         self.instance, self.pcell = instance, pcell
         self.shapes, self.stubs = [], []          # stub: (net, x, y, direction)
-        self.flipped = False
-        self.lift = 0.0
+        self.flipped, self.lift = False, 0.0
         (self.x0, self.y0), (self.x1, self.y1) = pcell.bounding_box()
 
     def extent(self):
         xs = [self.x0, self.x1] + [s.bounding_box()[i][0] for s in self.shapes for i in (0, 1)]
         ys = [self.y0, self.y1] + [s.bounding_box()[i][1] for s in self.shapes for i in (0, 1)]
         return min(xs), min(ys), max(xs), max(ys)
+
+    def is_mos(self):
+        return self.instance["model"].startswith("sg13_lv_")
 
 
 def mos_geometry(pcell):
@@ -404,6 +396,12 @@ def strip_nets(units, count):
         else:
             return nets
     raise SystemExit(f"gain_core: units {[u['name'] for u in units]} cannot share their strips")
+
+
+def tap(macro, net, x, via, low, high, direction):
+    """A Via1 with its Metal2 stub from low to high, joined at low."""
+    macro.shapes += [square(x, via, VIA, VIA1), rect(x - WIRE / 2, low, x + WIRE / 2, high, METAL2)]
+    macro.stubs.append((net, x, low if direction < 0 else high, direction))
 
 
 def mos_macro(instance, pcell, buses=None):
@@ -442,18 +440,14 @@ def mos_macro(instance, pcell, buses=None):
             macro.shapes.append(rect(first - 0.15, top + 0.15 + rise, last + 0.15, top + 0.50 + rise, GATPOLY))
             if rise:
                 macro.shapes += [rect(fingers[k][0], top, fingers[k][1], top + 0.20 + rise, GATPOLY) for k in run]
-        for x in centres:
-            macro.shapes.append(rect(x - 0.08, top + 0.25 + rise, x + 0.08, top + 0.41 + rise, CONT))
+        macro.shapes += [rect(x - 0.08, top + 0.25 + rise, x + 0.08, top + 0.41 + rise, CONT) for x in centres]
         joined = [] if level else groups.pop(net, [])
-        for a, b in joined:
-            macro.shapes.append(rect(a, top - 0.10, b, top + 0.46, METAL1))
+        macro.shapes += [rect(a, top - 0.10, b, top + 0.46, METAL1) for a, b in joined]
         gate_x = active[2] + 0.40 if level else active[0] - 0.40
         macro.shapes.append(rect(min([gate_x - 0.20, min(centres) - 0.13] + [a for a, _ in joined]), top + 0.20 + rise,
                                  max([gate_x + 0.20, max(centres) + 0.13] + [b for _, b in joined]), top + 0.46 + rise,
                                  METAL1))
-        macro.shapes.append(square(gate_x, top + 0.33 + rise, VIA, VIA1))
-        macro.shapes.append(rect(gate_x - WIRE / 2, top + 0.18 + rise, gate_x + WIRE / 2, top + 0.50 + rise, METAL2))
-        macro.stubs.append((net, gate_x, top + 0.50 + rise, +1))
+        tap(macro, net, gate_x, top + 0.33 + rise, top + 0.18 + rise, top + 0.50 + rise, +1)
 
     def strap(group, y):
         for a, b in group:
@@ -477,15 +471,12 @@ def mos_macro(instance, pcell, buses=None):
             first, last = strap(group, buses[net])
             macro.stubs.append((net, snap((first + last) / 2), buses[net], 0))
         elif outer in group:
-            for a, b in group:
-                macro.shapes.append(rect(a, active[1] - 0.50, b, active[1], METAL1))
+            macro.shapes += [rect(a, active[1] - 0.50, b, active[1], METAL1) for a, b in group]
             x = (group[0][0] + group[0][1]) / 2
             macro.shapes.append(rect(min(group[0][0], x - 0.15), active[1] - 0.50,
                                      max(group[-1][1], x + 0.15), active[1] - 0.20, METAL1))
             if net not in local:
-                macro.shapes.append(square(x, active[1] - 0.35, VIA, VIA1))
-                macro.shapes.append(rect(x - WIRE / 2, active[1] - 0.50, x + WIRE / 2, active[1] - 0.20, METAL2))
-                macro.stubs.append((net, x, active[1] - 0.50, -1))
+                tap(macro, net, x, active[1] - 0.35, active[1] - 0.50, active[1] - 0.20, -1)
         elif net in across:
             y = middle
             if any(buses[n] > middle for n in groups if n in buses):
@@ -498,40 +489,33 @@ def mos_macro(instance, pcell, buses=None):
     return macro
 
 
-def move(macro, place, shift, stub):
-    macro.shapes = [gdstk.Reference(s.cell, place(*s.origin)) if isinstance(s, gdstk.Reference) else shift(s)
-                    for s in macro.shapes]
-    macro.stubs = [stub(*s) for s in macro.stubs]
-    return macro
-
-
 def lift(macro, dy):
     """Moves a macro up by dy within its row."""
     macro.y0, macro.y1, macro.lift = macro.y0 + dy, macro.y1 + dy, macro.lift + dy
-    return move(macro, lambda x, y: (x, y + dy), lambda s: s.translate(0, dy), lambda n, x, y, d: (n, x, y + dy, d))
+    macro.shapes = [gdstk.Reference(s.cell, (s.origin[0], s.origin[1] + dy)) if isinstance(s, gdstk.Reference)
+                    else s.translate(0, dy) for s in macro.shapes]
+    macro.stubs = [(n, x, y + dy, d) for n, x, y, d in macro.stubs]
 
 
 def flip(macro):
     """Mirrors a macro about its x axis, so its gate faces down."""
     macro.y0, macro.y1, macro.flipped = -macro.y1, -macro.y0, True
-    return move(macro, lambda x, y: (x, -y), lambda s: s.copy().mirror((0, 0), (1, 0)),
-                lambda n, x, y, d: (n, x, -y, -d))
+    macro.shapes = [gdstk.Reference(s.cell, (s.origin[0], -s.origin[1])) if isinstance(s, gdstk.Reference)
+                    else s.copy().mirror((0, 0), (1, 0)) for s in macro.shapes]
+    macro.stubs = [(n, x, -y, -d) for n, x, y, d in macro.stubs]
+    return macro
 
 
 def rppd_macro(instance, pcell):
     macro = Macro(instance, pcell)
-    plus, minus, _ = instance["nodes"]
     pads = gdstk.boolean(pcell.get_polygons(layer=METAL1[0], datatype=METAL1[1]), [], "or",
                          layer=METAL1[0], datatype=METAL1[1])
     ends = sorted((p.bounding_box() for p in pads if p.bounding_box()[1][0] - p.bounding_box()[0][0] < 1.0),
                   key=lambda b: b[0][0])
     if len(ends) != 2 or any(b[0][1] > 0 for b in ends):
         raise SystemExit(f"gain_core: {instance['name']} terminals not found at the bottom")
-    for net, ((x0, y0), (x1, y1)) in zip((plus, minus), ends):
-        x, y = (x0 + x1) / 2, (y0 + y1) / 2
-        macro.shapes.append(square(x, y, VIA, VIA1))
-        macro.shapes.append(rect(x - WIRE / 2, y0, x + WIRE / 2, y1, METAL2))
-        macro.stubs.append((net, x, y0, -1))
+    for net, ((x0, y0), (x1, y1)) in zip(instance["nodes"], ends):
+        tap(macro, net, (x0 + x1) / 2, (y0 + y1) / 2, y0, y1, -1)
     return macro
 
 
@@ -540,8 +524,7 @@ def cmim_macro(instance, pcell, via_stack, plate_stack):
     both near the right edge."""
     macro = Macro(instance, pcell)
     top_net, bottom_net = instance["nodes"]
-    plate = boxes(pcell, (67, 0))[0]
-    top_metal = boxes(pcell, (126, 0))[0]
+    plate, top_metal = boxes(pcell, METAL5)[0], boxes(pcell, TOPMETAL1)[0]
     (sx0, sy0), (sx1, sy1) = via_stack.bounding_box()
     # the right-hand edge faces the centre line when the macro sits left of
     # it and turns to face it when mirrored
@@ -551,7 +534,7 @@ def cmim_macro(instance, pcell, via_stack, plate_stack):
     # strap on Metal5 down to a stack below
     above, below = snap(plate[3] + 1.2 - sy0), snap(plate[1] - 1.2 - sy1)
     for net, y, strap, stack, direction in (
-            (top_net, above, rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, (126, 0)), via_stack, +1),
+            (top_net, above, rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, TOPMETAL1), via_stack, +1),
             (bottom_net, below, rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, METAL5), plate_stack, -1)):
         macro.shapes += [strap, gdstk.Reference(stack, (centre, y))] + [square(centre, y, 0.70, m) for m in (METAL3, METAL4)]
         macro.stubs.append((net, centre, y, direction))
@@ -561,11 +544,6 @@ def cmim_macro(instance, pcell, via_stack, plate_stack):
 # ------------------------------------------------------------------------------
 # Row order
 # ------------------------------------------------------------------------------
-
-def number(name):
-    match = re.search(r"_(\d+)$", name)
-    return int(match.group(1)) if match else 0
-
 
 def halves(names, lean=0):
     """Left (p side) and right (n side) lists, centre first; the others alternate,
@@ -592,9 +570,8 @@ def centroid(first, second):
         raise SystemExit(f"gain_core: cannot make a common centroid of {first} and {second}")
     order, a, b = [], list(first), list(second)
     while a:
-        quad = [a.pop(0), b.pop(0), b.pop(0), a.pop(0)] if len(order) % 8 == 0 else \
+        order += [a.pop(0), b.pop(0), b.pop(0), a.pop(0)] if len(order) % 8 == 0 else \
             [b.pop(0), a.pop(0), a.pop(0), b.pop(0)]
-        order += quad
     return order
 
 
@@ -609,38 +586,28 @@ def interleave(major, minor):
 
 
 def row_order(group, names, lean=0):
-    """Returns the row of one group left to right, with a mirror flag each."""
-    pick = lambda pattern: sorted((n for n in names if re.fullmatch(pattern, n)), key=lambda n: (number(n), n))
-
-    if group in PAIRS:
-        stage = group[-1]
-        outward = lambda half: ["dummy"] + pick(rf"xneut{stage}{half}_\d+") + pick(rf"xsn{stage}{half}")
-        return [(n, False) for n in reversed(outward("p"))] + [(f"xpair{stage}", None)] \
-            + [(n, True) for n in outward("n")]
-
-    if group[:-1] in INTERLEAVED:
-        stage, (major, minor, *rest) = group[-1], INTERLEAVED[group[:-1]]
-        left, right = [], []
-        for half, side_name in ((left, "p"), (right, "n")):
-            half += interleave(pick(rf"x{major}{stage}{side_name}_\d+"), pick(rf"x{minor}{stage}{side_name}_\d+"))
-            half += [n for prefix in rest for n in pick(rf"x{prefix}{stage}{side_name}")]
+    """The devices of one group left to right, each with its mirror flag: None on the centre line."""
+    if not ordered(group):
+        left, right = halves(names, lean)
         return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
-
-    left, right = halves(names, lean)
-    return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
+    pick = lambda pattern, side: sorted((n for n in names if re.fullmatch(pattern.format(side), n)),
+                                        key=lambda n: (number(n), n))
+    centre = [n for n in names if side_of(n) is None]
+    sides = {side: [f"dummy_{n}" for n in centre] for side in "pn"}
+    for side, entry in ((side, entry) for side in "pn" for entry in GROUPS[group]):
+        sides[side] += interleave(*[pick(p, side) for p in entry]) if isinstance(entry, tuple) else pick(entry, side)
+    return [(n, False) for n in reversed(sides["p"])] + [(n, None) for n in centre] + [(n, True) for n in sides["n"]]
 
 
 def compose_row(groups, members):
     """Groups nest from the centre outward: the first group sits in the middle."""
     left, right = [], []
     for group in groups:
-        names = [n for n in members if n["group"] == group]
-        if not names:
-            continue
-        order = row_order(group, [n["name"] for n in names], int(len(left) > len(right)))
-        middle = sum(1 for _, mirrored in order if not mirrored)
-        left = order[:middle] + left
-        right = right + order[middle:]
+        names = [n["name"] for n in members if n["group"] == group]
+        if names:
+            order = row_order(group, names, int(len(left) > len(right)))
+            middle = sum(1 for _, mirrored in order if not mirrored)
+            left, right = order[:middle] + left, right + order[middle:]
     return left + right
 
 
@@ -651,7 +618,6 @@ def compose_row(groups, members):
 def build(netlist, output, work):
     ports, instances = read_netlist(netlist)
     placed = [i for i in instances if i["model"] not in WIRE_LOADS]
-    skipped = len(instances) - len(placed)
     for instance in placed:
         instance["group"] = group_of(instance)
     placed = merge_units(split_halves(placed))
@@ -660,180 +626,167 @@ def build(netlist, output, work):
         own = Counter(net for u in units_of(instance) for net in u["nodes"])
         instance["local"] = {net for net, count in own.items() if count == uses[net] and net not in ports}
 
-    # one dummy at each end of a pair row, sized as a pair unit
-    requests = {i["name"]: pcell_request(i) for i in placed}
-    dummies = {i["group"][-1]: dict(units_of(i)[0], nodes=["vss"] * 4) for i in placed
-               if i["group"] in PAIRS and "order" in i}
-    for stage, dummy in dummies.items():
-        requests[f"dummy{stage}"] = pcell_request(dummy)
-    requests["via_stack"] = ("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1",
-                                           "vn_columns": 1, "vn_rows": 1})
-    requests["plate_stack"] = ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5",
-                                             "vn_columns": 1, "vn_rows": 1})
+    # a dummy at each end of a pair row, a pair unit with every terminal on vss
+    devices = {i["name"]: i for i in placed}
+    for centre in [i for i in placed if ordered(i["group"]) and side_of(i["name"]) is None]:
+        devices[f"dummy_{centre['name']}"] = dict(units_of(centre)[0], nodes=["vss"] * 4)
+    requests = {name: pcell_request(device) for name, device in devices.items()}
+    for name, layer in (("via_stack", "TopMetal1"), ("plate_stack", "Metal5")):
+        requests[name] = ("via_stack", {"b_layer": "Metal2", "t_layer": layer, "vn_columns": 1, "vn_rows": 1})
     cells = make_pcells(list(requests.values()), work)
     pcell = lambda name: cells[json.dumps(requests[name], sort_keys=True)]
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell("gain_core")
-    used = {}
-    tracks = {}       # (row, side) -> {net: y}
-    stub_list = []    # (net, x, y, direction, row)
-    row_tops, y_cursor = [], 0.0
-    by_name = {i["name"]: i for i in placed}
-
-    for row_name, kind, groups in ROWS:
-        members = row_members((row_name, kind, groups), placed)
-        if not members:
-            continue
-        order = compose_row(groups, members)
-
-        # devices, left to right, centred on x = 0
-        dummy = f"dummy{row_name[-1]}"
-        items = [(dict(dummies[row_name[-1]], name=dummy), pcell(dummy), bool(mirrored)) if name == "dummy"
-                 else (by_name[name], pcell(name), bool(mirrored)) for name, mirrored in order]
-
-        def make(instance, cell, buses):
-            if instance["model"].startswith("sg13_lv_"):
-                macro = mos_macro(instance, cell, buses)
-            elif instance["model"] == "rppd":
-                macro = rppd_macro(instance, cell)
-            else:
-                macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"))
-            # a capacitor stays upright in a turned row, so its bottom plate
-            # (the gate's net) joins the gate channel
-            turned = (row_name in FLIPPED_ROWS and instance["model"] != "cap_cmim") \
-                or any(re.fullmatch(p, instance["name"]) for p in FLIPPED)
-            return flip(macro) if turned else macro
-
-        # a centred device sits on the centre line, else the unmirrored half
-        # ends half a gap left of it
-        macros = [make(instance, cell, None) for instance, cell, _ in items]
-        widths = [m.extent()[2] - m.extent()[0] for m in macros]
-        flags = [mirrored for _, mirrored in order]
-        before = flags.index(None) if None in flags else flags.count(False)
-        lead = widths[before] / 2 if None in flags else -GAP / 2
-        offsets, x = [], snap(-lead - sum(widths[:before]) - GAP * before)
-        row_left, total = x, sum(widths) + GAP * (len(macros) - 1)
-        for macro, width, (_, _, mirrored) in zip(macros, widths, items):
-            x0, _, x1, _ = macro.extent()
-            offsets.append((x + x1, -1) if mirrored else (x - x0, 1))
-            x = snap(x + width + GAP)
-
-        # buses over the row for the drains and sources of signal nets
-        wanted = {}
-        for (instance, cell, _), macro, (dx, sign) in zip(items, macros, offsets):
-            if not instance["model"].startswith("sg13_lv_"):
-                continue
-            active, _ = mos_geometry(cell)
-            if active[3] - active[1] < BUS_LEAST_HEIGHT:
-                continue
-            x0, _, x1, _ = macro.extent()
-            for net in {u["nodes"][k] for u in units_of(instance) for k in (0, 2)} & BUS_NETS:
-                span = sorted((dx + sign * x0, dx + sign * x1))
-                entry = wanted.setdefault(net, [span[0], span[1], active[3] - active[1]])
-                entry[0], entry[1] = min(entry[0], span[0]), max(entry[1], span[1])
-                entry[2] = min(entry[2], active[3] - active[1])
-        slots = pack({net: (low, high) for net, (low, high, _) in wanted.items()},
-                     {net: int((h - BUS_EDGE - BUS_FIRST) / BUS_PITCH) + 1 for net, (_, _, h) in wanted.items()})
-        # spread the buses over the lowest active area of the row
-        band = min((h for _, _, h in wanted.values()), default=0.0) - BUS_EDGE - BUS_FIRST
-        count = max(slots.values(), default=0) + 1
-        pitch = max(BUS_PITCH, band / (count - 1)) if count > 1 else BUS_PITCH
-        buses = {net: snap(BUS_FIRST + pitch * slot) for net, slot in slots.items()}
-        macros = [make(instance, cell, buses) for instance, cell, _ in items]
-
-        # A device turned over in an upright row hangs from the row's top. A
-        # capacitor among transistors reaches just past their gate side and
-        # hangs to the other, so its via stacks keep clear of the buses and
-        # the gate stubs stay short.
-        ceiling = max(m.extent()[3] for m in macros)
-        transistors = [m for m in macros if m.instance["model"].startswith("sg13_lv_")]
-        for macro in macros:
-            if macro.flipped and row_name not in FLIPPED_ROWS:
-                lift(macro, snap(ceiling - macro.extent()[3]))
-            if macro.instance["model"] == "cap_cmim" and transistors:
-                stacks = [y for _, _, y, _ in macro.stubs]
-                if row_name in FLIPPED_ROWS:
-                    lift(macro, snap(min(m.extent()[1] for m in transistors) + STACK_CLEAR - min(stacks)))
-                else:
-                    lift(macro, snap(max(m.extent()[3] for m in transistors) - STACK_CLEAR - max(stacks)))
-        bottom = min(m.extent()[1] for m in macros)
-
-        # channel tracks, packed so that mirrored p and n nets share one
-        spans = {-1: {}, +1: {}}
-        for macro, (dx, sign) in zip(macros, offsets):
-            for net, sx, _, direction in macro.stubs:
-                if direction:
-                    spans[direction].setdefault(net, []).append(dx + sign * sx)
-        # the ring ties join the channel on the sources' side
-        tie = {"nmos": "vss", "pmos": "vdd"}.get(kind)
-        tie_side = +1 if row_name in FLIPPED_ROWS else -1
-        ring = RING + RING_CLEAR if tie else 0.0
-        if tie:
-            spans[tie_side].setdefault(tie, []).extend([row_left - RING_CLEAR - RING / 2,
-                                                        row_left + total + RING_CLEAR + RING / 2])
-        down = pack({net: (min(xs), max(xs)) for net, xs in spans[-1].items()})
-        up = pack({net: (min(xs), max(xs)) for net, xs in spans[+1].items()})
-        down_offsets, down_width = track_offsets(down)
-        up_offsets, up_width = track_offsets(up)
-
-        y_cursor = snap(y_cursor)
-        base = y_cursor + CHANNEL + down_width + ring
-        tracks[(row_name, -1)] = {net: snap(y_cursor + down_width - down_offsets[k]) for net, k in down.items()}
-        origin_y = snap(base - bottom)
-        tracks[(row_name, 0)] = {net: origin_y + (-y if row_name in FLIPPED_ROWS else y) for net, y in buses.items()}
-
-        row_box = [math.inf, math.inf, -math.inf, -math.inf]
-        for macro, (dx, sign), (_, _, mirrored) in zip(macros, offsets, items):
-            x0, y0, x1, y1 = macro.extent()
-            # a half-turn after a reflection in x mirrors the device about its y axis
-            top.add(gdstk.Reference(macro.pcell, (dx, origin_y + macro.lift), rotation=math.pi if mirrored else 0,
-                                    x_reflection=mirrored != macro.flipped))
-            for shape in macro.shapes:
-                if isinstance(shape, gdstk.Reference):
-                    (ox, oy) = shape.origin
-                    top.add(gdstk.Reference(shape.cell, (dx + sign * ox, origin_y + oy)))
-                    continue
-                copy = shape.copy()
-                if mirrored:
-                    copy.mirror((0, 0), (0, 1))
-                copy.translate(dx, origin_y)
-                top.add(copy)
-            for net, sx, sy, direction in macro.stubs:
-                stub_list.append((net, dx + sign * sx, origin_y + sy, direction, row_name))
-            left = min(dx + sign * x0, dx + sign * x1)
-            row_box = [min(row_box[0], left), min(row_box[1], origin_y + y0),
-                       max(row_box[2], left + x1 - x0), max(row_box[3], origin_y + y1)]
-            used[macro.instance["name"]] = True
-
-        # tap ring, its ties and the well
-        if tie:
-            inner = [row_box[0] - RING_CLEAR, row_box[1] - RING_CLEAR,
-                     row_box[2] + RING_CLEAR, row_box[3] + RING_CLEAR]
-            outer = [inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING]
-            draw_ring(top, inner, outer, kind)
-            edge = outer[3] if tie_side > 0 else outer[1]
-            for tx in (outer[0] + RING / 2, outer[2] - RING / 2):
-                top.add(square(tx, edge - tie_side * RING / 2, VIA, VIA1))
-                top.add(rect(tx - WIRE / 2, edge, tx + WIRE / 2, edge - tie_side * RING, METAL2))
-                stub_list.append((tie, tx, edge, tie_side, row_name))
-            row_box = outer
-            if kind == "pmos":
-                top.add(rect(outer[0] - 0.35, outer[1] - 0.35, outer[2] + 0.35, outer[3] + 0.35, NWELL))
-
-        # channel above
-        channel_above = snap(row_box[3] + CHANNEL)
-        tracks[(row_name, +1)] = {net: snap(channel_above + up_offsets[k]) for net, k in up.items()}
-        row_tops.append((row_name, row_box))
-        y_cursor = channel_above + up_width + ROW_SPACE
-
+    tracks, stubs, row_boxes, used, y = {}, [], [], set(), 0.0
+    for row in ROWS:
+        members = row_members(row, placed)
+        if members:
+            order = [(devices[name], pcell(name), mirrored) for name, mirrored in compose_row(row[3], members)]
+            y = place_row(top, row, order, pcell, tracks, stubs, row_boxes, y)
+            used |= {instance["name"] for instance, _, _ in order}
     missing = [i["name"] for i in placed if i["name"] not in used]
     if missing:
         raise SystemExit(f"gain_core: not placed: {missing}")
+    wire(top, tracks, stubs, ports, row_boxes, y)
 
-    # stubs to their tracks on Metal2, tracks on Metal3
+    for cell in top.dependencies(True):
+        if cell.name not in [c.name for c in library.cells]:
+            library.add(cell)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"gain_core: {len(used)} devices placed in {len(row_boxes)} rows, "
+          f"{len(instances) - len(placed)} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    return output
+
+
+def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
+    """Draws one row with its ring above its lower channel at y_cursor and
+    returns the height of the next row's channel."""
+    name, kind, turned, _ = row
+
+    def make(instance, cell, buses):
+        if instance["model"].startswith("sg13_lv_"):
+            macro = mos_macro(instance, cell, buses)
+        elif instance["model"] == "rppd":
+            macro = rppd_macro(instance, cell)
+        else:
+            macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"))
+        # a capacitor stays upright in a turned row, so its bottom plate
+        # (the gate's net) joins the gate channel
+        if (turned and instance["model"] != "cap_cmim") or any(re.fullmatch(p, instance["name"]) for p in TURNED):
+            flip(macro)
+        return macro
+
+    # devices, left to right, centred on x = 0: a centred device sits on the
+    # centre line, else the unmirrored half ends half a gap left of it
+    macros = [make(instance, cell, None) for instance, cell, _ in order]
+    widths = [m.extent()[2] - m.extent()[0] for m in macros]
+    flags = [mirrored for _, _, mirrored in order]
+    before = flags.index(None) if None in flags else flags.count(False)
+    lead = widths[before] / 2 if None in flags else -GAP / 2
+    offsets, x = [], snap(-lead - sum(widths[:before]) - GAP * before)
+    row_left, total = x, sum(widths) + GAP * (len(macros) - 1)
+    for macro, width, mirrored in zip(macros, widths, flags):
+        x0, _, x1, _ = macro.extent()
+        offsets.append((x + x1, -1) if mirrored else (x - x0, 1))
+        x = snap(x + width + GAP)
+
+    # buses over the row for the drains and sources of signal nets, on
+    # devices whose active area is tall enough to hold one, spread over the
+    # lowest such active area of the row
+    wanted = {}
+    for (instance, cell, _), macro, (dx, sign) in zip(order, macros, offsets):
+        active = mos_geometry(cell)[0] if macro.is_mos() else (0.0,) * 4
+        if active[3] - active[1] >= BUS_LEAST_HEIGHT:
+            low, high = sorted(dx + sign * x for x in macro.extent()[::2])
+            for net in {u["nodes"][k] for u in units_of(instance) for k in (0, 2)} & BUS_NETS:
+                wanted.setdefault(net, []).append((low, high, active[3] - active[1]))
+    heights = {net: min(h for _, _, h in spans) for net, spans in wanted.items()}
+    slots = pack({net: (min(s[0] for s in spans), max(s[1] for s in spans)) for net, spans in wanted.items()},
+                 {net: int((h - BUS_EDGE - BUS_FIRST) / BUS_PITCH) + 1 for net, h in heights.items()})
+    band = min(heights.values(), default=0.0) - BUS_EDGE - BUS_FIRST
+    count = max(slots.values(), default=0) + 1
+    pitch = max(BUS_PITCH, band / (count - 1)) if count > 1 else BUS_PITCH
+    buses = {net: snap(BUS_FIRST + pitch * slot) for net, slot in slots.items()}
+    macros = [make(instance, cell, buses) for instance, cell, _ in order]
+
+    # A device turned over in an upright row hangs from the row's top. A
+    # capacitor among transistors reaches just past their gate side and
+    # hangs to the other, so its via stacks keep clear of the buses and
+    # the gate stubs stay short.
+    ceiling = max(m.extent()[3] for m in macros)
+    transistors = [m for m in macros if m.is_mos()]
+    for macro in macros:
+        if macro.flipped and not turned:
+            lift(macro, snap(ceiling - macro.extent()[3]))
+        if macro.instance["model"] == "cap_cmim" and transistors:
+            stacks = [y for _, _, y, _ in macro.stubs]
+            if turned:
+                lift(macro, snap(min(m.extent()[1] for m in transistors) + STACK_CLEAR - min(stacks)))
+            else:
+                lift(macro, snap(max(m.extent()[3] for m in transistors) - STACK_CLEAR - max(stacks)))
+    bottom = min(m.extent()[1] for m in macros)
+
+    # channel tracks, packed so that mirrored p and n nets share one; the
+    # ring ties join the channel on the sources' side
+    spans = {-1: {}, +1: {}}
+    for macro, (dx, sign) in zip(macros, offsets):
+        for net, sx, _, direction in macro.stubs:
+            if direction:
+                spans[direction].setdefault(net, []).append(dx + sign * sx)
+    tie, tie_side = {"nmos": "vss", "pmos": "vdd"}.get(kind), +1 if turned else -1
+    if tie:
+        spans[tie_side].setdefault(tie, []).extend([row_left - RING_CLEAR - RING / 2,
+                                                    row_left + total + RING_CLEAR + RING / 2])
+    down, up = (pack({net: (min(xs), max(xs)) for net, xs in spans[side].items()}) for side in (-1, +1))
+    (down_offsets, down_width), (up_offsets, up_width) = track_offsets(down), track_offsets(up)
+    y_cursor = snap(y_cursor)
+    tracks[(name, -1)] = {net: snap(y_cursor + down_width - down_offsets[k]) for net, k in down.items()}
+    origin_y = snap(y_cursor + CHANNEL + down_width + (RING + RING_CLEAR if tie else 0.0) - bottom)
+    tracks[(name, 0)] = {net: origin_y + (-y if turned else y) for net, y in buses.items()}
+
+    row_box = [math.inf, math.inf, -math.inf, -math.inf]
+    for macro, (dx, sign), mirrored in zip(macros, offsets, map(bool, flags)):
+        x0, y0, x1, y1 = macro.extent()
+        # a half-turn after a reflection in x mirrors the device about its y axis
+        top.add(gdstk.Reference(macro.pcell, (dx, origin_y + macro.lift), rotation=math.pi if mirrored else 0,
+                                x_reflection=mirrored != macro.flipped))
+        for shape in macro.shapes:
+            if isinstance(shape, gdstk.Reference):
+                top.add(gdstk.Reference(shape.cell, (dx + sign * shape.origin[0], origin_y + shape.origin[1])))
+            else:
+                top.add((shape.copy().mirror((0, 0), (0, 1)) if mirrored else shape.copy()).translate(dx, origin_y))
+        stubs += [(net, dx + sign * sx, origin_y + sy, direction, name) for net, sx, sy, direction in macro.stubs]
+        left = min(dx + sign * x0, dx + sign * x1)
+        row_box = [min(row_box[0], left), min(row_box[1], origin_y + y0),
+                   max(row_box[2], left + x1 - x0), max(row_box[3], origin_y + y1)]
+
+    # tap ring, its ties and the well
+    if tie:
+        inner = grow(row_box, RING_CLEAR)
+        row_box = grow(inner, RING)
+        draw_ring(top, inner, row_box, kind)
+        edge = row_box[3] if tie_side > 0 else row_box[1]
+        for tx in (row_box[0] + RING / 2, row_box[2] - RING / 2):
+            top.add(square(tx, edge - tie_side * RING / 2, VIA, VIA1))
+            top.add(rect(tx - WIRE / 2, edge, tx + WIRE / 2, edge - tie_side * RING, METAL2))
+            stubs.append((tie, tx, edge, tie_side, name))
+        if kind == "pmos":
+            top.add(rect(*grow(row_box, 0.35), NWELL))
+
+    channel_above = snap(row_box[3] + CHANNEL)
+    tracks[(name, +1)] = {net: snap(channel_above + up_offsets[k]) for net, k in up.items()}
+    row_boxes.append(row_box)
+    return channel_above + up_width + ROW_SPACE
+
+
+def wire(top, tracks, stubs, ports, row_boxes, y_cursor):
+    """Stubs to their tracks on Metal2, channel tracks on Metal3, buses over
+    the rows on Metal4, and risers on Metal5 joining each net's tracks."""
     spans = {}
-    for net, sx, sy, direction, row_name in stub_list:
+    for net, sx, sy, direction, row_name in stubs:
         ty = tracks[(row_name, direction)][net]
         if direction:
             top.add(rect(sx - WIRE / 2, sy, sx + WIRE / 2, ty + direction * WIRE / 2, METAL2))
@@ -842,9 +795,8 @@ def build(netlist, output, work):
             top.add(square(sx, ty, PAD, METAL3), square(sx, ty, VIA, VIA3))
         spans.setdefault((row_name, direction, net), []).append(sx)
 
-    # risers: one Metal5 line a net, near its own stubs, joining its tracks
-    obstacles = [shape.bounding_box() for shape in top.polygons if (shape.layer, shape.datatype) == METAL5]
     # a riser over a capacitor would couple to its plate over its whole width
+    obstacles = [shape.bounding_box() for shape in top.polygons if (shape.layer, shape.datatype) == METAL5]
     obstacles += [polygon.bounding_box() for reference in top.references for layer in (METAL4, METAL5)
                   for polygon in reference.get_polygons(layer=layer[0], datatype=layer[1])]
     levels, reach = {}, {}
@@ -853,7 +805,6 @@ def build(netlist, output, work):
         reach.setdefault(net, []).extend(xs)
     risers = place_risers(levels, reach, ports, obstacles)
 
-    # channel tracks on Metal3, buses over the rows on Metal4
     for (row_name, direction, net), xs in spans.items():
         ty = tracks[(row_name, direction)][net]
         ends = xs + ([risers[net]] if net in risers else [])
@@ -870,21 +821,14 @@ def build(netlist, output, work):
             pin(top, net, x, high - WIRE / 2, high + WIRE / 2, high)
     # a port that no device uses still gets its labelled piece of metal
     for k, net in enumerate(net for net in ports if net not in levels):
-        x, y = snap(min(box[0] for _, box in row_tops) - 2.0 - RISER * k), snap(y_cursor)
+        x, y = snap(min(box[0] for box in row_boxes) - 2.0 - RISER * k), snap(y_cursor)
         top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL5))
         pin(top, net, x, y, y + 2.0, y + 1.0)
 
-    for cell in top.dependencies(True):
-        if cell.name not in [c.name for c in library.cells]:
-            library.add(cell)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
 
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"gain_core: {len(used)} devices placed in {len(row_tops)} rows, "
-          f"{skipped} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    return output
-
+# ------------------------------------------------------------------------------
+# Tracks and risers
+# ------------------------------------------------------------------------------
 
 def track_offsets(slots):
     """Each slot's centre from the channel's device edge, and the channel width;
@@ -901,33 +845,28 @@ def track_offsets(slots):
     return offsets, width
 
 
-def side(net, low, high):
-    """-1 for the p net of a pair wholly left of the centre, +1 for the n net wholly right, else 0."""
-    half = pair_side(net)
-    if half < 0 and high <= -0.5 + 1e-6:
-        return -1
-    if half > 0 and low >= 0.5 - 1e-6:
-        return 1
-    return 0
-
-
 def pair_side(net):
     """-1 for the p net of a differential pair, +1 for its n net, else 0."""
     match = re.fullmatch(r"(x\d|a\d|g\d|vrg\d|out|in|m\d)([pn])[ab]?", net)
     return 0 if not match else -1 if match.group(2) == "p" else 1
 
 
-def pack(spans, limits=None):
-    """Gives each net a slot, signal pairs first; a p net left of the centre and
-    an n net right of it may share one, which keeps the halves mirror images.
+def partner(net):
+    match = re.fullmatch(r"(m\d)([pn])([ab])", net) or re.fullmatch(r"(.+)([pn])()", net)
+    return match and match.group(1) + {"p": "n", "n": "p"}[match.group(2)] + match.group(3)
 
-    Nets past their limit (a slot count) are left out.
-    """
+
+def pack(spans, limits=None):
+    """Gives each net a slot, signal pairs first; a p net wholly left of the
+    centre and an n net wholly right of it may share one, which keeps the
+    halves mirror images. Nets past their limit (a slot count) are left out."""
     rank = lambda net: (2 if net in ("vdd", "vss") else 0 if partner(net) in spans else 1,
                         re.sub(r"([pn])([ab]?)$", r"\2", net), net)
     taken, slots = {}, {}
     for net in sorted(spans, key=rank):
-        where = side(net, *spans[net])
+        low, high = spans[net]
+        where = -1 if pair_side(net) < 0 and high <= -0.5 + 1e-6 else \
+            1 if pair_side(net) > 0 and low >= 0.5 - 1e-6 else 0
         sides = {where} if where else {-1, 1}
         # a channel keeps one free track between the two nets of a pair
         apart = slots.get(partner(net)) if limits is None and where == 0 else None
@@ -942,17 +881,10 @@ def pack(spans, limits=None):
     return slots
 
 
-def partner(net):
-    match = re.fullmatch(r"(m\d)([pn])([ab])", net) or re.fullmatch(r"(.+)([pn])()", net)
-    return match and match.group(1) + {"p": "n", "n": "p"}[match.group(2)] + match.group(3)
-
-
 def place_risers(levels, reach, ports, obstacles):
-    """Chooses a column a net, as near the middle of its stubs as the others allow.
-
-    A net on one track that is no port needs no riser. The p and n nets of a
-    pair take mirrored columns, so the halves stay mirror images.
-    """
+    """Chooses a column a net, as near the middle of its stubs as the others
+    allow. A net on one track that is no port needs no riser. The p and n
+    nets of a pair take mirrored columns, the p net's left of the centre."""
     wanted = [net for net in levels if len(levels[net]) > 1 or net in ports]
     order = sorted(wanted, key=lambda n: (partner(n) not in levels, -(max(levels[n]) - min(levels[n])), n))
     taken, columns = [], {}
@@ -970,33 +902,31 @@ def place_risers(levels, reach, ports, obstacles):
     for net in order:
         if net in columns:
             continue
-        low, high = min(levels[net]) - WIRE, max(levels[net]) + WIRE
+        nets = [net] + [partner(net)] * (partner(net) in wanted)
+        signal = bool(pair_side(net))
         xs = sorted(reach[net])
         centre = snap(xs[len(xs) // 2] / RISER_GRID) * RISER_GRID
-        twin = partner(net) if partner(net) in levels and partner(net) in wanted else None
-        signal = bool(pair_side(net))
         for k in range(4000):
             x = snap(centre + RISER_GRID * ((k + 1) // 2) * (1 if k % 2 else -1))
-            if twin is None:
-                if free(x, low, high, signal):
-                    columns[net] = x
-                    taken.append((x, low, high, signal))
-                    break
+            if len(nets) > 1 and (abs(x) < (RISER_SIGNAL if signal else RISER) / 2 or pair_side(net) * x < 0):
                 continue
-            tlow, thigh = min(levels[twin]) - WIRE, max(levels[twin]) + WIRE
-            if abs(x) < (RISER_SIGNAL if signal else RISER) / 2 or not free(x, low, high, signal) \
-                    or not free(-x, tlow, thigh, signal):
-                continue
-            # a pair's p net keeps its column left of the centre, where its
-            # tracks may share a height with the n net's
-            if pair_side(net) and pair_side(net) * x < 0:
-                continue
-            columns[net], columns[twin] = x, -x
-            taken += [(x, low, high, signal), (-x, tlow, thigh, signal)]
-            break
+            spots = [(n, s * x, min(levels[n]) - WIRE, max(levels[n]) + WIRE) for n, s in zip(nets, (1, -1))]
+            if all(free(column, low, high, signal) for _, column, low, high in spots):
+                for n, column, low, high in spots:
+                    columns[n] = column
+                    taken.append((column, low, high, signal))
+                break
         else:
             raise SystemExit(f"gain_core: no column for net {net}")
     return columns
+
+
+# ------------------------------------------------------------------------------
+# Pins, rings and the command line
+# ------------------------------------------------------------------------------
+
+def grow(box, margin):
+    return [box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin]
 
 
 def pin(cell, net, x, low, high, at):
@@ -1005,21 +935,18 @@ def pin(cell, net, x, low, high, at):
 
 
 def draw_ring(cell, inner, outer, kind):
-    sides = [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
-             (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
-    for grow, layer in ((0.0, ACTIV), (-0.05, METAL1)) + (((0.1, PSD),) if kind == "nmos" else ()):
-        outside = rect(outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow, layer)
-        inside = rect(inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow, layer)
-        cell.add(*gdstk.boolean(outside, inside, "not", layer=layer[0], datatype=layer[1]))
-    for x0, y0, x1, y1 in sides:
+    for margin, layer in ((0.0, ACTIV), (-0.05, METAL1)) + (((0.1, PSD),) if kind == "nmos" else ()):
+        cell.add(*gdstk.boolean(rect(*grow(outer, margin), layer), rect(*grow(inner, -margin), layer), "not",
+                                layer=layer[0], datatype=layer[1]))
+    for x0, y0, x1, y1 in [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+                           (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]:
         horizontal = (x1 - x0) > (y1 - y0)
         length = (x1 - x0) if horizontal else (y1 - y0)
         count = int((length - 0.4) / 0.36)
         start = ((x0 if horizontal else y0) + (length - (count - 1) * 0.36) / 2)
         for k in range(count):
             position = start + 0.36 * k
-            cx, cy = (position, (y0 + y1) / 2) if horizontal else ((x0 + x1) / 2, position)
-            cell.add(square(cx, cy, 0.16, CONT))
+            cell.add(square(*((position, (y0 + y1) / 2) if horizontal else ((x0 + x1) / 2, position)), 0.16, CONT))
 
 
 def main():
@@ -1029,14 +956,11 @@ def main():
     parser.add_argument("--figure", help="also write a PNG of the layout here")
     args = parser.parse_args()
     output = Path(args.out)
-    work = output.parent / "pcells"
-    work.mkdir(parents=True, exist_ok=True)
-    build(args.netlist, output, work)
+    (output.parent / "pcells").mkdir(parents=True, exist_ok=True)
+    build(args.netlist, output, output.parent / "pcells")
     rules.report(output)
     if args.figure:
-        subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("figure.py")),
-                        "-rd", f"gds={output}", "-rd", f"png={args.figure}"],
-                       check=True, env=klayout_environment())
+        klayout("figure.py", gds=output, png=args.figure)
 
 
 if __name__ == "__main__":
