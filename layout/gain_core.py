@@ -20,30 +20,13 @@ import rules  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # ------------------------------------------------------------------------------
-# Layers (IHP SG13G2 GDS numbers)
+# Layers (IHP SG13G2 GDS numbers) and wiring scheme, um
 # ------------------------------------------------------------------------------
 
-ACTIV        = (1, 0)
-GATPOLY      = (5, 0)
-CONT         = (6, 0)
-METAL1       = (8, 0)
-METAL2       = (10, 0)
-PSD          = (14, 0)
-VIA1         = (19, 0)
-VIA2         = (29, 0)
-METAL3       = (30, 0)
-NWELL        = (31, 0)
-VIA3         = (49, 0)
-METAL4       = (50, 0)
-VIA4         = (66, 0)
-METAL5       = (67, 0)
-METAL5_PIN   = (67, 2)
-METAL5_LABEL = (67, 25)
-TOPMETAL1    = (126, 0)
-
-# ------------------------------------------------------------------------------
-# Wiring scheme, um
-# ------------------------------------------------------------------------------
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
+METAL5_PIN, METAL5_LABEL = (67, 2), (67, 25)
 
 WIRE             = 0.30     # stubs, tracks and risers
 PITCH            = 0.70     # track pitch in a channel
@@ -66,83 +49,50 @@ BUS_EDGE         = 0.30     # highest bus below the upper edge
 STRAP_LEAST      = 0.50     # Metal2 strap length, for the 0.144 um2 of M2.d
 STACK_CLEAR      = 0.05     # capacitor via stack centre inside the transistors' gate side
 
-# rppd segment pitch at which the pSD, SalBlock and EXTBlock of neighbouring
-# segments abut; a wider pitch under about 1.3 um leaves gaps below their
-# spacing rules
+# rppd segment pitch at which pSD, SalBlock and EXTBlock of neighbouring
+# segments abut, since a wider one under 1.3 um leaves gaps below their spacing
 SEGMENT_SPACE = "0.86u"
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Rows from bottom to top, each of one device type. Both tails sit at the
-# bottom edge, then stage 1, the coupling capacitors and stage 2, so the
-# signal path runs up to the outputs at the top edge, which faces the buffer.
-# A row's groups nest from the centre line outward, the p side to the left
-# and the n side mirrored to the right. A group listed in several rows gives
-# each row the devices of its type. A turned row is drawn gates down: stage
-# 2's pair faces the coupling capacitors' top plates, and stage 1's load row
-# turns its drains up to its pair, so the x1 risers need not cross the row.
+# Rows from bottom to top, one device type each: the tails at the bottom
+# edge, then stage 1, the coupling capacitors and stage 2, whose outputs
+# reach the top edge next to the buffer. A turned row is drawn gates down.
+# Groups nest from the centre line outward, p side left, and a group named
+# in several rows goes by device type. A group written by side ({} for p or
+# n) follows its patterns outward, a pair of them interleaved, with its
+# device without a side (a pair's row) centred between two dummy units.
+# The other groups are laid out by halves().
 ROWS = [
-    # row         kind       turned  groups
-    ("tail2",     "nmos",    False,  ["tail2", "fixsink"]),
-    ("tail1",     "nmos",    False,  ["tail1", "tailbias"]),
-    ("load1",     "pmos",    True,   ["load1", "extra1"]),
-    ("pair1",     "nmos",    False,  ["pair1"]),
-    ("gyrator1",  "nmos",    False,  ["gyrator1", "extra1"]),
-    ("passive",   "passive", False,  ["bias2", "coupling", "gatecap", "extra1", "extra2"]),
-    ("switch",    "pmos",    False,  ["settlep", "fixsource", "tailref"]),
-    ("pair2",     "nmos",    True,   ["pair2"]),
-    ("gyrator2",  "nmos",    False,  ["gyrator2", "extra2"]),
-    ("load2",     "pmos",    False,  ["load2", "extra2"]),
+    # row        kind       turned  groups
+    ("tail2",    "nmos",    False,  [[r"xtail2_\d+"], [r"xfixc", r"xfixn"]]),
+    ("tail1",    "nmos",    False,  [[r"xtail1_\d+"], [r"xrpair", r"xrtail", r"xpdt"]]),
+    ("load1",    "pmos",    True,   [[(r"xbleed1{}_\d+", r"xai1{}_\d+"), r"xpu1{}", r"xsrc1{}", r"xfix1{}"],
+                                     [r"xh1\w*"]]),
+    ("pair1",    "nmos",    False,  [[r"xpair1{}_\d+", r"xneut1{}_\d+"]]),
+    ("gyrator1", "nmos",    False,  [[(r"xr1{}_\d+", r"xmd1{}_\d+"), r"xpd1{}"], [r"xh1\w*"]]),
+    ("passive",  "passive", False,  [[r"xrb2{}"], [r"xcc2{}"], [r"xcg1{}"], [r"xh1\w*"], [r"xh2\w*"]]),
+    ("switch",   "pmos",    False,  [[r"xsp2{}"], [r"xfixd", r"xpufix"], [r"xref_\d+"]]),
+    ("pair2",    "nmos",    True,   [[r"xpair2{}_\d+", r"xneut2{}_\d+", r"xsn2{}"]]),
+    ("gyrator2", "nmos",    False,  [[(r"xr2{}_\d+", r"xmd2{}_\d+"), r"xpd2{}"], [r"xh2\w*"]]),
+    ("load2",    "pmos",    False,  [[(r"xbleed2{}_\d+", r"xai2{}_\d+"), r"xpu2{}", r"xsrc2{}", r"xfix2{}"],
+                                     [r"xh2\w*"]]),
 ]
 
-# Instance groups by name; every instance must fall in exactly one. A group
-# written by side ({} for p or n) lays out each side in the order of its
-# patterns from the centre out, a pair of patterns interleaved, Mr between
-# the two Md chains. Its device without a side (a pair's row) takes the
-# centre with a dummy unit at each end, then the neutralization capacitor
-# of that side. The other groups are laid out by halves().
-GROUPS = {
-    "tail1":     [r"xtail1_\d+"],
-    "tailbias":  [r"xrpair", r"xrtail", r"xpdt"],
-    "pair1":     [r"xpair1{}_\d+", r"xneut1{}_\d+"],
-    "gyrator1":  [(r"xr1{}_\d+", r"xmd1{}_\d+"), r"xpd1{}"],
-    "load1":     [(r"xbleed1{}_\d+", r"xai1{}_\d+"), r"xpu1{}", r"xsrc1{}", r"xfix1{}"],
-    "tailref":   [r"xref_\d+"],
-    "bias2":     [r"xrb2{}"],
-    "coupling":  [r"xcc2{}"],
-    "gatecap":   [r"xcg1{}"],
-    "settlep":   [r"xsp2{}"],
-    "fixsource": [r"xfixd", r"xpufix"],
-    "tail2":     [r"xtail2_\d+"],
-    "fixsink":   [r"xfixc", r"xfixn"],
-    "pair2":     [r"xpair2{}_\d+", r"xneut2{}_\d+", r"xsn2{}"],
-    "gyrator2":  [(r"xr2{}_\d+", r"xmd2{}_\d+"), r"xpd2{}"],
-    "load2":     [(r"xbleed2{}_\d+", r"xai2{}_\d+"), r"xpu2{}", r"xsrc2{}", r"xfix2{}"],
-    "extra1":    [r"xh1\w*"],
-    "extra2":    [r"xh2\w*"],
-}
-
-# The bias resistors turn over in their upright row, so that their terminals
-# face the coupling capacitors' channel with stage 2's gates.
+# Turned in an upright row, so their terminals face stage 2's gate channel
 TURNED = [r"xrb2[pn]"]
 
-# Fingers drawn other than in the schematic; LVS merges them back. Two
-# fingers halve the row height and put Mr's drain on one inner strip. Md
-# keeps its 2.5 um fingers, because one 5 um finger moved the resistor law
-# and put the peaking at tt over its row (design notes, layout section). The
-# pairs are drawn with two wide fingers, because Magic writes every finger
-# as a device of its own and the extracted core lost 7 % of its bandwidth
-# with six (design notes, layout section).
+# Fingers drawn other than in the schematic and merged back by LVS. Two put
+# Mr's drain on one inner strip. Md keeps its 2.5 um fingers for the peaking
+# row, and the pairs two wide ones, because Magic writes each finger as a
+# device of its own (design notes, layout section).
 DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2, r"xpair[12]([pn]_\d+)?": 2}
 
-# Units drawn as one row of fingers that share their strips: the name of
-# the row, from the unit's name, and the order of its units. A pair's row is
-# a common centroid of its two halves with shared sources, so each drain net
-# is a short comb over its own fingers. Each Md chain of two units is one
-# row, its inner node on the outer strips and its output on one inner strip.
-# The first chain runs backward, so that both chains turn their outputs to Mr.
+# Units drawn as one row of fingers on shared strips: the row's name from a
+# unit's, and the order of the units. A pair is a common centroid, and the
+# first Md chain runs backward, so that both chains turn their outputs to Mr.
 UNIT_ROWS = [
     (r"xpair(\d)[pn]_\d+", lambda match: f"xpair{match[1]}",
      lambda units: centroid([u for u in units if side_of(u["name"]) == "p"],
@@ -151,10 +101,8 @@ UNIT_ROWS = [
      lambda units: units[::-1] if number(units[0]["name"]) == 1 else units),
 ]
 
-# Devices without a side drawn as two mirrored halves, one at each outer end
-# of their row, and merged back by LVS. A bleed line's gate capacitor drawn
-# whole on one side moved the sense devices across the centre line and left
-# the inductor gates 2 fF apart.
+# Drawn as two halves at the outer ends of their row, which keeps the sense
+# devices beside their own inductor gates (design notes, layout section)
 SPLIT = [r"xh[12]cap"]
 
 # Drains and sources of these nets meet a Metal4 bus over their row
@@ -198,33 +146,25 @@ def read_netlist(path, name="gain_core"):
 
 
 def patterns(group, side="[pn]"):
-    return [p.format(side) for entry in GROUPS[group] for p in (entry if isinstance(entry, tuple) else [entry])]
-
-
-def ordered(group):
-    return any("{}" in p for p in patterns(group, "{}"))
+    return [p.format(side) for entry in group for p in (entry if isinstance(entry, tuple) else [entry])]
 
 
 def group_of(instance):
-    found = [group for group in GROUPS if any(re.fullmatch(p, instance["name"]) for p in patterns(group))]
+    """Row and group of an instance, as indices."""
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(instance["model"], "passive")
+    found = [(r, g) for r, row in enumerate(ROWS) for g, group in enumerate(row[3])
+             if any(re.fullmatch(p, instance["name"]) for p in patterns(group))]
+    if len({str(ROWS[r][3][g]) for r, g in found}) == 1:
+        found = [(r, g) for r, g in found if len(found) == 1 or ROWS[r][1] == kind]
     if len(found) != 1:
         raise SystemExit(f"gain_core: instance {instance['name']} matches "
-                         f"{found or 'no group'}, cannot place it")
+                         f"{[ROWS[r][0] for r, _ in found] or 'no row'}, cannot place it")
     return found[0]
 
 
-def row_members(row, placed):
-    """Instances of a row's groups; a group shared between rows goes by device type."""
-    _, kind, _, groups = row
-    shared = {group for group in groups if sum(group in other[3] for other in ROWS) > 1}
-    kind_of = lambda i: {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(i["model"], "passive")
-    return [i for i in placed if i["group"] in groups and (i["group"] not in shared or kind_of(i) == kind)]
-
-
 def merge_units(placed):
-    """Parallel units of one instance stem are drawn as one device of all their
-    fingers, under the first unit's name, so they share strips and straps.
-    The units of a row in UNIT_ROWS become one device under the row's name."""
+    """Parallel units of one stem as one device under the first unit's name,
+    and the units of a row in UNIT_ROWS as one device under the row's name."""
     merged, found = [], {}
     for instance in placed:
         stem = re.fullmatch(r"(.+)_\d+", instance["name"])
@@ -282,7 +222,7 @@ def number(name):
 
 
 # ------------------------------------------------------------------------------
-# PCells
+# PCells and device macros
 # ------------------------------------------------------------------------------
 
 def um(value):
@@ -327,10 +267,6 @@ def make_pcells(requests, work):
     return {key: cells[f"pc{i}"] for i, key in enumerate(keys)}
 
 
-# ------------------------------------------------------------------------------
-# Geometry helpers
-# ------------------------------------------------------------------------------
-
 def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 3)
 
@@ -345,11 +281,8 @@ def square(x, y, size, layer):
 
 
 def boxes(cell, layer):
-    found = []
-    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
-    return sorted(set(found))
+    return sorted({tuple(round(v, 3) for corner in polygon.bounding_box() for v in corner)
+                   for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])})
 
 
 class Macro:
@@ -377,13 +310,9 @@ def mos_geometry(pcell):
 
 
 def strip_nets(units, count):
-    """Net of each strip under a row of count fingers, unit by unit.
-
-    A finger joins the strip before it to the next, so every unit takes up
+    """Net of each strip under a row of count fingers, each unit taking up
     the net that the one before it ended on. The first unit's source starts
-    the row, unless only that source is a signal net, which then takes the
-    inner strips.
-    """
+    the row, unless only that source is a signal net."""
     per = count // len(units)
     drain, _, source, _ = units[0]["nodes"]
     for start in (drain, source) if source in BUS_NETS and drain not in BUS_NETS else (source, drain):
@@ -399,22 +328,15 @@ def strip_nets(units, count):
 
 
 def tap(macro, net, x, via, low, high, direction):
-    """A Via1 with its Metal2 stub from low to high, joined at low."""
+    """A Via1 and its Metal2 stub from low to high, which meets its channel in direction."""
     macro.shapes += [square(x, via, VIA, VIA1), rect(x - WIRE / 2, low, x + WIRE / 2, high, METAL2)]
     macro.stubs.append((net, x, low if direction < 0 else high, direction))
 
 
 def mos_macro(instance, pcell, buses=None):
-    """A device with its gate straps above, its first strip's net joined below
-    and the other nets joined across.
-
-    Without buses the device is drawn only to be measured. A net found in
-    buses is strapped on Metal2 at that height and meets a Metal4 bus over
-    the row there. Each unit of a device brings its own gate and channel
-    nets: a second gate net gets a strap further out with its via at the
-    right-hand end, strips on the first gate net join its strap, and a net
-    of one strip that no other device uses is left as it is.
-    """
+    """A device with a gate strap above for each gate net, its first strip's
+    net joined below, and its other nets strapped to their bus height in
+    buses or across. Without buses it is drawn only to be measured."""
     sizing, buses = buses is None, buses or {}
     macro = Macro(instance, pcell)
     units = units_of(instance)
@@ -478,32 +400,23 @@ def mos_macro(instance, pcell, buses=None):
             if net not in local:
                 tap(macro, net, x, active[1] - 0.35, active[1] - 0.50, active[1] - 0.20, -1)
         elif net in across:
-            y = middle
-            if any(buses[n] > middle for n in groups if n in buses):
-                y = snap(active[1] + BUS_FIRST)
-            elif any(n in buses for n in groups):
-                y = snap(active[3] - BUS_FIRST)
+            heights = [buses[n] for n in groups if n in buses]
+            y = snap(active[1] + BUS_FIRST) if any(h > middle for h in heights) else \
+                snap(active[3] - BUS_FIRST) if heights else middle
             first, last = strap(group, y)
             direction = -1 if y < middle else +1
             macro.stubs.append((net, last, y - WIRE / 2 * direction, direction))
     return macro
 
 
-def lift(macro, dy):
-    """Moves a macro up by dy within its row."""
-    macro.y0, macro.y1, macro.lift = macro.y0 + dy, macro.y1 + dy, macro.lift + dy
-    macro.shapes = [gdstk.Reference(s.cell, (s.origin[0], s.origin[1] + dy)) if isinstance(s, gdstk.Reference)
-                    else s.translate(0, dy) for s in macro.shapes]
-    macro.stubs = [(n, x, y + dy, d) for n, x, y, d in macro.stubs]
-
-
-def flip(macro):
-    """Mirrors a macro about its x axis, so its gate faces down."""
-    macro.y0, macro.y1, macro.flipped = -macro.y1, -macro.y0, True
-    macro.shapes = [gdstk.Reference(s.cell, (s.origin[0], -s.origin[1])) if isinstance(s, gdstk.Reference)
-                    else s.copy().mirror((0, 0), (1, 0)) for s in macro.shapes]
-    macro.stubs = [(n, x, -y, -d) for n, x, y, d in macro.stubs]
-    return macro
+def move(macro, dy=0.0, turn=False):
+    """Turns a macro over about its x axis if asked, gates down, then moves it up by dy."""
+    sign = -1 if turn else 1
+    macro.y0, macro.y1 = sorted((sign * macro.y0 + dy, sign * macro.y1 + dy))
+    macro.flipped, macro.lift = macro.flipped or turn, macro.lift + dy
+    macro.shapes = [gdstk.Reference(s.cell, (s.origin[0], sign * s.origin[1] + dy)) if isinstance(s, gdstk.Reference)
+                    else (s.copy().mirror((0, 0), (1, 0)) if turn else s).translate(0, dy) for s in macro.shapes]
+    macro.stubs = [(n, x, sign * y + dy, sign * d) for n, x, y, d in macro.stubs]
 
 
 def rppd_macro(instance, pcell):
@@ -520,22 +433,17 @@ def rppd_macro(instance, pcell):
 
 
 def cmim_macro(instance, pcell, via_stack, plate_stack):
-    """Top plate (first node) to a stack above, bottom plate to a stack below,
-    both near the right edge."""
+    """Top plate (first node) strapped over the bottom plate's upper edge to a
+    stack above, bottom plate on Metal5 to a stack below, both at the
+    right-hand edge, which faces the centre line on either side."""
     macro = Macro(instance, pcell)
-    top_net, bottom_net = instance["nodes"]
     plate, top_metal = boxes(pcell, METAL5)[0], boxes(pcell, TOPMETAL1)[0]
-    (sx0, sy0), (sx1, sy1) = via_stack.bounding_box()
-    # the right-hand edge faces the centre line when the macro sits left of
-    # it and turns to face it when mirrored
+    (_, low), (_, high) = via_stack.bounding_box()
     centre = snap(top_metal[2] - 0.82)
-
-    # top plate strap over the upper edge of the bottom plate, bottom plate
-    # strap on Metal5 down to a stack below
-    above, below = snap(plate[3] + 1.2 - sy0), snap(plate[1] - 1.2 - sy1)
+    above, below = snap(plate[3] + 1.2 - low), snap(plate[1] - 1.2 - high)
     for net, y, strap, stack, direction in (
-            (top_net, above, rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, TOPMETAL1), via_stack, +1),
-            (bottom_net, below, rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, METAL5), plate_stack, -1)):
+            (instance["nodes"][0], above, rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, TOPMETAL1), via_stack, +1),
+            (instance["nodes"][1], below, rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, METAL5), plate_stack, -1)):
         macro.shapes += [strap, gdstk.Reference(stack, (centre, y))] + [square(centre, y, 0.70, m) for m in (METAL3, METAL4)]
         macro.stubs.append((net, centre, y, direction))
     return macro
@@ -549,30 +457,22 @@ def halves(names, lean=0):
     """Left (p side) and right (n side) lists, centre first; the others alternate,
     starting on the right when lean is 1, and split halves go outermost."""
     names = sorted(names, key=lambda n: (number(n), n))
-    left = [n for n in names if side_of(n) == "p" and not is_half(n)]
-    right = [n for n in names if side_of(n) == "n" and not is_half(n)]
-    sets = {}
-    for name in names:
-        if side_of(name) is None:
-            sets.setdefault(re.sub(r"_\d+$", "", name) if number(name) else "", []).append(name)
-    for name in [name for key in sorted(sets) for name in sets[key]]:
-        (left if lean % 2 == 0 else right).append(name)
-        lean += 1
+    left, right = ([n for n in names if side_of(n) == side and not is_half(n)] for side in "pn")
+    loose = sorted((n for n in names if side_of(n) is None), key=lambda n: re.sub(r"_\d+$", "", n) if number(n) else "")
+    for k, name in enumerate(loose):
+        (left if (lean + k) % 2 == 0 else right).append(name)
     left += [n for n in names if is_half(n) and side_of(n) == "p"]
     right += [n for n in names if is_half(n) and side_of(n) == "n"]
     return left, right
 
 
 def centroid(first, second):
-    """Order A B B A B A A B ... of two equal sets; every second quad is turned
-    round, so the right half mirrors the left with A and B exchanged."""
+    """Order A B B A B A A B ... of two equal sets, so the right half mirrors
+    the left with A and B exchanged."""
     if len(first) != len(second) or len(first) % 2:
         raise SystemExit(f"gain_core: cannot make a common centroid of {first} and {second}")
-    order, a, b = [], list(first), list(second)
-    while a:
-        order += [a.pop(0), b.pop(0), b.pop(0), a.pop(0)] if len(order) % 8 == 0 else \
-            [b.pop(0), a.pop(0), a.pop(0), b.pop(0)]
-    return order
+    a, b = iter(first), iter(second)
+    return [next(a if key == "A" else b) for key in ("ABBABAAB" * len(first))[:2 * len(first)]]
 
 
 def interleave(major, minor):
@@ -586,24 +486,24 @@ def interleave(major, minor):
 
 
 def row_order(group, names, lean=0):
-    """The devices of one group left to right, each with its mirror flag: None on the centre line."""
-    if not ordered(group):
+    """A group's devices left to right, each with its mirror flag, None on the centre line."""
+    if "{}" not in str(group):
         left, right = halves(names, lean)
         return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
     pick = lambda pattern, side: sorted((n for n in names if re.fullmatch(pattern.format(side), n)),
                                         key=lambda n: (number(n), n))
     centre = [n for n in names if side_of(n) is None]
     sides = {side: [f"dummy_{n}" for n in centre] for side in "pn"}
-    for side, entry in ((side, entry) for side in "pn" for entry in GROUPS[group]):
+    for side, entry in ((side, entry) for side in "pn" for entry in group):
         sides[side] += interleave(*[pick(p, side) for p in entry]) if isinstance(entry, tuple) else pick(entry, side)
     return [(n, False) for n in reversed(sides["p"])] + [(n, None) for n in centre] + [(n, True) for n in sides["n"]]
 
 
-def compose_row(groups, members):
-    """Groups nest from the centre outward: the first group sits in the middle."""
+def compose_row(row, placed):
+    """A row's devices left to right; its first group sits in the middle."""
     left, right = [], []
-    for group in groups:
-        names = [n["name"] for n in members if n["group"] == group]
+    for g, group in enumerate(ROWS[row][3]):
+        names = [i["name"] for i in placed if i["group"] == (row, g)]
         if names:
             order = row_order(group, names, int(len(left) > len(right)))
             middle = sum(1 for _, mirrored in order if not mirrored)
@@ -612,7 +512,7 @@ def compose_row(groups, members):
 
 
 # ------------------------------------------------------------------------------
-# Build
+# Drawing
 # ------------------------------------------------------------------------------
 
 def build(netlist, output, work):
@@ -625,11 +525,15 @@ def build(netlist, output, work):
     for instance in placed:
         own = Counter(net for u in units_of(instance) for net in u["nodes"])
         instance["local"] = {net for net, count in own.items() if count == uses[net] and net not in ports}
+    rows = [(row, compose_row(r, placed)) for r, row in enumerate(ROWS)]
+    missing = {i["name"] for i in placed} - {name for _, order in rows for name, _ in order}
+    if missing:
+        raise SystemExit(f"gain_core: not placed: {sorted(missing)}")
 
-    # a dummy at each end of a pair row, a pair unit with every terminal on vss
+    # a dummy is a pair unit with every terminal on vss
     devices = {i["name"]: i for i in placed}
-    for centre in [i for i in placed if ordered(i["group"]) and side_of(i["name"]) is None]:
-        devices[f"dummy_{centre['name']}"] = dict(units_of(centre)[0], nodes=["vss"] * 4)
+    for name in [name for _, order in rows for name, _ in order if name not in devices]:
+        devices[name] = dict(units_of(devices[name.removeprefix("dummy_")])[0], nodes=["vss"] * 4)
     requests = {name: pcell_request(device) for name, device in devices.items()}
     for name, layer in (("via_stack", "TopMetal1"), ("plate_stack", "Metal5")):
         requests[name] = ("via_stack", {"b_layer": "Metal2", "t_layer": layer, "vn_columns": 1, "vn_rows": 1})
@@ -638,26 +542,19 @@ def build(netlist, output, work):
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell("gain_core")
-    tracks, stubs, row_boxes, used, y = {}, [], [], set(), 0.0
-    for row in ROWS:
-        members = row_members(row, placed)
-        if members:
-            order = [(devices[name], pcell(name), mirrored) for name, mirrored in compose_row(row[3], members)]
+    tracks, stubs, row_boxes, y = {}, [], [], 0.0
+    for row, order in rows:
+        if order:
+            order = [(devices[name], pcell(name), mirrored) for name, mirrored in order]
             y = place_row(top, row, order, pcell, tracks, stubs, row_boxes, y)
-            used |= {instance["name"] for instance, _, _ in order}
-    missing = [i["name"] for i in placed if i["name"] not in used]
-    if missing:
-        raise SystemExit(f"gain_core: not placed: {missing}")
     wire(top, tracks, stubs, ports, row_boxes, y)
 
-    for cell in top.dependencies(True):
-        if cell.name not in [c.name for c in library.cells]:
-            library.add(cell)
+    library.add(*top.dependencies(True))
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"gain_core: {len(used)} devices placed in {len(row_boxes)} rows, "
-          f"{len(instances) - len(placed)} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    print(f"gain_core: {len(devices)} devices placed in {len(row_boxes)} rows, "
+          f"{sum(i['model'] in WIRE_LOADS for i in instances)} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     return output
 
 
@@ -676,7 +573,7 @@ def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
         # a capacitor stays upright in a turned row, so its bottom plate
         # (the gate's net) joins the gate channel
         if (turned and instance["model"] != "cap_cmim") or any(re.fullmatch(p, instance["name"]) for p in TURNED):
-            flip(macro)
+            move(macro, turn=True)
         return macro
 
     # devices, left to right, centred on x = 0: a centred device sits on the
@@ -707,8 +604,7 @@ def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
     slots = pack({net: (min(s[0] for s in spans), max(s[1] for s in spans)) for net, spans in wanted.items()},
                  {net: int((h - BUS_EDGE - BUS_FIRST) / BUS_PITCH) + 1 for net, h in heights.items()})
     band = min(heights.values(), default=0.0) - BUS_EDGE - BUS_FIRST
-    count = max(slots.values(), default=0) + 1
-    pitch = max(BUS_PITCH, band / (count - 1)) if count > 1 else BUS_PITCH
+    pitch = max(BUS_PITCH, band / max(max(slots.values(), default=0), 1))
     buses = {net: snap(BUS_FIRST + pitch * slot) for net, slot in slots.items()}
     macros = [make(instance, cell, buses) for instance, cell, _ in order]
 
@@ -720,13 +616,11 @@ def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
     transistors = [m for m in macros if m.is_mos()]
     for macro in macros:
         if macro.flipped and not turned:
-            lift(macro, snap(ceiling - macro.extent()[3]))
+            move(macro, snap(ceiling - macro.extent()[3]))
         if macro.instance["model"] == "cap_cmim" and transistors:
+            edge, sign = (min, -1) if turned else (max, 1)
             stacks = [y for _, _, y, _ in macro.stubs]
-            if turned:
-                lift(macro, snap(min(m.extent()[1] for m in transistors) + STACK_CLEAR - min(stacks)))
-            else:
-                lift(macro, snap(max(m.extent()[3] for m in transistors) - STACK_CLEAR - max(stacks)))
+            move(macro, snap(edge(m.extent()[2 + sign] for m in transistors) - sign * STACK_CLEAR - edge(stacks)))
     bottom = min(m.extent()[1] for m in macros)
 
     # channel tracks, packed so that mirrored p and n nets share one; the
@@ -826,21 +720,14 @@ def wire(top, tracks, stubs, ports, row_boxes, y_cursor):
         pin(top, net, x, y, y + 2.0, y + 1.0)
 
 
-# ------------------------------------------------------------------------------
-# Tracks and risers
-# ------------------------------------------------------------------------------
-
 def track_offsets(slots):
     """Each slot's centre from the channel's device edge, and the channel width;
     slots holding a signal net keep a wider pitch."""
     count = max(slots.values(), default=-1) + 1
     signal = [any(pair_side(net) for net, k in slots.items() if k == slot) for slot in range(count)]
-    offsets = []
-    for slot in range(count):
-        if not slot:
-            offsets.append((PITCH_SIGNAL if signal[0] else PITCH) / 2)
-        else:
-            offsets.append(offsets[-1] + (PITCH_SIGNAL if signal[slot] or signal[slot - 1] else PITCH))
+    offsets = [(PITCH_SIGNAL if signal[0] else PITCH) / 2] if count else []
+    for slot in range(1, count):
+        offsets.append(offsets[-1] + (PITCH_SIGNAL if signal[slot] or signal[slot - 1] else PITCH))
     width = offsets[-1] + (PITCH_SIGNAL if signal[-1] else PITCH) / 2 if count else 0.0
     return offsets, width
 
@@ -920,10 +807,6 @@ def place_risers(levels, reach, ports, obstacles):
             raise SystemExit(f"gain_core: no column for net {net}")
     return columns
 
-
-# ------------------------------------------------------------------------------
-# Pins, rings and the command line
-# ------------------------------------------------------------------------------
 
 def grow(box, margin):
     return [box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin]
