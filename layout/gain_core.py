@@ -50,7 +50,7 @@ STRAP_LEAST      = 0.50     # Metal2 strap length, for the 0.144 um2 of M2.d
 STACK_CLEAR      = 0.05     # capacitor via stack centre inside the transistors' gate side
 
 # rppd segment pitch at which pSD, SalBlock and EXTBlock of neighbouring
-# segments abut, since a wider one under 1.3 um leaves gaps below their spacing
+# segments abut. A wider pitch under 1.3 um leaves gaps below their spacing.
 SEGMENT_SPACE = "0.86u"
 
 # ------------------------------------------------------------------------------
@@ -192,14 +192,14 @@ def split_halves(placed):
     """Each device of SPLIT as a p half and an n half of half its fingers."""
     drawn = []
     for instance in placed:
+        fingers = int(instance["params"].get("ng", "1"))
         if not any(re.fullmatch(p, instance["name"]) for p in SPLIT):
             drawn.append(instance)
-            continue
-        fingers = int(instance["params"].get("ng", "1"))
-        if fingers % 2:
+        elif fingers % 2:
             raise SystemExit(f"gain_core: {instance['name']} has {fingers} fingers, cannot halve it")
-        params = dict(instance["params"], w=um(parse_value(instance["params"]["w"]) / 2), ng=str(fingers // 2))
-        drawn += [dict(instance, name=f"{instance['name']}_{side}", params=params) for side in "pn"]
+        else:
+            params = dict(instance["params"], w=um(parse_value(instance["params"]["w"]) / 2), ng=str(fingers // 2))
+            drawn += [dict(instance, name=f"{instance['name']}_{side}", params=params) for side in "pn"]
     return drawn
 
 
@@ -210,10 +210,6 @@ def units_of(instance):
 def side_of(name):
     match = re.search(r"\d([pn])(_\d+)?$", name) or re.search(r"_([pn])$", name)
     return match.group(1) if match else None
-
-
-def is_half(name):
-    return re.search(r"_[pn]$", name) is not None
 
 
 def number(name):
@@ -441,10 +437,12 @@ def cmim_macro(instance, pcell, via_stack, plate_stack):
     (_, low), (_, high) = via_stack.bounding_box()
     centre = snap(top_metal[2] - 0.82)
     above, below = snap(plate[3] + 1.2 - low), snap(plate[1] - 1.2 - high)
-    for net, y, strap, stack, direction in (
-            (instance["nodes"][0], above, rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, TOPMETAL1), via_stack, +1),
-            (instance["nodes"][1], below, rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, METAL5), plate_stack, -1)):
-        macro.shapes += [strap, gdstk.Reference(stack, (centre, y))] + [square(centre, y, 0.70, m) for m in (METAL3, METAL4)]
+    straps = [rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, TOPMETAL1),
+              rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, METAL5)]
+    for net, y, strap, stack, direction in zip(instance["nodes"], (above, below), straps,
+                                               (via_stack, plate_stack), (+1, -1)):
+        macro.shapes += [strap, gdstk.Reference(stack, (centre, y)), square(centre, y, 0.70, METAL3),
+                         square(centre, y, 0.70, METAL4)]
         macro.stubs.append((net, centre, y, direction))
     return macro
 
@@ -457,6 +455,7 @@ def halves(names, lean=0):
     """Left (p side) and right (n side) lists, centre first; the others alternate,
     starting on the right when lean is 1, and split halves go outermost."""
     names = sorted(names, key=lambda n: (number(n), n))
+    is_half = lambda name: re.search(r"_[pn]$", name)
     left, right = ([n for n in names if side_of(n) == side and not is_half(n)] for side in "pn")
     loose = sorted((n for n in names if side_of(n) is None), key=lambda n: re.sub(r"_\d+$", "", n) if number(n) else "")
     for k, name in enumerate(loose):

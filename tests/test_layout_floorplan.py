@@ -195,18 +195,56 @@ def test_every_row_of_the_core_is_a_mirror_image():
         instance["group"] = gain_core.group_of(instance)
     placed = gain_core.merge_units(gain_core.split_halves(placed))
     seen = []
-    for row in gain_core.ROWS:
-        order = gain_core.compose_row(row[2], gain_core.row_members(row, placed))
+    for index, row in enumerate(gain_core.ROWS):
+        order = gain_core.compose_row(index, placed)
         left = [n for n, mirrored in order if mirrored is False]
         right = [n for n, mirrored in order if mirrored]
         centre = [n for n, mirrored in order if mirrored is None]
-        assert centre == ([f"xpair{row[0][-1]}"] if row[0] in gain_core.PAIRS else [])
+        assert centre == ([f"xpair{row[0][-1]}"] if row[0].startswith("pair") else [])
         assert len(left) == len(right) or not centre and abs(len(left) - len(right)) == 1
+        if centre:
+            assert left[-1] == right[0] == f"dummy_{centre[0]}"
         for a, b in zip(reversed(left), right):
             if gain_core.side_of(a) and gain_core.side_of(b):
                 assert swap_side(a) == b
-        seen += [n for n, _ in order if n != "dummy"]
+        seen += [n for n, _ in order if not n.startswith("dummy_")]
     assert sorted(seen) == sorted(i["name"] for i in placed)
+
+
+GYRATOR = [[(r"xr1{}_\d+", r"xmd1{}_\d+"), r"xpd1{}"], [r"xh1\w*"]]
+GYRATOR_NAMES = ["xr1p_1", "xmd1p_1", "xmd1p_3", "xpd1p", "xr1n_1", "xmd1n_1", "xmd1n_3", "xpd1n"]
+
+
+def test_group_by_side_follows_its_patterns_outward():
+    for names in (GYRATOR_NAMES, GYRATOR_NAMES[::-1]):
+        order = gain_core.row_order(GYRATOR[0], names)
+        assert order == [("xpd1p", False), ("xmd1p_3", False), ("xr1p_1", False), ("xmd1p_1", False),
+                         ("xmd1n_1", True), ("xr1n_1", True), ("xmd1n_3", True), ("xpd1n", True)]
+    pair = [r"xpair2{}_\d+", r"xneut2{}_\d+", r"xsn2{}"]
+    names = ["xsn2n", "xneut2p_1", "xpair2", "xsn2p", "xneut2n_1"]
+    for order in (names, names[::-1]):
+        assert gain_core.row_order(pair, order) == [
+            ("xsn2p", False), ("xneut2p_1", False), ("dummy_xpair2", False), ("xpair2", None),
+            ("dummy_xpair2", True), ("xneut2n_1", True), ("xsn2n", True)]
+
+
+def test_groups_nest_from_the_centre_out(monkeypatch):
+    monkeypatch.setattr(gain_core, "ROWS", [("gyrator1", "nmos", False, GYRATOR)])
+    placed = [{"name": name, "group": (0, 0)} for name in GYRATOR_NAMES] \
+        + [{"name": name, "group": (0, 1)} for name in ("xh1d", "xh1m", "xh1t")]
+    names = [name for name, _ in gain_core.compose_row(0, placed)]
+    assert names == ["xh1t", "xh1d"] + [n for n, _ in gain_core.row_order(GYRATOR[0], GYRATOR_NAMES)] + ["xh1m"]
+    assert gain_core.compose_row(0, []) == []
+
+
+def test_instance_in_two_groups_fails_and_a_shared_group_goes_by_type(monkeypatch):
+    monkeypatch.setattr(gain_core, "ROWS", [("low", "nmos", False, [[r"xm\d"], [r"xh\w*"]]),
+                                            ("high", "pmos", False, [[r"xm1"], [r"xh\w*"]])])
+    with pytest.raises(SystemExit, match="xm1"):
+        gain_core.group_of({"name": "xm1", "model": "sg13_lv_nmos"})
+    assert gain_core.group_of({"name": "xm2", "model": "sg13_lv_pmos"}) == (0, 0)
+    assert gain_core.group_of({"name": "xh1a", "model": "sg13_lv_pmos"}) == (1, 1)
+    assert gain_core.group_of({"name": "xh1a", "model": "sg13_lv_nmos"}) == (0, 1)
 
 
 # ------------------------------------------------------------------------------
@@ -252,12 +290,7 @@ def test_added_devices_go_beside_their_stage_by_type():
     placed = [i for i in instances if i["model"] not in gain_core.WIRE_LOADS]
     for instance in placed:
         instance["group"] = gain_core.group_of(instance)
-    rows = {}
-    for row in gain_core.ROWS:
-        for instance in gain_core.row_members(row, placed):
-            rows.setdefault(instance["name"], []).append(row[0])
-    assert all(len(found) == 1 for found in rows.values())
-    assert sorted(rows) == sorted(i["name"] for i in placed)
+    rows = {i["name"]: [gain_core.ROWS[i["group"][0]][0]] for i in placed}
     assert rows["xh1p"] == ["gyrator1"] and rows["xh2t"] == ["gyrator2"]
     assert rows["xh1lp"] == ["load1"] and rows["xh2ln"] == ["load2"]
     assert rows["xh1rp"] == rows["xh2rn"] == rows["xh1c"] == ["passive"]
