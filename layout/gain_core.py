@@ -113,7 +113,7 @@ WIRE_LOADS = {"cparasitic"}
 
 
 # ------------------------------------------------------------------------------
-# Netlist
+# Netlist and row order
 # ------------------------------------------------------------------------------
 
 def parse_value(text):
@@ -215,6 +215,67 @@ def side_of(name):
 def number(name):
     match = re.search(r"_(\d+)$", name)
     return int(match.group(1)) if match else 0
+
+
+def halves(names, lean=0):
+    """Left (p side) and right (n side) lists, centre first; the others alternate,
+    starting on the right when lean is 1, and split halves go outermost."""
+    names = sorted(names, key=lambda n: (number(n), n))
+    is_half = lambda name: re.search(r"_[pn]$", name)
+    left, right = ([n for n in names if side_of(n) == side and not is_half(n)] for side in "pn")
+    loose = sorted((n for n in names if side_of(n) is None), key=lambda n: re.sub(r"_\d+$", "", n) if number(n) else "")
+    for k, name in enumerate(loose):
+        (left if (lean + k) % 2 == 0 else right).append(name)
+    left += [n for n in names if is_half(n) and side_of(n) == "p"]
+    right += [n for n in names if is_half(n) and side_of(n) == "n"]
+    return left, right
+
+
+def centroid(first, second):
+    """Order A B B A B A A B ... of two equal sets, so the right half mirrors
+    the left with A and B exchanged."""
+    if len(first) != len(second) or len(first) % 2:
+        raise SystemExit(f"gain_core: cannot make a common centroid of {first} and {second}")
+    a, b = iter(first), iter(second)
+    return [next(a if key == "A" else b) for key in ("ABBABAAB" * len(first))[:2 * len(first)]]
+
+
+def interleave(major, minor):
+    """Spreads the shorter list evenly through the longer one."""
+    total = len(major) + len(minor)
+    slots = {round((i + 0.5) * total / len(minor) - 0.5) for i in range(len(minor))} if minor else set()
+    major, minor, order = list(major), list(minor), []
+    for i in range(total):
+        order.append(minor.pop(0) if (i in slots and minor) or not major else major.pop(0))
+    return order
+
+
+def row_order(group, names, lean=0):
+    """A group's devices left to right, each with its mirror flag, None on the centre line."""
+    if "{}" not in str(group):
+        left, right = halves(names, lean)
+        return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
+    pick = lambda pattern, side: sorted((n for n in names if re.fullmatch(pattern.format(side), n)),
+                                        key=lambda n: (number(n), n))
+    centre = [n for n in names if side_of(n) is None]
+    sides = {side: [f"dummy_{n}" for n in centre] for side in "pn"}
+    for side in "pn":
+        for entry in group:
+            sides[side] += interleave(*(pick(p, side) for p in entry)) if isinstance(entry, tuple) \
+                else pick(entry, side)
+    return [(n, False) for n in reversed(sides["p"])] + [(n, None) for n in centre] + [(n, True) for n in sides["n"]]
+
+
+def compose_row(row, placed):
+    """A row's devices left to right; its first group sits in the middle."""
+    left, right = [], []
+    for g, group in enumerate(ROWS[row][3]):
+        names = [i["name"] for i in placed if i["group"] == (row, g)]
+        if names:
+            order = row_order(group, names, int(len(left) > len(right)))
+            middle = sum(1 for _, mirrored in order if not mirrored)
+            left, right = order[:middle] + left, right + order[middle:]
+    return left + right
 
 
 # ------------------------------------------------------------------------------
@@ -377,8 +438,7 @@ def mos_macro(instance, pcell, buses=None):
         macro.shapes.append(rect(first - reach, y - WIRE / 2, last + reach, y + WIRE / 2, METAL2))
         return first, last
 
-    # nets on a bus, the first strip's net joined below the active area, and
-    # one more net joined across, away from the buses
+    # bus nets, the first strip's net below, and one more net across
     outer, local = strips[0], instance.get("local", set())
     across = [net for net, group in groups.items() if net not in buses and outer not in group
               and not (net in local and len(group) == 1)]
@@ -448,69 +508,6 @@ def cmim_macro(instance, pcell, via_stack, plate_stack):
 
 
 # ------------------------------------------------------------------------------
-# Row order
-# ------------------------------------------------------------------------------
-
-def halves(names, lean=0):
-    """Left (p side) and right (n side) lists, centre first; the others alternate,
-    starting on the right when lean is 1, and split halves go outermost."""
-    names = sorted(names, key=lambda n: (number(n), n))
-    is_half = lambda name: re.search(r"_[pn]$", name)
-    left, right = ([n for n in names if side_of(n) == side and not is_half(n)] for side in "pn")
-    loose = sorted((n for n in names if side_of(n) is None), key=lambda n: re.sub(r"_\d+$", "", n) if number(n) else "")
-    for k, name in enumerate(loose):
-        (left if (lean + k) % 2 == 0 else right).append(name)
-    left += [n for n in names if is_half(n) and side_of(n) == "p"]
-    right += [n for n in names if is_half(n) and side_of(n) == "n"]
-    return left, right
-
-
-def centroid(first, second):
-    """Order A B B A B A A B ... of two equal sets, so the right half mirrors
-    the left with A and B exchanged."""
-    if len(first) != len(second) or len(first) % 2:
-        raise SystemExit(f"gain_core: cannot make a common centroid of {first} and {second}")
-    a, b = iter(first), iter(second)
-    return [next(a if key == "A" else b) for key in ("ABBABAAB" * len(first))[:2 * len(first)]]
-
-
-def interleave(major, minor):
-    """Spreads the shorter list evenly through the longer one."""
-    total = len(major) + len(minor)
-    slots = {round((i + 0.5) * total / len(minor) - 0.5) for i in range(len(minor))} if minor else set()
-    major, minor, order = list(major), list(minor), []
-    for i in range(total):
-        order.append(minor.pop(0) if (i in slots and minor) or not major else major.pop(0))
-    return order
-
-
-def row_order(group, names, lean=0):
-    """A group's devices left to right, each with its mirror flag, None on the centre line."""
-    if "{}" not in str(group):
-        left, right = halves(names, lean)
-        return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
-    pick = lambda pattern, side: sorted((n for n in names if re.fullmatch(pattern.format(side), n)),
-                                        key=lambda n: (number(n), n))
-    centre = [n for n in names if side_of(n) is None]
-    sides = {side: [f"dummy_{n}" for n in centre] for side in "pn"}
-    for side, entry in ((side, entry) for side in "pn" for entry in group):
-        sides[side] += interleave(*[pick(p, side) for p in entry]) if isinstance(entry, tuple) else pick(entry, side)
-    return [(n, False) for n in reversed(sides["p"])] + [(n, None) for n in centre] + [(n, True) for n in sides["n"]]
-
-
-def compose_row(row, placed):
-    """A row's devices left to right; its first group sits in the middle."""
-    left, right = [], []
-    for g, group in enumerate(ROWS[row][3]):
-        names = [i["name"] for i in placed if i["group"] == (row, g)]
-        if names:
-            order = row_order(group, names, int(len(left) > len(right)))
-            middle = sum(1 for _, mirrored in order if not mirrored)
-            left, right = order[:middle] + left, right + order[middle:]
-    return left + right
-
-
-# ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
 
@@ -558,8 +555,7 @@ def build(netlist, output, work):
 
 
 def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
-    """Draws one row with its ring above its lower channel at y_cursor and
-    returns the height of the next row's channel."""
+    """Draws a row, its ring and channels from y_cursor up; returns the next row's y_cursor."""
     name, kind, turned, _ = row
 
     def make(instance, cell, buses):
@@ -575,8 +571,7 @@ def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
             move(macro, turn=True)
         return macro
 
-    # devices, left to right, centred on x = 0: a centred device sits on the
-    # centre line, else the unmirrored half ends half a gap left of it
+    # devices left to right about x = 0
     macros = [make(instance, cell, None) for instance, cell, _ in order]
     widths = [m.extent()[2] - m.extent()[0] for m in macros]
     flags = [mirrored for _, _, mirrored in order]
@@ -589,9 +584,7 @@ def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
         offsets.append((x + x1, -1) if mirrored else (x - x0, 1))
         x = snap(x + width + GAP)
 
-    # buses over the row for the drains and sources of signal nets, on
-    # devices whose active area is tall enough to hold one, spread over the
-    # lowest such active area of the row
+    # signal buses over the tall devices, spread over the lowest of them
     wanted = {}
     for (instance, cell, _), macro, (dx, sign) in zip(order, macros, offsets):
         active = mos_geometry(cell)[0] if macro.is_mos() else (0.0,) * 4
@@ -607,10 +600,9 @@ def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
     buses = {net: snap(BUS_FIRST + pitch * slot) for net, slot in slots.items()}
     macros = [make(instance, cell, buses) for instance, cell, _ in order]
 
-    # A device turned over in an upright row hangs from the row's top. A
-    # capacitor among transistors reaches just past their gate side and
-    # hangs to the other, so its via stacks keep clear of the buses and
-    # the gate stubs stay short.
+    # A device turned in an upright row hangs from the row's top. A capacitor
+    # among transistors reaches just past their gate side, so its via stacks
+    # keep clear of the buses and the gate stubs stay short.
     ceiling = max(m.extent()[3] for m in macros)
     transistors = [m for m in macros if m.is_mos()]
     for macro in macros:
@@ -622,8 +614,7 @@ def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
             move(macro, snap(edge(m.extent()[2 + sign] for m in transistors) - sign * STACK_CLEAR - edge(stacks)))
     bottom = min(m.extent()[1] for m in macros)
 
-    # channel tracks, packed so that mirrored p and n nets share one; the
-    # ring ties join the channel on the sources' side
+    # channel tracks, with the ring ties on the sources' side
     spans = {-1: {}, +1: {}}
     for macro, (dx, sign) in zip(macros, offsets):
         for net, sx, _, direction in macro.stubs:
@@ -826,8 +817,7 @@ def draw_ring(cell, inner, outer, kind):
         length = (x1 - x0) if horizontal else (y1 - y0)
         count = int((length - 0.4) / 0.36)
         start = ((x0 if horizontal else y0) + (length - (count - 1) * 0.36) / 2)
-        for k in range(count):
-            position = start + 0.36 * k
+        for position in (start + 0.36 * k for k in range(count)):
             cell.add(square(*((position, (y0 + y1) / 2) if horizontal else ((x0 + x1) / 2, position)), 0.16, CONT))
 
 
