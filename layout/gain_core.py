@@ -513,10 +513,7 @@ def cmim_macro(instance, pcell, via_stack, plate_stack):
 
 def build(netlist, output, work):
     ports, instances = read_netlist(netlist)
-    placed = [i for i in instances if i["model"] not in WIRE_LOADS]
-    for instance in placed:
-        instance["group"] = group_of(instance)
-    placed = merge_units(split_halves(placed))
+    placed = merge_units(split_halves([dict(i, group=group_of(i)) for i in instances if i["model"] not in WIRE_LOADS]))
     uses = Counter(net for i in placed for u in units_of(i) for net in u["nodes"])
     for instance in placed:
         own = Counter(net for u in units_of(instance) for net in u["nodes"])
