@@ -1139,6 +1139,52 @@ differently have nearly the same nominal peaking (0.83 and 0.80 dB) but a
 worst of 1.44 and 1.03 dB. Sample 1 went from 1.39 dB before the change to
 0.93 dB, and sample 9 from 0.89 to 1.44 dB.
 
+7.17 Layout script grown by a code path per group
+-------------------------------------------------
+
+Each change of sections 7.12 to 7.16 added its own placement code for the
+group it touched (pairs, interleaved load and resistor rows, halves), and the
+layout script had grown to 1043 lines. The floorplan is now one table of rows.
+Each row gives its device type, whether it is turned, and its groups of
+instance patterns from the centre line outward. A group written by side
+follows its patterns outward, with two patterns interleaved, and a pair's row
+sits on the centre line between its dummy units. The other groups alternate
+between the halves as before. One function draws a row and another wires the
+rows, and the script is 836 lines.
+
+The drawing did not change. The GDS of the new script was compared with that
+of the previous one outside the project, flattened, with the polygons of each
+layer snapped to the 5 nm grid and the labels. The table lists the netlists
+compared, and every one gave the same polygons and labels, with the same cells
+in the same order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Polygons
+   * - gain core of this release
+     - 12763
+   * - Mr units 5 % wider, hold tail copies 2 % wider
+     - 12779
+   * - pairs, tails, bleeds, loads, Md, coupling capacitors and bias resistors resized
+     - 12747
+   * - an added wire-load element
+     - 12763
+   * - Mr units 4 % wider, hold tail copies 1 % wider
+     - 12775
+   * - the added-devices test netlist
+     - 12127
+
+``signoff run signoff/gain_core.toml`` gives SIGNOFF PASS with no DRC error,
+an LVS match, the planted LVS fault caught and a core gain of 23.242 dB at
+ss_1v08_m20c. Its extracted netlist is byte for byte the one of the previous
+script. ``make wiring`` (run as its three steps with two cores) gives the same
+figures with both scripts: x1p and x1n 32.52 and 32.44 fF, outp and outn 16.61
+and 16.27 fF, and 1049.7 MHz for the schematic against 948.7 MHz for the
+extracted core at tt_1v20_27c, code 6, a ratio of 0.904. The planted LVS fault
+patch still applies, two lines above the position that it records.
+
 8 Benches
 =========
 
