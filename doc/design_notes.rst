@@ -1179,7 +1179,7 @@ in the same order.
 ``signoff run signoff/gain_core.toml`` gives SIGNOFF PASS with no DRC error,
 an LVS match, the planted LVS fault caught and a core gain of 23.242 dB at
 ss_1v08_m20c. Its extracted netlist is byte for byte the one of the previous
-script. ``make wiring`` (run as its three steps with two cores) gives the same
+script. ``make wiring`` (its steps run one by one on two cores) gives the same
 figures with both scripts: x1p and x1n 32.52 and 32.44 fF, outp and outn 16.61
 and 16.27 fF, and 1049.7 MHz for the schematic against 948.7 MHz for the
 extracted core at tt_1v20_27c, code 6, a ratio of 0.904. The planted LVS fault
