@@ -20,97 +20,79 @@ import rules  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # ------------------------------------------------------------------------------
-# Layers (IHP SG13G2 GDS numbers)
+# Layers (IHP SG13G2 GDS numbers) and wiring scheme, um
 # ------------------------------------------------------------------------------
 
-ACTIV    = (1, 0)
-GATPOLY  = (5, 0)
-CONT     = (6, 0)
-METAL1   = (8, 0)
-METAL2   = (10, 0)
-PSD      = (14, 0)
-VIA1     = (19, 0)
-VIA2     = (29, 0)
-METAL3   = (30, 0)
-NWELL    = (31, 0)
-VIA3     = (49, 0)
-METAL4   = (50, 0)
-VIA4     = (66, 0)
-METAL5   = (67, 0)
-METAL5_PIN   = (67, 2)
-METAL5_LABEL = (67, 25)
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
+METAL5_PIN, METAL5_LABEL = (67, 2), (67, 25)
 
-# ------------------------------------------------------------------------------
-# Wiring scheme, um
-# ------------------------------------------------------------------------------
+WIRE             = 0.30     # stubs, tracks and risers
+PITCH            = 0.70     # track pitch in a channel
+PITCH_SIGNAL     = 1.00     # track pitch beside a signal net
+RISER            = 1.00     # least distance between risers
+RISER_GRID       = 0.50
+RISER_SIGNAL     = 3.00     # least distance from a signal riser to any other
+VIA              = 0.19
+PAD              = 0.40     # via pad on Metal3 and Metal4, for their least area
+GAP              = 1.00     # active to active between devices of a row
+RING             = 0.40     # tap ring active width
+RING_CLEAR       = 0.45     # ring to the nearest device shape
+CHANNEL          = 0.50     # ring to the first track
+ROW_SPACE        = 0.80     # between the channels of neighbouring rows
+SEGMENT          = 12.5     # longest rppd segment
+BUS_LEAST_HEIGHT = 0.90     # active height that holds a bus
+BUS_FIRST        = 0.35     # lowest bus above the active area's lower edge
+BUS_PITCH        = 1.20     # wide, since x1p and x1n run side by side over the pair
+BUS_EDGE         = 0.30     # highest bus below the upper edge
+STRAP_LEAST      = 0.50     # Metal2 strap length, for the 0.144 um2 of M2.d
+STACK_CLEAR      = 0.05     # capacitor via stack centre inside the transistors' gate side
 
-WIRE          = 0.30     # stubs, tracks and risers
-PITCH         = 0.70     # track pitch in a channel
-PITCH_SIGNAL  = 1.00     # track pitch beside a signal net
-RISER         = 1.00     # least distance between risers
-RISER_GRID    = 0.50
-RISER_SIGNAL  = 3.00     # least distance from a signal riser to any other
-VIA           = 0.19
-PAD           = 0.40     # via pad on Metal3 and Metal4, for their least area
-GAP           = 1.00     # active to active between devices of a row
-RING          = 0.40     # tap ring active width
-RING_CLEAR    = 0.45     # ring to the nearest device shape
-CHANNEL       = 0.50     # ring to the first track
-ROW_SPACE     = 0.80     # between the channels of neighbouring rows
-SEGMENT       = 12.5     # longest rppd segment
-
-# rppd segment pitch at which the pSD, SalBlock and EXTBlock of neighbouring
-# segments abut; a wider pitch under about 1.3 um leaves gaps below their
-# spacing rules
+# rppd segment pitch at which pSD, SalBlock and EXTBlock of neighbouring
+# segments abut. A wider pitch under 1.3 um leaves gaps below their spacing.
 SEGMENT_SPACE = "0.86u"
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Rows from bottom to top. Each row holds one device type; its groups are placed
-# from the centre line outward, the p side to the left, the n side mirrored
-# to the right, so the two halves are mirror images. Both tails sit at the
-# bottom edge, then stage 1, the coupling capacitors and stage 2, so the
-# signal path runs up to the outputs at the top edge, which faces the buffer.
-# A group listed in several rows gives each row the devices of its type.
+# Rows from bottom to top, one device type each: the tails at the bottom
+# edge, then stage 1, the coupling capacitors and stage 2, whose outputs
+# reach the top edge next to the buffer. A turned row is drawn gates down.
+# Groups nest from the centre line outward, p side left, and a group named
+# in several rows goes by device type. A group written by side ({} for p or
+# n) follows its patterns outward, a pair of them interleaved, with its
+# device without a side (a pair's row) centred between two dummy units.
+# The other groups are laid out by halves().
 ROWS = [
-    ("tail2",     "nmos",    ["tail2", "fixsink"]),
-    ("tail1",     "nmos",    ["tail1", "tailbias"]),
-    ("load1",     "pmos",    ["load1", "extra1"]),
-    ("pair1",     "nmos",    ["pair1"]),
-    ("gyrator1",  "nmos",    ["gyrator1", "extra1"]),
-    ("passive",   "passive", ["bias2", "coupling", "gatecap", "extra1", "extra2"]),
-    ("switch",    "pmos",    ["settlep", "fixsource", "tailref"]),
-    ("pair2",     "nmos",    ["pair2"]),
-    ("gyrator2",  "nmos",    ["gyrator2", "extra2"]),
-    ("load2",     "pmos",    ["load2", "extra2"]),
+    # row        kind       turned  groups
+    ("tail2",    "nmos",    False,  [[r"xtail2_\d+"], [r"xfixc", r"xfixn"]]),
+    ("tail1",    "nmos",    False,  [[r"xtail1_\d+"], [r"xrpair", r"xrtail", r"xpdt"]]),
+    ("load1",    "pmos",    True,   [[(r"xbleed1{}_\d+", r"xai1{}_\d+"), r"xpu1{}", r"xsrc1{}", r"xfix1{}"],
+                                     [r"xh1\w*"]]),
+    ("pair1",    "nmos",    False,  [[r"xpair1{}_\d+", r"xneut1{}_\d+"]]),
+    ("gyrator1", "nmos",    False,  [[(r"xr1{}_\d+", r"xmd1{}_\d+"), r"xpd1{}"], [r"xh1\w*"]]),
+    ("passive",  "passive", False,  [[r"xrb2{}"], [r"xcc2{}"], [r"xcg1{}"], [r"xh1\w*"], [r"xh2\w*"]]),
+    ("switch",   "pmos",    False,  [[r"xsp2{}"], [r"xfixd", r"xpufix"], [r"xref_\d+"]]),
+    ("pair2",    "nmos",    True,   [[r"xpair2{}_\d+", r"xneut2{}_\d+", r"xsn2{}"]]),
+    ("gyrator2", "nmos",    False,  [[(r"xr2{}_\d+", r"xmd2{}_\d+"), r"xpd2{}"], [r"xh2\w*"]]),
+    ("load2",    "pmos",    False,  [[(r"xbleed2{}_\d+", r"xai2{}_\d+"), r"xpu2{}", r"xsrc2{}", r"xfix2{}"],
+                                     [r"xh2\w*"]]),
 ]
 
-# Stage 2's transistor pair faces its gates down to the coupling capacitors'
-# top plates, and the bias resistors turn their terminals up to the same
-# channel. Stage 1's load row sits below its pair and is turned over, so its
-# drains face the pair and the x1 risers need not cross the row.
-FLIPPED_ROWS = {"pair2", "load1"}
-FLIPPED      = [r"xrb2[pn]"]
+# Turned in an upright row, so their terminals face stage 2's gate channel
+TURNED = [r"xrb2[pn]"]
 
-# Fingers drawn other than in the schematic; LVS merges them back. Two
-# fingers halve the row height and put Mr's drain on one inner strip. Md
-# keeps its 2.5 um fingers, because one 5 um finger moved the resistor law
-# and put the peaking at tt over its row (design notes, layout section). The
-# pairs are drawn with two wide fingers, because Magic writes every finger
-# as a device of its own and the extracted core lost 7 % of its bandwidth
-# with six (design notes, layout section).
+# Fingers drawn other than in the schematic and merged back by LVS. Two put
+# Mr's drain on one inner strip. Md keeps its 2.5 um fingers for the peaking
+# row, and the pairs two wide ones, because Magic writes each finger as a
+# device of its own (design notes, layout section).
 DRAWN_FINGERS = {r"xr1[pn]_\d+": 2, r"xmd[12][pn]_\d+": 2, r"xpair[12]([pn]_\d+)?": 2}
 
-# Units drawn as one row of fingers that share their strips: the name of
-# the row, from the unit's name, and the order of its units. A pair's row is
-# a common centroid of its two halves with shared sources, so each drain net
-# is a short comb over its own fingers; a dummy unit closes each end, then
-# the neutralization capacitor of that side. Each Md chain of two units is
-# one row, its inner node on the outer strips and its output on one inner
-# strip. The first chain runs backward, so that both chains turn their
-# outputs to Mr, which sits between them.
+# Units drawn as one row of fingers on shared strips: the row's name from a
+# unit's, and the order of the units. A pair is a common centroid, and the
+# first Md chain runs backward, so that both chains turn their outputs to Mr.
 UNIT_ROWS = [
     (r"xpair(\d)[pn]_\d+", lambda match: f"xpair{match[1]}",
      lambda units: centroid([u for u in units if side_of(u["name"]) == "p"],
@@ -118,58 +100,20 @@ UNIT_ROWS = [
     (r"(xmd\d[pn])_(\d+)", lambda match: f"{match[1]}_{int(match[2]) - 1 + int(match[2]) % 2}",
      lambda units: units[::-1] if number(units[0]["name"]) == 1 else units),
 ]
-PAIRS = {"pair1", "pair2"}
 
-# Devices without a side drawn as two mirrored halves, one at each outer end
-# of their row, and merged back by LVS. A bleed line's gate capacitor drawn
-# whole on one side moved the sense devices across the centre line and left
-# the inductor gates 2 fF apart.
+# Drawn as two halves at the outer ends of their row, which keeps the sense
+# devices beside their own inductor gates (design notes, layout section)
 SPLIT = [r"xh[12]cap"]
 
-# Rows of one side from the centre out: two interleaved unit sets, then singles
-INTERLEAVED = {
-    "load":    ("bleed", "ai", "pu", "src", "fix"),
-    "gyrator": ("r", "md", "pd"),
-}
-
-# Instance groups, by name. Every instance of the netlist must fall in one.
-GROUPS = {
-    "tail1":     [r"xtail1_\d+"],
-    "tailbias":  [r"xrpair", r"xrtail", r"xpdt"],
-    "pair1":     [r"xpair1[pn]_\d+", r"xneut1[pn]_\d+"],
-    "gyrator1":  [r"xr1[pn]_\d+", r"xmd1[pn]_\d+", r"xpd1[pn]"],
-    "load1":     [r"xai1[pn]_\d+", r"xbleed1[pn]_\d+", r"xpu1[pn]", r"xsrc1[pn]", r"xfix1[pn]"],
-    "tailref":   [r"xref_\d+"],
-    "bias2":     [r"xrb2[pn]"],
-    "coupling":  [r"xcc2[pn]"],
-    "gatecap":   [r"xcg1[pn]"],
-    "settlep":   [r"xsp2[pn]"],
-    "fixsource": [r"xfixd", r"xpufix"],
-    "tail2":     [r"xtail2_\d+"],
-    "fixsink":   [r"xfixc", r"xfixn"],
-    "pair2":     [r"xpair2[pn]_\d+", r"xneut2[pn]_\d+", r"xsn2[pn]"],
-    "gyrator2":  [r"xr2[pn]_\d+", r"xmd2[pn]_\d+", r"xpd2[pn]"],
-    "load2":     [r"xai2[pn]_\d+", r"xbleed2[pn]_\d+", r"xpu2[pn]", r"xsrc2[pn]", r"xfix2[pn]"],
-    "extra1":    [r"xh1\w*"],
-    "extra2":    [r"xh2\w*"],
-}
-
-# Drains and sources of these nets meet a Metal4 bus over their row, on
-# devices whose active area is tall enough to hold one
-BUS_NETS         = {"x1p", "x1n", "a1p", "a1n", "outp", "outn", "a2p", "a2n"}
-BUS_LEAST_HEIGHT = 0.90
-BUS_FIRST        = 0.35     # lowest bus above the active area's lower edge
-BUS_PITCH        = 1.20     # wide, since x1p and x1n run side by side over the pair
-BUS_EDGE         = 0.30     # highest bus below the upper edge
-STRAP_LEAST      = 0.50     # Metal2 strap length, for the 0.144 um2 of M2.d
-STACK_CLEAR      = 0.05     # capacitor via stack centre inside the transistors' gate side
+# Drains and sources of these nets meet a Metal4 bus over their row
+BUS_NETS = {"x1p", "x1n", "a1p", "a1n", "outp", "outn", "a2p", "a2n"}
 
 # Wire-load elements stand in for the drawn wiring and are not placed.
 WIRE_LOADS = {"cparasitic"}
 
 
 # ------------------------------------------------------------------------------
-# Netlist
+# Netlist and row order
 # ------------------------------------------------------------------------------
 
 def parse_value(text):
@@ -181,56 +125,46 @@ def parse_value(text):
 
 
 def read_netlist(path, name="gain_core"):
-    joined = re.sub(r"\n\+", " ", Path(path).read_text()).splitlines()
     ports, instances, inside = None, [], False
-    for line in joined:
+    for line in re.sub(r"\n\+", " ", Path(path).read_text()).splitlines():
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt" and words[1] == name:
             ports, inside = [w for w in words[2:] if "=" not in w], True
-            continue
-        if words[0].lower() == ".ends" and inside:
+        elif words[0].lower() == ".ends" and inside:
             break
-        if not inside:
-            continue
-        if not words[0].lower().startswith("x"):
-            raise SystemExit(f"gain_core: cannot place element {words[0]}")
-        nodes = [w for w in words[1:] if "=" not in w]
-        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-        model = nodes.pop()
-        instances.append({"name": words[0].lower(), "model": model,
-                          "nodes": nodes, "params": params})
+        elif inside:
+            if not words[0].lower().startswith("x"):
+                raise SystemExit(f"gain_core: cannot place element {words[0]}")
+            nodes = [w for w in words[1:] if "=" not in w]
+            instances.append({"name": words[0].lower(), "model": nodes.pop(), "nodes": nodes,
+                              "params": dict(w.split("=", 1) for w in words[1:] if "=" in w)})
     if ports is None:
         raise SystemExit(f"gain_core: no subcircuit {name} in {path}")
     return ports, instances
 
 
+def patterns(group, side="[pn]"):
+    return [p.format(side) for entry in group for p in (entry if isinstance(entry, tuple) else [entry])]
+
+
 def group_of(instance):
-    found = [group for group, patterns in GROUPS.items()
-             if any(re.fullmatch(p, instance["name"]) for p in patterns)]
+    """Row and group of an instance, as indices."""
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(instance["model"], "passive")
+    found = [(r, g) for r, row in enumerate(ROWS) for g, group in enumerate(row[3])
+             if any(re.fullmatch(p, instance["name"]) for p in patterns(group))]
+    if len({str(ROWS[r][3][g]) for r, g in found}) == 1:
+        found = [(r, g) for r, g in found if len(found) == 1 or ROWS[r][1] == kind]
     if len(found) != 1:
         raise SystemExit(f"gain_core: instance {instance['name']} matches "
-                         f"{found or 'no group'}, cannot place it")
+                         f"{[ROWS[r][0] for r, _ in found] or 'no row'}, cannot place it")
     return found[0]
 
 
-def kind_of(instance):
-    return {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(instance["model"], "passive")
-
-
-def row_members(row, placed):
-    """Instances of a row's groups; a group shared between rows goes by device type."""
-    _, kind, groups = row
-    shared = {group for group in groups if sum(group in g for _, _, g in ROWS) > 1}
-    return [i for i in placed if i["group"] in groups
-            and (i["group"] not in shared or kind_of(i) == kind)]
-
-
 def merge_units(placed):
-    """Parallel units of one instance stem are drawn as one device of all their
-    fingers, under the first unit's name, so they share strips and straps.
-    The units of a row in UNIT_ROWS become one device under the row's name."""
+    """Parallel units of one stem as one device under the first unit's name,
+    and the units of a row in UNIT_ROWS as one device under the row's name."""
     merged, found = [], {}
     for instance in placed:
         stem = re.fullmatch(r"(.+)_\d+", instance["name"])
@@ -258,14 +192,14 @@ def split_halves(placed):
     """Each device of SPLIT as a p half and an n half of half its fingers."""
     drawn = []
     for instance in placed:
+        fingers = int(instance["params"].get("ng", "1"))
         if not any(re.fullmatch(p, instance["name"]) for p in SPLIT):
             drawn.append(instance)
-            continue
-        fingers = int(instance["params"].get("ng", "1"))
-        if fingers % 2:
+        elif fingers % 2:
             raise SystemExit(f"gain_core: {instance['name']} has {fingers} fingers, cannot halve it")
-        params = dict(instance["params"], w=um(parse_value(instance["params"]["w"]) / 2), ng=str(fingers // 2))
-        drawn += [dict(instance, name=f"{instance['name']}_{side}", params=params) for side in "pn"]
+        else:
+            params = dict(instance["params"], w=um(parse_value(instance["params"]["w"]) / 2), ng=str(fingers // 2))
+            drawn += [dict(instance, name=f"{instance['name']}_{side}", params=params) for side in "pn"]
     return drawn
 
 
@@ -278,68 +212,117 @@ def side_of(name):
     return match.group(1) if match else None
 
 
-def is_half(name):
-    return re.search(r"_[pn]$", name) is not None
+def number(name):
+    match = re.search(r"_(\d+)$", name)
+    return int(match.group(1)) if match else 0
+
+
+def halves(names, lean=0):
+    """Left (p side) and right (n side) lists, centre first; the others alternate,
+    starting on the right when lean is 1, and split halves go outermost."""
+    names = sorted(names, key=lambda n: (number(n), n))
+    is_half = lambda name: re.search(r"_[pn]$", name)
+    left, right = ([n for n in names if side_of(n) == side and not is_half(n)] for side in "pn")
+    loose = sorted((n for n in names if side_of(n) is None), key=lambda n: re.sub(r"_\d+$", "", n) if number(n) else "")
+    for k, name in enumerate(loose):
+        (left if (lean + k) % 2 == 0 else right).append(name)
+    left += [n for n in names if is_half(n) and side_of(n) == "p"]
+    right += [n for n in names if is_half(n) and side_of(n) == "n"]
+    return left, right
+
+
+def centroid(first, second):
+    """Order A B B A B A A B ... of two equal sets, so the right half mirrors
+    the left with A and B exchanged."""
+    if len(first) != len(second) or len(first) % 2:
+        raise SystemExit(f"gain_core: cannot make a common centroid of {first} and {second}")
+    a, b = iter(first), iter(second)
+    return [next(a if key == "A" else b) for key in ("ABBABAAB" * len(first))[:2 * len(first)]]
+
+
+def interleave(major, minor):
+    """Spreads the shorter list evenly through the longer one."""
+    total = len(major) + len(minor)
+    slots = {round((i + 0.5) * total / len(minor) - 0.5) for i in range(len(minor))} if minor else set()
+    major, minor, order = list(major), list(minor), []
+    for i in range(total):
+        order.append(minor.pop(0) if (i in slots and minor) or not major else major.pop(0))
+    return order
+
+
+def row_order(group, names, lean=0):
+    """A group's devices left to right, each with its mirror flag, None on the centre line."""
+    if "{}" not in str(group):
+        left, right = halves(names, lean)
+        return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
+    pick = lambda pattern, side: sorted((n for n in names if re.fullmatch(pattern.format(side), n)),
+                                        key=lambda n: (number(n), n))
+    centre = [n for n in names if side_of(n) is None]
+    sides = {side: [f"dummy_{n}" for n in centre] for side in "pn"}
+    for side in "pn":
+        for entry in group:
+            sides[side] += interleave(*(pick(p, side) for p in entry)) if isinstance(entry, tuple) \
+                else pick(entry, side)
+    return [(n, False) for n in reversed(sides["p"])] + [(n, None) for n in centre] + [(n, True) for n in sides["n"]]
+
+
+def compose_row(row, placed):
+    """A row's devices left to right; its first group sits in the middle."""
+    left, right = [], []
+    for g, group in enumerate(ROWS[row][3]):
+        names = [i["name"] for i in placed if i["group"] == (row, g)]
+        if names:
+            order = row_order(group, names, int(len(left) > len(right)))
+            middle = sum(1 for _, mirrored in order if not mirrored)
+            left, right = order[:middle] + left, right + order[middle:]
+    return left + right
 
 
 # ------------------------------------------------------------------------------
-# PCells
+# PCells and device macros
 # ------------------------------------------------------------------------------
 
 def um(value):
-    text = f"{value * 1e6:.4f}".rstrip("0").rstrip(".")
-    return text + "u"
+    return f"{value * 1e6:.4f}".rstrip("0").rstrip(".") + "u"
 
 
 def pcell_request(instance):
     model, params = instance["model"], instance["params"]
     if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        fingers = int(params.get("ng", "1"))
-        for pattern, drawn in DRAWN_FINGERS.items():
-            if re.fullmatch(pattern, instance["name"]):
-                fingers = drawn
+        fingers = next((drawn for pattern, drawn in DRAWN_FINGERS.items() if re.fullmatch(pattern, instance["name"])),
+                       int(params.get("ng", "1")))
         units = instance.get("units", 1)
-        return ("nmos" if "nmos" in model else "pmos",
-                {"w": um(parse_value(params["w"]) * units), "l": um(parse_value(params["l"])),
-                 "ng": str(fingers * units)})
+        return (model[-4:], {"w": um(parse_value(params["w"]) * units), "l": um(parse_value(params["l"])),
+                             "ng": str(fingers * units)})
     if model == "rppd":
         length = parse_value(params["l"])
         segments = 2 * max(1, math.ceil(length * 1e6 / SEGMENT / 2))
         # segment length on the 5 nm grid, within 0.1 % of the schematic's total
         segment = round(length / segments / 5e-9) * 5e-9
-        return ("rppd", {"w": um(parse_value(params["w"])), "l": um(segment),
-                         "b": "0", "NumberOfSegments": segments,
-                         "SegmentConnection": "Serial", "SegmentSpacing": SEGMENT_SPACE,
-                         "Calculate": "R"})
+        return ("rppd", {"w": um(parse_value(params["w"])), "l": um(segment), "b": "0",
+                         "NumberOfSegments": segments, "SegmentConnection": "Serial",
+                         "SegmentSpacing": SEGMENT_SPACE, "Calculate": "R"})
     if model == "cap_cmim":
-        return ("cmim", {"w": um(parse_value(params["w"])), "l": um(parse_value(params["l"])),
-                         "Calculate": "C"})
+        return ("cmim", {"w": um(parse_value(params["w"])), "l": um(parse_value(params["l"])), "Calculate": "C"})
     raise SystemExit(f"gain_core: no PCell for {instance['name']} ({model})")
 
 
-def klayout_environment():
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout")
-    return environment
+def klayout(script, **values):
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+    command = ["klayout", "-zz", "-r", str(Path(__file__).with_name(script))]
+    subprocess.run(command + [word for key, value in values.items() for word in ("-rd", f"{key}={value}")],
+                   check=True, env=environment)
 
 
 def make_pcells(requests, work):
     """Draws every distinct request once in KLayout and returns the cells by key."""
     keys = sorted({json.dumps(r, sort_keys=True) for r in requests})
-    entries = [[f"pc{i}", *json.loads(key)] for i, key in enumerate(keys)]
     spec, out = work / "pcells.json", work / "pcells.gds"
-    spec.write_text(json.dumps(entries))
-    subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("pcells.py")),
-                    "-rd", f"spec={spec}", "-rd", f"out={out}"],
-                   check=True, env=klayout_environment())
-    library = gdstk.read_gds(str(out))
-    cells = {cell.name: cell for cell in library.cells}
+    spec.write_text(json.dumps([[f"pc{i}", *json.loads(key)] for i, key in enumerate(keys)]))
+    klayout("pcells.py", spec=spec, out=out)
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(out)).cells}
     return {key: cells[f"pc{i}"] for i, key in enumerate(keys)}
 
-
-# ------------------------------------------------------------------------------
-# Geometry helpers
-# ------------------------------------------------------------------------------
 
 def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 3)
@@ -355,11 +338,8 @@ def square(x, y, size, layer):
 
 
 def boxes(cell, layer):
-    found = []
-    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
-        (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
-    return sorted(set(found))
+    return sorted({tuple(round(v, 3) for corner in polygon.bounding_box() for v in corner)
+                   for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])})
 
 
 class Macro:
@@ -368,14 +348,16 @@ class Macro:
     def __init__(self, instance, pcell):
         self.instance, self.pcell = instance, pcell
         self.shapes, self.stubs = [], []          # stub: (net, x, y, direction)
-        self.flipped = False
-        self.lift = 0.0
+        self.flipped, self.lift = False, 0.0
         (self.x0, self.y0), (self.x1, self.y1) = pcell.bounding_box()
 
     def extent(self):
         xs = [self.x0, self.x1] + [s.bounding_box()[i][0] for s in self.shapes for i in (0, 1)]
         ys = [self.y0, self.y1] + [s.bounding_box()[i][1] for s in self.shapes for i in (0, 1)]
         return min(xs), min(ys), max(xs), max(ys)
+
+    def is_mos(self):
+        return self.instance["model"].startswith("sg13_lv_")
 
 
 def mos_geometry(pcell):
@@ -385,13 +367,9 @@ def mos_geometry(pcell):
 
 
 def strip_nets(units, count):
-    """Net of each strip under a row of count fingers, unit by unit.
-
-    A finger joins the strip before it to the next, so every unit takes up
+    """Net of each strip under a row of count fingers, each unit taking up
     the net that the one before it ended on. The first unit's source starts
-    the row, unless only that source is a signal net, which then takes the
-    inner strips.
-    """
+    the row, unless only that source is a signal net."""
     per = count // len(units)
     drain, _, source, _ = units[0]["nodes"]
     for start in (drain, source) if source in BUS_NETS and drain not in BUS_NETS else (source, drain):
@@ -406,17 +384,16 @@ def strip_nets(units, count):
     raise SystemExit(f"gain_core: units {[u['name'] for u in units]} cannot share their strips")
 
 
-def mos_macro(instance, pcell, buses=None):
-    """A device with its gate straps above, its first strip's net joined below
-    and the other nets joined across.
+def tap(macro, net, x, via, low, high, direction):
+    """A Via1 and its Metal2 stub from low to high, which meets its channel in direction."""
+    macro.shapes += [square(x, via, VIA, VIA1), rect(x - WIRE / 2, low, x + WIRE / 2, high, METAL2)]
+    macro.stubs.append((net, x, low if direction < 0 else high, direction))
 
-    Without buses the device is drawn only to be measured. A net found in
-    buses is strapped on Metal2 at that height and meets a Metal4 bus over
-    the row there. Each unit of a device brings its own gate and channel
-    nets: a second gate net gets a strap further out with its via at the
-    right-hand end, strips on the first gate net join its strap, and a net
-    of one strip that no other device uses is left as it is.
-    """
+
+def mos_macro(instance, pcell, buses=None):
+    """A device with a gate strap above for each gate net, its first strip's
+    net joined below, and its other nets strapped to their bus height in
+    buses or across. Without buses it is drawn only to be measured."""
     sizing, buses = buses is None, buses or {}
     macro = Macro(instance, pcell)
     units = units_of(instance)
@@ -442,18 +419,14 @@ def mos_macro(instance, pcell, buses=None):
             macro.shapes.append(rect(first - 0.15, top + 0.15 + rise, last + 0.15, top + 0.50 + rise, GATPOLY))
             if rise:
                 macro.shapes += [rect(fingers[k][0], top, fingers[k][1], top + 0.20 + rise, GATPOLY) for k in run]
-        for x in centres:
-            macro.shapes.append(rect(x - 0.08, top + 0.25 + rise, x + 0.08, top + 0.41 + rise, CONT))
+        macro.shapes += [rect(x - 0.08, top + 0.25 + rise, x + 0.08, top + 0.41 + rise, CONT) for x in centres]
         joined = [] if level else groups.pop(net, [])
-        for a, b in joined:
-            macro.shapes.append(rect(a, top - 0.10, b, top + 0.46, METAL1))
+        macro.shapes += [rect(a, top - 0.10, b, top + 0.46, METAL1) for a, b in joined]
         gate_x = active[2] + 0.40 if level else active[0] - 0.40
         macro.shapes.append(rect(min([gate_x - 0.20, min(centres) - 0.13] + [a for a, _ in joined]), top + 0.20 + rise,
                                  max([gate_x + 0.20, max(centres) + 0.13] + [b for _, b in joined]), top + 0.46 + rise,
                                  METAL1))
-        macro.shapes.append(square(gate_x, top + 0.33 + rise, VIA, VIA1))
-        macro.shapes.append(rect(gate_x - WIRE / 2, top + 0.18 + rise, gate_x + WIRE / 2, top + 0.50 + rise, METAL2))
-        macro.stubs.append((net, gate_x, top + 0.50 + rise, +1))
+        tap(macro, net, gate_x, top + 0.33 + rise, top + 0.18 + rise, top + 0.50 + rise, +1)
 
     def strap(group, y):
         for a, b in group:
@@ -465,8 +438,7 @@ def mos_macro(instance, pcell, buses=None):
         macro.shapes.append(rect(first - reach, y - WIRE / 2, last + reach, y + WIRE / 2, METAL2))
         return first, last
 
-    # nets on a bus, the first strip's net joined below the active area, and
-    # one more net joined across, away from the buses
+    # bus nets, the first strip's net below, and one more net across
     outer, local = strips[0], instance.get("local", set())
     across = [net for net, group in groups.items() if net not in buses and outer not in group
               and not (net in local and len(group) == 1)]
@@ -477,363 +449,225 @@ def mos_macro(instance, pcell, buses=None):
             first, last = strap(group, buses[net])
             macro.stubs.append((net, snap((first + last) / 2), buses[net], 0))
         elif outer in group:
-            for a, b in group:
-                macro.shapes.append(rect(a, active[1] - 0.50, b, active[1], METAL1))
+            macro.shapes += [rect(a, active[1] - 0.50, b, active[1], METAL1) for a, b in group]
             x = (group[0][0] + group[0][1]) / 2
             macro.shapes.append(rect(min(group[0][0], x - 0.15), active[1] - 0.50,
                                      max(group[-1][1], x + 0.15), active[1] - 0.20, METAL1))
             if net not in local:
-                macro.shapes.append(square(x, active[1] - 0.35, VIA, VIA1))
-                macro.shapes.append(rect(x - WIRE / 2, active[1] - 0.50, x + WIRE / 2, active[1] - 0.20, METAL2))
-                macro.stubs.append((net, x, active[1] - 0.50, -1))
+                tap(macro, net, x, active[1] - 0.35, active[1] - 0.50, active[1] - 0.20, -1)
         elif net in across:
-            y = middle
-            if any(buses[n] > middle for n in groups if n in buses):
-                y = snap(active[1] + BUS_FIRST)
-            elif any(n in buses for n in groups):
-                y = snap(active[3] - BUS_FIRST)
+            heights = [buses[n] for n in groups if n in buses]
+            y = snap(active[1] + BUS_FIRST) if any(h > middle for h in heights) else \
+                snap(active[3] - BUS_FIRST) if heights else middle
             first, last = strap(group, y)
             direction = -1 if y < middle else +1
             macro.stubs.append((net, last, y - WIRE / 2 * direction, direction))
     return macro
 
 
-def move(macro, place, shift, stub):
-    macro.shapes = [gdstk.Reference(s.cell, place(*s.origin)) if isinstance(s, gdstk.Reference) else shift(s)
-                    for s in macro.shapes]
-    macro.stubs = [stub(*s) for s in macro.stubs]
-    return macro
-
-
-def lift(macro, dy):
-    """Moves a macro up by dy within its row."""
-    macro.y0, macro.y1, macro.lift = macro.y0 + dy, macro.y1 + dy, macro.lift + dy
-    return move(macro, lambda x, y: (x, y + dy), lambda s: s.translate(0, dy), lambda n, x, y, d: (n, x, y + dy, d))
-
-
-def flip(macro):
-    """Mirrors a macro about its x axis, so its gate faces down."""
-    macro.y0, macro.y1, macro.flipped = -macro.y1, -macro.y0, True
-    return move(macro, lambda x, y: (x, -y), lambda s: s.copy().mirror((0, 0), (1, 0)),
-                lambda n, x, y, d: (n, x, -y, -d))
+def move(macro, dy=0.0, turn=False):
+    """Turns a macro over about its x axis if asked, gates down, then moves it up by dy."""
+    sign = -1 if turn else 1
+    macro.y0, macro.y1 = sorted((sign * macro.y0 + dy, sign * macro.y1 + dy))
+    macro.flipped, macro.lift = macro.flipped or turn, macro.lift + dy
+    macro.shapes = [gdstk.Reference(s.cell, (s.origin[0], sign * s.origin[1] + dy)) if isinstance(s, gdstk.Reference)
+                    else (s.copy().mirror((0, 0), (1, 0)) if turn else s).translate(0, dy) for s in macro.shapes]
+    macro.stubs = [(n, x, sign * y + dy, sign * d) for n, x, y, d in macro.stubs]
 
 
 def rppd_macro(instance, pcell):
     macro = Macro(instance, pcell)
-    plus, minus, _ = instance["nodes"]
     pads = gdstk.boolean(pcell.get_polygons(layer=METAL1[0], datatype=METAL1[1]), [], "or",
                          layer=METAL1[0], datatype=METAL1[1])
     ends = sorted((p.bounding_box() for p in pads if p.bounding_box()[1][0] - p.bounding_box()[0][0] < 1.0),
                   key=lambda b: b[0][0])
     if len(ends) != 2 or any(b[0][1] > 0 for b in ends):
         raise SystemExit(f"gain_core: {instance['name']} terminals not found at the bottom")
-    for net, ((x0, y0), (x1, y1)) in zip((plus, minus), ends):
-        x, y = (x0 + x1) / 2, (y0 + y1) / 2
-        macro.shapes.append(square(x, y, VIA, VIA1))
-        macro.shapes.append(rect(x - WIRE / 2, y0, x + WIRE / 2, y1, METAL2))
-        macro.stubs.append((net, x, y0, -1))
+    for net, ((x0, y0), (x1, y1)) in zip(instance["nodes"], ends):
+        tap(macro, net, (x0 + x1) / 2, (y0 + y1) / 2, y0, y1, -1)
     return macro
 
 
 def cmim_macro(instance, pcell, via_stack, plate_stack):
-    """Top plate (first node) to a stack above, bottom plate to a stack below,
-    both near the right edge."""
+    """Top plate (first node) strapped over the bottom plate's upper edge to a
+    stack above, bottom plate on Metal5 to a stack below, both at the
+    right-hand edge, which faces the centre line on either side."""
     macro = Macro(instance, pcell)
-    top_net, bottom_net = instance["nodes"]
-    plate = boxes(pcell, (67, 0))[0]
-    top_metal = boxes(pcell, (126, 0))[0]
-    (sx0, sy0), (sx1, sy1) = via_stack.bounding_box()
-    # the right-hand edge faces the centre line when the macro sits left of
-    # it and turns to face it when mirrored
+    plate, top_metal = boxes(pcell, METAL5)[0], boxes(pcell, TOPMETAL1)[0]
+    (_, low), (_, high) = via_stack.bounding_box()
     centre = snap(top_metal[2] - 0.82)
-
-    # top plate strap over the upper edge of the bottom plate, bottom plate
-    # strap on Metal5 down to a stack below
-    above, below = snap(plate[3] + 1.2 - sy0), snap(plate[1] - 1.2 - sy1)
-    for net, y, strap, stack, direction in (
-            (top_net, above, rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, (126, 0)), via_stack, +1),
-            (bottom_net, below, rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, METAL5), plate_stack, -1)):
-        macro.shapes += [strap, gdstk.Reference(stack, (centre, y))] + [square(centre, y, 0.70, m) for m in (METAL3, METAL4)]
+    above, below = snap(plate[3] + 1.2 - low), snap(plate[1] - 1.2 - high)
+    straps = [rect(centre - 0.82, top_metal[3] - 0.5, centre + 0.82, above, TOPMETAL1),
+              rect(centre - 0.35, below, centre + 0.35, plate[1] + 0.5, METAL5)]
+    for net, y, strap, stack, direction in zip(instance["nodes"], (above, below), straps,
+                                               (via_stack, plate_stack), (+1, -1)):
+        macro.shapes += [strap, gdstk.Reference(stack, (centre, y)), square(centre, y, 0.70, METAL3),
+                         square(centre, y, 0.70, METAL4)]
         macro.stubs.append((net, centre, y, direction))
     return macro
 
 
 # ------------------------------------------------------------------------------
-# Row order
-# ------------------------------------------------------------------------------
-
-def number(name):
-    match = re.search(r"_(\d+)$", name)
-    return int(match.group(1)) if match else 0
-
-
-def halves(names, lean=0):
-    """Left (p side) and right (n side) lists, centre first; the others alternate,
-    starting on the right when lean is 1, and split halves go outermost."""
-    names = sorted(names, key=lambda n: (number(n), n))
-    left = [n for n in names if side_of(n) == "p" and not is_half(n)]
-    right = [n for n in names if side_of(n) == "n" and not is_half(n)]
-    sets = {}
-    for name in names:
-        if side_of(name) is None:
-            sets.setdefault(re.sub(r"_\d+$", "", name) if number(name) else "", []).append(name)
-    for name in [name for key in sorted(sets) for name in sets[key]]:
-        (left if lean % 2 == 0 else right).append(name)
-        lean += 1
-    left += [n for n in names if is_half(n) and side_of(n) == "p"]
-    right += [n for n in names if is_half(n) and side_of(n) == "n"]
-    return left, right
-
-
-def centroid(first, second):
-    """Order A B B A B A A B ... of two equal sets; every second quad is turned
-    round, so the right half mirrors the left with A and B exchanged."""
-    if len(first) != len(second) or len(first) % 2:
-        raise SystemExit(f"gain_core: cannot make a common centroid of {first} and {second}")
-    order, a, b = [], list(first), list(second)
-    while a:
-        quad = [a.pop(0), b.pop(0), b.pop(0), a.pop(0)] if len(order) % 8 == 0 else \
-            [b.pop(0), a.pop(0), a.pop(0), b.pop(0)]
-        order += quad
-    return order
-
-
-def interleave(major, minor):
-    """Spreads the shorter list evenly through the longer one."""
-    total = len(major) + len(minor)
-    slots = {round((i + 0.5) * total / len(minor) - 0.5) for i in range(len(minor))} if minor else set()
-    major, minor, order = list(major), list(minor), []
-    for i in range(total):
-        order.append(minor.pop(0) if (i in slots and minor) or not major else major.pop(0))
-    return order
-
-
-def row_order(group, names, lean=0):
-    """Returns the row of one group left to right, with a mirror flag each."""
-    pick = lambda pattern: sorted((n for n in names if re.fullmatch(pattern, n)), key=lambda n: (number(n), n))
-
-    if group in PAIRS:
-        stage = group[-1]
-        outward = lambda half: ["dummy"] + pick(rf"xneut{stage}{half}_\d+") + pick(rf"xsn{stage}{half}")
-        return [(n, False) for n in reversed(outward("p"))] + [(f"xpair{stage}", None)] \
-            + [(n, True) for n in outward("n")]
-
-    if group[:-1] in INTERLEAVED:
-        stage, (major, minor, *rest) = group[-1], INTERLEAVED[group[:-1]]
-        left, right = [], []
-        for half, side_name in ((left, "p"), (right, "n")):
-            half += interleave(pick(rf"x{major}{stage}{side_name}_\d+"), pick(rf"x{minor}{stage}{side_name}_\d+"))
-            half += [n for prefix in rest for n in pick(rf"x{prefix}{stage}{side_name}")]
-        return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
-
-    left, right = halves(names, lean)
-    return [(n, False) for n in reversed(left)] + [(n, True) for n in right]
-
-
-def compose_row(groups, members):
-    """Groups nest from the centre outward: the first group sits in the middle."""
-    left, right = [], []
-    for group in groups:
-        names = [n for n in members if n["group"] == group]
-        if not names:
-            continue
-        order = row_order(group, [n["name"] for n in names], int(len(left) > len(right)))
-        middle = sum(1 for _, mirrored in order if not mirrored)
-        left = order[:middle] + left
-        right = right + order[middle:]
-    return left + right
-
-
-# ------------------------------------------------------------------------------
-# Build
+# Drawing
 # ------------------------------------------------------------------------------
 
 def build(netlist, output, work):
     ports, instances = read_netlist(netlist)
-    placed = [i for i in instances if i["model"] not in WIRE_LOADS]
-    skipped = len(instances) - len(placed)
-    for instance in placed:
-        instance["group"] = group_of(instance)
-    placed = merge_units(split_halves(placed))
+    placed = merge_units(split_halves([dict(i, group=group_of(i)) for i in instances if i["model"] not in WIRE_LOADS]))
     uses = Counter(net for i in placed for u in units_of(i) for net in u["nodes"])
     for instance in placed:
         own = Counter(net for u in units_of(instance) for net in u["nodes"])
         instance["local"] = {net for net, count in own.items() if count == uses[net] and net not in ports}
+    rows = [(row, compose_row(r, placed)) for r, row in enumerate(ROWS)]
+    missing = {i["name"] for i in placed} - {name for _, order in rows for name, _ in order}
+    if missing:
+        raise SystemExit(f"gain_core: not placed: {sorted(missing)}")
 
-    # one dummy at each end of a pair row, sized as a pair unit
-    requests = {i["name"]: pcell_request(i) for i in placed}
-    dummies = {i["group"][-1]: dict(units_of(i)[0], nodes=["vss"] * 4) for i in placed
-               if i["group"] in PAIRS and "order" in i}
-    for stage, dummy in dummies.items():
-        requests[f"dummy{stage}"] = pcell_request(dummy)
-    requests["via_stack"] = ("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1",
-                                           "vn_columns": 1, "vn_rows": 1})
-    requests["plate_stack"] = ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5",
-                                             "vn_columns": 1, "vn_rows": 1})
+    # a dummy is a pair unit with every terminal on vss
+    devices = {i["name"]: i for i in placed}
+    for name in [name for _, order in rows for name, _ in order if name not in devices]:
+        devices[name] = dict(units_of(devices[name.removeprefix("dummy_")])[0], nodes=["vss"] * 4)
+    requests = {name: pcell_request(device) for name, device in devices.items()}
+    for name, layer in (("via_stack", "TopMetal1"), ("plate_stack", "Metal5")):
+        requests[name] = ("via_stack", {"b_layer": "Metal2", "t_layer": layer, "vn_columns": 1, "vn_rows": 1})
     cells = make_pcells(list(requests.values()), work)
     pcell = lambda name: cells[json.dumps(requests[name], sort_keys=True)]
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell("gain_core")
-    used = {}
-    tracks = {}       # (row, side) -> {net: y}
-    stub_list = []    # (net, x, y, direction, row)
-    row_tops, y_cursor = [], 0.0
-    by_name = {i["name"]: i for i in placed}
+    tracks, stubs, row_boxes, y = {}, [], [], 0.0
+    for row, order in rows:
+        if order:
+            order = [(devices[name], pcell(name), mirrored) for name, mirrored in order]
+            y = place_row(top, row, order, pcell, tracks, stubs, row_boxes, y)
+    wire(top, tracks, stubs, ports, row_boxes, y)
 
-    for row_name, kind, groups in ROWS:
-        members = row_members((row_name, kind, groups), placed)
-        if not members:
-            continue
-        order = compose_row(groups, members)
+    library.add(*top.dependencies(True))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"gain_core: {len(devices)} devices placed in {len(row_boxes)} rows, "
+          f"{sum(i['model'] in WIRE_LOADS for i in instances)} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    return output
 
-        # devices, left to right, centred on x = 0
-        dummy = f"dummy{row_name[-1]}"
-        items = [(dict(dummies[row_name[-1]], name=dummy), pcell(dummy), bool(mirrored)) if name == "dummy"
-                 else (by_name[name], pcell(name), bool(mirrored)) for name, mirrored in order]
 
-        def make(instance, cell, buses):
-            if instance["model"].startswith("sg13_lv_"):
-                macro = mos_macro(instance, cell, buses)
-            elif instance["model"] == "rppd":
-                macro = rppd_macro(instance, cell)
-            else:
-                macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"))
-            # a capacitor stays upright in a turned row, so its bottom plate
-            # (the gate's net) joins the gate channel
-            turned = (row_name in FLIPPED_ROWS and instance["model"] != "cap_cmim") \
-                or any(re.fullmatch(p, instance["name"]) for p in FLIPPED)
-            return flip(macro) if turned else macro
+def place_row(top, row, order, pcell, tracks, stubs, row_boxes, y_cursor):
+    """Draws a row, its ring and channels from y_cursor up; returns the next row's y_cursor."""
+    name, kind, turned, _ = row
 
-        # a centred device sits on the centre line, else the unmirrored half
-        # ends half a gap left of it
-        macros = [make(instance, cell, None) for instance, cell, _ in items]
-        widths = [m.extent()[2] - m.extent()[0] for m in macros]
-        flags = [mirrored for _, mirrored in order]
-        before = flags.index(None) if None in flags else flags.count(False)
-        lead = widths[before] / 2 if None in flags else -GAP / 2
-        offsets, x = [], snap(-lead - sum(widths[:before]) - GAP * before)
-        row_left, total = x, sum(widths) + GAP * (len(macros) - 1)
-        for macro, width, (_, _, mirrored) in zip(macros, widths, items):
-            x0, _, x1, _ = macro.extent()
-            offsets.append((x + x1, -1) if mirrored else (x - x0, 1))
-            x = snap(x + width + GAP)
+    def make(instance, cell, buses):
+        if instance["model"].startswith("sg13_lv_"):
+            macro = mos_macro(instance, cell, buses)
+        elif instance["model"] == "rppd":
+            macro = rppd_macro(instance, cell)
+        else:
+            macro = cmim_macro(instance, cell, pcell("via_stack"), pcell("plate_stack"))
+        # a capacitor stays upright in a turned row, so its bottom plate
+        # (the gate's net) joins the gate channel
+        if (turned and instance["model"] != "cap_cmim") or any(re.fullmatch(p, instance["name"]) for p in TURNED):
+            move(macro, turn=True)
+        return macro
 
-        # buses over the row for the drains and sources of signal nets
-        wanted = {}
-        for (instance, cell, _), macro, (dx, sign) in zip(items, macros, offsets):
-            if not instance["model"].startswith("sg13_lv_"):
-                continue
-            active, _ = mos_geometry(cell)
-            if active[3] - active[1] < BUS_LEAST_HEIGHT:
-                continue
-            x0, _, x1, _ = macro.extent()
+    # devices left to right about x = 0
+    macros = [make(instance, cell, None) for instance, cell, _ in order]
+    widths = [m.extent()[2] - m.extent()[0] for m in macros]
+    flags = [mirrored for _, _, mirrored in order]
+    before = flags.index(None) if None in flags else flags.count(False)
+    lead = widths[before] / 2 if None in flags else -GAP / 2
+    offsets, x = [], snap(-lead - sum(widths[:before]) - GAP * before)
+    row_left, total = x, sum(widths) + GAP * (len(macros) - 1)
+    for macro, width, mirrored in zip(macros, widths, flags):
+        x0, _, x1, _ = macro.extent()
+        offsets.append((x + x1, -1) if mirrored else (x - x0, 1))
+        x = snap(x + width + GAP)
+
+    # signal buses over the tall devices, spread over the lowest of them
+    wanted = {}
+    for (instance, cell, _), macro, (dx, sign) in zip(order, macros, offsets):
+        active = mos_geometry(cell)[0] if macro.is_mos() else (0.0,) * 4
+        if active[3] - active[1] >= BUS_LEAST_HEIGHT:
+            low, high = sorted(dx + sign * x for x in macro.extent()[::2])
             for net in {u["nodes"][k] for u in units_of(instance) for k in (0, 2)} & BUS_NETS:
-                span = sorted((dx + sign * x0, dx + sign * x1))
-                entry = wanted.setdefault(net, [span[0], span[1], active[3] - active[1]])
-                entry[0], entry[1] = min(entry[0], span[0]), max(entry[1], span[1])
-                entry[2] = min(entry[2], active[3] - active[1])
-        slots = pack({net: (low, high) for net, (low, high, _) in wanted.items()},
-                     {net: int((h - BUS_EDGE - BUS_FIRST) / BUS_PITCH) + 1 for net, (_, _, h) in wanted.items()})
-        # spread the buses over the lowest active area of the row
-        band = min((h for _, _, h in wanted.values()), default=0.0) - BUS_EDGE - BUS_FIRST
-        count = max(slots.values(), default=0) + 1
-        pitch = max(BUS_PITCH, band / (count - 1)) if count > 1 else BUS_PITCH
-        buses = {net: snap(BUS_FIRST + pitch * slot) for net, slot in slots.items()}
-        macros = [make(instance, cell, buses) for instance, cell, _ in items]
+                wanted.setdefault(net, []).append((low, high, active[3] - active[1]))
+    heights = {net: min(h for _, _, h in spans) for net, spans in wanted.items()}
+    slots = pack({net: (min(s[0] for s in spans), max(s[1] for s in spans)) for net, spans in wanted.items()},
+                 {net: int((h - BUS_EDGE - BUS_FIRST) / BUS_PITCH) + 1 for net, h in heights.items()})
+    band = min(heights.values(), default=0.0) - BUS_EDGE - BUS_FIRST
+    pitch = max(BUS_PITCH, band / max(max(slots.values(), default=0), 1))
+    buses = {net: snap(BUS_FIRST + pitch * slot) for net, slot in slots.items()}
+    macros = [make(instance, cell, buses) for instance, cell, _ in order]
 
-        # A device turned over in an upright row hangs from the row's top. A
-        # capacitor among transistors reaches just past their gate side and
-        # hangs to the other, so its via stacks keep clear of the buses and
-        # the gate stubs stay short.
-        ceiling = max(m.extent()[3] for m in macros)
-        transistors = [m for m in macros if m.instance["model"].startswith("sg13_lv_")]
-        for macro in macros:
-            if macro.flipped and row_name not in FLIPPED_ROWS:
-                lift(macro, snap(ceiling - macro.extent()[3]))
-            if macro.instance["model"] == "cap_cmim" and transistors:
-                stacks = [y for _, _, y, _ in macro.stubs]
-                if row_name in FLIPPED_ROWS:
-                    lift(macro, snap(min(m.extent()[1] for m in transistors) + STACK_CLEAR - min(stacks)))
-                else:
-                    lift(macro, snap(max(m.extent()[3] for m in transistors) - STACK_CLEAR - max(stacks)))
-        bottom = min(m.extent()[1] for m in macros)
+    # A device turned in an upright row hangs from the row's top. A capacitor
+    # among transistors reaches just past their gate side, so its via stacks
+    # keep clear of the buses and the gate stubs stay short.
+    ceiling = max(m.extent()[3] for m in macros)
+    transistors = [m for m in macros if m.is_mos()]
+    for macro in macros:
+        if macro.flipped and not turned:
+            move(macro, snap(ceiling - macro.extent()[3]))
+        if macro.instance["model"] == "cap_cmim" and transistors:
+            edge, sign = (min, -1) if turned else (max, 1)
+            stacks = [y for _, _, y, _ in macro.stubs]
+            move(macro, snap(edge(m.extent()[2 + sign] for m in transistors) - sign * STACK_CLEAR - edge(stacks)))
+    bottom = min(m.extent()[1] for m in macros)
 
-        # channel tracks, packed so that mirrored p and n nets share one
-        spans = {-1: {}, +1: {}}
-        for macro, (dx, sign) in zip(macros, offsets):
-            for net, sx, _, direction in macro.stubs:
-                if direction:
-                    spans[direction].setdefault(net, []).append(dx + sign * sx)
-        # the ring ties join the channel on the sources' side
-        tie = {"nmos": "vss", "pmos": "vdd"}.get(kind)
-        tie_side = +1 if row_name in FLIPPED_ROWS else -1
-        ring = RING + RING_CLEAR if tie else 0.0
-        if tie:
-            spans[tie_side].setdefault(tie, []).extend([row_left - RING_CLEAR - RING / 2,
-                                                        row_left + total + RING_CLEAR + RING / 2])
-        down = pack({net: (min(xs), max(xs)) for net, xs in spans[-1].items()})
-        up = pack({net: (min(xs), max(xs)) for net, xs in spans[+1].items()})
-        down_offsets, down_width = track_offsets(down)
-        up_offsets, up_width = track_offsets(up)
+    # channel tracks, with the ring ties on the sources' side
+    spans = {-1: {}, +1: {}}
+    for macro, (dx, sign) in zip(macros, offsets):
+        for net, sx, _, direction in macro.stubs:
+            if direction:
+                spans[direction].setdefault(net, []).append(dx + sign * sx)
+    tie, tie_side = {"nmos": "vss", "pmos": "vdd"}.get(kind), +1 if turned else -1
+    if tie:
+        spans[tie_side].setdefault(tie, []).extend([row_left - RING_CLEAR - RING / 2,
+                                                    row_left + total + RING_CLEAR + RING / 2])
+    down, up = (pack({net: (min(xs), max(xs)) for net, xs in spans[side].items()}) for side in (-1, +1))
+    (down_offsets, down_width), (up_offsets, up_width) = track_offsets(down), track_offsets(up)
+    y_cursor = snap(y_cursor)
+    tracks[(name, -1)] = {net: snap(y_cursor + down_width - down_offsets[k]) for net, k in down.items()}
+    origin_y = snap(y_cursor + CHANNEL + down_width + (RING + RING_CLEAR if tie else 0.0) - bottom)
+    tracks[(name, 0)] = {net: origin_y + (-y if turned else y) for net, y in buses.items()}
 
-        y_cursor = snap(y_cursor)
-        base = y_cursor + CHANNEL + down_width + ring
-        tracks[(row_name, -1)] = {net: snap(y_cursor + down_width - down_offsets[k]) for net, k in down.items()}
-        origin_y = snap(base - bottom)
-        tracks[(row_name, 0)] = {net: origin_y + (-y if row_name in FLIPPED_ROWS else y) for net, y in buses.items()}
+    row_box = [math.inf, math.inf, -math.inf, -math.inf]
+    for macro, (dx, sign), mirrored in zip(macros, offsets, map(bool, flags)):
+        x0, y0, x1, y1 = macro.extent()
+        # a half-turn after a reflection in x mirrors the device about its y axis
+        top.add(gdstk.Reference(macro.pcell, (dx, origin_y + macro.lift), rotation=math.pi if mirrored else 0,
+                                x_reflection=mirrored != macro.flipped))
+        for shape in macro.shapes:
+            if isinstance(shape, gdstk.Reference):
+                top.add(gdstk.Reference(shape.cell, (dx + sign * shape.origin[0], origin_y + shape.origin[1])))
+            else:
+                top.add((shape.copy().mirror((0, 0), (0, 1)) if mirrored else shape.copy()).translate(dx, origin_y))
+        stubs += [(net, dx + sign * sx, origin_y + sy, direction, name) for net, sx, sy, direction in macro.stubs]
+        left = min(dx + sign * x0, dx + sign * x1)
+        row_box = [min(row_box[0], left), min(row_box[1], origin_y + y0),
+                   max(row_box[2], left + x1 - x0), max(row_box[3], origin_y + y1)]
 
-        row_box = [math.inf, math.inf, -math.inf, -math.inf]
-        for macro, (dx, sign), (_, _, mirrored) in zip(macros, offsets, items):
-            x0, y0, x1, y1 = macro.extent()
-            # a half-turn after a reflection in x mirrors the device about its y axis
-            top.add(gdstk.Reference(macro.pcell, (dx, origin_y + macro.lift), rotation=math.pi if mirrored else 0,
-                                    x_reflection=mirrored != macro.flipped))
-            for shape in macro.shapes:
-                if isinstance(shape, gdstk.Reference):
-                    (ox, oy) = shape.origin
-                    top.add(gdstk.Reference(shape.cell, (dx + sign * ox, origin_y + oy)))
-                    continue
-                copy = shape.copy()
-                if mirrored:
-                    copy.mirror((0, 0), (0, 1))
-                copy.translate(dx, origin_y)
-                top.add(copy)
-            for net, sx, sy, direction in macro.stubs:
-                stub_list.append((net, dx + sign * sx, origin_y + sy, direction, row_name))
-            left = min(dx + sign * x0, dx + sign * x1)
-            row_box = [min(row_box[0], left), min(row_box[1], origin_y + y0),
-                       max(row_box[2], left + x1 - x0), max(row_box[3], origin_y + y1)]
-            used[macro.instance["name"]] = True
+    # tap ring, its ties and the well
+    if tie:
+        inner = grow(row_box, RING_CLEAR)
+        row_box = grow(inner, RING)
+        draw_ring(top, inner, row_box, kind)
+        edge = row_box[3] if tie_side > 0 else row_box[1]
+        for tx in (row_box[0] + RING / 2, row_box[2] - RING / 2):
+            top.add(square(tx, edge - tie_side * RING / 2, VIA, VIA1))
+            top.add(rect(tx - WIRE / 2, edge, tx + WIRE / 2, edge - tie_side * RING, METAL2))
+            stubs.append((tie, tx, edge, tie_side, name))
+        if kind == "pmos":
+            top.add(rect(*grow(row_box, 0.35), NWELL))
 
-        # tap ring, its ties and the well
-        if tie:
-            inner = [row_box[0] - RING_CLEAR, row_box[1] - RING_CLEAR,
-                     row_box[2] + RING_CLEAR, row_box[3] + RING_CLEAR]
-            outer = [inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING]
-            draw_ring(top, inner, outer, kind)
-            edge = outer[3] if tie_side > 0 else outer[1]
-            for tx in (outer[0] + RING / 2, outer[2] - RING / 2):
-                top.add(square(tx, edge - tie_side * RING / 2, VIA, VIA1))
-                top.add(rect(tx - WIRE / 2, edge, tx + WIRE / 2, edge - tie_side * RING, METAL2))
-                stub_list.append((tie, tx, edge, tie_side, row_name))
-            row_box = outer
-            if kind == "pmos":
-                top.add(rect(outer[0] - 0.35, outer[1] - 0.35, outer[2] + 0.35, outer[3] + 0.35, NWELL))
+    channel_above = snap(row_box[3] + CHANNEL)
+    tracks[(name, +1)] = {net: snap(channel_above + up_offsets[k]) for net, k in up.items()}
+    row_boxes.append(row_box)
+    return channel_above + up_width + ROW_SPACE
 
-        # channel above
-        channel_above = snap(row_box[3] + CHANNEL)
-        tracks[(row_name, +1)] = {net: snap(channel_above + up_offsets[k]) for net, k in up.items()}
-        row_tops.append((row_name, row_box))
-        y_cursor = channel_above + up_width + ROW_SPACE
 
-    missing = [i["name"] for i in placed if i["name"] not in used]
-    if missing:
-        raise SystemExit(f"gain_core: not placed: {missing}")
-
-    # stubs to their tracks on Metal2, tracks on Metal3
+def wire(top, tracks, stubs, ports, row_boxes, y_cursor):
+    """Stubs to their tracks on Metal2, channel tracks on Metal3, buses over
+    the rows on Metal4, and risers on Metal5 joining each net's tracks."""
     spans = {}
-    for net, sx, sy, direction, row_name in stub_list:
+    for net, sx, sy, direction, row_name in stubs:
         ty = tracks[(row_name, direction)][net]
         if direction:
             top.add(rect(sx - WIRE / 2, sy, sx + WIRE / 2, ty + direction * WIRE / 2, METAL2))
@@ -842,9 +676,8 @@ def build(netlist, output, work):
             top.add(square(sx, ty, PAD, METAL3), square(sx, ty, VIA, VIA3))
         spans.setdefault((row_name, direction, net), []).append(sx)
 
-    # risers: one Metal5 line a net, near its own stubs, joining its tracks
-    obstacles = [shape.bounding_box() for shape in top.polygons if (shape.layer, shape.datatype) == METAL5]
     # a riser over a capacitor would couple to its plate over its whole width
+    obstacles = [shape.bounding_box() for shape in top.polygons if (shape.layer, shape.datatype) == METAL5]
     obstacles += [polygon.bounding_box() for reference in top.references for layer in (METAL4, METAL5)
                   for polygon in reference.get_polygons(layer=layer[0], datatype=layer[1])]
     levels, reach = {}, {}
@@ -853,7 +686,6 @@ def build(netlist, output, work):
         reach.setdefault(net, []).extend(xs)
     risers = place_risers(levels, reach, ports, obstacles)
 
-    # channel tracks on Metal3, buses over the rows on Metal4
     for (row_name, direction, net), xs in spans.items():
         ty = tracks[(row_name, direction)][net]
         ends = xs + ([risers[net]] if net in risers else [])
@@ -870,20 +702,9 @@ def build(netlist, output, work):
             pin(top, net, x, high - WIRE / 2, high + WIRE / 2, high)
     # a port that no device uses still gets its labelled piece of metal
     for k, net in enumerate(net for net in ports if net not in levels):
-        x, y = snap(min(box[0] for _, box in row_tops) - 2.0 - RISER * k), snap(y_cursor)
+        x, y = snap(min(box[0] for box in row_boxes) - 2.0 - RISER * k), snap(y_cursor)
         top.add(rect(x - WIRE / 2, y, x + WIRE / 2, y + 2.0, METAL5))
         pin(top, net, x, y, y + 2.0, y + 1.0)
-
-    for cell in top.dependencies(True):
-        if cell.name not in [c.name for c in library.cells]:
-            library.add(cell)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(output))
-
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"gain_core: {len(used)} devices placed in {len(row_tops)} rows, "
-          f"{skipped} wire loads left out, {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    return output
 
 
 def track_offsets(slots):
@@ -891,24 +712,11 @@ def track_offsets(slots):
     slots holding a signal net keep a wider pitch."""
     count = max(slots.values(), default=-1) + 1
     signal = [any(pair_side(net) for net, k in slots.items() if k == slot) for slot in range(count)]
-    offsets = []
-    for slot in range(count):
-        if not slot:
-            offsets.append((PITCH_SIGNAL if signal[0] else PITCH) / 2)
-        else:
-            offsets.append(offsets[-1] + (PITCH_SIGNAL if signal[slot] or signal[slot - 1] else PITCH))
+    offsets = [(PITCH_SIGNAL if signal[0] else PITCH) / 2] if count else []
+    for slot in range(1, count):
+        offsets.append(offsets[-1] + (PITCH_SIGNAL if signal[slot] or signal[slot - 1] else PITCH))
     width = offsets[-1] + (PITCH_SIGNAL if signal[-1] else PITCH) / 2 if count else 0.0
     return offsets, width
-
-
-def side(net, low, high):
-    """-1 for the p net of a pair wholly left of the centre, +1 for the n net wholly right, else 0."""
-    half = pair_side(net)
-    if half < 0 and high <= -0.5 + 1e-6:
-        return -1
-    if half > 0 and low >= 0.5 - 1e-6:
-        return 1
-    return 0
 
 
 def pair_side(net):
@@ -917,17 +725,22 @@ def pair_side(net):
     return 0 if not match else -1 if match.group(2) == "p" else 1
 
 
-def pack(spans, limits=None):
-    """Gives each net a slot, signal pairs first; a p net left of the centre and
-    an n net right of it may share one, which keeps the halves mirror images.
+def partner(net):
+    match = re.fullmatch(r"(m\d)([pn])([ab])", net) or re.fullmatch(r"(.+)([pn])()", net)
+    return match and match.group(1) + {"p": "n", "n": "p"}[match.group(2)] + match.group(3)
 
-    Nets past their limit (a slot count) are left out.
-    """
+
+def pack(spans, limits=None):
+    """Gives each net a slot, signal pairs first; a p net wholly left of the
+    centre and an n net wholly right of it may share one, which keeps the
+    halves mirror images. Nets past their limit (a slot count) are left out."""
     rank = lambda net: (2 if net in ("vdd", "vss") else 0 if partner(net) in spans else 1,
                         re.sub(r"([pn])([ab]?)$", r"\2", net), net)
     taken, slots = {}, {}
     for net in sorted(spans, key=rank):
-        where = side(net, *spans[net])
+        low, high = spans[net]
+        where = -1 if pair_side(net) < 0 and high <= -0.5 + 1e-6 else \
+            1 if pair_side(net) > 0 and low >= 0.5 - 1e-6 else 0
         sides = {where} if where else {-1, 1}
         # a channel keeps one free track between the two nets of a pair
         apart = slots.get(partner(net)) if limits is None and where == 0 else None
@@ -942,17 +755,10 @@ def pack(spans, limits=None):
     return slots
 
 
-def partner(net):
-    match = re.fullmatch(r"(m\d)([pn])([ab])", net) or re.fullmatch(r"(.+)([pn])()", net)
-    return match and match.group(1) + {"p": "n", "n": "p"}[match.group(2)] + match.group(3)
-
-
 def place_risers(levels, reach, ports, obstacles):
-    """Chooses a column a net, as near the middle of its stubs as the others allow.
-
-    A net on one track that is no port needs no riser. The p and n nets of a
-    pair take mirrored columns, so the halves stay mirror images.
-    """
+    """Chooses a column a net, as near the middle of its stubs as the others
+    allow. A net on one track that is no port needs no riser. The p and n
+    nets of a pair take mirrored columns, the p net's left of the centre."""
     wanted = [net for net in levels if len(levels[net]) > 1 or net in ports]
     order = sorted(wanted, key=lambda n: (partner(n) not in levels, -(max(levels[n]) - min(levels[n])), n))
     taken, columns = [], {}
@@ -970,33 +776,27 @@ def place_risers(levels, reach, ports, obstacles):
     for net in order:
         if net in columns:
             continue
-        low, high = min(levels[net]) - WIRE, max(levels[net]) + WIRE
+        nets = [net] + [partner(net)] * (partner(net) in wanted)
+        signal = bool(pair_side(net))
         xs = sorted(reach[net])
         centre = snap(xs[len(xs) // 2] / RISER_GRID) * RISER_GRID
-        twin = partner(net) if partner(net) in levels and partner(net) in wanted else None
-        signal = bool(pair_side(net))
         for k in range(4000):
             x = snap(centre + RISER_GRID * ((k + 1) // 2) * (1 if k % 2 else -1))
-            if twin is None:
-                if free(x, low, high, signal):
-                    columns[net] = x
-                    taken.append((x, low, high, signal))
-                    break
+            if len(nets) > 1 and (abs(x) < (RISER_SIGNAL if signal else RISER) / 2 or pair_side(net) * x < 0):
                 continue
-            tlow, thigh = min(levels[twin]) - WIRE, max(levels[twin]) + WIRE
-            if abs(x) < (RISER_SIGNAL if signal else RISER) / 2 or not free(x, low, high, signal) \
-                    or not free(-x, tlow, thigh, signal):
-                continue
-            # a pair's p net keeps its column left of the centre, where its
-            # tracks may share a height with the n net's
-            if pair_side(net) and pair_side(net) * x < 0:
-                continue
-            columns[net], columns[twin] = x, -x
-            taken += [(x, low, high, signal), (-x, tlow, thigh, signal)]
-            break
+            spots = [(n, s * x, min(levels[n]) - WIRE, max(levels[n]) + WIRE) for n, s in zip(nets, (1, -1))]
+            if all(free(column, low, high, signal) for _, column, low, high in spots):
+                for n, column, low, high in spots:
+                    columns[n] = column
+                    taken.append((column, low, high, signal))
+                break
         else:
             raise SystemExit(f"gain_core: no column for net {net}")
     return columns
+
+
+def grow(box, margin):
+    return [box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin]
 
 
 def pin(cell, net, x, low, high, at):
@@ -1005,21 +805,17 @@ def pin(cell, net, x, low, high, at):
 
 
 def draw_ring(cell, inner, outer, kind):
-    sides = [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
-             (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]
-    for grow, layer in ((0.0, ACTIV), (-0.05, METAL1)) + (((0.1, PSD),) if kind == "nmos" else ()):
-        outside = rect(outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow, layer)
-        inside = rect(inner[0] + grow, inner[1] + grow, inner[2] - grow, inner[3] - grow, layer)
-        cell.add(*gdstk.boolean(outside, inside, "not", layer=layer[0], datatype=layer[1]))
-    for x0, y0, x1, y1 in sides:
+    for margin, layer in ((0.0, ACTIV), (-0.05, METAL1)) + (((0.1, PSD),) if kind == "nmos" else ()):
+        cell.add(*gdstk.boolean(rect(*grow(outer, margin), layer), rect(*grow(inner, -margin), layer), "not",
+                                layer=layer[0], datatype=layer[1]))
+    for x0, y0, x1, y1 in [(outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+                           (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])]:
         horizontal = (x1 - x0) > (y1 - y0)
         length = (x1 - x0) if horizontal else (y1 - y0)
         count = int((length - 0.4) / 0.36)
         start = ((x0 if horizontal else y0) + (length - (count - 1) * 0.36) / 2)
-        for k in range(count):
-            position = start + 0.36 * k
-            cx, cy = (position, (y0 + y1) / 2) if horizontal else ((x0 + x1) / 2, position)
-            cell.add(square(cx, cy, 0.16, CONT))
+        for position in (start + 0.36 * k for k in range(count)):
+            cell.add(square(*((position, (y0 + y1) / 2) if horizontal else ((x0 + x1) / 2, position)), 0.16, CONT))
 
 
 def main():
@@ -1029,14 +825,11 @@ def main():
     parser.add_argument("--figure", help="also write a PNG of the layout here")
     args = parser.parse_args()
     output = Path(args.out)
-    work = output.parent / "pcells"
-    work.mkdir(parents=True, exist_ok=True)
-    build(args.netlist, output, work)
+    (output.parent / "pcells").mkdir(parents=True, exist_ok=True)
+    build(args.netlist, output, output.parent / "pcells")
     rules.report(output)
     if args.figure:
-        subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("figure.py")),
-                        "-rd", f"gds={output}", "-rd", f"png={args.figure}"],
-                       check=True, env=klayout_environment())
+        klayout("figure.py", gds=output, png=args.figure)
 
 
 if __name__ == "__main__":
