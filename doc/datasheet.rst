@@ -26,7 +26,11 @@ own. Each stage's inductor current is held at a share of its half-tail
 current by a current loop on the stage's bleed (section 1.1), so the gain
 does not follow the bleed's mirror errors. A 4-bit binary trim scales the
 whole bias, and a power-down pin, a settle window after enable and a
-source-follower output buffer complete the macro.
+source-follower output buffer complete the macro. The followers' sinks run
+from their own reference (vbf) at about four times vbn's current density, so
+they load the outputs with a quarter of the drain area. The untrimmed
+part of Md's current follows the core multiplier's law, which holds R lower
+at cold than I_R alone would and keeps the slow part's cold peaking down.
 The input, the interstage and the buffer are AC coupled through cap_cmim with
 rppd bias resistors.
 
@@ -38,7 +42,8 @@ rppd bias resistors.
    (100 ohm)    to vcm  | pair + AI   |  vcm  | pair + AI   | vcmb | buffer      |    (100 fF)
                         +------+------+       +------+------+      +------+------+
      pd, trim[3:0] --> bias: two beta multipliers, start-up, trim DACs, vcm, vcmb,
-                       trimmed core (vbp) and I_R (vtp) references, settle window
+                       trimmed core (vbp) and I_R (vtp) references, follower sink
+                       reference (vbf), settle window
 
 1.1 Gain hold
 -------------

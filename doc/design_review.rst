@@ -269,7 +269,11 @@ schematic decks of the whole macro.
      - The hold raises the nominal peaking at ss, 1.08 V, -20 C to 1.0 to
        1.75 dB, because g_mp rises while R stays set by I_R.
      - high
-     - Mr of both stages 20 % wider (design notes, section 12.2).
+     - Mr of stage 1 25 % and of stage 2 19 % wider, and the untrimmed part
+       of the Md current on the core multiplier's law, so the slow part's
+       nominal cold peaking is near 0.5 dB on the schematic and the worst of
+       10 samples keeps about 0.3 dB from the row (design notes, sections
+       9.1, attempt 11, 12.2 and 12.12).
      - Bench trimmed's peaking under 10 mismatch samples at every corner.
    * - W3
      - With the hold the typical part needs code 8 to 10 for 1.0 GHz, 2.08 to

@@ -28,7 +28,8 @@ after enable and a source-follower buffer complete the macro.
  (100 ohm)  to vcm    │ pair + AI   │  vcm  │ pair + AI   │ vcmb│ buffer      │   (100 fF)
                       └──────┬──────┘       └──────┬──────┘     └──────┬──────┘
    pd, trim[3:0] ──▶ bias: two beta multipliers, start-up, trim DACs, vcm, vcmb,
-                     trimmed core (vbp) and I_R (vtp) references, settle window
+                     trimmed core (vbp) and I_R (vtp) references, follower sink
+                     reference (vbf), settle window
 ```
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
