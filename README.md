@@ -137,7 +137,10 @@ make test       # pytest, then the layout and signoff run of each configuration
 
 `make layout` draws the gain core and `make model` compiles the model.
 `make wiring` prints the wiring capacitance of each signal net of the drawn
-core and its bandwidth against the schematic's at tt.
+core and its bandwidth against the schematic's at tt. `python3 -m
+rxamp.gain_spread build/signoff/rxamp/spec/trimmed` prints the chain gain of
+every corner and temperature from bench trimmed of the sign-off run, with its
+least value and its spread; CI prints it after the sign-off run.
 `make trim-table` regenerates the trim table from the model fitted at typical,
 `make sweeps` runs the model's long sweeps at every corner into `results/`,
 `make compression` the transistor amplitude sweep, and `make figures` the
