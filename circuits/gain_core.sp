@@ -253,14 +253,30 @@ xh2d      hs2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2m      vb2   hs2   vss   vss sg13_lv_nmos w=0.7u   l=1u    ng=1
 xh2b      vb2   vb2   vdd   vdd sg13_lv_pmos w=0.62u  l=0.2u  ng=1
 
-* Bleed gates tied to vbp in the settle window. The loop alone slewed the
-* bleed gates of the L 0.5 um bleeds (0.85 pF) from vdd with a few uA, which
-* held code 0 at ss and -20 C to 210 ns after enable. vbp gives the level of
-* the old fixed share, a few dB of gain from where the loop settles.
-xh1wn     vb1   settle  vbp vss sg13_lv_nmos w=1u     l=0.13u ng=1
-xh1wp     vb1   settleb vbp vdd sg13_lv_pmos w=2u     l=0.13u ng=1
-xh2wn     vb2   settle  vbp vss sg13_lv_nmos w=1u     l=0.13u ng=1
-xh2wp     vb2   settleb vbp vdd sg13_lv_pmos w=2u     l=0.13u ng=1
+* Bleed gates held in the settle window, because the loop alone slews them
+* from vdd with a few uA. The level is a replica of each bleed master at
+* twice the master's final current, (tail - 2 x inductor) / 53.6 in stage 1
+* and / 40 in stage 2, copied from vbp as the tails are, so it follows code,
+* process and temperature. vbp itself was a diode at L 0.5 um, off the
+* bleeds' level, and the loops pulled it 83 mV low in the window.
+xh1wn     vb1   settle  vw1   vss sg13_lv_nmos w=1u     l=0.13u ng=1
+xh1wp     vb1   settleb vw1   vdd sg13_lv_pmos w=2u     l=0.13u ng=1
+xh2wn     vb2   settle  vw2   vss sg13_lv_nmos w=1u     l=0.13u ng=1
+xh2wp     vb2   settleb vw2   vdd sg13_lv_pmos w=2u     l=0.13u ng=1
+
+* stage 1 window level, 17.3 uA x s, 1.73 x the vbp diode
+xh1wi     w1i   vbp   vdd   vdd sg13_lv_pmos w=3.46u  l=0.5u  ng=2
+xh1ws     w1n   settleb w1i vdd sg13_lv_pmos w=2u     l=0.13u ng=1
+xh1wm     w1n   w1n   vss   vss sg13_lv_nmos w=6u     l=1u    ng=2
+xh1wt     vw1   w1n   vss   vss sg13_lv_nmos w=6u     l=1u    ng=2
+xh1wd     vw1   vw1   vdd   vdd sg13_lv_pmos w=1.38u  l=0.2u  ng=2
+
+* stage 2 window level, 15.5 uA x s, 1.55 x the vbp diode
+xh2wi     w2i   vbp   vdd   vdd sg13_lv_pmos w=3.1u   l=0.5u  ng=2
+xh2ws     w2n   settleb w2i vdd sg13_lv_pmos w=2u     l=0.13u ng=1
+xh2wm     w2n   w2n   vss   vss sg13_lv_nmos w=6u     l=1u    ng=2
+xh2wt     vw2   w2n   vss   vss sg13_lv_nmos w=6u     l=1u    ng=2
+xh2wd     vw2   vw2   vdd   vdd sg13_lv_pmos w=1.24u  l=0.2u  ng=2
 
 * Gate capacitors on the bleed lines, to vdd. The bleeds at L 0.2 um left
 * about 50 fF on vg1, which put the loop's unity gain near 160 MHz with

@@ -2081,19 +2081,84 @@ extracted core). A PMOS gate capacitor from each bleed line to vdd (xh1cap
 145 MHz, and the gain holds keep 58.2 deg or more at tt_1v20_27c,
 ss_1v08_m20c and ff_1v32_85c (same command).
 
-12.11 Settle time of the slow part at code 15 (open)
-----------------------------------------------------
+12.11 Window level of the bleed gates
+-------------------------------------
 
-With the bleeds at L 0.2 um, bench enable at ss_1v08_m20c settles in
-138.5 ns at code 15, against 117.25 ns before (CI runs), while codes 0 and 8
-take 124.5 and 127.25 ns and every other corner 92 to 117.25 ns. The 150 ns
-row is met, but the 130 ns aim is not at that one code. The window holds the
-bleed gates at vbp, the level of a PMOS diode at L 0.5 um, while the shorter
-bleeds settle at another gate voltage, so the loop has further to move after
-the window opens. This was read from the design, not traced in a run. A
-window level taken from a diode at the bleeds' own length is the repair to
-try next. The bleed-line capacitors of note 12.10 did not change the figure
-(138.25 against 138.5 ns).
+In the settle window each bleed-gate line (vb1, vb2) is tied by a
+transmission gate to a window level (vw1, vw2), the drain of a replica of
+its bleed master. The replica is two master units (2 x 0.69u/0.2u in
+stage 1, 2 x 0.62u/0.2u in stage 2) at twice the master's final current,
+(tail - 2 x inductor) / 53.6 in stage 1 and / 40 in stage 2, or 17.3 and
+15.5 uA x s(code). That current is a copy of the vbp diode, as the tails
+are, passed by a PMOS switch on settleb to an NMOS mirror at L 1 um. The
+level so follows code, process and temperature, and no current flows
+outside the window.
+
+Before, the lines were tied to vbp itself, the level of a diode at L 0.5 um,
+while the bleeds at L 0.2 um settle at another gate voltage. The loops then
+moved the gates after the window by a step that changed with code, and the
+slow part settled in 138.75 ns at code 15. The tie also loaded vbp. In the
+operating point of bench stability's deck at ff_1v32_85c, window open, the
+hold loops pulled vbp from 0.699 to 0.616 V, and the macro drew 3.81
+instead of 2.84 mA (deck run outside the project, not kept).
+
+The table gives the settle time after enable in ns at codes 0, 8 and 15
+(``signoff sim signoff/rxamp.toml enable --corner CORNER --samples 0``,
+extracted core), with the lines tied to vbp and at the window level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vbp, code 0
+     - vbp, code 8
+     - vbp, code 15
+     - Window level, code 0
+     - Window level, code 8
+     - Window level, code 15
+   * - tt_1v20_27c
+     - 107.75
+     - 107.50
+     - 107.50
+     - 103.25
+     - 102.75
+     - 102.50
+   * - ss_1v08_m20c
+     - 124.0
+     - 128.0
+     - 138.75
+     - 117.00
+     - 117.25
+     - 114.00
+   * - ff_1v32_85c
+     - 103.25
+     - 92.25
+     - 84.25
+     - 84.25
+     - 84.25
+     - 84.25
+   * - ff_1v08_85c
+     - 112.00
+     - 103.00
+     - 102.75
+     - 102.75
+     - 102.00
+     - 98.00
+
+The vcm driver's phase margin with the window open at ff_1v32_85c fell from
+49.3 to 46.0 deg (bench stability, same options), because the earlier figure
+was taken with vbp pulled low. The gain holds keep 59.4 deg or more at every
+corner. A first cut fed the replica from a tail copy at vtail, cascoded from
+vcm like the loop's own tail copy. It settled in 123.25 ns at ss_1v08_m20c,
+but the cascode gates on vcm left the vcm driver 44.7 deg at ff_1v32_85c,
+under the 45 deg row, so the copy was moved to vbp.
+
+Outside the window the sinks are off but still leak through the replica
+diodes, and the power-down current at ff_1v32_85c rose from 0.561 to
+0.717 uA (bench supply). Removing the sinks from that deck took 0.155 uA
+off, so a series switch on settle in each sink would cut it. The enabled
+power at tt is unchanged (1.8905 against 1.8916 mW). The drawn core grows
+from 92.2 x 204.7 to 94.0 x 214.4 um (``make layout``).
 
 12.12 Peaking spread under mismatch
 -----------------------------------

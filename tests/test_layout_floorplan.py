@@ -297,6 +297,16 @@ def test_added_devices_go_beside_their_stage_by_type():
     assert rows["xbleed1p_1"] == ["load1"]
 
 
+def test_window_levels_of_the_core_sit_beside_their_stage():
+    _, instances = gain_core.read_netlist(ROOT / "circuits/gain_core.sp")
+    window = [i for i in instances if re.fullmatch(r"xh[12]w\w+", i["name"])]
+    assert len(window) == 14
+    for instance in window:
+        row = gain_core.ROWS[gain_core.group_of(instance)[0]][0]
+        stage = instance["name"][2]
+        assert row == ("load" if instance["model"] == "sg13_lv_pmos" else "gyrator") + stage
+
+
 def test_added_devices_are_drawn_and_keep_the_rules(tmp_path):
     output = gain_core.build(EXTRA, tmp_path / "gain_core.gds", tmp_path)
     figures = rules.measure(rules.flat_polygons(output))
