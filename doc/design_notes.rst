@@ -2124,8 +2124,8 @@ extracted core), with the lines tied to vbp and at the window level.
      - 102.75
      - 102.50
    * - ss_1v08_m20c
-     - 124.0
-     - 128.0
+     - 124.00
+     - 128.00
      - 138.75
      - 117.00
      - 117.25
@@ -2159,6 +2159,12 @@ diodes, and the power-down current at ff_1v32_85c rose from 0.561 to
 off, so a series switch on settle in each sink would cut it. The enabled
 power at tt is unchanged (1.8905 against 1.8916 mW). The drawn core grows
 from 92.2 x 204.7 to 94.0 x 214.4 um (``make layout``).
+
+Bench trimmed without mismatch samples moved the gain by 0.001 dB, the
+bandwidth by -0.09 % at tt_1v20_27c and -0.08 % at ss_1v08_m20c, and the
+peaking by 0.002 and 0.004 dB, through the changed wiring. The ten mismatch
+samples of the peaking row were not run, and the added devices change their
+draws (section 12.12).
 
 12.12 Peaking spread under mismatch
 -----------------------------------
