@@ -2150,13 +2150,15 @@ The vcm driver's phase margin with the window open at ff_1v32_85c fell from
 was taken with vbp pulled low. The gain holds keep 59.4 deg or more at every
 corner. A first cut fed the replica from a tail copy at vtail, cascoded from
 vcm like the loop's own tail copy. It settled in 123.25 ns at ss_1v08_m20c,
-but the cascode gates on vcm left the vcm driver 44.7 deg at ff_1v32_85c,
-under the 45 deg row, so the copy was moved to vbp.
+but with its cascode gates on vcm the vcm driver kept 44.7 deg at
+ff_1v32_85c, under the 45 deg row. Those gates moved off vcm in the same
+deck (run outside the project) gave 45.6 deg, so the copy was moved to vbp.
 
 Outside the window the sinks are off but still leak through the replica
 diodes, and the power-down current at ff_1v32_85c rose from 0.561 to
-0.717 uA (bench supply). Removing the sinks from that deck took 0.155 uA
-off, so a series switch on settle in each sink would cut it. The enabled
+0.717 uA (bench supply). Removing the sinks from an operating-point deck of that bench
+(outside the project) took 0.155 uA off, so a series switch on settle in
+each sink would cut it. The enabled
 power at tt is unchanged (1.8905 against 1.8916 mW). The drawn core grows
 from 92.2 x 204.7 to 94.0 x 214.4 um (``make layout``).
 
