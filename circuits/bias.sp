@@ -12,24 +12,22 @@ XPDBP   pdb      pd       vdd      vdd  sg13_lv_pmos w=4u    l=0.5u  ng=2
 XPDBN   pdb      pd       vss      vss  sg13_lv_nmos w=2u    l=0.5u
 
 * ------------------------------------------------------------------------------
-* I_R multiplier, rppd, 20 uA in the ngate branch and 10 uA in the pgate branch
+* I_R multiplier, rppd, 10 uA in each branch
 * ------------------------------------------------------------------------------
 * I_R law, sizing choice: the pair runs in moderate inversion (gm/ID about 14,
 * 2.2 uA/um at l=1u, tt table), which gives a rise of about 44 % from -20 to
 * 85 C. Widening the pair or raising K moves it towards n phi_t ln(K) / R
 * (PTAT over rppd), shrinking it towards constant-gm.
 
-* The pgate branch runs at half the ngate branch's current, at the same
-* densities, so the law and every pgate and ngate copy stay as they were.
-XMN1    ngate    ngate    vss      vss  sg13_lv_nmos w=8u    l=1u    ng=2
-* half width, half current
+* Both branches run at the first cut's densities, so the law and every pgate
+* and ngate copy stay as they were. The ngate diode keeps 4 um fingers. As one
+* 2 um finger at 5 uA it stood 19 mV higher, and the core drew 16 % more.
+XMN1    ngate    ngate    vss      vss  sg13_lv_nmos w=4u    l=1u
 XMN2    ndrain   ngate    nsource  vss  sg13_lv_nmos w=16u   l=1u    ng=4
-* half current
 XMN2EN  pgate    pdb      ndrain   vss  sg13_lv_nmos w=1u    l=0.5u
 * twice R with the heads, same drop at half current
 XRS     nsource  vss      vss           rppd         w=1u    l=31.67u
-XMP1    ngate    pgate    vdd      vdd  sg13_lv_pmos w=16u   l=1u    ng=4
-* half width, half current
+XMP1    ngate    pgate    vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
 XMP2    pgate    pgate    vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
 
 * multiplier off
@@ -39,16 +37,16 @@ XOFFP   pgate    pdb      vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
 XOFFN   ngate    pd       vss      vss  sg13_lv_nmos w=1u    l=0.5u
 
 * ------------------------------------------------------------------------------
-* Core multiplier, rsil and rppd, 10 uA in the ngatec branch, 5 uA in pgatec
+* Core multiplier, rsil and rppd, 5 uA in each branch
 * ------------------------------------------------------------------------------
 * Core law, sizing choice: the rsil share of the source resistance. With
 * rsil alone (+3100 ppm/K) the current falls about 9 % from -20 to 85 C, with
 * rppd alone it rises about 30 %. 10.2 kohm of rsil over 4.2 kohm of rppd
 * gives +12 % at tt. Move both lengths together so that the pgatec current
 * stays at 5 uA.
-* The pgatec branch is halved at the same densities, as in the I_R multiplier.
+* Both branches run at the same densities, as in the I_R multiplier.
 
-XMC1    ngatec   ngatec   vss      vss  sg13_lv_nmos w=8u    l=1u    ng=2
+XMC1    ngatec   ngatec   vss      vss  sg13_lv_nmos w=4u    l=1u
 * half width, half current
 XMC2    ndrainc  ngatec   nsourcec vss  sg13_lv_nmos w=16u   l=1u    ng=4
 * half current
@@ -57,7 +55,7 @@ XMC2EN  pgatec   pdb      ndrainc  vss  sg13_lv_nmos w=1u    l=0.5u
 XRSC    nsourcec nmidc    vss           rsil         w=0.5u  l=730u
 * twice R with the heads, same split
 XRPC    nmidc    vss      vss           rppd         w=1u    l=16.27u
-XMPC1   ngatec   pgatec   vdd      vdd  sg13_lv_pmos w=8u    l=1u    ng=2
+XMPC1   ngatec   pgatec   vdd      vdd  sg13_lv_pmos w=4u    l=1u
 * half width, half current
 XMPC2   pgatec   pgatec   vdd      vdd  sg13_lv_pmos w=4u    l=1u
 
@@ -206,23 +204,40 @@ XTC3N   tgatec3  trim3    dacgatec vss  sg13_lv_nmos w=0.3u  l=0.5u
 XTC3P   tgatec3  trimb3   dacgatec vdd  sg13_lv_pmos w=0.3u  l=0.5u
 XTC3L   tgatec3  trimb3   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
 
+* unit gates
+* An off unit has its gate pulled to vss. Held at the reference it drew its
+* current through the drain pull-up, 11.6 uA at code 6 in both DACs.
+XUGC0N  ugatec0  trim0    dacrefc  vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUGC0P  ugatec0  trimb0   dacrefc  vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XUGC0L  ugatec0  trimb0   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUGC1N  ugatec1  trim1    dacrefc  vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUGC1P  ugatec1  trimb1   dacrefc  vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XUGC1L  ugatec1  trimb1   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUGC2N  ugatec2  trim2    dacrefc  vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUGC2P  ugatec2  trimb2   dacrefc  vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XUGC2L  ugatec2  trimb2   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUGC3N  ugatec3  trim3    dacrefc  vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUGC3P  ugatec3  trimb3   dacrefc  vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XUGC3L  ugatec3  trimb3   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+
 * units and switches
 XDACCEN vbp      pdb      dacsumc  vss  sg13_lv_nmos w=8u    l=0.5u  ng=4
 XUCF    dcf      dacrefc  vss      vss  sg13_lv_nmos w=84u   l=0.5u  ng=21
 XSCF    dacsumc  dacgatec dcf      vss  sg13_lv_nmos w=21u   l=1u    ng=21
-XUC0    dc0      dacrefc  vss      vss  sg13_lv_nmos w=8u    l=0.5u  ng=2
+XUC0    dc0      ugatec0  vss      vss  sg13_lv_nmos w=8u    l=0.5u  ng=2
 XSC0    dacsumc  tgatec0  dc0      vss  sg13_lv_nmos w=2u    l=1u    ng=2
-XUC1    dc1      dacrefc  vss      vss  sg13_lv_nmos w=16u   l=0.5u  ng=4
+XUC1    dc1      ugatec1  vss      vss  sg13_lv_nmos w=16u   l=0.5u  ng=4
 XSC1    dacsumc  tgatec1  dc1      vss  sg13_lv_nmos w=4u    l=1u    ng=4
-XUC2    dc2      dacrefc  vss      vss  sg13_lv_nmos w=32u   l=0.5u  ng=8
+XUC2    dc2      ugatec2  vss      vss  sg13_lv_nmos w=32u   l=0.5u  ng=8
 XSC2    dacsumc  tgatec2  dc2      vss  sg13_lv_nmos w=8u    l=1u    ng=8
-XUC3    dc3      dacrefc  vss      vss  sg13_lv_nmos w=64u   l=0.5u  ng=16
+XUC3    dc3      ugatec3  vss      vss  sg13_lv_nmos w=64u   l=0.5u  ng=16
 XSC3    dacsumc  tgatec3  dc3      vss  sg13_lv_nmos w=16u   l=1u    ng=16
 
 * off units pulled to vdd
 * An off unit has its drain pulled to vdd, so its switch sees a negative VGS.
 * At ff and 85 C the units sit about 0.1 V above vss, and a switch held at
-* VGS = 0 passed 8 % of its unit current.
+* VGS = 0 passed 8 % of its unit current. The pull-ups carry only leakage
+* now that the off units' gates are held at vss.
 XPC0EN   dc0      trim0    puc0     vdd  sg13_lv_pmos w=0.3u  l=0.5u
 XPC0PDEN puc0     pd       vdd      vdd  sg13_lv_pmos w=0.3u  l=0.5u
 XPC1EN   dc1      trim1    puc1     vdd  sg13_lv_pmos w=0.3u  l=0.5u
@@ -264,18 +279,32 @@ XTG3N   tgate3   trim3    dacgate  vss  sg13_lv_nmos w=0.3u  l=0.5u
 XTG3P   tgate3   trimb3   dacgate  vdd  sg13_lv_pmos w=0.3u  l=0.5u
 XTG3L   tgate3   trimb3   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
 
+* unit gates
+XUG0N   ugate0   trim0    dacref   vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUG0P   ugate0   trimb0   dacref   vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XUG0L   ugate0   trimb0   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUG1N   ugate1   trim1    dacref   vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUG1P   ugate1   trimb1   dacref   vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XUG1L   ugate1   trimb1   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUG2N   ugate2   trim2    dacref   vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUG2P   ugate2   trimb2   dacref   vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XUG2L   ugate2   trimb2   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUG3N   ugate3   trim3    dacref   vss  sg13_lv_nmos w=0.3u  l=0.5u
+XUG3P   ugate3   trimb3   dacref   vdd  sg13_lv_pmos w=0.3u  l=0.5u
+XUG3L   ugate3   trimb3   vss      vss  sg13_lv_nmos w=0.3u  l=0.5u
+
 XDACEN  vtp      pdb      dacsum   vss  sg13_lv_nmos w=1u    l=0.5u
 XUF     df       dacref   vss      vss  sg13_lv_nmos w=10u   l=1u    ng=10
 XUH     dh       dacref   vss      vss  sg13_lv_nmos w=0.5u  l=1u
 XSF     dacsum   dacgate  df       vss  sg13_lv_nmos w=5u    l=1u    ng=10
 XSH     dacsum   dacgate  dh       vss  sg13_lv_nmos w=0.3u  l=1.2u
-XU0     d0       dacref   vss      vss  sg13_lv_nmos w=1u    l=1u
+XU0     d0       ugate0   vss      vss  sg13_lv_nmos w=1u    l=1u
 XS0     dacsum   tgate0   d0       vss  sg13_lv_nmos w=0.5u  l=1u
-XU1     d1       dacref   vss      vss  sg13_lv_nmos w=2u    l=1u    ng=2
+XU1     d1       ugate1   vss      vss  sg13_lv_nmos w=2u    l=1u    ng=2
 XS1     dacsum   tgate1   d1       vss  sg13_lv_nmos w=1u    l=1u    ng=2
-XU2     d2       dacref   vss      vss  sg13_lv_nmos w=4u    l=1u    ng=4
+XU2     d2       ugate2   vss      vss  sg13_lv_nmos w=4u    l=1u    ng=4
 XS2     dacsum   tgate2   d2       vss  sg13_lv_nmos w=2u    l=1u    ng=4
-XU3     d3       dacref   vss      vss  sg13_lv_nmos w=8u    l=1u    ng=8
+XU3     d3       ugate3   vss      vss  sg13_lv_nmos w=8u    l=1u    ng=8
 XS3     dacsum   tgate3   d3       vss  sg13_lv_nmos w=4u    l=1u    ng=8
 
 * off units pulled to vdd

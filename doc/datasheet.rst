@@ -536,13 +536,14 @@ run's netlists, extracted core, run outside CI). The fast part at code 5 and
      - 2.964
      - mW
 
-The supply current at tt, 1.2 V and 27 C is split by block below, before the
-gain hold was added (the gain hold's loops take about 51 uA at code 6,
-operating point of the schematic macro). The figures are the mean over the last
-0.2 us of a 3 us transient of the supply bench's circuit after enable, with
-the device currents saved (not kept in the project). The bias block's share
-is 139 uA against a budget of 120 uA, of which the vcm level and the two
-level drivers take 61 uA.
+The supply current at tt, 1.2 V and 27 C is split by block below. The gain
+core and follower rows were taken before the gain hold was added (the gain
+hold's loops take about 51 uA at code 6, operating point of the schematic
+macro), the bias rows on this release's bias block. The figures are the mean
+over the last 0.2 us of a 3 us transient of the supply bench's circuit after
+enable, with the device currents saved (not kept in the project). The bias
+block draws 121 uA at code 5 against a budget of 120 uA, of which the vcm
+level and the two level drivers take 57 uA.
 
 .. list-table::
    :header-rows: 1
@@ -559,13 +560,17 @@ level drivers take 61 uA.
      - 250.7
      - 250.7
      - uA
-   * - Beta multipliers, I_R (20 + 10 uA) and core (10 + 5 uA)
-     - 45.0
-     - 45.0
+   * - Beta multipliers, I_R (10 + 10 uA) and core (5 + 5 uA)
+     - 30.0
+     - 30.0
      - uA
    * - vbn reference
      - 5.0
      - 5.0
+     - uA
+   * - vbf reference
+     - 10.0
+     - 10.0
      - uA
    * - Core DAC reference and vbp
      - 15.5
@@ -576,20 +581,20 @@ level drivers take 61 uA.
      - 3.4
      - uA
    * - vcm level and vcm driver
-     - 40.5
-     - 41.5
+     - 36.6
+     - 37.6
      - uA
    * - vcmb level and vcmb driver
-     - 24.9
-     - 24.9
+     - 20.8
+     - 20.8
      - uA
    * - Off DAC units and the rest of the bias block
-     - 5.3
-     - 3.1
+     - 0.0
+     - 0.0
      - uA
    * - Total
-     - 1437.8
-     - 1629.8
+     - 1419.6
+     - 1613.7
      - uA
 
 10 Noise

@@ -660,6 +660,217 @@ need a higher vbp. Three repairs were run and none is kept:
 A bleed level in the window that does not follow the vbp diode would let
 repair 1 stand.
 
+5.22 Bias current for the next trim code (open)
+-----------------------------------------------
+
+The trim procedure allows a code only while the typical part draws 1.9 mW or
+less at tt, 27 C and 1.2 V (1.583 mA), and code 7 drew about 1.647 mA, so the
+bias block was to give up about 65 uA with every reference level kept where
+it was. Each change was sized in a 3 us transient of the supply bench's
+circuit with the bias netlist edited and the device currents saved (not kept
+in the project), at tt, 27 C and codes 5 to 8, and checked at ss, -20 C,
+code 11 and ff, 85 C, code 5. Two changes are kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Saved at code 6 (uA)
+   * - Both multipliers' ngate branches at their pgate branch's current and density (I_R 20 to 10 uA, core 10 to 5 uA)
+     - 15.1
+   * - Gates of the off DAC units held at vss
+     - 11.6
+
+The ngate diodes keep their density, so ngate, ngatec and every copy of
+them stand where they stood. An off DAC unit had its gate on the reference
+line and its drain pulled to vdd (note 5.4), so it drew its unit current
+from the supply. A transmission gate now passes the reference to a unit's
+gate only while its bit is set, and a pull-down holds the gate at vss
+otherwise. vbp and vtp move by less than 0.01 mV at code 6.
+
+Bench supply at tt_1v20_27c and code 6 (``signoff sim signoff/rxamp.toml
+supply --corner tt_1v20_27c --samples 0``, extracted core) gives the current
+by block below, in uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Last release
+     - This release
+   * - Bias (run_bias)
+     - 148.91
+     - 122.21
+   * - Gain core (run_core)
+     - 1192.80
+     - 1192.93
+   * - Buffer (run_buffer)
+     - 237.95
+     - 237.96
+   * - Enabled power (mW)
+     - 1.8956
+     - 1.8637
+
+The cut is 26.7 uA at code 6 and about 25 uA at code 7, where fewer DAC
+units are off (transients above). Code 7 would draw about 1.622 mA, 39 uA
+over the bound, so the typical part stays at code 6. The larger cuts tried
+moved a level at a corner or slowed the settle time, and are recorded in
+notes 5.24 to 5.29.
+
+The rows below were run on the last release and on this one with ``signoff
+sim signoff/rxamp.toml BENCH --corner CORNER --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Last release
+     - This release
+   * - enable (ns)
+     - tt_1v20_27c
+     - 103.25
+     - 100.50
+   * - enable (ns)
+     - ss_1v08_m20c
+     - 148.00
+     - 138.75
+   * - trimmed gain (dB)
+     - tt_1v20_27c
+     - 21.66
+     - 21.66
+   * - trimmed bandwidth (MHz)
+     - tt_1v20_27c
+     - 931.15
+     - 931.15
+   * - trimmed gain (dB)
+     - ss_1v08_m20c
+     - 20.77
+     - 20.766
+   * - trimmed bandwidth (MHz)
+     - ss_1v08_m20c
+     - 965.1
+     - 965.13
+   * - headroom (mV)
+     - tt_1v20_27c
+     - 3.65
+     - 3.65
+   * - headroom (mV)
+     - ss_1v08_m20c
+     - 11.8
+     - 11.79
+   * - headroom (mV)
+     - ff_1v32_85c
+     - -53.44
+     - -53.35
+   * - stability (deg)
+     - tt_1v20_27c
+     - 50.3
+     - 50.33
+   * - stability (deg)
+     - ss_1v08_m20c
+     - 49.4
+     - 49.37
+   * - power-down current (uA)
+     - ff_1v32_85c
+     - 0.56
+     - 0.566
+
+Figures of the last release with two decimals were run for this note, the
+others are those of its CI run. Bench startup gave 10.77 uA at tt_1v20_27c
+and 7.55 uA at ss_1v08_m20c and bench function 22.307 dB at tt_1v20_27c.
+Bench enable, startup and function were not run at the ff corners, nor bench
+stability and headroom at ff_1v08_85c.
+
+5.23 Narrow ngate finger
+------------------------
+
+The I_R multiplier's ngate branch was first cut to 5 uA with XMN1 as one
+2 um finger. The narrow finger stood 19 mV higher than the 4 um fingers at
+the same density, ngate rose from 352 to 371 mV, and the core drew 1383 uA
+against 1189 uA (tt, code 6, supply deck's circuit). Both ngate diodes keep
+4 um fingers, so the ngate branches run at 10 and 5 uA.
+
+5.24 I_R pgate branch at half current
+------------------------------------
+
+The I_R multiplier's pgate branch at 5 uA, at the same density with a
+64.3 um source resistor, saved 4.8 uA more and held pgate and ngate within
+0.4 mV at the three corners. Bench enable then gave 107.75 ns at
+tt_1v20_27c (code 0) against 103.25 ns, because pgate, which carries the
+drivers' boost and pull-up gates, charges from half the current after
+enable. Bench enable's deck at tt and code 0 gave 100.00 ns with the pgate
+branch at 10 uA and the other cuts kept, and 103.25 ns with the DAC change
+alone (not kept). The pgate branch keeps 10 uA.
+
+5.25 Level drivers at half their pull-up (open)
+-----------------------------------------------
+
+Both pull-ups at 10 uA save 14.6 uA more. With the vcmb driver unboosted,
+the macro settled in 224 ns at ss_1v08_m20c and code 15 and in 190 ns at
+code 0 (bench enable's deck at one code, bias netlist edited, not kept),
+because vcmb stood 0.4 V under its level when the window closed and its
+load charged from the pull-up alone. With the vcmb driver boosted as the vcm
+driver is and its follower 3 % narrower to hold vcm, bench enable gave
+138.25 ns at ss_1v08_m20c and 107.75 ns at tt_1v20_27c, bench stability's
+deck 46.3 to 48.7 degrees at the four corners, and bench headroom 3.66 mV at
+tt_1v20_27c and -53.42 mV at ff_1v32_85c, against 3.65 and -53.44 mV. Those
+runs still had the halved pgate branch of note 5.24, which sets the tt
+figure, and the cut was not rerun without it. The boosted vcmb overshoots
+to 1.15 V in the window at tt and stands 15 to 20 mV high 50 ns after the
+window closes, which a boost sized for the vcmb load would avoid.
+
+5.26 Level drivers at a quarter of their pull-up
+------------------------------------------------
+
+With the followers at half current (XFOK 1 um, XFOL 7 um), 5 uA pull-ups and
+the vcmb driver boosted, 8.4 uA more was saved, and bench enable gave
+133.75 ns at ss_1v08_m20c, 102.75 ns at tt_1v20_27c, 103.5 ns at ff_1v32_85c
+and 90.0 ns at ff_1v08_85c. Bench stability then gave the vcmb driver 37.8
+degrees with the window open at tt_1v20_27c. A 100 um resistor at the
+folding node brought the least margin to 49.7 degrees, but at the lower
+currents the drivers' offset follows the corners less well: vcm moved
+-2.2 mV at ss, -20 C and +3.6 mV at ff, 85 C, and bench headroom fell to
+9.8 mV at ss_1v08_m20c and -56.8 mV at ff_1v32_85c, against 11.8 and
+-53.4 mV. A lower vcm narrows the tail's VDS at ss and a higher one the tail
+replica's at ff, so the level has to hold at both.
+
+5.27 Narrow copies in the vcm level
+-----------------------------------
+
+The vcm level replica, its drop copy and the level shifts of both drivers
+were halved at the same densities (replica 0.6 um, vbp copy 0.5 um, shift
+sink 0.5 um), which saved 12.8 uA at code 6. Set at tt, vcm then moved
++7.2 mV at ss, -20 C and code 11 and -8.7 mV at ff, 85 C and code 5,
+because the narrow devices do not follow the wide ones across the corners.
+With the shift sink as two stacked 1 um devices vcmb stood 29 mV high at ff.
+The level keeps its first sizes.
+
+5.28 vbf and vbn at half current
+--------------------------------
+
+vbf at 5 uA from one 0.67 um diode gave the old vbf at tt, but the follower
+sinks drew 8 % more at ss, -20 C and 5 % less at ff, 85 C. A diode of two
+stacked 1.38 um fingers held them within 4 % and 3 %, and bench trimmed
+gave 928.98 MHz at tt_1v20_27c with it and 929.72 MHz with the old diode
+(other cuts of note 5.25 in place, 931.1 MHz on the last release), but bench
+headroom judges the lower finger, which stands in triode by design, at
+-85.2 mV (ss_1v08_m20c). vbn at 2.5 uA moved by +2.7 and -2.6 mV at ss and
+ff against tt from a narrow 1.85 um diode, and by +3.0 and -4.3 mV from a
+stacked pair. Both keep their first sizes.
+
+5.29 Other cuts not kept
+------------------------
+
+Each of these was run in the supply deck's circuit at the corners named in
+note 5.22 (not kept):
+
+* The core multiplier's pgatec branch at 2.5 uA, its diode kept at 4 um:
+  vbp fell 4.3 mV and the core drew 3.2 % more at tt.
+* XMN1 at 4u/2u for a 5 uA ngate branch: ngate fell 45 mV and I_R with it.
+* The followers at a quarter of the shift device's current: vcm 6.7 mV low
+  at ss, -20 C and code 11.
+
 6 Gain core, corner work
 ========================
 
