@@ -779,8 +779,10 @@ sim signoff/rxamp.toml BENCH --corner CORNER --samples 0``.
 Figures of the last release with two decimals were run for this note, the
 others are those of its CI run. Bench startup gave 10.77 uA at tt_1v20_27c
 and 7.55 uA at ss_1v08_m20c and bench function 22.307 dB at tt_1v20_27c.
-Bench enable, startup and function were not run at the ff corners, nor bench
-stability and headroom at ff_1v08_85c.
+Bench enable gave 86.00 ns at ff_1v32_85c (103.5 ns in the last release's CI
+run, not rerun for this note). Bench enable at ff_1v08_85c, startup and
+function at the ff corners, and stability and headroom at ff_1v08_85c were
+not run.
 
 5.23 Narrow ngate finger
 ------------------------
