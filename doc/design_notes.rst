@@ -696,8 +696,8 @@ by block below, in uA.
    :header-rows: 1
 
    * - Block
-     - Last release
-     - This release
+     - Before the cut
+     - After the cut
    * - Bias (run_bias)
      - 148.91
      - 122.21
@@ -717,7 +717,7 @@ over the bound, so the typical part stays at code 6. The larger cuts tried
 moved a level at a corner or slowed the settle time, and are recorded in
 notes 5.24 to 5.29.
 
-The rows below were run on the last release and on this one with ``signoff
+The rows below were run before and after the cut with ``signoff
 sim signoff/rxamp.toml BENCH --corner CORNER --samples 0``.
 
 .. list-table::
@@ -725,8 +725,8 @@ sim signoff/rxamp.toml BENCH --corner CORNER --samples 0``.
 
    * - Row
      - Corner
-     - Last release
-     - This release
+     - Before the cut
+     - After the cut
    * - enable (ns)
      - tt_1v20_27c
      - 103.25
@@ -776,11 +776,12 @@ sim signoff/rxamp.toml BENCH --corner CORNER --samples 0``.
      - 0.56
      - 0.566
 
-Figures of the last release with two decimals were run for this note, the
-others are those of its CI run. Bench startup gave 10.77 uA at tt_1v20_27c
+The figures before the cut are of the design with the 45 um input capacitors
+(section 9.1, attempt 10); those with two decimals were run for this note,
+the others are its first runs. Bench startup gave 10.77 uA at tt_1v20_27c
 and 7.55 uA at ss_1v08_m20c and bench function 22.307 dB at tt_1v20_27c.
-Bench enable gave 86.00 ns at ff_1v32_85c (103.5 ns in the last release's CI
-run, not rerun for this note). Bench enable at ff_1v08_85c, startup and
+Bench enable gave 86.00 ns at ff_1v32_85c (103.5 ns in the CI run of the
+previous release, not rerun for this note). Bench enable at ff_1v08_85c, startup and
 function at the ff corners, and stability and headroom at ff_1v08_85c were
 not run.
 
@@ -855,7 +856,7 @@ vbf at 5 uA from one 0.67 um diode gave the old vbf at tt, but the follower
 sinks drew 8 % more at ss, -20 C and 5 % less at ff, 85 C. A diode of two
 stacked 1.38 um fingers held them within 4 % and 3 %, and bench trimmed
 gave 928.98 MHz at tt_1v20_27c with it and 929.72 MHz with the old diode
-(other cuts of note 5.25 in place, 931.1 MHz on the last release), but bench
+(other cuts of note 5.25 in place, 931.1 MHz before the cuts), but bench
 headroom judges the lower finger, which stands in triode by design, at
 -85.2 mV (ss_1v08_m20c). vbn at 2.5 uA moved by +2.7 and -2.6 mV at ss and
 ff against tt from a narrow 1.85 um diode, and by +3.0 and -4.3 mV from a

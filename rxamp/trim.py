@@ -27,9 +27,11 @@ import sys
 CODES = range(16)
 CENTRE_CODE = 8
 
-# Target over the specification's 900 MHz, for 3.5 % of drift from 27 C to
-# the worse end, 5 % from 1.2 to 1.08 V and 2 % of table error
-TARGET_HZ = 1.0e9
+# Target over the specification's 900 MHz: the least ratio of a part's held
+# bandwidth to the bandwidth predicted at its trim, over drift, supply and
+# table error, in the runs that the trim procedure's section of the datasheet
+# names
+TARGET_HZ = 0.95e9
 PEAKING_BOUND_DB = 1.0
 POWER_BOUND_W = 1.9e-3
 SUPPLY_VOLTS = 1.2
