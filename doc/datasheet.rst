@@ -634,23 +634,36 @@ value up to about 11 mV peak.
 The part is trimmed once on the tester, at 27 C and 1.2 V. The bandwidth and
 the supply current are measured at code 8, and ``python3 -m rxamp.trim
 BANDWIDTH_HZ --supply-ma CURRENT`` picks the lowest code whose predicted
-bandwidth reaches 1.0 GHz within a cold peaking of 1 dB and a supply power of
+bandwidth reaches 975 MHz within a cold peaking of 1 dB and a supply power of
 1.9 mW. When no code qualifies it returns the code of most bandwidth within
 both bounds and says so. The code is then held over temperature. The trim
 table (rxamp/trim_table.csv) is generated from the model fitted at typical by
 ``make trim-table``, which also records the typical part's supply current at
 code 8 on the transistors.
 
-The target is 900 MHz over the 3.5 % lost from 27 C to the worse end of the
-temperature range, the 5 % lost from 1.2 to 1.08 V and the 2 % error of the
-table against the transistors.
+The target is the least that covers what a part loses between its trim and
+its worst temperature at its corner's supply: drift, the step from 1.2 to
+1.08 V and the table's error for that part. Bench trimmed was run at the four
+corners with 10 mismatch samples each (``signoff sim signoff/rxamp.toml
+trimmed --corner CORNER``, extracted core, the design of this release with a
+0.95 GHz target). The held bandwidth over the predicted one was 0.926 at
+worst (ff_1v08_85c, sample 6, which alone lost 4.8 % to the table's error at
+27 C), 0.944 at tt_1v20_27c and 0.946 at ss_1v08_m20c, and 0.975 to 1.002 for
+the four nominal parts, so 900 MHz needs 972 MHz at the trim.
 
 A code is within the power bound when the typical part would draw 1.9 mW or
 less at it (the table's current), or when this part would (its own current at
 code 8 scaled by the table). The power row judges the typical part, so a
 fast part is never held below the typical part's codes, while a slow part,
 which draws less at every code, may take a higher one. In the CI run the
-typical part gets code 6, the slow part code 11 and both fast parts code 5.
+typical part gets code 6, where it is stopped by the power bound short of the
+target, the slow part code 11 and both fast parts code 5.
+
+Under mismatch 8 of the 40 samples of the runs above kept less than 900 MHz,
+down to 830 MHz (tt_1v20_27c, sample 6, code 7). Seven of them were stopped
+by the power bound short of the 0.95 GHz target, and one had reached it
+(ss_1v08_m20c, sample 3, 899.1 MHz). The bandwidth row judges the nominal
+part.
 
 13 Verilog-A model
 ==================

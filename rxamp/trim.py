@@ -27,11 +27,10 @@ import sys
 CODES = range(16)
 CENTRE_CODE = 8
 
-# Target over the specification's 900 MHz: the least ratio of a part's held
-# bandwidth to the bandwidth predicted at its trim, over drift, supply and
-# table error, in the runs that the trim procedure's section of the datasheet
-# names
-TARGET_HZ = 0.95e9
+# Target over the specification's 900 MHz: a held bandwidth fell to 0.926 of
+# the predicted one at worst (drift, supply and table error, datasheet,
+# section 12)
+TARGET_HZ = 0.975e9
 PEAKING_BOUND_DB = 1.0
 POWER_BOUND_W = 1.9e-3
 SUPPLY_VOLTS = 1.2
