@@ -56,8 +56,10 @@ a copy of I_R adds to the sense current so that the share falls as the pair's
 gm/ID falls with temperature. The difference runs in a diode whose mirror is
 the bleed's master, so a surplus of inductor current turns the bleed up. The
 loop gain is about 3 to 6 (bench stability). While the settle window is open
-the bleed gates are tied to vbp, so they start near their level after
-enable. A PMOS gate capacitor from each bleed line to vdd (about 150 fF in
+the bleed gates are tied to a replica of each stage's bleed master, which
+carries twice the master's final current copied from vbp, so they start at
+their level after enable at every code. The replicas draw no current outside
+the window. A PMOS gate capacitor from each bleed line to vdd (about 150 fF in
 stage 1 and 100 fF in stage 2) sets the loops' dominant pole, so the gain
 holds keep 58 degrees or more (bench stability). The sense drains do not
 follow the supply, so the held share falls as the supply rises and the gain

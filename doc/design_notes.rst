@@ -1609,6 +1609,19 @@ more.
     least gain 20.81 dB (ss_1v08_m20c, 85 C); the worst of ten samples peaks
     1.21 dB at ss_1v08_m20c and 0.45 dB at tt.
 
+12. Current for the typical part's next code, and the trim target. Code 7
+    would give the typical part about 3.3 % more bandwidth, but it drew about
+    65 uA over the 1.9 mW bound. The bias block gave up 26.7 uA (notes 5.22
+    to 5.29), and the untrimmed Md branch in the core was cut to half its
+    current with a 2.5 um NMOS instead of 5 um (not kept: the narrow device
+    carried far less than half, and the slow part's cold peaking rose from
+    0.50 to 1.02 dB on the schematic). Code 7 stays 39 uA over the bound, so
+    the typical part keeps code 6. The trim target was then set from the
+    trimmed runs with mismatch (datasheet, section 12): the held bandwidth
+    fell to 0.926 of the predicted one at worst, so the target is 975 MHz.
+    The slow and fast parts qualify at it (codes 11 and 5), and the typical
+    part is stopped by the power bound at code 6, predicted 929 MHz.
+
 9.2 Headroom
 ------------
 
@@ -2125,7 +2138,8 @@ run 53:1 (stage 1, from a 1.5:1 sense mirror) and 40:1 (stage 2) instead of
 ss_1v08_m20c, and 120, 120 and 100 ns at tt_1v20_27c, by the measure in
 whole tone periods). With the vcm driver rework of note 5.19 and the finer
 measure, the CI run gives 117.25 ns at ss_1v08_m20c and 112.75 ns at
-tt_1v20_27c, slowest of the three codes.
+tt_1v20_27c, slowest of the three codes. The window level has since moved
+from vbp to a replica of each bleed master (note 12.11).
 
 12.5 Phase margin of the loops
 ------------------------------
