@@ -1992,6 +1992,93 @@ and 970 MHz at the held code.
      - 52.1
      - -56.1 (xrpair)
 
+10.3 Crossings of this release
+------------------------------
+
+The same run (``python3 -m rxamp.crossings --jobs 2``, schematic core, the
+committed trim table and the 975 MHz target) on the design with the vbf
+sinks, the core-law vbn, the wider Mr, the bias cuts and the bleed window
+replicas gave the figures below. Each block works at every crossing and every
+part qualifies for the target. The gain at ss, bcs, 1.08 V, 85 C is
+20.06 dB, so it meets the gain row, but it stands under the 20.4 dB that
+the corners keep. The headroom misses are those of the headroom row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Bias (uA)
+     - Margin (deg)
+     - Headroom (mV)
+   * - ss, wcs, 1.32 V, -20 C
+     - 7
+     - 23.61
+     - 1005
+     - 0.31
+     - 8.7
+     - 51.2
+     - 23.3 (xrtail)
+   * - ss, wcs, 1.32 V, 85 C
+     - 7
+     - 22.75
+     - 984
+     - 0.10
+     - 10.0
+     - 53.3
+     - 12.4 (xrtail)
+   * - ff, bcs, 1.08 V, -20 C
+     - 3
+     - 21.48
+     - 974
+     - 0.00
+     - 11.9
+     - 47.6
+     - -6.0 (xrtail)
+   * - ff, bcs, 1.08 V, 85 C
+     - 3
+     - 20.62
+     - 994
+     - 0.00
+     - 13.6
+     - 48.9
+     - -32.2 (xrpair)
+   * - ss, bcs, 1.08 V, -20 C
+     - 3
+     - 21.01
+     - 1011
+     - 0.19
+     - 10.1
+     - 46.2
+     - 1.8 (xrtail)
+   * - ss, bcs, 1.08 V, 85 C
+     - 3
+     - 20.06
+     - 1003
+     - 0.02
+     - 11.8
+     - 49.3
+     - -30.4 (vcmb driver pull-up)
+   * - ff, wcs, 1.32 V, -20 C
+     - 8
+     - 23.94
+     - 986
+     - 0.00
+     - 10.1
+     - 47.3
+     - 17.1 (xrtail)
+   * - ff, wcs, 1.32 V, 85 C
+     - 8
+     - 23.11
+     - 1004
+     - 0.00
+     - 11.3
+     - 47.4
+     - -58.0 (xrpair)
+
 11 Model
 ========
 
