@@ -188,47 +188,47 @@ fixed-seed mismatch samples.
      - Status
    * - Differential gain at 100 MHz, trimmed code
      - min 20
-     - 21.18
-     - 20.34
-     - 22.23
-     - 20.39
+     - 21.34
+     - 20.49
+     - 22.38
+     - 20.54
      - dB
      - met
    * - -3 dB bandwidth at the held code
      - min 900
-     - 918
-     - 944
-     - 998
-     - 982
+     - 928
+     - 956
+     - 978
+     - 964
      - MHz
      - met
    * - Bandwidth drift, -20 to 85 C
      - max 12
-     - 2.06
      - 0.17
-     - 0.62
-     - 0.38
+     - 0.61
+     - 2.61
+     - 2.69
      - %
      - met
    * - Peaking, 10 mismatch samples
      - max 1.5
-     - 0.48
-     - 1.03
-     - 0.06
-     - 0.22
+     - 0.53
+     - 1.07
+     - 0.03
+     - 0.19
      - dB
      - met
    * - Settle time after enable
      - max 150
-     - 117.25
-     - 138.5
-     - 103.5
-     - 103.0
+     - 100.25
+     - 119.25
+     - 85.25
+     - 107.5
      - ns
      - met
    * - Enabled power, code 6
      - max 2
-     - 1.896
+     - 1.858
      - 
      - 
      - 
@@ -238,13 +238,13 @@ fixed-seed mismatch samples.
      - max 1
      - 
      - 
-     - 0.56
+     - 0.72
      - 
      - uA
      - met
    * - Input noise at 100 MHz (stretch)
      - max 6
-     - 4.15
+     - 4.14
      - 
      - 
      - 
@@ -252,26 +252,26 @@ fixed-seed mismatch samples.
      - met
    * - Tone gain from power-up
      - min 20
-     - 21.83
-     - 21.55
-     - 22.11
-     - 20.29
+     - 21.97
+     - 21.65
+     - 22.25
+     - 20.45
      - dB
      - met
    * - Bias current after a slow supply ramp
      - min 5
      - 10.77
      - 7.55
-     - 14.93
-     - 13.57
+     - 14.92
+     - 13.55
      - uA
      - met
    * - Phase margin of the level drivers and gain holds
      - min 45
      - 50.3
-     - 49.4
-     - 49.3
      - 49.2
+     - 46.0
+     - 49.0
      - deg
      - met
    * - Least VDS - VDsat (project row)
@@ -279,23 +279,23 @@ fixed-seed mismatch samples.
      - 3.7
      - 11.8
      - -53.4
-     - -36.0
+     - -35.9
      - mV
      - not met
    * - Model bandwidth error
      - max 10
-     - 3.53
-     - 3.89
-     - 3.43
-     - 4.47
+     - 2.88
+     - 2.84
+     - 3.73
+     - 3.93
      - %
      - met
    * - Model resistor law error (project row)
      - max 10
-     - 6.00
-     - 4.67
-     - 6.99
-     - 6.99
+     - 5.54
+     - 5.42
+     - 6.73
+     - 6.67
      - %
      - met
 
@@ -305,10 +305,11 @@ core: its pair half at ff and its tail half at tt and ss. The bias block's
 DACs are next at ff and at ss with code 15 (design notes, sections 5.20 and
 5.21). The bandwidth row is met at every corner since the bleeds were
 shortened, the pairs redrawn and the trim bounded by each part's own draw
-(design notes, section 9.1, attempts 7 to 9). The chain gain over the four
-corners and -20, 27 and 85 C at each part's code spans 20.34 dB
-(ss_1v08_m20c, 85 C) to 23.21 dB (ff_1v32_85c, -20 C), 2.87 dB, and 20.34 to
-22.04 dB (1.70 dB) at 1.08 and 1.2 V. The model's resistor law (project row)
+(design notes, section 9.1, attempts 7 to 12). The chain gain over the four
+corners and -20, 27 and 85 C at each part's code spans 20.49 dB
+(ss_1v08_m20c, 85 C) to 23.34 dB (ff_1v32_85c, -20 C), 2.85 dB, and 20.49 to
+22.17 dB (1.68 dB) at 1.08 and 1.2 V, as ``python3 -m rxamp.gain_spread``
+prints it in the CI run. The model's resistor law (project row)
 is judged because the bandwidth moves little with R (design notes, section
 11.2).
 
@@ -452,16 +453,16 @@ samples at each corner is given below (bench trimmed in the CI run, extracted).
      - ff_1v08_85c
      - Unit
    * - Worst peaking
-     - 0.48
-     - 1.03
-     - 0.06
-     - 0.22
+     - 0.53
+     - 1.07
+     - 0.03
+     - 0.19
      - dB
    * - Samples with no peaking
-     - 0 of 10
-     - 0 of 10
-     - 6 of 10
      - 3 of 10
+     - 0 of 10
+     - 8 of 10
+     - 6 of 10
      - 
 
 8 Enable timing
@@ -481,14 +482,27 @@ extracted, slowest of codes 0, 8 and 15, 2 mV tone).
      - ff_1v32_85c
      - ff_1v08_85c
      - Unit
-   * - Settle time, slowest code
-     - 117.25
-     - 138.5
-     - 103.5
+   * - Settle time, code 0
+     - 100.25
+     - 114.75
+     - 85.25
      - 103.0
      - ns
+   * - Settle time, code 8
+     - 100.0
+     - 114.75
+     - 85.0
+     - 102.5
+     - ns
+   * - Settle time, code 15
+     - 100.0
+     - 119.25
+     - 85.0
+     - 107.5
+     - ns
 
-The measure slides a one-period window of the 100 MHz tone in 0.25 ns steps,
+In the window the bleed gates of the gain holds are tied to replicas of
+their bleed masters, so every code starts near its final gain. The measure slides a one-period window of the 100 MHz tone in 0.25 ns steps,
 so the times are good to 2 ns.
 
 9 Power
@@ -496,7 +510,9 @@ so the times are good to 2 ns.
 
 The enabled power at code 6, the typical part's code, and the power-down
 current are given below (bench supply in the CI run, extracted core). The
-power row applies at tt_1v20_27c only.
+power row applies at tt_1v20_27c only. The enabled supply current splits into
+the bias block, the gain core with its gain holds, and the output buffer, as
+the bench measures it on each block's own supply line.
 
 .. list-table::
    :header-rows: 1
@@ -506,18 +522,30 @@ power row applies at tt_1v20_27c only.
      - ff_1v32_85c
      - Unit
    * - Enabled power, code 6
-     - 1.896
-     - 3.092
+     - 1.858
+     - 2.991
      - mW
+   * - Bias block
+     - 122.2
+     - 180.0
+     - uA
+   * - Gain core
+     - 1188.5
+     - 1722.8
+     - uA
+   * - Output buffer
+     - 237.9
+     - 362.9
+     - uA
    * - Power-down current
-     - 0.017
-     - 0.559
+     - 0.022
+     - 0.722
      - uA
 
 Each corner's part draws the power below at its own code and 1.32 V, the
 most at 85 C (operating point of the .ac deck of ``rxamp.acbench`` on the CI
 run's netlists, extracted core, run outside CI). The fast part at code 5 and
-85 C draws the most, 2.964 mW.
+85 C draws the most, 2.861 mW.
 
 .. list-table::
    :header-rows: 1
@@ -529,28 +557,25 @@ run's netlists, extracted core, run outside CI). The fast part at code 5 and
      - Unit
    * - Typical
      - 6
-     - 2.052
-     - 2.520
+     - 2.021
+     - 2.448
      - mW
    * - Slow
      - 11
-     - 2.032
-     - 2.491
+     - 2.024
+     - 2.449
      - mW
    * - Fast
      - 5
-     - 2.422
-     - 2.964
+     - 2.370
+     - 2.861
      - mW
 
-The supply current at tt, 1.2 V and 27 C is split by block below. The gain
-core and follower rows were taken before the gain hold was added (the gain
-hold's loops take about 51 uA at code 6, operating point of the schematic
-macro), the bias rows on this release's bias block. The figures are the mean
-over the last 0.2 us of a 3 us transient of the supply bench's circuit after
-enable, with the device currents saved (not kept in the project). The bias
-block draws 121 uA at code 5 against a budget of 120 uA, of which the vcm
-level and the two level drivers take 57 uA.
+The bias block's current at tt, 1.2 V and 27 C is split below. The figures
+are the mean over the last 0.2 us of a 3 us transient of the supply bench's
+circuit after enable, with the device currents saved (not kept in the
+project). The bias block draws 121 uA at code 5 against a budget of 120 uA,
+of which the vcm level and the two level drivers take 57 uA.
 
 .. list-table::
    :header-rows: 1
@@ -559,14 +584,6 @@ level and the two level drivers take 57 uA.
      - Code 5
      - Code 8
      - Unit
-   * - Gain core
-     - 1048.0
-     - 1238.7
-     - uA
-   * - Followers, two sinks of 120 uA
-     - 250.7
-     - 250.7
-     - uA
    * - Beta multipliers, I_R (10 + 10 uA) and core (5 + 5 uA)
      - 30.0
      - 30.0
@@ -599,15 +616,15 @@ level and the two level drivers take 57 uA.
      - 0.0
      - 0.0
      - uA
-   * - Total
-     - 1419.6
-     - 1613.7
+   * - Bias block
+     - 120.9
+     - 124.3
      - uA
 
 10 Noise
 ========
 
-The differential input-referred noise at 100 MHz is 4.15 nV/rtHz at the
+The differential input-referred noise at 100 MHz is 4.14 nV/rtHz at the
 typical corner (bench noise in the CI run, extracted). It is an estimate from
 .noise on the transistors, which ngspice gives for the small-signal operating
 point only.
@@ -695,16 +712,16 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - ff_1v08_85c
      - Unit
    * - Largest bandwidth error
-     - 3.53
-     - 3.89
-     - 3.43
-     - 4.47
+     - 2.88
+     - 2.84
+     - 3.73
+     - 3.93
      - %
    * - Largest resistor law error
-     - 6.00
-     - 4.67
-     - 6.99
-     - 6.99
+     - 5.54
+     - 5.42
+     - 6.73
+     - 6.67
      - %
    * - Trim offset n0
      - 11.48
@@ -713,10 +730,10 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - 11.55
      - 
    * - kr1, kr2
-     - 2.66, 2.20
-     - 2.81, 2.36
-     - 2.55, 2.10
-     - 2.66, 2.19
+     - 2.81, 2.34
+     - 2.99, 2.51
+     - 2.69, 2.21
+     - 2.81, 2.30
      - 
 
 The model's compression comes from the pairs' current limit only, because Mr
