@@ -767,7 +767,7 @@ buses over the rows are on Metal4 and the risers on Metal5. Devices of a loop
 added to a stage (names beginning xh1 or xh2) are placed beside that stage in
 the row of their type.
 
-The core measures 18854 um2, has no DRC error, matches its schematic in LVS
+The core measures 20154 um2, has no DRC error, matches its schematic in LVS
 and catches its planted LVS fault (``signoff run signoff/gain_core.toml``).
 The other blocks are not drawn yet and are simulated as schematics with
 estimated wire loads.
@@ -785,23 +785,23 @@ given below.
      - Extracted capacitance (fF)
      - Budget (fF)
    * - x1p, x1n
-     - 32.5, 32.4
+     - 32.6, 32.7
      - 15
    * - outp, outn
-     - 16.6, 16.3
+     - 17.0, 16.4
      - 15
    * - a1p, a1n
-     - 17.6, 17.7
+     - 17.7, 17.8
      - 10
    * - a2p, a2n
-     - 12.5, 12.5
+     - 12.8, 12.7
      - 10
    * - g2p, g2n
-     - 16.9, 16.8
+     - 17.1, 16.7
      - none
 
-The extracted core reaches 929.8 MHz against 1026.9 MHz for the schematic, a
-ratio of 0.905 against an aim of 0.90. The two inductor gates of a stage carry
+The extracted core reaches 929.9 MHz against 1030.0 MHz for the schematic, a
+ratio of 0.903 against an aim of 0.90. The two inductor gates of a stage carry
 equal wiring. The budget of x1p and x1n cannot be met with these device sizes,
 because the kit's cells alone put about 23.5 fF on them. On outp and outn
 they put 9.6 fF, which leaves 5.4 fF for the wiring (design notes, section

@@ -282,8 +282,10 @@ schematic decks of the whole macro.
      - Partly fixed. A code is allowed when the typical part's table current
        or the part's own current, read at code 8 and scaled by the table, is
        within 1.9 mW, so the slow part gets a higher code than the typical
-       part. The typical part still falls short of 1.0 GHz within 1.9 mW
-       (design notes, section 9.1, attempts 7 and 8).
+       part. The target is 975 MHz, the least that covers the losses
+       measured in bench trimmed with mismatch. The bias block gave up
+       26.7 uA, but the typical part still stops at code 6, 39 uA short of
+       code 7 (design notes, section 9.1, attempts 7, 8 and 12).
      - Bench supply at the typical part's code, tied to the trim procedure by
        ``tests/test_supply_code.py``; the own-draw bound by
        ``tests/test_trim.py``; the codes of bench trimmed at each corner.
@@ -306,11 +308,11 @@ schematic decks of the whole macro.
 
 In the CI run of this release (extracted core; the typical part at code 6,
 the slow part at code 11 and the fast parts at code 5) the least gain over
-the corners and temperatures is 20.34 dB, the gain spans 2.87 dB over all
-four corners and 1.70 dB at 1.08 and 1.2 V (W1), the worst peaking of 10
-samples is 1.03 dB at ss_1v08_m20c (W2), the typical part draws 1.896 mW
-(W3), the least bandwidth is 918 MHz at tt_1v20_27c, so the bandwidth row is
+the corners and temperatures is 20.49 dB, the gain spans 2.85 dB over all
+four corners and 1.68 dB at 1.08 and 1.2 V (W1), the worst peaking of 10
+samples is 1.07 dB at ss_1v08_m20c (W2), the typical part draws 1.858 mW
+(W3), the least bandwidth is 928 MHz at tt_1v20_27c, so the bandwidth row is
 met at every corner (W4), and bench headroom gives 3.7 mV at tt_1v20_27c and
--53.4 mV at ff_1v32_85c (W5). W3 stays partly open, because no part reaches
-the trim's 1.0 GHz target within 1.9 mW, and W5 stays open with the headroom
-row.
+-53.4 mV at ff_1v32_85c (W5). W1 stays partly open, because the spread at
+1.08 and 1.2 V is over 1.5 dB, W3 because the typical part does not reach the
+975 MHz target within 1.9 mW, and W5 with the headroom row.
