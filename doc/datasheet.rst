@@ -379,7 +379,7 @@ repeated.
 The curves come from the model, fitted at each corner by bench model and swept
 from -20 to 85 C in 5 C steps at every code (``make sweeps``, results in
 results/model_sweep_CORNER.csv). The model agrees with the transistors within
-4.5 % in bandwidth at the four corners (section 13).
+4 % in bandwidth at the four corners (section 13).
 
 .. image:: figures/bandwidth_temperature.png
 
@@ -409,33 +409,33 @@ is plotted at 25 C, the grid point next to the trim temperature.
      - 5
      - 
    * - Bandwidth
-     - 921 to 939
-     - 953 to 968
-     - 1001 to 1004
-     - 987 to 999
+     - 925 to 932
+     - 970 to 972
+     - 968 to 1014
+     - 960 to 1010
      - MHz
    * - Bandwidth drift
-     - 1.93
-     - 1.55
-     - 0.33
-     - 1.17
+     - 0.81
+     - 0.12
+     - 4.69
+     - 5.13
      - %
    * - Gain at 100 MHz
-     - 21.03 to 21.77
-     - 19.96 to 20.92
-     - 22.17 to 23.11
-     - 20.09 to 21.13
+     - 21.20 to 21.91
+     - 20.16 to 21.08
+     - 22.31 to 23.24
+     - 20.25 to 21.27
      - dB
    * - Nominal peaking, every code
-     - 0.38
-     - 0.82
-     - 0.10
-     - 0.17
+     - 0.20
+     - 0.58
+     - 0.04
+     - 0.09
      - dB
 
-The model reads the slow part's gain about 0.4 dB under the transistors at
-85 C (20.38 dB in bench trimmed), so its 19.96 dB there is not a miss of the
-gain row, which is judged on the transistors.
+The model reads the slow part's gain about 0.3 dB under the transistors at
+85 C (20.49 dB in bench trimmed) and the fast parts' drift about twice the
+transistors' (2.6 to 2.7 %). The rows are judged on the transistors.
 
 7 Peaking under mismatch
 ========================
@@ -737,7 +737,7 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - 
 
 The model's compression comes from the pairs' current limit only, because Mr
-is linear in it, so its 1 dB compression point (26.1 mV peak differential at tt, 27 C and code 6, ``make sweeps``) lies
+is linear in it, so its 1 dB compression point (26.2 mV peak differential at tt, 27 C and code 6, ``make sweeps``) lies
 far below the transistors'. Quote the transistor figure of section 11.
 
 14 Layout
