@@ -337,7 +337,7 @@ repeated.
      - ss, 1.08 V, -20 C
      - ff, 1.08 V, 85 C
      - Unit
-   * - Input coupling (100 ohm source, 1 pF, 40 kohm)
+   * - Input coupling (100 ohm source, 1.5 pF, 40 kohm)
      - -0.84
      - -0.73
      - -0.97
