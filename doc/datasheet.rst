@@ -634,16 +634,16 @@ point only.
 
 The input 1 dB compression point comes from a transient amplitude sweep of the
 typical part at code 6, 27 C and 1.2 V, extracted, with a 100 MHz tone from
-2 mV up in 1 dB steps (``make compression``, results in
-results/compression_tt_1v20_27c.csv, run on this release).
+2 mV up in 1 dB steps (the steps of ``make compression`` with three jobs,
+results in results/compression_tt_1v20_27c.csv, run on this release).
 
 .. image:: figures/compression.png
 
 The gain is flat within 0.1 dB up to about 5.6 mV peak differential, then
 expands by up to 3.1 dB near 32 mV, because Mr's conductance follows the swing
 on its channel and the peaking of the active inductors grows, and only then
-compresses. It falls 1 dB below its small-signal value (21.79 dB) at an input
-of 75.0 mV peak differential (-15.5 dBm into 100 ohm, taking the source
+compresses. It falls 1 dB below its small-signal value (21.93 dB) at an input
+of 74.3 mV peak differential (-15.6 dBm into 100 ohm, taking the source
 amplitude as the pin voltage). The gain is within 0.5 dB of its small-signal
 value up to about 11 mV peak.
 

@@ -90,7 +90,9 @@ code 11 and both fast parts at code 5. The typical part is stopped by the
 1.9 mW bound at code 6 (predicted 927 MHz); code 7 would need 39 uA less
 supply current (design notes, section 9.1, attempt 12).
 
-The transistor input 1 dB compression point at typical is COMPRESSION_LINE
+The transistor input 1 dB compression point at typical is 74.3 mV peak
+differential, after up to 3.1 dB of gain expansion near 32 mV (`make
+compression`, extracted, code 6, run on this release).
 The crossings of process, passives, supply and temperature that the corners
 leave out were run outside CI on the schematic (`python3 -m rxamp.crossings`),
 last on this release; their figures are in the design notes, sections 10 to
