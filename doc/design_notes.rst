@@ -1608,6 +1608,13 @@ more.
     11), 959.9 MHz at ff_1v08_85c and 972.5 MHz at ff_1v32_85c (code 5),
     least gain 20.81 dB (ss_1v08_m20c, 85 C); the worst of ten samples peaks
     1.21 dB at ss_1v08_m20c and 0.45 dB at tt.
+    The input capacitors then went back to 31.6 um. At 45 um bench enable at
+    ss_1v08_m20c settled in 148.25 ns at code 15, against 138.75 ns at
+    31.6 um, 2 ns inside the 150 ns row. Gate bias resistors of 20 and
+    13 kohm in place of 40 kohm both gave 148 ns, so the longer time
+    constant of the gate bias was not the cause, and the cause was not
+    traced further. The chain then keeps 20.49 dB at ss_1v08_m20c, 85 C
+    (CI run).
 
 12. Current for the typical part's next code, and the trim target. Code 7
     would give the typical part about 3.3 % more bandwidth, but it drew about

@@ -80,24 +80,21 @@ def test_garbled_gain_fails(run_copy, capsys):
     assert "not a number" in capsys.readouterr().err
 
 
-def test_unparsed_held_line_fails(run_copy):
-    log = run_copy / "tt_1v20_27c" / "command.log"
-    log.write_text(log.read_text().replace("held code 6 at 85 C: gain", "held code 6 at 85 C gain"))
-    with pytest.raises(gain_spread.SpreadError, match="unparsed"):
-        gain_spread.read_run(run_copy)
+BROKEN = {
+    "unparsed": ("command.log", "held code 6 at 85 C: gain", "held code 6 at 85 C gain"),
+    "-20 C": ("command.log", "held code 6 at -20 C:", "stage at -20 C:"),
+    "differ": ("command.log", "held code 6 at 85 C", "held code 7 at 85 C"),
+    "vdd": ("header.spice", ".param vdd=1.2", ""),
+}
 
 
-def test_missing_temperature_fails(run_copy):
-    log = run_copy / "tt_1v20_27c" / "command.log"
-    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if " at -20 C:" not in line))
-    with pytest.raises(gain_spread.SpreadError, match="-20 C"):
-        gain_spread.read_run(run_copy)
-
-
-def test_two_codes_fail(run_copy):
-    log = run_copy / "tt_1v20_27c" / "command.log"
-    log.write_text(log.read_text().replace("held code 6 at 85 C", "held code 7 at 85 C"))
-    with pytest.raises(gain_spread.SpreadError, match="differ"):
+@pytest.mark.parametrize("message", BROKEN)
+def test_broken_corner_fails(run_copy, message):
+    name, old, new = BROKEN[message]
+    path = run_copy / "tt_1v20_27c" / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(gain_spread.SpreadError, match=message):
         gain_spread.read_run(run_copy)
 
 
@@ -105,13 +102,6 @@ def test_two_codes_fail(run_copy):
 def test_missing_file_fails(run_copy, name):
     (run_copy / "ff_1v32_85c" / name).unlink()
     assert gain_spread.main([str(run_copy)]) == 2
-
-
-def test_header_without_supply_fails(run_copy):
-    header = run_copy / "ff_1v32_85c" / "header.spice"
-    header.write_text(header.read_text().replace(".param vdd=1.32", ""))
-    with pytest.raises(gain_spread.SpreadError, match="vdd"):
-        gain_spread.read_run(run_copy)
 
 
 def test_empty_or_missing_folder_fails(tmp_path):
