@@ -13,6 +13,9 @@ TONE_HZ = 100e6
 TONE_VOLTS = 2e-3
 ENABLE_SECONDS = 50e-9
 ENABLE_CODES = (8, 0, 15)
+SHORT_POWER_DOWNS = ((30, "tone_pd30.txt"), (2, "tone_pd2.txt"))
+RUNNING_SECONDS = 10e-9
+RUNNING_WINDOW_DB = 1.0
 
 
 def folder():
@@ -28,13 +31,28 @@ def function():
     print(f"gain_db = {gain:.3f}")
 
 
-def enable():
-    """Settle time at each code that the deck ran; the figure is the slowest."""
+def enable_figures(power_up, short, code):
+    """Settle time of each enable case, from the tones in folders `power_up` and `short`; the figure is the slowest.
+
+    Each short power-down case must show the running part's gain in the period
+    before pd rises, or its operating point was not the running one.
+    """
     settles = {}
-    for code in ENABLE_CODES:
-        time, output = measure.read_columns(folder() / f"tone_code{code}.txt", 2)
-        settles[code], final = measure.settle_time(time, output, TONE_HZ, ENABLE_SECONDS, TONE_VOLTS)
-        print(f"code {code}: settled in {settles[code] * 1e9:.2f} ns to {final:.2f} dB")
+    for start in ENABLE_CODES:
+        time, output = measure.read_columns(pathlib.Path(power_up) / f"tone_code{start}.txt", 2)
+        settles[start], final = measure.settle_time(time, output, TONE_HZ, ENABLE_SECONDS, TONE_VOLTS)
+        print(f"code {start} from power-up: settled in {settles[start] * 1e9:.2f} ns to {final:.2f} dB")
+
+    for length, name in SHORT_POWER_DOWNS:
+        time, output = measure.read_columns(pathlib.Path(short) / name, 2)
+        settle, final = measure.settle_time(time, output, TONE_HZ, ENABLE_SECONDS, TONE_VOLTS)
+        before = float(measure.sliding_gains(time, output, TONE_HZ, [RUNNING_SECONDS], TONE_VOLTS)[0])
+        if abs(before - final) > RUNNING_WINDOW_DB:
+            raise measure.MeasureError(f"{name}: gain {before:.2f} dB before the power-down against {final:.2f} dB "
+                                       f"after it: the part was not running")
+        settles[name] = settle
+        print(f"code {code} after {length} ns of power-down: settled in {settle * 1e9:.2f} ns "
+              f"to {final:.2f} dB ({before:.2f} dB before)")
     print(f"settle_ns = {max(settles.values()) * 1e9:.2f}")
 
 
@@ -66,7 +84,7 @@ def noise():
         print(f"  {name:50s} {value / gain * 1e9:6.2f}")
 
 
-FIGURES = {"function": function, "enable": enable, "noise": noise}
+FIGURES = {"function": function, "noise": noise}
 
 
 if __name__ == "__main__":
