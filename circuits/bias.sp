@@ -74,7 +74,10 @@ XOFFNC  ngatec   pd       vss      vss  sg13_lv_nmos w=1u    l=0.5u
 XCKICK  vdd      kick                   cap_cmim     w=10u   l=10u
 XPKICK  kick     vss                    cparasitic   c=4f
 XCRUN   running  vss                    cap_cmim     w=8u    l=8u
-XSET    kick     pdb      vdd      vdd  sg13_lv_pmos w=0.5u  l=0.5u
+* XSET must fill kick before the off switches have stopped a multiplier, so
+* that a pd pulse of a few ns ends with a full kick and not with a multiplier
+* left in its zero state.
+XSET    kick     pdb      vdd      vdd  sg13_lv_pmos w=4u    l=0.13u ng=2
 XKEEP   kick     running  vdd      vdd  sg13_lv_pmos w=0.15u l=4u
 
 * The two sense devices in series are each twice as wide as a single one
@@ -111,6 +114,12 @@ XRDYN   idle     running  vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 XRDLY   idle     delay    vss           rppd         w=0.5u  l=150u
 XCDLY   delay    vdd                    cap_cmim     w=26u   l=26u
 XPDLY   delay    vss                    cparasitic   c=10f
+
+* delay set from pd
+* Through XRDLY alone delay charges in about 80 ns, so a shorter power-down
+* would leave the window shut. XDSET fills the 1 pF within a 2 ns pd pulse.
+XDSET   delay    pdb      vdd      vdd  sg13_lv_pmos w=16u   l=0.13u ng=4
+
 XD1P    delayb   delay    vdd      vdd  sg13_lv_pmos w=1u    l=0.5u
 XD1N    delayb   delay    vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 XD2P    open     delayb   vdd      vdd  sg13_lv_pmos w=1u    l=0.5u

@@ -874,6 +874,140 @@ note 5.22 (not kept):
 * The followers at a quarter of the shift device's current: vcm 6.7 mV low
   at ss, -20 C and code 11.
 
+5.30 No window after a short power-down
+--------------------------------------
+
+Bench enable ramped the supply and released pd, so the settle one-shot
+always began with the delay node charged at power-up (note 5.11). No bench
+enabled a part that had been running. In power-down the idle inverter
+charges delay (1 pF) through XRDLY with a time constant near 80 ns, and
+nothing else set it. A short power-down therefore left the window shut,
+and vtp, pulled to vdd in power-down, returned without the boost.
+
+Bench enable now also starts the part enabled at its trimmed code and
+raises pd for 30 ns and for 2 ns (deck enable_pd.sp). On the design before
+the fix it gave, at tt_1v20_27c (code 6), 124.75 ns after 30 ns and
+243.50 ns after 2 ns, and at ss_1v08_m20c (code 11) 164.75 ns after 30 ns.
+That last figure is taken against the mean of the run's last 100 ns
+(21.40 dB), still 0.34 dB under the 21.74 dB that the same part settles
+to after the fix. Its gain was 1.8 dB low 100 ns after pd fell and
+0.7 dB low 150 ns after. After 2 ns at ss_1v08_m20c the gain did not settle
+at all, at -62.5 dB 380 ns after pd fell (``signoff sim
+signoff/rxamp.toml enable``, extracted core). The fast corners settled in
+43 to 69 ns.
+
+The attempts below ran enable_pd.sp at ss_1v08_m20c and code 11 on the
+netlists of that run, with the pd pulse length changed in a copy of the deck
+(outside the project). Times are in ns after pd falls.
+
+1. A PMOS from vdd to delay, gated by pdb (XDSET, 2u/0.13u): 120.50 after
+   30 ns and 127.75 after 10 ns, but 153.00 after 5 ns, where delay reached
+   only 0.82 V, and no settling after 2 ns.
+2. XDSET at 8u/0.13u: 123.25 after 10 ns and 153.75 after 5 ns. Delay was
+   full after 2 ns and the window opened, but the gain did not settle after
+   1, 2 and 3 ns. The core multiplier stayed in its zero state, with pgatec
+   at 1.02 V and vbp at 0.76 V against 0.42 V at the end of the run. XSET
+   (0.5u/0.5u) had lifted kick to 0.15 V only, while the off switches
+   pulled pgatec to vdd, so neither the kick nor the multiplier's own loop
+   started it again.
+3. XSET at 2u/0.13u as well: 8.75 after 0.5 ns, 71.00 after 1 ns, 104.75
+   after 2 ns, 117.50 after 3 ns, 115.25 after 5 ns and 120.25 after 30
+   ns. After 1 ns pdb fell to 0.21 V, kick rose to 0.40 V and delay to
+   0.29 V, so the window stayed shut while pgatec rose to 0.68 V.
+
+Kept: XSET at 4u/0.13u in two fingers and XDSET at 16u/0.13u in four. Both
+fill their nodes in about 1 ns from pdb, before the off switches have
+stopped a multiplier. At ss_1v08_m20c and code 11 the same runs give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pd high (ns)
+     - 0.5
+     - 1
+     - 2
+     - 3
+     - 5
+     - 10
+     - 20
+     - 45
+     - 100
+     - 1000
+   * - Settle time (ns)
+     - 8.75
+     - 24.50
+     - 109.50
+     - 118.00
+     - 115.25
+     - 120.25
+     - 119.75
+     - 119.75
+     - 119.75
+     - 119.50
+
+After 1 ns pdb falls to 0.25 V, kick rises to 0.61 V and delay to 0.45 V,
+and the window does not open, but the bias is disturbed less and the gain
+is within 1 dB sooner. From 2 ns on both nodes are full when pd falls. For
+pulses over 45 ns the deck's pd rose at 20 ns and the run was lengthened to
+400 ns after pd fell.
+
+Bench enable on the kept design (``signoff sim signoff/rxamp.toml enable``,
+extracted core) gives the times below in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt_1v20_27c
+     - ss_1v08_m20c
+     - ff_1v32_85c
+     - ff_1v08_85c
+   * - Code 8 from power-up
+     - 107.50
+     - 119.25
+     - 97.25
+     - 95.00
+   * - Code 0 from power-up
+     - 112.75
+     - 120.00
+     - 98.00
+     - 95.00
+   * - Code 15 from power-up
+     - 107.75
+     - 119.25
+     - 102.00
+     - 95.00
+   * - Trimmed code, 30 ns of power-down
+     - 107.25
+     - 119.75
+     - 97.50
+     - 94.75
+   * - Trimmed code, 2 ns of power-down
+     - 97.75
+     - 109.50
+     - 80.00
+     - 92.00
+
+The power-up cases moved by -12.5 to +16.75 ns against the design before
+(100.25, 119.25, 85.25 and 107.5 ns at their slowest code). XDSET now
+holds delay at vdd until pd falls, 23 mV above where the capacitor had
+left it at tt, so the window closes about 2 ns later. When the settle
+switches open they leave a differential step at the output that depends on
+the tone's phase at that instant. In the deck at tt and code 0, with the
+nodes saved (outside the project), the mean of the output over one period
+around the close reached -21.1 mV against +7.9 mV before, and the sliding
+gain swung by up to 1.4 dB while the step decayed, against 0.25 dB before.
+
+Bench supply gives 0.724 uA in power-down at ff_1v32_85c and 1.858 mW at
+tt (``signoff sim signoff/rxamp.toml supply``). XDSET and XSET carry
+current only while they fill their nodes, and in power-down both of their
+ends stand at vdd. The new device shifts the mismatch draws of every device
+after it (note 12.12). Bench
+trimmed at ss_1v08_m20c keeps its nominal figures (20.49 dB, 955.81 MHz,
+0.607 % and 0.585 dB), and the worst peaking of its ten samples is 1.10 dB
+(sample 8) against 1.07 dB before (``signoff sim signoff/rxamp.toml trimmed
+--corner ss_1v08_m20c``).
+
 6 Gain core, corner work
 ========================
 

@@ -316,3 +316,24 @@ met at every corner (W4), and bench headroom gives 3.7 mV at tt_1v20_27c and
 -53.4 mV at ff_1v32_85c (W5). W1 stays partly open, because the spread at
 1.08 and 1.2 V is over 1.5 dB, W3 because the typical part does not reach the
 975 MHz target within 1.9 mW, and W5 with the headroom row.
+
+5 Later findings
+================
+
+Findings from runs after the corner work, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A running part powered down for 30 ns gets no settle window, and
+       after 2 ns the core multiplier stays off (ss_1v08_m20c).
+     - high
+     - pd fills the delay and kick nodes (XDSET, stronger XSET).
+     - Bench enable's short power-down cases.
