@@ -212,10 +212,10 @@ fixed-seed mismatch samples.
      - met
    * - Peaking, 10 mismatch samples
      - max 1.5
-     - 0.53
-     - 1.07
-     - 0.03
-     - 0.19
+     - 0.47
+     - 1.10
+     - 0.00
+     - 0.14
      - dB
      - met
    * - Settle time after enable
@@ -453,16 +453,16 @@ samples at each corner is given below (bench trimmed in the CI run, extracted).
      - ff_1v08_85c
      - Unit
    * - Worst peaking
-     - 0.53
-     - 1.07
-     - 0.03
-     - 0.19
+     - 0.47
+     - 1.10
+     - 0.00
+     - 0.14
      - dB
    * - Samples with no peaking
-     - 3 of 10
+     - 5 of 10
      - 0 of 10
-     - 8 of 10
-     - 6 of 10
+     - 10 of 10
+     - 9 of 10
      - 
 
 8 Enable timing
@@ -685,8 +685,8 @@ The target is the least that covers what a part loses between its trim and
 its worst temperature at its corner's supply: drift, the step from 1.2 to
 1.08 V and the table's error for that part. Bench trimmed was run at the four
 corners with 10 mismatch samples each (``signoff sim signoff/rxamp.toml
-trimmed --corner CORNER``, extracted core, the design of this release with a
-0.95 GHz target). The held bandwidth over the predicted one was 0.926 at
+trimmed --corner CORNER``, extracted core, the previous release's design
+with a 0.95 GHz target). The held bandwidth over the predicted one was 0.926 at
 worst (ff_1v08_85c, sample 6, which alone lost 4.8 % to the table's error at
 27 C), 0.944 at tt_1v20_27c and 0.946 at ss_1v08_m20c, and 0.975 to 1.002 for
 the four nominal parts, so 900 MHz needs 972 MHz at the trim.

@@ -1002,11 +1002,11 @@ Bench supply gives 0.724 uA in power-down at ff_1v32_85c and 1.858 mW at
 tt (``signoff sim signoff/rxamp.toml supply``). XDSET and XSET carry
 current only while they fill their nodes, and in power-down both of their
 ends stand at vdd. The new device shifts the mismatch draws of every device
-after it (note 12.12). Bench
-trimmed at ss_1v08_m20c keeps its nominal figures (20.49 dB, 955.81 MHz,
-0.607 % and 0.585 dB), and the worst peaking of its ten samples is 1.10 dB
-(sample 8) against 1.07 dB before (``signoff sim signoff/rxamp.toml trimmed
---corner ss_1v08_m20c``).
+after it (note 12.12). Bench trimmed keeps its nominal figures at every
+corner, and the worst peaking of ten samples is 0.47, 1.10, 0.00 and
+0.14 dB at tt_1v20_27c, ss_1v08_m20c, ff_1v32_85c and ff_1v08_85c, against
+0.53, 1.07, 0.03 and 0.19 dB before (``signoff sim signoff/rxamp.toml
+trimmed``, with the shunt of note 8.3).
 
 6 Gain core, corner work
 ========================
@@ -1558,6 +1558,18 @@ shunt of 1 Tohm from every node to ground (``.option rshunt``) in that deck
 lets it converge, and bench model at tt_1v20_27c gives the same figures to
 the third decimal (6.00 % and 3.89 %) with and without it
 (``signoff sim signoff/rxamp.toml model --corner CORNER --samples 0``).
+
+8.3 Operating point of a trimmed sample
+---------------------------------------
+
+With the devices of note 5.30 added, the mismatch draws moved, and in the CI
+run bench trimmed stopped at ff_1v32_85c, sample 5, in its 85 C run: the
+operating point failed on the followers' isolbox diodes, as the model's
+block run had (note 8.2), and the peaking row had no value there. The small
+signal deck of ``rxamp.acbench`` now carries the same 1 Tohm shunt. The
+sample then gives 22.70 dB, 999.6 MHz and no peaking at 85 C, and bench
+trimmed gives the same nominal figures at all four corners as the CI run
+without the shunt (``signoff sim signoff/rxamp.toml trimmed``).
 
 9 Rows still missed, and the attempts at them
 =============================================

@@ -310,7 +310,7 @@ In the CI run of this release (extracted core; the typical part at code 6,
 the slow part at code 11 and the fast parts at code 5) the least gain over
 the corners and temperatures is 20.49 dB, the gain spans 2.85 dB over all
 four corners and 1.68 dB at 1.08 and 1.2 V (W1), the worst peaking of 10
-samples is 1.07 dB at ss_1v08_m20c (W2), the typical part draws 1.858 mW
+samples is 1.10 dB at ss_1v08_m20c (W2), the typical part draws 1.858 mW
 (W3), the least bandwidth is 928 MHz at tt_1v20_27c, so the bandwidth row is
 met at every corner (W4), and bench headroom gives 3.7 mV at tt_1v20_27c and
 -53.4 mV at ff_1v32_85c (W5). W1 stays partly open, because the spread at

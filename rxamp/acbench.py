@@ -106,6 +106,10 @@ def deck(header, netlist, code, temperature, supply, units):
               "vsourcen sn 0 dc 0 ac 0.5 180",
               f"rsourcep sp inp {SOURCE_OHMS}",
               f"rsourcen sn inn {SOURCE_OHMS}",
+              # The operating point of a mismatch sample at ff, 1.32 V and 85 C
+              # failed on the followers' isolbox diodes, as the model's block
+              # run had. A 1 Tohm shunt on every node lets it converge.
+              ".option rshunt=1e12",
               ".control",
               "op",
               "print i(vsupply)",

@@ -6,9 +6,9 @@
 Deck enable.sp powers the macro up and releases pd at codes 8, 0 and 15. Deck
 enable_pd.sp starts the part enabled from its operating point at the code that
 the production trim gives it (27 C and 1.2 V on the corner's process) and holds
-pd high for 30 ns, and in a second run for 2 ns. Both decks run at the corner's supply and temperature. Run by
-signoff with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and $SIGNOFF_VDD
-set.
+pd high for 30 ns, and in a second run for 2 ns. Both decks run at the corner's
+supply and temperature. Run by signoff with $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_DIR and $SIGNOFF_VDD set.
 """
 
 import concurrent.futures

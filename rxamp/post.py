@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # post.py  figures from transient benches
 # ------------------------------------------------------------------------------
-"""Read what a transient deck wrote in $SIGNOFF_DIR and print its figures."""
+"""Figures from what the transient and noise decks write."""
 
 import os
 import pathlib
@@ -32,7 +32,10 @@ def function():
 
 
 def enable_figures(power_up, short, code):
-    """Settle time of each enable case, from the tones in folders `power_up` and `short`; the figure is the slowest.
+    """Settle time of each enable case; the figure is the slowest.
+
+    The power-up tones are read from folder `power_up` and the short
+    power-down tones from folder `short`.
 
     Each short power-down case must show the running part's gain in the period
     before pd rises, or its operating point was not the running one.

@@ -59,7 +59,7 @@ notes (section 9) record the attempts at them.
 | gain, lowest over -20 to 85 C | at least 20 dB | 21.34 | 20.49 | 22.38 | 20.54 | extracted | met |
 | bandwidth, lowest over -20 to 85 C | at least 900 MHz | 928 | 956 | 978 | 964 | extracted | met |
 | bandwidth drift, -20 to 85 C | at most 12 % | 0.17 | 0.61 | 2.61 | 2.69 | extracted | met |
-| peaking, worst of 10 mismatch samples | at most 1.5 dB | 0.53 | 1.07 | 0.03 | 0.19 | extracted | met |
+| peaking, worst of 10 mismatch samples | at most 1.5 dB | 0.47 | 1.10 | 0.00 | 0.14 | extracted | met |
 | settle time after enable, codes 0, 8, 15 from power-up and the trimmed code after 30 and 2 ns of power-down | at most 150 ns | 112.75 | 120.0 | 102.0 | 95.0 | extracted | met |
 | enabled power, code 6 | at most 2 mW | 1.858 | | | | extracted | met |
 | power-down current | at most 1 uA | | | 0.72 | | extracted | met |
