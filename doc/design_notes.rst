@@ -906,14 +906,14 @@ netlists of that run, with the pd pulse length changed in a copy of the deck
 2. XDSET at 8u/0.13u: 123.25 after 10 ns and 153.75 after 5 ns. Delay was
    full after 2 ns and the window opened, but the gain did not settle after
    1, 2 and 3 ns. The core multiplier stayed in its zero state, with pgatec
-   at 1.02 V and vbp at 0.76 V against 0.42 V at the end of the run. XSET
-   (0.5u/0.5u) had lifted kick to 0.15 V only, while the off switches
+   at 1.01 V and vbp at 0.76 V against 0.42 V at the end of the run. XSET
+   (0.5u/0.5u) had lifted kick to 0.16 V only, while the off switches
    pulled pgatec to vdd, so neither the kick nor the multiplier's own loop
    started it again.
 3. XSET at 2u/0.13u as well: 8.75 after 0.5 ns, 71.00 after 1 ns, 104.75
    after 2 ns, 117.50 after 3 ns, 115.25 after 5 ns and 120.25 after 30
-   ns. After 1 ns pdb fell to 0.21 V, kick rose to 0.40 V and delay to
-   0.29 V, so the window stayed shut while pgatec rose to 0.68 V.
+   ns. After 1 ns pdb fell to 0.16 V, kick rose to 0.40 V and delay to
+   0.29 V, so the window stayed shut while pgatec rose to 0.70 V.
 
 Kept: XSET at 4u/0.13u in two fingers and XDSET at 16u/0.13u in four. Both
 fill their nodes in about 1 ns from pdb, before the off switches have
@@ -945,7 +945,7 @@ stopped a multiplier. At ss_1v08_m20c and code 11 the same runs give:
      - 119.75
      - 119.50
 
-After 1 ns pdb falls to 0.25 V, kick rises to 0.61 V and delay to 0.45 V,
+After 1 ns pdb falls to 0.20 V, kick rises to 0.61 V and delay to 0.49 V,
 and the window does not open, but the bias is disturbed less and the gain
 is within 1 dB sooner. From 2 ns on both nodes are full when pd falls. For
 pulses over 45 ns the deck's pd rose at 20 ns and the run was lengthened to
