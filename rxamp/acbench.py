@@ -26,6 +26,12 @@ STAGES = {
 SOURCE_OHMS = 50
 LOAD_FARADS = 100e-15
 
+# The operating point failed on the followers' isolbox diodes, with gmin and
+# source stepping, in the model's block run (ff, 1.08 V, -20 C, code 0) and in
+# a mismatch sample at ff, 1.32 V and 85 C. A 1 Tohm shunt on every node lets
+# both converge, and the nominal figures stay the same.
+SHUNT_OPTION = ".option rshunt=1e12"
+
 
 class BenchError(RuntimeError):
     pass
@@ -106,10 +112,7 @@ def deck(header, netlist, code, temperature, supply, units):
               "vsourcen sn 0 dc 0 ac 0.5 180",
               f"rsourcep sp inp {SOURCE_OHMS}",
               f"rsourcen sn inn {SOURCE_OHMS}",
-              # The operating point of a mismatch sample at ff, 1.32 V and 85 C
-              # failed on the followers' isolbox diodes, as the model's block
-              # run had. A 1 Tohm shunt on every node lets it converge.
-              ".option rshunt=1e12",
+              SHUNT_OPTION,
               ".control",
               "op",
               "print i(vsupply)",

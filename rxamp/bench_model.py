@@ -119,11 +119,7 @@ def block_deck(header, netlist, code, temperature, supply, wanted):
               "vsourcen sn 0 dc 0 ac 0.5 180",
               f"rsourcep sp inp {acbench.SOURCE_OHMS}",
               f"rsourcen sn inn {acbench.SOURCE_OHMS}",
-              # The operating point at ff, 1.08 V, -20 C and code 0 failed on the
-              # followers' isolbox diodes, gmin and source stepping included. A
-              # 1 Tohm shunt on every node lets it converge, and the figures at tt
-              # stay the same to the third decimal.
-              ".option rshunt=1e12",
+              acbench.SHUNT_OPTION,
               ".control",
               "op",
               "print i(vsupply) v(outp) v(outn)",
