@@ -159,8 +159,17 @@ XBSTN3  bstmid2  early    vss      vss  sg13_lv_nmos w=0.5u  l=1u
 * bandwidth drift from 3.7 to 0.6 % (schematic, codes 11 and 6).
 XCBN    vbn      pgatec   vdd      vdd  sg13_lv_pmos w=4u    l=1u
 * Half current at the same vbn. A single 2.5 um finger ran 12 mV high (narrow
-* channel), so the width is set at tt to give the old vbn.
-XDBN    vbn      vbn      vss      vss  sg13_lv_nmos w=3.05u l=0.26u
+* channel), so the unit width is set at tt to give the old vbn. The diode is
+* two chains of two units, as is its copy in the core, for four times the
+* gate area at the same W/L. As one unit each, the two were the largest
+* share of the slow part's peaking spread under mismatch (0.13 and 0.11 dB
+* of 0.29 dB, one sigma, schematic, code 11, -20 C); as chains 0.08 and
+* 0.06 dB. The chains copy 10 % more at ss and -20 C (3 % at tt and 27 C),
+* which took the slow part's nominal cold peaking from 0.50 to 0.35 dB.
+XDBN_1  vbn      vbn      dbna     vss  sg13_lv_nmos w=3.05u l=0.26u
+XDBN_2  dbna     vbn      vss      vss  sg13_lv_nmos w=3.05u l=0.26u
+XDBN_3  vbn      vbn      dbnb     vss  sg13_lv_nmos w=3.05u l=0.26u
+XDBN_4  dbnb     vbn      vss      vss  sg13_lv_nmos w=3.05u l=0.26u
 XOFFBN  vbn      pd       vss      vss  sg13_lv_nmos w=0.5u  l=0.5u
 
 * ------------------------------------------------------------------------------

@@ -78,9 +78,10 @@ xbleed1n_4 x1n  vg1   vdd   vdd sg13_lv_pmos w=4.62u  l=0.2u  ng=4
 
 * Gyrator resistor, about 4.4 kohm at code 8. Mr is three 6.74u/0.4u units,
 * 8.1 um2 against the 8 um2 of Md. The held g_mp is higher at ss and cold, so
-* Mr is 25 % wider than before the hold, which keeps the slow part's cold
-* peaking near 0.5 dB nominal and the worst of 10 mismatch samples below
-* 1.2 dB (schematic, code 11).
+* Mr is 25 % wider than before the hold. With the untrimmed Md current from
+* chained mirrors, the slow part's nominal cold peaking is 0.35 dB (schematic,
+* code 11) and mean + 3 sd of 100 trimmed mismatch samples 1.17 dB
+* (extracted, bench trimmed).
 xr1p_1    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.74u  l=0.4u  ng=1
 xr1p_2    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.74u  l=0.4u  ng=1
 xr1p_3    x1p   vrg1p a1p   vss sg13_lv_nmos w=6.74u  l=0.4u  ng=1
@@ -119,9 +120,14 @@ xmd1n_4   m1nb  vrg1n x1n   vss sg13_lv_nmos w=5u     l=0.4u  ng=1
 * part 1.7 % at code 15.
 * The copy is cascoded from vcm, near the VDS of the vbn diode. Bare at
 * 0.8 V it gave 40 % more at ff and 85 C. The PMOS mirror is kept at L = 1 um
-* so its 0.7 pF of gate settles within 20 ns of pd falling.
+* so its 0.7 pF of gate settles within 20 ns of pd falling. The copy is two
+* chains of two units, as is the vbn diode, because its mismatch as one unit
+* set a large share of the slow part's peaking spread (bias block).
 xfixc     vfix  vcm   fixs  vss sg13_lv_nmos w=5u     l=0.26u ng=1
-xfixn     fixs  vbn   vss   vss sg13_lv_nmos w=5u     l=0.26u ng=1
+xfixn_1   fixs  vbn   fixa  vss sg13_lv_nmos w=5u     l=0.26u ng=1
+xfixn_2   fixa  vbn   vss   vss sg13_lv_nmos w=5u     l=0.26u ng=1
+xfixn_3   fixs  vbn   fixb  vss sg13_lv_nmos w=5u     l=0.26u ng=1
+xfixn_4   fixb  vbn   vss   vss sg13_lv_nmos w=5u     l=0.26u ng=1
 xfixd     vfix  vfix  vdd   vdd sg13_lv_pmos w=28u    l=1u    ng=14
 
 * ------------------------------------------------------------------------------

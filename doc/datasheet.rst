@@ -173,7 +173,8 @@ is trimmed as in production (section 12) at 27 C and 1.2 V on its own process:
 the typical part gets code 6, the slow part code 11 and both fast parts code 5.
 Gain and bandwidth are the lowest, drift the change and peaking the largest
 over -20, 27 and 85 C at the corner's supply; peaking is the worst of 10
-fixed-seed mismatch samples.
+fixed-seed mismatch samples, and at ss_1v08_m20c also the mean + 3 sd of 100
+(project row, section 7).
 
 .. list-table::
    :header-rows: 1
@@ -196,39 +197,47 @@ fixed-seed mismatch samples.
      - met
    * - -3 dB bandwidth at the held code
      - min 900
-     - 928
-     - 956
-     - 978
-     - 964
+     - 919
+     - 945
+     - 973
+     - 957
      - MHz
      - met
    * - Bandwidth drift, -20 to 85 C
      - max 12
-     - 0.17
-     - 0.61
-     - 2.61
-     - 2.69
+     - 1.09
+     - 1.54
+     - 3.63
+     - 3.76
      - %
      - met
    * - Peaking, 10 mismatch samples
      - max 1.5
-     - 0.47
-     - 1.10
+     - 0.18
+     - 0.68
      - 0.00
-     - 0.14
+     - 0.03
+     - dB
+     - met
+   * - Peaking, mean + 3 sd of 100 mismatch samples (project row)
+     - max 1.5
+     - 
+     - 1.17
+     - 
+     - 
      - dB
      - met
    * - Settle time after enable
      - max 150
      - 112.75
-     - 120.0
+     - 119.75
      - 102.0
      - 95.0
      - ns
      - met
    * - Enabled power, code 6
      - max 2
-     - 1.858
+     - 1.859
      - 
      - 
      - 
@@ -244,7 +253,7 @@ fixed-seed mismatch samples.
      - met
    * - Input noise at 100 MHz (stretch)
      - max 6
-     - 4.14
+     - 4.13
      - 
      - 
      - 
@@ -253,7 +262,7 @@ fixed-seed mismatch samples.
    * - Tone gain from power-up
      - min 20
      - 21.97
-     - 21.65
+     - 21.64
      - 22.25
      - 20.45
      - dB
@@ -284,18 +293,18 @@ fixed-seed mismatch samples.
      - not met
    * - Model bandwidth error
      - max 10
-     - 2.88
-     - 2.84
-     - 3.73
-     - 3.93
+     - 2.73
+     - 2.54
+     - 3.52
+     - 4.27
      - %
      - met
    * - Model resistor law error (project row)
      - max 10
-     - 5.54
-     - 5.42
-     - 6.73
-     - 6.67
+     - 5.41
+     - 5.29
+     - 6.40
+     - 6.34
      - %
      - met
 
@@ -308,7 +317,7 @@ shortened, the pairs redrawn and the trim bounded by each part's own draw
 (design notes, section 9.1, attempts 7 to 12). The chain gain over the four
 corners and -20, 27 and 85 C at each part's code spans 20.49 dB
 (ss_1v08_m20c, 85 C) to 23.34 dB (ff_1v32_85c, -20 C), 2.85 dB, and 20.49 to
-22.17 dB (1.68 dB) at 1.08 and 1.2 V, as ``python3 -m rxamp.gain_spread``
+22.16 dB (1.67 dB) at 1.08 and 1.2 V, as ``python3 -m rxamp.gain_spread``
 prints it in the CI run. The model's resistor law (project row)
 is judged because the bandwidth moves little with R (design notes, section
 11.2).
@@ -379,7 +388,11 @@ repeated.
 The curves come from the model, fitted at each corner by bench model and swept
 from -20 to 85 C in 5 C steps at every code (``make sweeps``, results in
 results/model_sweep_CORNER.csv). The model agrees with the transistors within
-4 % in bandwidth at the four corners (section 13).
+5 % in bandwidth at the four corners (section 13). The sweeps and the table
+below were run on the design before the vbn diode and its copy became chains
+of two units (section 7), and were not repeated; on the transistors that
+change lowered the slow part's cold peaking by 0.14 dB and the bandwidth at
+-20 C by about 1 %.
 
 .. image:: figures/bandwidth_temperature.png
 
@@ -440,8 +453,14 @@ transistors' (2.6 to 2.7 %). The rows are judged on the transistors.
 7 Peaking under mismatch
 ========================
 
-The peaking at the trimmed code, worst over -20, 27 and 85 C, of 10 mismatch
-samples at each corner is given below (bench trimmed in the CI run, extracted).
+The peaking at the trimmed code, worst over -20, 27 and 85 C, of fixed-seed
+mismatch samples, each part trimmed by the production procedure on its own
+mismatch (bench trimmed, extracted). The locked row judges samples 1 to 10 at
+every corner and the project row mean + 3 sd of samples 1 to 100 at
+ss_1v08_m20c (CI run). The 100 samples of the other three corners come from
+``signoff sim signoff/rxamp.toml trimmed --corner CORNER --samples 100``, run
+outside CI on this release; CI prints the worst samples of each corner after
+the sign-off run (``python3 -m rxamp.peaking_spread``).
 
 .. list-table::
    :header-rows: 1
@@ -452,18 +471,54 @@ samples at each corner is given below (bench trimmed in the CI run, extracted).
      - ff_1v32_85c
      - ff_1v08_85c
      - Unit
-   * - Worst peaking
-     - 0.47
-     - 1.10
+   * - Worst of samples 1 to 10
+     - 0.18
+     - 0.68
      - 0.00
-     - 0.14
+     - 0.03
      - dB
-   * - Samples with no peaking
-     - 5 of 10
+   * - Samples 1 to 10 with no peaking
+     - 4 of 10
      - 0 of 10
      - 10 of 10
      - 9 of 10
      - 
+   * - Mean of 100 samples
+     - 0.12
+     - 0.47
+     - 0.00
+     - 0.02
+     - dB
+   * - Standard deviation of 100 samples
+     - 0.13
+     - 0.23
+     - 0.02
+     - 0.05
+     - dB
+   * - Mean + 3 sd of 100 samples
+     - 0.50
+     - 1.17
+     - 0.05
+     - 0.16
+     - dB
+   * - Worst of 100 samples
+     - 0.53
+     - 1.09
+     - 0.11
+     - 0.23
+     - dB
+   * - Samples of 100 with no peaking
+     - 25
+     - 1
+     - 91
+     - 65
+     - 
+
+Sample 62 is the worst of 100 at every corner; it trims to code 6, 8, 3 and
+3. The slow part peaks most at -20 C. A part whose mismatch raises its
+peaking also gains bandwidth and trims to a lower code, and the trim's cold
+peaking bound reads the typical table, so the trim does not catch such a
+part: the peaking is held by the circuit (design notes, section 12.13).
 
 8 Enable timing
 ===============
@@ -488,7 +543,7 @@ part has been powered down for 30 ns and for 2 ns.
      - Unit
    * - Settle time, code 0, from power-up
      - 112.75
-     - 120.0
+     - 119.75
      - 98.0
      - 95.0
      - ns
@@ -499,7 +554,7 @@ part has been powered down for 30 ns and for 2 ns.
      - 95.0
      - ns
    * - Settle time, code 15, from power-up
-     - 107.75
+     - 107.5
      - 119.25
      - 102.0
      - 95.0
@@ -543,16 +598,16 @@ the bench measures it on each block's own supply line.
      - ff_1v32_85c
      - Unit
    * - Enabled power, code 6
-     - 1.858
-     - 2.991
+     - 1.859
+     - 2.990
      - mW
    * - Bias block
-     - 122.2
-     - 180.0
+     - 122.3
+     - 180.1
      - uA
    * - Gain core
-     - 1188.5
-     - 1722.8
+     - 1188.8
+     - 1722.3
      - uA
    * - Output buffer
      - 237.9
@@ -560,13 +615,14 @@ the bench measures it on each block's own supply line.
      - uA
    * - Power-down current
      - 0.022
-     - 0.722
+     - 0.724
      - uA
 
 Each corner's part draws the power below at its own code and 1.32 V, the
 most at 85 C (operating point of the .ac deck of ``rxamp.acbench`` on the CI
-run's netlists, extracted core, run outside CI). The fast part at code 5 and
-85 C draws the most, 2.861 mW.
+run's netlists, extracted core, run outside CI on the design before the vbn
+diode and its copy became chains, which changed the enabled power at tt by
+0.001 mW). The fast part at code 5 and 85 C draws the most, 2.861 mW.
 
 .. list-table::
    :header-rows: 1
@@ -645,7 +701,7 @@ of which the vcm level and the two level drivers take 57 uA.
 10 Noise
 ========
 
-The differential input-referred noise at 100 MHz is 4.14 nV/rtHz at the
+The differential input-referred noise at 100 MHz is 4.13 nV/rtHz at the
 typical corner (bench noise in the CI run, extracted). It is an estimate from
 .noise on the transistors, which ngspice gives for the small-signal operating
 point only.
@@ -733,16 +789,16 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - ff_1v08_85c
      - Unit
    * - Largest bandwidth error
-     - 2.88
-     - 2.84
-     - 3.73
-     - 3.93
+     - 2.73
+     - 2.54
+     - 3.52
+     - 4.27
      - %
    * - Largest resistor law error
-     - 5.54
-     - 5.42
-     - 6.73
-     - 6.67
+     - 5.41
+     - 5.29
+     - 6.40
+     - 6.34
      - %
    * - Trim offset n0
      - 11.48
@@ -751,9 +807,9 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - 11.55
      - 
    * - kr1, kr2
-     - 2.81, 2.34
-     - 2.99, 2.51
-     - 2.69, 2.21
+     - 2.81, 2.33
+     - 2.97, 2.49
+     - 2.69, 2.22
      - 2.81, 2.30
      - 
 
@@ -788,7 +844,7 @@ buses over the rows are on Metal4 and the risers on Metal5. Devices of a loop
 added to a stage (names beginning xh1 or xh2) are placed beside that stage in
 the row of their type.
 
-The core measures 20154 um2, has no DRC error, matches its schematic in LVS
+The core measures 20417 um2, has no DRC error, matches its schematic in LVS
 and catches its planted LVS fault (``signoff run signoff/gain_core.toml``).
 The other blocks are not drawn yet and are simulated as schematics with
 estimated wire loads.
@@ -821,7 +877,7 @@ given below.
      - 17.1, 16.7
      - none
 
-The extracted core reaches 929.9 MHz against 1030.0 MHz for the schematic, a
+The extracted core reaches 925.6 MHz against 1025.2 MHz for the schematic, a
 ratio of 0.903 against an aim of 0.90. The two inductor gates of a stage carry
 equal wiring. The budget of x1p and x1n cannot be met with these device sizes,
 because the kit's cells alone put about 23.5 fF on them. On outp and outn

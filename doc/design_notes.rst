@@ -1571,6 +1571,20 @@ sample then gives 22.70 dB, 999.6 MHz and no peaking at 85 C, and bench
 trimmed gives the same nominal figures at all four corners as the CI run
 without the shunt (``signoff sim signoff/rxamp.toml trimmed``).
 
+8.4 Series chains in the headroom bench
+---------------------------------------
+
+With the vbn diode and its copy drawn as chains of two units (note 12.13),
+bench headroom judged each chain's lower unit, which works in triode as a
+part of one long device, and gave -114.1 mV at ff_1v32_85c (XDBN_2, 37 mV
+VDS) and -95.2, -78.4 and -113.4 mV at the other corners. The bench now
+names such a unit by its nets, in any block: a MOS with one channel end on
+its bulk net whose other channel end meets only the channel end of one more
+MOS of the same model and gate, whose far end is off the rail. The upper
+unit of each chain is judged. On the netlists of that run the rule names
+XDBN_2, XDBN_4 and the two lower copy units, and the least judged margins
+are those before the chains: 3.7, 11.8, -53.4 and -35.9 mV.
+
 9 Rows still missed, and the attempts at them
 =============================================
 
@@ -2145,13 +2159,14 @@ and 970 MHz at the held code.
      - 52.1
      - -56.1 (xrpair)
 
-10.3 Crossings of this release
-------------------------------
+10.3 Crossings of the previous release
+--------------------------------------
 
 The same run (``python3 -m rxamp.crossings --jobs 2``, schematic core, the
 committed trim table and the 975 MHz target) on the design with the vbf
 sinks, the core-law vbn, the wider Mr, the bias cuts and the bleed window
-replicas gave the figures below. Each block works at every crossing and every
+replicas gave the figures below. It was not repeated after the vbn diode and
+its copy became chains (section 12.13). Each block works at every crossing and every
 part qualifies for the target. The gain at ss, bcs, 1.08 V, 85 C is
 20.06 dB, so it meets the gain row, but it stands under the 20.4 dB that
 the corners keep. The headroom misses are those of the headroom row.
@@ -2650,6 +2665,65 @@ mm_ok=0) the gain spread fell to 0.76 dB, but the peaking kept its spread,
 and with Mr, Md and their sources free of mismatch it did too (these draws
 are not the same parts, because a device without mismatch takes no draw).
 The worst of ten samples therefore lies about 1.5 deviations above the
-nominal cold peaking of the slow part, and the nominal is held near 0.5 dB
-on the schematic (section 9.1, attempt 11), for a worst of ten near 1.1 dB
-on the schematic and 1.2 dB extracted.
+nominal cold peaking of the slow part. The nominal was held near 0.5 dB on
+the schematic (section 9.1, attempt 11), for a worst of ten near 1.1 dB on
+the schematic and 1.2 dB extracted; section 12.13 reads the spread at three
+deviations and lowers both.
+
+
+12.13 Peaking at three deviations under mismatch
+------------------------------------------------
+
+A limit under mismatch is read at three deviations, and the worst of ten
+samples lies at about 1.5. The project row peaking_3sigma judges mean + 3 sd
+of 100 fixed-seed samples of bench trimmed at ss_1v08_m20c, each trimmed by
+the production procedure. On the design before this note it failed:
+1.5215 dB against 1.5 dB, mean 0.585 dB, sd 0.312 dB, worst sample 25 (code
+7, -20 C) at 1.559 dB (``signoff run signoff/rxamp.toml --only spec`` on a
+worktree of that design with the row; ``rxamp.peaking_spread`` on its bench
+trimmed folder).
+
+Where the spread comes from. The schematic macro was run at ss, 1.08 V,
+-20 C and code 11 with mismatch on one group of devices at a time (instance
+parameter mm_ok=0 on all others, 24 seeds a group, ``rxamp.acbench`` driven
+by a script outside the project). Every device together gave 0.286 dB (one
+sigma) about 0.50 dB. By group: bias block 0.212 dB, core tails and their
+replica 0.137, Md with its sources and the untrimmed copy 0.130, gain holds
+0.088, Mr 0.077, inductor devices 0.025, pairs 0.018, buffer 0.011, bleeds
+0.004, the core's capacitors and coupling resistors 0.002, input coupling 0.
+Split further, the vbn diode (XDBN, one 3.05u/0.26u unit) gave 0.130 dB and
+its copy in the core (xfixn, one 5u/0.26u unit) 0.109 dB. The two set the
+untrimmed 1.1 uA of each Md current, a part of R that the trim does not
+correct, with under 1.3 um2 of gate each. Next came the I_R DAC (its copy
+from pgate 0.068, reference 0.072, units 0.058 dB), the I_R multiplier
+(0.069) and the core DAC (0.079).
+
+Attempt 1, kept. The vbn diode and its copy are each two chains of two of
+their former units: four times the gate area at the same W/L, with the unit
+widths at which vbn was set. In the same study they give 0.080 and 0.060 dB,
+every device together 0.252 dB (different draws, since the device count
+changed). The chains also copy more current at cold than single units: the
+vfix diode carries 10.5 % more at ss, 1.08 V and -20 C, 6.4 % at tt and
+-20 C, 3.0 % at tt and 27 C and 1.6 % at ss and 85 C (operating point,
+schematic, the trimmed codes), so the slow part's nominal cold peaking fell
+from 0.50 to 0.35 dB on the schematic, and the cold bandwidth about 1 %. A
+trial with single units at twice the length (10u/0.52u, then 11.8u/0.52u in
+the copy to hold the slow part's cold peaking at 0.49 dB) kept the cold
+figures but lost 0.8 to 1.2 % of bandwidth at tt and ff at every
+temperature (schematic), and was not taken further.
+
+Figures of ``signoff run signoff/rxamp.toml`` on the chains (extracted core,
+the trim table regenerated by ``make trim-table``; its code 6 ratio moved
+from 0.9354 to 0.9340): peaking_3sigma 1.165 dB, mean 0.467 dB, sd 0.233 dB,
+worst sample 62 (code 8, -20 C) at 1.089 dB. The nominal slow part peaks
+0.44 dB at -20 C (0.58 dB before). Over 100 samples at each of the other
+corners (``signoff sim signoff/rxamp.toml trimmed --corner CORNER --samples
+100``, outside CI) mean + 3 sd is 0.50 dB at tt_1v20_27c, 0.05 dB at
+ff_1v32_85c and 0.16 dB at ff_1v08_85c. The locked row's ten samples give 0.18,
+0.68, 0.00 and 0.03 dB at the four corners (0.47, 1.10, 0.00 and 0.14 dB
+before). The held bandwidth fell at every corner: 919.3, 945.4, 972.9 and
+957.5 MHz against 928.2, 955.8, 977.5 and 964.3 MHz, now lowest at -20 C at
+each, and the drift rose to 1.09, 1.54, 3.63 and 3.76 %. Gain, enable,
+power, noise, function, start-up, phase margin and the model rows hold;
+headroom is as before once the chains' lower units are judged as such
+(section 8.4). The gain core's area grew from 20154 to 20417 um2.

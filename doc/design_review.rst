@@ -271,9 +271,9 @@ schematic decks of the whole macro.
      - high
      - Mr of stage 1 25 % and of stage 2 19 % wider, and the untrimmed part
        of the Md current on the core multiplier's law, so the slow part's
-       nominal cold peaking is near 0.5 dB on the schematic and the worst of
-       10 samples keeps about 0.3 dB from the row (design notes, sections
-       9.1, attempt 11, 12.2 and 12.12).
+       nominal cold peaking was near 0.5 dB on the schematic and the worst of
+       10 samples kept about 0.3 dB from the row (design notes, sections
+       9.1, attempt 11, 12.2 and 12.12); finding L2 lowered both.
      - Bench trimmed's peaking under 10 mismatch samples at every corner.
    * - W3
      - With the hold the typical part needs code 8 to 10 for 1.0 GHz, 2.08 to
@@ -337,3 +337,9 @@ Findings from runs after the corner work, in the same form.
      - high
      - pd fills the delay and kick nodes (XDSET, stronger XSET).
      - Bench enable's short power-down cases.
+   * - L2
+     - Slow part's cold peaking reaches 1.52 dB at mean + 3 sd of 100
+       trimmed samples.
+     - medium
+     - vbn diode and its copy as chains of two units.
+     - Project row peaking_3sigma (100 samples, ss_1v08_m20c).

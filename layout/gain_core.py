@@ -67,7 +67,7 @@ SEGMENT_SPACE = "0.86u"
 # The other groups are laid out by halves().
 ROWS = [
     # row        kind       turned  groups
-    ("tail2",    "nmos",    False,  [[r"xtail2_\d+"], [r"xfixc", r"xfixn"]]),
+    ("tail2",    "nmos",    False,  [[r"xtail2_\d+"], [r"xfixc", r"xfixn(_\d+)?"]]),
     ("tail1",    "nmos",    False,  [[r"xtail1_\d+"], [r"xrpair", r"xrtail", r"xpdt"]]),
     ("load1",    "pmos",    True,   [[(r"xbleed1{}_\d+", r"xai1{}_\d+"), r"xpu1{}", r"xsrc1{}", r"xfix1{}"],
                                      [r"xh1\w*"]]),

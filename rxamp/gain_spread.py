@@ -25,7 +25,7 @@ class SpreadError(ValueError):
     pass
 
 
-def _number(text, what, path):
+def number(text, what, path):
     try:
         value = float(text)
     except ValueError:
@@ -45,7 +45,7 @@ def read_corner(folder):
     supplies = [match.group(1) for line in header.read_text().splitlines() for match in [SUPPLY.match(line)] if match]
     if len(supplies) != 1:
         raise SpreadError(f"{header}: needs one '.param vdd=' line")
-    supply = _number(supplies[0], "supply", header)
+    supply = number(supplies[0], "supply", header)
     gains, codes = {}, set()
     for line in log.read_text().splitlines():
         if not line.startswith("held code"):
@@ -57,7 +57,7 @@ def read_corner(folder):
         if temperature in gains:
             raise SpreadError(f"{log}: {temperature} C given twice")
         codes.add(int(match.group(1)))
-        gains[temperature] = _number(match.group(3), "gain", log)
+        gains[temperature] = number(match.group(3), "gain", log)
     missing = [temperature for temperature in TEMPERATURES if temperature not in gains]
     if missing:
         raise SpreadError(f"{log}: no held gain at {', '.join(f'{t} C' for t in missing)}")

@@ -37,6 +37,14 @@ TRIODE_CELL = "gain_core"
 TRIODE_GATE = re.compile(r"vrg[12][pn]$")
 TRIODE_REASON = "gated from an Md gate with neither channel end on it: Mr or a lower Md unit, triode by design"
 
+# Series chains of two units, in any block: a MOS with one channel end on its
+# bulk net (its rail) whose other channel end meets only the channel end of one
+# more MOS of the same model and gate, whose far end is off the rail. That is
+# the lower unit of a chain that works as one long device (the vbn diode and
+# its copy in the core), triode by design; the upper unit is judged. Found by
+# nets, in either drain-source order, as an extraction writes them.
+CHAIN_REASON = "lower unit of a series chain of two with one gate, triode as in one long device"
+
 # Devices out of saturation by design, as instance paths below xdut
 BY_DESIGN = {
     "xdut.xcore.xpu*": "power-down clamp, off",
@@ -94,6 +102,46 @@ def devices(definitions, cell="rxamp", path="xdut"):
     return listed
 
 
+def lower_units(instances):
+    """Names of the MOS in one cell's instance lines that are the lower unit of a series chain of two."""
+    mos, touching = {}, {}
+    for words in instances:
+        name = words[0].lower()
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        nets, model = positional[:-1], positional[-1] if positional else ""
+        if model in MOS:
+            if len(nets) != 4:
+                raise HeadroomError(f"MOS {name} has {len(nets)} terminals, not 4")
+            mos[name] = (nets, model)
+        for index, net in enumerate(nets):
+            touching.setdefault(net, []).append((name, index if model in MOS else None))
+    found = set()
+    for name, ((drain, gate, source, bulk), model) in mos.items():
+        for rail, inner in ((source, drain), (drain, source)):
+            if rail != bulk or inner == bulk:
+                continue
+            others = [entry for entry in touching[inner] if entry[0] != name]
+            if len(touching[inner]) != 2 or len(others) != 1 or others[0][1] not in (0, 2):
+                continue
+            upper_nets, upper_model = mos[others[0][0]]
+            far = upper_nets[2 - others[0][1]]
+            if upper_model == model and upper_nets[1] == gate and far != bulk:
+                found.add(name)
+    return found
+
+
+def chains(definitions, cell="rxamp", path="xdut"):
+    """Instance paths of the lower units of series chains of two, in every block."""
+    if cell not in definitions:
+        raise HeadroomError(f"subcircuit {cell} is not in the netlist")
+    found = {f"{path}.{name}" for name in lower_units(definitions[cell])}
+    for words in definitions[cell]:
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        if positional and positional[-1] in definitions:
+            found |= chains(definitions, positional[-1], f"{path}.{words[0].lower()}")
+    return found
+
+
 def triodes(definitions, cell="rxamp", path="xdut", inside=False):
     """Instance paths of the MOS that TRIODE_GATE names triode by design."""
     if cell not in definitions:
@@ -114,7 +162,9 @@ def triodes(definitions, cell="rxamp", path="xdut", inside=False):
     return found
 
 
-def by_design(path, triode_paths=frozenset()):
+def by_design(path, triode_paths=frozenset(), chain_paths=frozenset()):
+    if path in chain_paths:
+        return CHAIN_REASON
     if path in triode_paths:
         return TRIODE_REASON
     for pattern, reason in BY_DESIGN.items():
@@ -168,7 +218,7 @@ def parse(text, listed):
     return table
 
 
-def judge_code(folder, header, netlist, listed, code, triode_paths=frozenset()):
+def judge_code(folder, header, netlist, listed, code, triode_paths=frozenset(), chain_paths=frozenset()):
     """Run the operating point at one code; returns the judged rows, least margin first."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "headroom.sp").write_text(deck(header, netlist, listed, code))
@@ -177,9 +227,9 @@ def judge_code(folder, header, netlist, listed, code, triode_paths=frozenset()):
     if done.returncode != 0:
         raise HeadroomError(f"ngspice exited with {done.returncode} at code {code}")
     table = parse(done.stdout, listed)
-    designed = [row for row in table if by_design(row[0], triode_paths)]
-    off = [row for row in table if not by_design(row[0], triode_paths) and abs(row[4]) < OFF_AMPS]
-    judged = [row for row in table if not by_design(row[0], triode_paths) and abs(row[4]) >= OFF_AMPS]
+    designed = [row for row in table if by_design(row[0], triode_paths, chain_paths)]
+    off = [row for row in table if not by_design(row[0], triode_paths, chain_paths) and abs(row[4]) < OFF_AMPS]
+    judged = [row for row in table if not by_design(row[0], triode_paths, chain_paths) and abs(row[4]) >= OFF_AMPS]
     if not judged:
         raise HeadroomError("no device is judged")
     judged.sort(key=lambda row: row[1])
@@ -215,7 +265,8 @@ def main():
     centre, choice = acbench.production_trim(folder / "trim", header.read_text(), netlist.read_text())
     print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
 
-    least = min(judge_code(folder / f"code{code}", header, netlist, listed, code, triode_paths)[0][1]
+    chain_paths = chains(definitions)
+    least = min(judge_code(folder / f"code{code}", header, netlist, listed, code, triode_paths, chain_paths)[0][1]
                 for code in codes_to_judge(corner, choice.code))
     print(f"margin_mv = {least * 1e3:.2f}")
     return 0

@@ -12,32 +12,17 @@ judges nothing: the rows stand in signoff/rxamp.toml.
 """
 
 import argparse
-import math
 import pathlib
 import re
 import sys
 
-TEMPERATURES = (-20, 27, 85)
-HELD = re.compile(r"^held code (\d+) at (-?\d+) C: gain (\S+) dB, bandwidth (\S+) MHz, peaking (\S+) dB$")
+from rxamp.gain_spread import HELD, TEMPERATURES, SpreadError, number
+
 FIGURE = re.compile(r"^peaking_db = (\S+)$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 # The held lines give peaking to 0.01 dB, the figure to 0.001 dB.
 ROUNDING_DB = 0.005 + 1e-9
-
-
-class SpreadError(ValueError):
-    pass
-
-
-def _number(text, what, path):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SpreadError(f"{path}: {what} '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise SpreadError(f"{path}: {what} is {text}")
-    return value
 
 
 def read_sample(folder):
@@ -56,12 +41,12 @@ def read_sample(folder):
             if temperature in held:
                 raise SpreadError(f"{log}: {temperature} C given twice")
             codes.add(int(match.group(1)))
-            held[temperature] = _number(match.group(5), "peaking", log)
+            held[temperature] = number(match.group(5), "peaking", log)
         elif line.startswith("peaking_db"):
             match = FIGURE.match(line)
             if not match:
                 raise SpreadError(f"{log}: unparsed line '{line}'")
-            figures.append(_number(match.group(1), "peaking figure", log))
+            figures.append(number(match.group(1), "peaking figure", log))
     missing = [temperature for temperature in TEMPERATURES if temperature not in held]
     if missing:
         raise SpreadError(f"{log}: no held peaking at {', '.join(f'{t} C' for t in missing)}")

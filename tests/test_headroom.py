@@ -45,6 +45,34 @@ def test_a_name_alone_excuses_no_md_or_mr():
     assert headroom.by_design("xdut.xcore.xmd1p_2") is None
 
 
+def chain_paths():
+    return headroom.chains(headroom.subcircuits((CASES / "headroom_chains.sp").read_text()))
+
+
+def test_lower_units_of_chains_are_excused_in_every_block():
+    # diode and PMOS chains in the bias block, and a copy chain in the core with
+    # its lower unit's drain and source swapped
+    assert chain_paths() == {"xdut.xbias.xdn_2", "xdut.xbias.xp_2", "xdut.xcore.x78"}
+    assert headroom.by_design("xdut.xcore.x78", chain_paths=chain_paths()) == headroom.CHAIN_REASON
+
+
+def test_upper_units_cascodes_and_shared_nodes_are_judged():
+    for path in ("xdut.xbias.xdn_1", "xdut.xcore.x77", "xdut.xbias.xp_1", "xdut.xbias.xcas", "xdut.xbias.xsink",
+                 "xdut.xbias.xtap_1", "xdut.xbias.xtap_2", "xdut.xbias.xpar_1", "xdut.xbias.xpar_2"):
+        assert headroom.by_design(path, chain_paths=chain_paths()) is None
+
+
+def test_a_name_alone_excuses_no_chain_unit():
+    assert headroom.by_design("xdut.xbias.xdn_2") is None
+
+
+def test_product_netlist_has_the_two_chains_of_the_untrimmed_current():
+    text = "".join((CASES.parent.parent / "circuits" / f"{cell}.sp").read_text()
+                   for cell in ("bias", "input_coupling", "gain_core", "output_buffer", "rxamp"))
+    assert headroom.chains(headroom.subcircuits(text)) == {"xdut.xbias.xdbn_2", "xdut.xbias.xdbn_4",
+                                                          "xdut.xcore.xfixn_2", "xdut.xcore.xfixn_4"}
+
+
 def test_mos_with_too_few_terminals_fails():
     text = ".subckt gain_core a b\nxm a vrg1p sg13_lv_nmos w=1u\n.ends\n.subckt rxamp a b\nxcore a b gain_core\n.ends\n"
     with pytest.raises(headroom.HeadroomError):

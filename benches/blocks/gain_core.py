@@ -121,7 +121,10 @@ vcmb  vcmb  0 0
         bias = f"""
 * bias stand-ins, reference diodes of the bias interface
 ibn   vdd   vbn  {mirror:.4e}
-xdbn  vbn   vbn  0   0   sg13_lv_nmos w=5u  l=0.26u
+xdbn_1 vbn  vbn  dbna 0 sg13_lv_nmos w=5u  l=0.26u
+xdbn_2 dbna vbn  0    0 sg13_lv_nmos w=5u  l=0.26u
+xdbn_3 vbn  vbn  dbnb 0 sg13_lv_nmos w=5u  l=0.26u
+xdbn_4 dbnb vbn  0    0 sg13_lv_nmos w=5u  l=0.26u
 ibf   vdd   vbf  {sink:.4e}
 xdbf  vbf   vbf  0   0   sg13_lv_nmos w=1.25u l=0.26u
 ibp   vbp   0    {core:.4e}
