@@ -712,7 +712,10 @@ point only.
 The input 1 dB compression point comes from a transient amplitude sweep of the
 typical part at code 6, 27 C and 1.2 V, extracted, with a 100 MHz tone from
 2 mV up in 1 dB steps (the steps of ``make compression`` with three jobs,
-results in results/compression_tt_1v20_27c.csv, run on this release).
+results in results/compression_tt_1v20_27c.csv). The sweep was run on the
+previous release, before the vbn diode and its copy became chains (section
+7), and not repeated; at tt, 27 C and code 6 that change raised the untrimmed
+Md current by 3 % and lowered the small-signal bandwidth by 0.5 %.
 
 .. image:: figures/compression.png
 

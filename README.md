@@ -94,7 +94,8 @@ supply current (design notes, section 9.1, attempt 12).
 
 The transistor input 1 dB compression point at typical is 74.3 mV peak
 differential, after up to 3.1 dB of gain expansion near 32 mV (`make
-compression`, extracted, code 6, run on this release).
+compression`, extracted, code 6, run on the previous release, before the
+vbn diode and its copy became chains).
 The crossings of process, passives, supply and temperature that the corners
 leave out were run outside CI on the schematic (`python3 -m rxamp.crossings`),
 last on the previous release, before the vbn diode and its copy became
