@@ -1585,6 +1585,14 @@ unit of each chain is judged. On the netlists of that run the rule names
 XDBN_2, XDBN_4 and the two lower copy units, and the least judged margins
 are those before the chains: 3.7, 11.8, -53.4 and -35.9 mV.
 
+The bench now prints each device it takes as out of saturation by design,
+with the reason. That list showed the level drivers' sinks (XSNK in the vcm
+and vcmb drivers) excused as settle switches, because the switches' name
+pattern took any block's path. The patterns now name the input coupling's,
+the buffer's and the core's switches alone, and the sinks are judged: 0.46
+to 0.73 V of VDS - VDsat at the four corners, so the figures above hold
+(``signoff sim signoff/rxamp.toml headroom --samples 0``).
+
 9 Rows still missed, and the attempts at them
 =============================================
 

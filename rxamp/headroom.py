@@ -45,11 +45,15 @@ TRIODE_REASON = "gated from an Md gate with neither channel end on it: Mr or a l
 # nets, in either drain-source order, as an extraction writes them.
 CHAIN_REASON = "lower unit of a series chain of two with one gate, triode as in one long device"
 
-# Devices out of saturation by design, as instance paths below xdut
+# Devices out of saturation by design, as instance paths below xdut. The
+# patterns name whole paths, since a * would also match the level drivers'
+# sinks (xdut.xbias.xcmdrv.xsnk), which are judged.
 BY_DESIGN = {
     "xdut.xcore.xpu*": "power-down clamp, off",
     "xdut.xcore.xpd*": "power-down clamp, off",
-    "xdut.x*.xs[np]*": "settle switch, off after the window",
+    "xdut.xinput.xs[np][np]": "settle switch, off after the window",
+    "xdut.xbuffer.xs[np][np]": "settle switch, off after the window",
+    "xdut.xcore.xs[np]2[np]": "settle switch, off after the window",
     "xdut.xbuffer.xpd*": "power-down switch in the follower drain, on in triode",
     "xdut.xbias.x*en": "enable switch in series with a bias branch, on in triode",
 }
@@ -162,11 +166,17 @@ def triodes(definitions, cell="rxamp", path="xdut", inside=False):
     return found
 
 
-def by_design(path, triode_paths=frozenset(), chain_paths=frozenset()):
-    if path in chain_paths:
-        return CHAIN_REASON
-    if path in triode_paths:
-        return TRIODE_REASON
+def by_nets(definitions):
+    """{instance path: reason} of the devices that their nets name out of saturation by design."""
+    excused = {path: TRIODE_REASON for path in triodes(definitions)}
+    excused.update({path: CHAIN_REASON for path in chains(definitions)})
+    return excused
+
+
+def by_design(path, excused=None):
+    """Why `path` works out of saturation by design, from its nets (`excused`) or its name; None if it does not."""
+    if excused and path in excused:
+        return excused[path]
     for pattern, reason in BY_DESIGN.items():
         if fnmatch.fnmatchcase(path, pattern):
             return reason
@@ -218,7 +228,7 @@ def parse(text, listed):
     return table
 
 
-def judge_code(folder, header, netlist, listed, code, triode_paths=frozenset(), chain_paths=frozenset()):
+def judge_code(folder, header, netlist, listed, code, excused=None):
     """Run the operating point at one code; returns the judged rows, least margin first."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "headroom.sp").write_text(deck(header, netlist, listed, code))
@@ -227,14 +237,17 @@ def judge_code(folder, header, netlist, listed, code, triode_paths=frozenset(), 
     if done.returncode != 0:
         raise HeadroomError(f"ngspice exited with {done.returncode} at code {code}")
     table = parse(done.stdout, listed)
-    designed = [row for row in table if by_design(row[0], triode_paths, chain_paths)]
-    off = [row for row in table if not by_design(row[0], triode_paths, chain_paths) and abs(row[4]) < OFF_AMPS]
-    judged = [row for row in table if not by_design(row[0], triode_paths, chain_paths) and abs(row[4]) >= OFF_AMPS]
+    reasons = {row[0]: by_design(row[0], excused) for row in table}
+    designed = [row for row in table if reasons[row[0]]]
+    off = [row for row in table if not reasons[row[0]] and abs(row[4]) < OFF_AMPS]
+    judged = [row for row in table if not reasons[row[0]] and abs(row[4]) >= OFF_AMPS]
     if not judged:
         raise HeadroomError("no device is judged")
     judged.sort(key=lambda row: row[1])
     print(f"code {code}: {len(judged)} devices judged, {len(designed)} out of saturation by design, "
           f"{len(off)} off (under {OFF_AMPS * 1e9:.0f} nA)")
+    for reason in sorted(set(filter(None, reasons.values()))):
+        print(f"  by design, {reason}: " + " ".join(path for path, given in reasons.items() if given == reason))
     print("  off: " + " ".join(row[0] for row in off))
     print("  least margins (VDS - VDsat, mV):")
     for path, margin, vds, vdss, ids in judged[:8]:
@@ -257,16 +270,15 @@ def main():
     listed = devices(definitions)
     if not listed:
         raise HeadroomError("no MOS device found under rxamp")
-    triode_paths = triodes(definitions)
-    if not triode_paths:
+    excused = by_nets(definitions)
+    if TRIODE_REASON not in excused.values():
         raise HeadroomError(f"no Mr or lower Md unit found in {TRIODE_CELL}")
 
     # Production trim
     centre, choice = acbench.production_trim(folder / "trim", header.read_text(), netlist.read_text())
     print(f"trim: {centre.bandwidth_hz / 1e6:.1f} MHz at code {trim.CENTRE_CODE}; {choice.message}")
 
-    chain_paths = chains(definitions)
-    least = min(judge_code(folder / f"code{code}", header, netlist, listed, code, triode_paths, chain_paths)[0][1]
+    least = min(judge_code(folder / f"code{code}", header, netlist, listed, code, excused)[0][1]
                 for code in codes_to_judge(corner, choice.code))
     print(f"margin_mv = {least * 1e3:.2f}")
     return 0

@@ -29,15 +29,19 @@ def triode_paths():
     return headroom.triodes(headroom.subcircuits((CASES / "headroom_netlist.sp").read_text()))
 
 
+def excused(case="headroom_netlist.sp"):
+    return headroom.by_nets(headroom.subcircuits((CASES / case).read_text()))
+
+
 def test_mr_and_the_lower_md_unit_are_excused_by_their_nets():
     assert triode_paths() == {"xdut.xcore.xr1p_1", "xdut.xcore.x131"}
-    assert headroom.by_design("xdut.xcore.x131", triode_paths())
-    assert headroom.by_design("xdut.xcore.xr1p_1", triode_paths())
+    assert headroom.by_design("xdut.xcore.x131", excused()) == headroom.TRIODE_REASON
+    assert headroom.by_design("xdut.xcore.xr1p_1", excused()) == headroom.TRIODE_REASON
 
 
 def test_md_diode_tail_and_a_device_outside_the_core_are_judged():
     for path in ("xdut.xcore.xmd1p_1", "xdut.xcore.xtail", "xdut.xother.xoutside"):
-        assert headroom.by_design(path, triode_paths()) is None
+        assert headroom.by_design(path, excused()) is None
 
 
 def test_a_name_alone_excuses_no_md_or_mr():
@@ -53,13 +57,13 @@ def test_lower_units_of_chains_are_excused_in_every_block():
     # diode and PMOS chains in the bias block, and a copy chain in the core with
     # its lower unit's drain and source swapped
     assert chain_paths() == {"xdut.xbias.xdn_2", "xdut.xbias.xp_2", "xdut.xcore.x78"}
-    assert headroom.by_design("xdut.xcore.x78", chain_paths=chain_paths()) == headroom.CHAIN_REASON
+    assert excused("headroom_chains.sp") == {path: headroom.CHAIN_REASON for path in chain_paths()}
 
 
 def test_upper_units_cascodes_and_shared_nodes_are_judged():
     for path in ("xdut.xbias.xdn_1", "xdut.xcore.x77", "xdut.xbias.xp_1", "xdut.xbias.xcas", "xdut.xbias.xsink",
                  "xdut.xbias.xtap_1", "xdut.xbias.xtap_2", "xdut.xbias.xpar_1", "xdut.xbias.xpar_2"):
-        assert headroom.by_design(path, chain_paths=chain_paths()) is None
+        assert headroom.by_design(path, excused("headroom_chains.sp")) is None
 
 
 def test_a_name_alone_excuses_no_chain_unit():
@@ -83,6 +87,13 @@ def test_buffer_sinks_are_judged_and_its_settle_switches_are_not():
     assert headroom.by_design("xdut.xbuffer.xsinkp") is None
     assert headroom.by_design("xdut.xbuffer.xsnp")
     assert headroom.by_design("xdut.xbuffer.xspn")
+
+
+def test_settle_switches_are_excused_and_the_level_drivers_sinks_are_judged():
+    for path in ("xdut.xinput.xsnp", "xdut.xinput.xspn", "xdut.xcore.xsn2p", "xdut.xcore.xsp2n"):
+        assert headroom.by_design(path) == "settle switch, off after the window"
+    for path in ("xdut.xbias.xcmdrv.xsnk", "xdut.xbias.xcbdrv.xsnk", "xdut.xbias.xsense", "xdut.xcore.xsrc1p"):
+        assert headroom.by_design(path) is None
 
 
 def test_margin_uses_magnitudes_for_pmos():

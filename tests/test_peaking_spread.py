@@ -105,35 +105,22 @@ def test_garbled_peaking_fails(run_copy, capsys):
     assert "not a number" in capsys.readouterr().err
 
 
-def test_unparsed_held_line_fails(run_copy):
-    edit(run_copy, "ss_1v08_m20c_sample_2", "at 27 C: gain", "at 27 C gain")
-    with pytest.raises(peaking_spread.SpreadError, match="unparsed line"):
-        peaking_spread.read_run(run_copy)
-
-
-def test_missing_temperature_fails(run_copy):
-    log = run_copy / "ss_1v08_m20c_sample_1" / "command.log"
-    log.write_text("\n".join(line for line in log.read_text().splitlines() if " at 85 C:" not in line) + "\n")
-    with pytest.raises(peaking_spread.SpreadError, match="no held peaking at 85 C"):
-        peaking_spread.read_run(run_copy)
-
-
-def test_missing_figure_fails(run_copy):
-    edit(run_copy, "ss_1v08_m20c_sample_1", "peaking_db = 0.612\n", "")
-    with pytest.raises(peaking_spread.SpreadError, match="needs one peaking_db line, found 0"):
-        peaking_spread.read_run(run_copy)
-
-
-def test_figure_against_held_lines_fails(run_copy):
+BROKEN = [
+    # (sample, text, replaced by, message)
+    ("ss_1v08_m20c_sample_2", "at 27 C: gain", "at 27 C gain", "unparsed line"),
+    ("ss_1v08_m20c_sample_1", "held code 11 at 85 C: gain 20.48 dB, bandwidth 968.9 MHz, peaking 0.30 dB\n", "",
+     "no held peaking at 85 C"),
+    ("ss_1v08_m20c_sample_1", "peaking_db = 0.612\n", "", "needs one peaking_db line, found 0"),
     # a figure that is not the largest held peaking, as a swapped or stale line would give
-    edit(run_copy, "ss_1v08_m20c_sample_2", "peaking_db = 1.204", "peaking_db = 0.71")
-    with pytest.raises(peaking_spread.SpreadError, match="is not the largest held peaking"):
-        peaking_spread.read_run(run_copy)
+    ("ss_1v08_m20c_sample_2", "peaking_db = 1.204", "peaking_db = 0.71", "is not the largest held peaking"),
+    ("ss_1v08_m20c_sample_2", "held code 9 at 85 C", "held code 10 at 85 C", "differ"),
+]
 
 
-def test_codes_that_differ_fail(run_copy):
-    edit(run_copy, "ss_1v08_m20c_sample_2", "held code 9 at 85 C", "held code 10 at 85 C")
-    with pytest.raises(peaking_spread.SpreadError, match="differ"):
+@pytest.mark.parametrize("sample, old, new, message", BROKEN)
+def test_broken_log_fails(run_copy, sample, old, new, message):
+    edit(run_copy, sample, old, new)
+    with pytest.raises(peaking_spread.SpreadError, match=message):
         peaking_spread.read_run(run_copy)
 
 
