@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 OPENVAF ?= openvaf
-CONFIGS := signoff/gain_core.toml signoff/rxamp.toml
+CONFIGS := signoff/gain_core.toml signoff/rxamp.toml signoff/rxamp_crossings.toml
 TRIMMED := $(SIGNOFF) sim signoff/rxamp.toml trimmed --corner tt_1v20_27c --samples 0 --out build/figures/trimmed
 
 .PHONY: all tables trim-table sweeps model layout wiring blocks analysis compression figures pytest signoff test clean
