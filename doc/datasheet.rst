@@ -897,8 +897,8 @@ doc/figures/gain_core.png``.
 15 Integration notes
 ====================
 
-* The inputs are AC coupled inside the macro (1.5 pF with 40 kohm to vcm,
-  a high-pass corner near 2.7 MHz), so the source needs no DC path and sets no
+* The inputs are AC coupled inside the macro (2.2 pF with 40 kohm to vcm,
+  a high-pass corner near 1.8 MHz), so the source needs no DC path and sets no
   bias. The bottom plates of the coupling capacitors face the pins.
 * The outputs are source followers with their DC level set inside the macro
   (near 0.40 V at typical, bench model's operating point); a mixer that needs another level must be

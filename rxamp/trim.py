@@ -14,6 +14,10 @@ less than the typical part may also take the codes that its own draw allows,
 which is its supply current at code 8 (read in the same set-up as the
 bandwidth) scaled by the table. A slow part, which needs the higher code, then
 gets it, and a fast part is never held below the typical part's codes.
+
+The bandwidth row holds at every corner and the power row at typical only, so
+the power bound gives way for a part that it would leave predicted below the
+bandwidth row. The typical part is predicted above the row within the bound.
 """
 
 import argparse
@@ -31,6 +35,7 @@ CENTRE_CODE = 8
 # the predicted one at worst (drift, supply and table error, datasheet,
 # section 12)
 TARGET_HZ = 0.975e9
+ROW_HZ = 0.9e9
 PEAKING_BOUND_DB = 1.0
 POWER_BOUND_W = 1.9e-3
 SUPPLY_VOLTS = 1.2
@@ -138,7 +143,8 @@ def choose(measured_hz, table, target_hz=None, peaking_bound_db=PEAKING_BOUND_DB
     power. When no code qualifies, the code with the most bandwidth within both
     bounds is returned, or among the codes within the power bound the
     least-peaked one, or else the code of least supply current, and the choice
-    says so.
+    says so. When every code within both bounds is predicted below the
+    bandwidth row, the power bound is dropped.
     """
     target_hz = TARGET_HZ if target_hz is None else target_hz
     if not _positive(measured_hz):
@@ -150,8 +156,14 @@ def choose(measured_hz, table, target_hz=None, peaking_bound_db=PEAKING_BOUND_DB
     powered = [code for code, entry in table.items()
                if min(1.0, scale) * entry.supply_ma * 1e-3 * SUPPLY_VOLTS <= power_bound_w]
     bounded = [code for code in powered if table[code].peaking_cold_db <= peaking_bound_db]
-    qualified = [code for code in bounded if predicted[code] >= target_hz]
     bounds = f"{peaking_bound_db} dB of cold peaking and {power_bound_w * 1e3:.2f} mW of power"
+
+    # power bound gives way below the bandwidth row
+    if bounded and max(predicted[code] for code in bounded) < ROW_HZ:
+        bounded = [code for code in table if table[code].peaking_cold_db <= peaking_bound_db]
+        bounds = (f"{peaking_bound_db} dB of cold peaking (the {power_bound_w * 1e3:.2f} mW bound gives way, "
+                  f"because within it the part is predicted below {ROW_HZ / 1e6:.0f} MHz)")
+    qualified = [code for code in bounded if predicted[code] >= target_hz]
 
     def result(code, ok, message):
         entry = table[code]

@@ -143,10 +143,11 @@ def test_production_trim_gives_the_slow_part_the_higher_code(monkeypatch, tmp_pa
 
 
 def test_production_trim_passes_the_part_supply(monkeypatch, tmp_path):
-    # a slow part drawing 20 % less than the table may take a higher code
+    # a part drawing 20 % less than the table may take a higher code; at
+    # 980 MHz both stay over the bandwidth row within the power bound
     typical = trim.load_table()[trim.CENTRE_CODE].supply_ma
-    lean = trimmed_part(monkeypatch, tmp_path, 600e6, 0.8 * typical)
-    full = trimmed_part(monkeypatch, tmp_path, 600e6, typical)
+    lean = trimmed_part(monkeypatch, tmp_path, 980e6, 0.8 * typical)
+    full = trimmed_part(monkeypatch, tmp_path, 980e6, typical)
     assert lean.code > full.code
     assert lean.part_supply_ma == pytest.approx(0.8 * lean.supply_ma)
 

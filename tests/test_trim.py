@@ -139,7 +139,8 @@ def test_code_over_the_power_bound_is_never_chosen(power_bounded):
 
 
 def test_slow_part_gets_the_most_bandwidth_within_power(power_bounded):
-    choice = trim.choose(0.80e9, power_bounded)
+    # 0.92 GHz at code 8 is over the row, short of the target
+    choice = trim.choose(0.92e9, power_bounded)
     assert choice.code == 8 and not choice.qualified
     assert choice.supply_ma * trim.SUPPLY_VOLTS <= trim.POWER_BOUND_W * 1e3
 
@@ -169,14 +170,15 @@ def test_part_drawing_less_may_take_a_higher_code(power_bounded):
 
 
 def test_slow_part_drawing_less_gets_the_most_within_its_own_power(power_bounded):
-    choice = trim.choose(0.80e9, power_bounded, supply_ma=0.9 * 1.58)
+    # code 10 predicts 0.912 GHz, over the row
+    choice = trim.choose(0.86e9, power_bounded, supply_ma=0.9 * 1.58)
     assert choice.code == 10 and not choice.qualified
     assert choice.part_supply_ma * trim.SUPPLY_VOLTS <= trim.POWER_BOUND_W * 1e3
 
 
 @pytest.mark.parametrize("ratio", [1.1, 1.5])
 def test_part_drawing_more_keeps_the_typical_codes(power_bounded, ratio):
-    slow = trim.choose(0.80e9, power_bounded, supply_ma=ratio * 1.58)
+    slow = trim.choose(0.92e9, power_bounded, supply_ma=ratio * 1.58)
     assert slow.code == 8 and not slow.qualified
     assert slow.part_supply_ma == pytest.approx(ratio * 1.58)
     fast = trim.choose(1.10e9, power_bounded, supply_ma=ratio * 1.58)
@@ -189,10 +191,47 @@ def test_supply_at_the_table_draw_changes_nothing(power_bounded):
 
 def test_command_takes_the_part_supply(capsys):
     table = str(CASES / "trim_power.csv")
-    assert trim.main(["0.80e9", "--table", table, "--supply-ma", "1.422"]) == 1
+    assert trim.main(["0.92e9", "--table", table, "--supply-ma", "1.422"]) == 1
     assert "code 10 " in capsys.readouterr().out
-    assert trim.main(["0.80e9", "--table", table]) == 1
+    assert trim.main(["0.92e9", "--table", table]) == 1
     assert "code 8 " in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Power bound below the bandwidth row
+# ------------------------------------------------------------------------------
+# The cases hold the row at 0.9 GHz against the 1 GHz target.
+
+@pytest.mark.parametrize("measured, code, qualified", [(0.905e9, 8, False), (0.895e9, 12, True)])
+def test_power_bound_gives_way_just_below_the_row(power_bounded, measured, code, qualified):
+    # code 8 is the last within 1.9 mW; 0.895 GHz needs code 12 (1.002 GHz, 2.18 mW)
+    choice = trim.choose(measured, power_bounded)
+    assert (choice.code, choice.qualified) == (code, qualified)
+    assert ("gives way" in choice.message) == (code > 8)
+
+
+def test_part_below_the_row_gets_the_target_over_the_power_bound(power_bounded):
+    # 0.85 GHz at code 8: code 14 predicts 1.003 GHz and draws 1.94 mA, 2.33 mW
+    choice = trim.choose(0.85e9, power_bounded)
+    assert choice.code == 14 and choice.qualified
+    assert choice.part_supply_ma == pytest.approx(1.94)
+
+
+def test_part_drawing_less_below_the_row_is_freed_from_its_own_power(power_bounded):
+    # within its own 1.9 mW, code 10 predicts 0.890 GHz; code 15 1.016 GHz
+    choice = trim.choose(0.84e9, power_bounded, supply_ma=0.9 * 1.58)
+    assert choice.code == 15 and choice.qualified
+
+
+def test_part_below_the_row_keeps_the_peaking_bound(top_peaked):
+    # codes 13 to 15 peak above 1 dB, so code 12 is the most that remains
+    choice = trim.choose(0.80e9, top_peaked)
+    assert choice.code == 12 and not choice.qualified
+
+
+def test_row_below_the_target_is_the_module_row(power_bounded, monkeypatch):
+    monkeypatch.setattr(trim, "ROW_HZ", 0.80e9)
+    assert trim.choose(0.85e9, power_bounded).code == 8
 
 
 # ------------------------------------------------------------------------------
