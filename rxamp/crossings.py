@@ -8,13 +8,15 @@ locked corners leave out. At each one the part is trimmed as in production
 (27 C, 1.2 V, the crossing's process and passives), then the held code is
 measured at the crossing's supply and temperature: the small-signal chain with
 each stage's offset, the saturation margin, the bias start-up after a slow ramp
-and the loop gain of the level drivers. Not part of CI.
+and the loop gain of the level drivers. The cells are the schematics, or the
+netlist of a sign-off run (its extracted core) given by --cells. Not part of CI.
 
-    python3 -m rxamp.crossings [--jobs 2]
+    python3 -m rxamp.crossings [--jobs 2] [--cells build/signoff/rxamp/spec/trimmed/tt_1v20_27c/cells.spice]
 """
 
 import argparse
 import concurrent.futures
+import functools
 import os
 import pathlib
 import re
@@ -83,16 +85,21 @@ def figure(text, name):
         raise CrossingError(f"unreadable {name}: {found[-1]}") from None
 
 
-def run_crossing(name):
+def run_crossing(name, cells_file=None):
     process, passives, supply, temperature = CROSSINGS[name]
     folder = WORK / name
-    cells = "".join(f".include {ROOT / 'circuits' / f'{cell}.sp'}\n" for cell in CELLS)
+    if cells_file:
+        netlist = pathlib.Path(cells_file).read_text()
+        cells = f".include {pathlib.Path(cells_file).resolve()}\n"
+    else:
+        netlist = acbench.cell_netlist()
+        cells = "".join(f".include {ROOT / 'circuits' / f'{cell}.sp'}\n" for cell in CELLS)
     header = models(process, passives)
     result = {}
 
     # trim at 27 C and 1.2 V, then the held code
-    _, choice = acbench.production_trim(folder / "trim", header, acbench.cell_netlist())
-    held = acbench.run(folder / "held", header, acbench.cell_netlist(), choice.code, temperature, supply)
+    _, choice = acbench.production_trim(folder / "trim", header, netlist)
+    held = acbench.run(folder / "held", header, netlist, choice.code, temperature, supply)
     result.update(code=choice.code, qualified=choice.qualified, gain_db=held.gain_db,
                   bw_mhz=held.bandwidth_hz / 1e6, peaking_db=held.peaking_db,
                   r_spread_pct=held.resistance_spread() * 100)
@@ -103,16 +110,16 @@ def run_crossing(name):
     run_deck(folder / "stability", "stability", deck_header)
     result["phase_margin_deg"] = stability.judge(folder / "stability")
 
-    definitions = headroom.subcircuits(acbench.cell_netlist() + acbench.TOP.read_text())
+    definitions = headroom.subcircuits(netlist + acbench.TOP.read_text())
     listed = headroom.devices(definitions)
     (folder / "headroom").mkdir(parents=True, exist_ok=True)
     header_file = folder / "headroom" / "header.spice"
     header_file.write_text(f".param vdd={supply}\n.temp {temperature}\n{header}")
-    cells_file = folder / "headroom" / "cells.spice"
-    cells_file.write_text(acbench.cell_netlist())
+    headroom_cells = folder / "headroom" / "cells.spice"
+    headroom_cells.write_text(netlist)
     shutil.copy(folder / "startup" / ".spiceinit", folder / "headroom" / ".spiceinit")
-    judged = headroom.judge_code(folder / "headroom", header_file, cells_file, listed, choice.code,
-                                 headroom.triodes(definitions))
+    judged = headroom.judge_code(folder / "headroom", header_file, headroom_cells, listed, choice.code,
+                                 headroom.by_nets(definitions))
     result["headroom_mv"] = judged[0][1] * 1e3
     result["headroom_device"] = judged[0][0]
     return name, result
@@ -122,10 +129,10 @@ ERRORS = (CrossingError, acbench.BenchError, headroom.HeadroomError, measure.Mea
           stability.StabilityError, trim.TrimError, subprocess.TimeoutExpired)
 
 
-def try_crossing(name):
+def try_crossing(name, cells_file=None):
     """One crossing's figures, or the reason that it failed, so one failure loses no other."""
     try:
-        return run_crossing(name)
+        return run_crossing(name, cells_file)
     except ERRORS as problem:
         return name, {"failed": str(problem)}
 
@@ -134,14 +141,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="shortest block benches at the range crossings")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", default=",".join(CROSSINGS))
+    parser.add_argument("--cells", help="cell netlist of a sign-off run; the schematics without it")
     args = parser.parse_args(argv)
     names = args.only.split(",")
     os.environ["PDK"] = "ihp-sg13g2"
     unknown = [name for name in names if name not in CROSSINGS]
     if unknown:
         raise CrossingError(f"unknown crossings {unknown}")
+    if args.cells and not pathlib.Path(args.cells).is_file():
+        raise CrossingError(f"no cell netlist {args.cells}")
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
-        results = dict(pool.map(try_crossing, names))
+        results = dict(pool.map(functools.partial(try_crossing, cells_file=args.cells), names))
     columns = ("code", "qualified", "gain_db", "bw_mhz", "peaking_db", "r_spread_pct", "startup_ua",
                "phase_margin_deg", "headroom_mv", "headroom_device")
     lines = ["crossing," + ",".join(columns)]
