@@ -189,31 +189,31 @@ fixed-seed mismatch samples, and at ss_1v08_m20c also the mean + 3 sd of 100
      - Status
    * - Differential gain at 100 MHz, trimmed code
      - min 20
-     - 21.34
-     - 20.49
-     - 22.38
-     - 20.54
+     - 21.58
+     - 20.71
+     - 22.67
+     - 20.83
      - dB
      - met
    * - -3 dB bandwidth at the held code
      - min 900
-     - 919
-     - 945
-     - 973
-     - 957
+     - 917
+     - 944
+     - 969
+     - 954
      - MHz
      - met
    * - Bandwidth drift, -20 to 85 C
      - max 12
-     - 1.09
-     - 1.54
-     - 3.63
+     - 1.10
+     - 1.56
+     - 3.68
      - 3.76
      - %
      - met
    * - Peaking, 10 mismatch samples
      - max 1.5
-     - 0.18
+     - 0.17
      - 0.68
      - 0.00
      - 0.03
@@ -229,15 +229,15 @@ fixed-seed mismatch samples, and at ss_1v08_m20c also the mean + 3 sd of 100
      - met
    * - Settle time after enable
      - max 150
-     - 112.75
-     - 119.75
+     - 112.5
+     - 120.0
      - 102.0
      - 95.0
      - ns
      - met
    * - Enabled power, code 6
      - max 2
-     - 1.859
+     - 1.858
      - 
      - 
      - 
@@ -253,7 +253,7 @@ fixed-seed mismatch samples, and at ss_1v08_m20c also the mean + 3 sd of 100
      - met
    * - Input noise at 100 MHz (stretch)
      - max 6
-     - 4.13
+     - 3.98
      - 
      - 
      - 
@@ -261,10 +261,10 @@ fixed-seed mismatch samples, and at ss_1v08_m20c also the mean + 3 sd of 100
      - met
    * - Tone gain from power-up
      - min 20
-     - 21.97
-     - 21.64
-     - 22.25
-     - 20.45
+     - 22.23
+     - 21.86
+     - 22.55
+     - 20.74
      - dB
      - met
    * - Bias current after a slow supply ramp
@@ -279,7 +279,7 @@ fixed-seed mismatch samples, and at ss_1v08_m20c also the mean + 3 sd of 100
      - min 45
      - 50.3
      - 49.2
-     - 46.0
+     - 47.3
      - 49.0
      - deg
      - met
@@ -293,10 +293,10 @@ fixed-seed mismatch samples, and at ss_1v08_m20c also the mean + 3 sd of 100
      - not met
    * - Model bandwidth error
      - max 10
-     - 2.73
-     - 2.54
-     - 3.52
-     - 4.27
+     - 2.93
+     - 2.64
+     - 3.80
+     - 4.55
      - %
      - met
    * - Model resistor law error (project row)
@@ -315,12 +315,39 @@ DACs are next at ff and at ss with code 15 (design notes, sections 5.20 and
 5.21). The bandwidth row is met at every corner since the bleeds were
 shortened, the pairs redrawn and the trim bounded by each part's own draw
 (design notes, section 9.1, attempts 7 to 12). The chain gain over the four
-corners and -20, 27 and 85 C at each part's code spans 20.49 dB
-(ss_1v08_m20c, 85 C) to 23.34 dB (ff_1v32_85c, -20 C), 2.85 dB, and 20.49 to
-22.16 dB (1.67 dB) at 1.08 and 1.2 V, as ``python3 -m rxamp.gain_spread``
+corners and -20, 27 and 85 C at each part's code spans 20.71 dB
+(ss_1v08_m20c, 85 C) to 23.64 dB (ff_1v32_85c, -20 C), 2.93 dB, and 20.71 to
+22.42 dB (1.71 dB) at 1.08 and 1.2 V, as ``python3 -m rxamp.gain_spread``
 prints it in the CI run. The model's resistor law (project row)
 is judged because the bandwidth moves little with R (design notes, section
 11.2).
+
+The corners pair each process with its own passives. The two parts that
+pair them the other way round are judged in ``signoff/rxamp_crossings.toml``
+on the same bench, trimmed at 27 C and 1.2 V and held at each supply over
+-20 to 85 C. Their figures in the CI run are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Code
+     - Supply (V)
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Drift (%)
+   * - ff, wcs passives
+     - 11
+     - 1.08, 1.2, 1.32
+     - 21.31, 22.28, 23.15
+     - 947, 961, 972
+     - 3.55, 3.39, 3.36
+   * - ss, bcs passives
+     - 6
+     - 1.08, 1.2, 1.32
+     - 20.21, 21.50, 22.46
+     - 983, 1000, 1010
+     - 2.30, 1.35, 1.10
 
 5 Frequency response
 ====================
@@ -335,8 +362,8 @@ The gain of each part of the chain at 100 MHz and code 5 is given below, from
 the source EMF to the mixer load (an ngspice .ac deck built on
 ``rxamp.acbench`` with probes at each block's ports, run outside the project
 on the netlist of bench enable, extracted core). The run was made on the held
-design before the bleeds were shortened and the pairs redrawn, and was not
-repeated.
+design before the bleeds were shortened, the pairs redrawn and the input
+capacitors grown from 1.5 to 2.2 pF, and was not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -388,11 +415,7 @@ repeated.
 The curves come from the model, fitted at each corner by bench model and swept
 from -20 to 85 C in 5 C steps at every code (``make sweeps``, results in
 results/model_sweep_CORNER.csv). The model agrees with the transistors within
-5 % in bandwidth at the four corners (section 13). The sweeps and the table
-below were run on the design before the vbn diode and its copy became chains
-of two units (section 7), and were not repeated; on the transistors that
-change lowered the slow part's cold peaking by 0.14 dB and the bandwidth at
--20 C by about 1 %.
+5 % in bandwidth at the four corners (section 13).
 
 .. image:: figures/bandwidth_temperature.png
 
@@ -422,33 +445,33 @@ is plotted at 25 C, the grid point next to the trim temperature.
      - 5
      - 
    * - Bandwidth
-     - 925 to 932
-     - 970 to 972
-     - 968 to 1014
-     - 960 to 1010
+     - 914 to 933
+     - 957 to 970
+     - 960 to 1019
+     - 951 to 1013
      - MHz
    * - Bandwidth drift
-     - 0.81
-     - 0.12
-     - 4.69
-     - 5.13
+     - 2.06
+     - 1.35
+     - 5.97
+     - 6.35
      - %
    * - Gain at 100 MHz
-     - 21.20 to 21.91
-     - 20.16 to 21.08
-     - 22.31 to 23.24
-     - 20.25 to 21.27
+     - 21.45 to 22.16
+     - 20.38 to 21.30
+     - 22.61 to 23.54
+     - 20.55 to 21.57
      - dB
    * - Nominal peaking, every code
-     - 0.20
-     - 0.58
-     - 0.04
-     - 0.09
+     - 0.22
+     - 0.46
+     - 0.07
+     - 0.12
      - dB
 
 The model reads the slow part's gain about 0.3 dB under the transistors at
-85 C (20.49 dB in bench trimmed) and the fast parts' drift about twice the
-transistors' (2.6 to 2.7 %). The rows are judged on the transistors.
+85 C (20.71 dB in bench trimmed) and the fast parts' drift about 1.6 times
+the transistors' (3.68 and 3.76 %). The rows are judged on the transistors.
 
 7 Peaking under mismatch
 ========================
@@ -472,7 +495,7 @@ the sign-off run (``python3 -m rxamp.peaking_spread``).
      - ff_1v08_85c
      - Unit
    * - Worst of samples 1 to 10
-     - 0.18
+     - 0.17
      - 0.68
      - 0.00
      - 0.03
@@ -493,10 +516,10 @@ the sign-off run (``python3 -m rxamp.peaking_spread``).
      - 0.13
      - 0.23
      - 0.02
-     - 0.05
+     - 0.04
      - dB
    * - Mean + 3 sd of 100 samples
-     - 0.50
+     - 0.49
      - 1.17
      - 0.05
      - 0.16
@@ -504,21 +527,22 @@ the sign-off run (``python3 -m rxamp.peaking_spread``).
    * - Worst of 100 samples
      - 0.53
      - 1.09
-     - 0.11
+     - 0.10
      - 0.23
      - dB
    * - Samples of 100 with no peaking
-     - 25
+     - 24
      - 1
-     - 91
-     - 65
+     - 92
+     - 66
      - 
 
-Sample 62 is the worst of 100 at every corner; it trims to code 6, 8, 3 and
-3. The slow part peaks most at -20 C. A part whose mismatch raises its
-peaking also gains bandwidth and trims to a lower code, and the trim's cold
-peaking bound reads the typical table, so the trim does not catch such a
-part: the peaking is held by the circuit (design notes, section 12.13).
+Sample 62 is the worst of 100 at every corner, tied with sample 55 at
+tt_1v20_27c; it trims to code 6, 8, 3 and 3. The slow part peaks most at
+-20 C. A part whose mismatch raises its peaking also gains bandwidth and
+trims to a lower code, and the trim's cold peaking bound reads the typical
+table, so the trim does not catch such a part: the peaking is held by the
+circuit (design notes, section 12.13).
 
 8 Enable timing
 ===============
@@ -542,33 +566,33 @@ part has been powered down for 30 ns and for 2 ns.
      - ff_1v08_85c
      - Unit
    * - Settle time, code 0, from power-up
-     - 112.75
-     - 119.75
-     - 98.0
+     - 112.5
+     - 120.0
+     - 97.75
      - 95.0
      - ns
    * - Settle time, code 8, from power-up
-     - 107.5
-     - 119.25
+     - 99.5
+     - 119.5
      - 97.25
      - 95.0
      - ns
    * - Settle time, code 15, from power-up
-     - 107.5
+     - 99.5
      - 119.25
      - 102.0
      - 95.0
      - ns
    * - Settle time, trimmed code, after 30 ns of power-down
-     - 107.25
-     - 119.75
-     - 97.5
+     - 99.75
+     - 120.0
+     - 97.25
      - 94.75
      - ns
    * - Settle time, trimmed code, after 2 ns of power-down
      - 97.75
-     - 109.5
-     - 80.0
+     - 109.75
+     - 79.75
      - 92.0
      - ns
 
@@ -598,7 +622,7 @@ the bench measures it on each block's own supply line.
      - ff_1v32_85c
      - Unit
    * - Enabled power, code 6
-     - 1.859
+     - 1.858
      - 2.990
      - mW
    * - Bias block
@@ -606,8 +630,8 @@ the bench measures it on each block's own supply line.
      - 180.1
      - uA
    * - Gain core
-     - 1188.8
-     - 1722.3
+     - 1188.4
+     - 1722.2
      - uA
    * - Output buffer
      - 237.9
@@ -647,6 +671,10 @@ diode and its copy became chains, which changed the enabled power at tt by
      - 2.370
      - 2.861
      - mW
+
+The part with ff transistors and wcs passives, which the trim gives code 11
+(section 12), draws 2.312 mW at -20 C and 2.771 mW at 85 C there (same deck,
+on this design's netlist).
 
 The bias block's current at tt, 1.2 V and 27 C is split below. The figures
 are the mean over the last 0.2 us of a 3 us transient of the supply bench's
@@ -701,7 +729,7 @@ of which the vcm level and the two level drivers take 57 uA.
 10 Noise
 ========
 
-The differential input-referred noise at 100 MHz is 4.13 nV/rtHz at the
+The differential input-referred noise at 100 MHz is 3.98 nV/rtHz at the
 typical corner (bench noise in the CI run, extracted). It is an estimate from
 .noise on the transistors, which ngspice gives for the small-signal operating
 point only.
@@ -711,19 +739,17 @@ point only.
 
 The input 1 dB compression point comes from a transient amplitude sweep of the
 typical part at code 6, 27 C and 1.2 V, extracted, with a 100 MHz tone from
-2 mV up in 1 dB steps (the steps of ``make compression`` with three jobs,
-results in results/compression_tt_1v20_27c.csv). The sweep was run on the
-previous release, before the vbn diode and its copy became chains (section
-7), and not repeated; at tt, 27 C and code 6 that change raised the untrimmed
-Md current by 3 % and lowered the small-signal bandwidth by 0.5 %.
+2 mV up in 1 dB steps (the steps of ``make compression``, run as
+``python3 -m rxamp.compression --jobs 4``, results in
+results/compression_tt_1v20_27c.csv).
 
 .. image:: figures/compression.png
 
 The gain is flat within 0.1 dB up to about 5.6 mV peak differential, then
 expands by up to 3.1 dB near 32 mV, because Mr's conductance follows the swing
 on its channel and the peaking of the active inductors grows, and only then
-compresses. It falls 1 dB below its small-signal value (21.93 dB) at an input
-of 74.3 mV peak differential (-15.6 dBm into 100 ohm, taking the source
+compresses. It falls 1 dB below its small-signal value (22.18 dB) at an input
+of 72.2 mV peak differential (-15.9 dBm into 100 ohm, taking the source
 amplitude as the pin voltage). The gain is within 0.5 dB of its small-signal
 value up to about 11 mV peak.
 
@@ -734,11 +760,12 @@ The part is trimmed once on the tester, at 27 C and 1.2 V. The bandwidth and
 the supply current are measured at code 8, and ``python3 -m rxamp.trim
 BANDWIDTH_HZ --supply-ma CURRENT`` picks the lowest code whose predicted
 bandwidth reaches 975 MHz within a cold peaking of 1 dB and a supply power of
-1.9 mW. When no code qualifies it returns the code of most bandwidth within
-both bounds and says so. The code is then held over temperature. The trim
-table (rxamp/trim_table.csv) is generated from the model fitted at typical by
-``make trim-table``, which also records the typical part's supply current at
-code 8 on the transistors.
+1.9 mW. When every code within both bounds is predicted under the 900 MHz of
+the bandwidth row, the power bound is dropped. When no code qualifies it
+returns the code of most bandwidth within the bounds and says so. The code
+is then held over temperature. The trim table (rxamp/trim_table.csv) is
+generated from the model fitted at typical by ``make trim-table``, which also
+records the typical part's supply current at code 8 on the transistors.
 
 The target is the least that covers what a part loses between its trim and
 its worst temperature at its corner's supply: drift, the step from 1.2 to
@@ -754,15 +781,29 @@ A code is within the power bound when the typical part would draw 1.9 mW or
 less at it (the table's current), or when this part would (its own current at
 code 8 scaled by the table). The power row judges the typical part, so a
 fast part is never held below the typical part's codes, while a slow part,
-which draws less at every code, may take a higher one. In the CI run the
-typical part gets code 6, where it is stopped by the power bound short of the
-target, the slow part code 11 and both fast parts code 5.
+which draws less at every code, may take a higher one. For the same reason
+the bound gives way for a part that it would leave predicted under the
+bandwidth row. The typical part is predicted at 920 MHz at code 6 and keeps
+the bound. The part with ff transistors and wcs passives is predicted at
+894 MHz at code 8, the last code within its 1.9 mW, and gets code 11, where
+it draws 2.12 mW at 27 C and 1.2 V (``signoff/rxamp_crossings.toml``). In
+the CI run the typical part gets code 6, where it is stopped by the power
+bound short of the target, the slow part code 11 and both fast parts code 5.
 
-Under mismatch 8 of the 40 samples of the runs above kept less than 900 MHz,
-down to 830 MHz (tt_1v20_27c, sample 6, code 7). Seven of them were stopped
-by the power bound short of the 0.95 GHz target, and one had reached it
-(ss_1v08_m20c, sample 3, 899.1 MHz). The bandwidth row judges the nominal
-part.
+Under mismatch in the CI run the held bandwidth stays under 900 MHz for 3 of
+the 10 samples at tt_1v20_27c (887 to 897 MHz), 8 of the 100 at ss_1v08_m20c
+(869 to 900 MHz) and 2 of the 10 at ff_1v08_85c (883 and 893 MHz). One of
+them had reached the target (ss_1v08_m20c, sample 1, code 15). The others
+were stopped by the power bound short of it, but were predicted at 903 MHz
+or more, so the bound held. It gave way for 3 of the 10 samples at
+tt_1v20_27c, which got codes 9 and 10, kept 958 to 974 MHz and draw 2.09 to
+2.22 mW at 27 C and 1.2 V. Of 100 samples at tt_1v20_27c (``signoff sim
+signoff/rxamp.toml trimmed --corner tt_1v20_27c --samples 100``, outside CI)
+the bound gave way for 22, 27 draw more than 2 mW at their code (up to
+2.28 mW) and 9 keep less than 900 MHz (down to 880 MHz). At ff_1v32_85c and
+ff_1v08_85c, whose 100 samples trim alike, it gave way for 3, which draw up
+to 2.53 mW at 27 C and 1.2 V. The bandwidth and power rows judge the nominal
+parts.
 
 13 Verilog-A model
 ==================
@@ -792,10 +833,10 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - ff_1v08_85c
      - Unit
    * - Largest bandwidth error
-     - 2.73
-     - 2.54
-     - 3.52
-     - 4.27
+     - 2.93
+     - 2.64
+     - 3.80
+     - 4.55
      - %
    * - Largest resistor law error
      - 5.41
@@ -817,7 +858,7 @@ trimmed code, which is not a fit point. Its figures in the CI run are below.
      - 
 
 The model's compression comes from the pairs' current limit only, because Mr
-is linear in it, so its 1 dB compression point (26.2 mV peak differential at tt, 27 C and code 6, ``make sweeps``) lies
+is linear in it, so its 1 dB compression point (25.5 mV peak differential at tt, 27 C and code 6, ``make sweeps``) lies
 far below the transistors'. Quote the transistor figure of section 11.
 
 14 Layout
@@ -880,7 +921,7 @@ given below.
      - 17.1, 16.7
      - none
 
-The extracted core reaches 925.6 MHz against 1025.2 MHz for the schematic, a
+The extracted core reaches 923.6 MHz against 1022.4 MHz for the schematic, a
 ratio of 0.903 against an aim of 0.90. The two inductor gates of a stage carry
 equal wiring. The budget of x1p and x1n cannot be met with these device sizes,
 because the kit's cells alone put about 23.5 fF on them. On outp and outn

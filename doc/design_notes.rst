@@ -2255,6 +2255,172 @@ the corners keep. The headroom misses are those of the headroom row.
      - 47.4
      - -58.0 (xrpair)
 
+10.4 Passives crossings, extracted
+----------------------------------
+
+Run on the extracted core, two crossings missed a row that the schematic
+core met: the ff part with wcs passives missed the bandwidth row and the ss
+part with bcs passives the gain row. ``signoff/rxamp_crossings.toml`` keeps
+both as rows in CI. Each part is trimmed as in production at 27 C and 1.2 V
+on its own process and passives, and bench trimmed judges gain, bandwidth and
+drift at the held code at 1.08, 1.2 and 1.32 V over -20 to 85 C, extracted.
+On the design before the fixes below (``signoff run
+signoff/rxamp_crossings.toml``) it gave the least figures over temperature
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Code
+     - Gain at 1.08, 1.2, 1.32 V (dB)
+     - Bandwidth at 1.08, 1.2, 1.32 V (MHz)
+   * - ff, wcs
+     - 8
+     - 21.18, 22.18, 23.11
+     - 873.7, 885.5, 893.0
+   * - ss, bcs
+     - 6
+     - 19.93, 21.22, 22.17
+     - 985.7, 1003.1, 1013.5
+
+The ff part with wcs passives draws 1.337 mA at code 8, 1.08 V and -20 C and
+keeps 873.7 MHz there. With typical resistors it draws 1.520 mA and keeps
+949.9 MHz, and typical MIM alone gives 879.8 MHz. The high rppd lowers the
+current of both multipliers, which the trim corrects on its own, but at
+code 8 the part draws 1.897 mW at 27 C and 1.2 V, and the trim's 1.9 mW bound
+held it there, although the power row judges the typical part only.
+
+The ss part with bcs passives keeps its least gain at 1.08 V and 85 C, the
+end of the range where the hold's share is lowest (section 12.3). The low
+MIM corner takes more on top of that, through the capacitive dividers and
+the neutralization. With each group of MIM of that part scaled to its wcs
+value (code 6, 1.08 V, 85 C) the gain rose 0.15 dB for the input coupling,
+0.14 dB for the neutralization, 0.12 dB for the interstage coupling,
+0.05 dB for the buffer coupling and 0.01 dB for the AI gate capacitors, and
+0.44 dB for the whole capacitor corner. These runs, and those of attempt 1,
+are ``rxamp.acbench`` decks on the netlist of the sign-off run, made outside
+the project.
+
+1. Power bound at the power row's 2.0 mW (not kept). The ff part with wcs
+   passives gets code 9 and keeps 899.9 MHz at 1.08 V and -20 C, still under
+   the row, and the typical part moves to code 7 at 1.943 mW (trim table).
+   No bound on power alone can free that part and keep the typical part
+   within the power row, because the part needs code 10 (924.2 MHz, 2.045 mW)
+   while the nominal typical part draws 2.023 mW at code 8.
+2. Power bound dropped below the bandwidth row (kept). When every code within
+   the power and peaking bounds is predicted under 900 MHz, the trim drops the
+   power bound and keeps the peaking bound. The typical part is predicted at
+   920 MHz at code 6 (CI run) and keeps that code. The ff part with wcs
+   passives gets code 11, at 2.118 mW at 27 C and 1.2 V. Under mismatch the
+   rule trades power for bandwidth on the typical process. Of 100 samples of
+   bench trimmed at tt_1v20_27c (``signoff sim signoff/rxamp.toml trimmed
+   --corner tt_1v20_27c --samples 100``, outside CI), the bound gave way for
+   22, 27 draw more than 2 mW at their code (up to 2.28 mW) and 9 keep less
+   than 900 MHz (down to 879.6 MHz). The same run on the design before these
+   changes gave 5 over 2 mW (up to 2.06 mW) and 30 under 900 MHz (down to
+   817.4 MHz). The power row judges the nominal typical part, whose code does
+   not change.
+3. Input capacitors from 31.6 to 38.7 um, 2.2 pF (kept). Their bottom plate
+   faces the source, so the core's bandwidth does not carry it. The ss part
+   with bcs passives then keeps 20.21 dB at 1.08 V and 85 C, the typical part
+   loses 0.2 % of bandwidth (917.4 MHz at -20 C, bench trimmed) and bench
+   enable at ss_1v08_m20c gives 120.00 ns against 119.75 ns.
+
+With both fixes the rows hold (CI run). The ff part with wcs passives keeps
+at least 947.2 MHz (1.08 V, -20 C) and 21.31 dB, and the ss part with bcs
+passives at least 20.21 dB (1.08 V, 85 C) and 982.7 MHz. The nominal parts
+of the four corners keep their codes.
+
+``python3 -m rxamp.crossings --jobs 4 --cells CELLS``, with CELLS the cell
+netlist (extracted core) of a run of ``signoff/rxamp_crossings.toml`` on this
+design, gave the figures below. The device names are those of the
+schematic, whose fingers the extracted core numbers apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Bias (uA)
+     - Margin (deg)
+     - Headroom (mV)
+   * - ss, wcs, 1.32 V, -20 C
+     - 11
+     - 24.02
+     - 979
+     - 0.26
+     - 8.7
+     - 51.2
+     - 30.7 (xrtail)
+   * - ss, wcs, 1.32 V, 85 C
+     - 11
+     - 22.96
+     - 982
+     - 0.24
+     - 10.0
+     - 53.4
+     - 21.7 (xrtail)
+   * - ff, bcs, 1.08 V, -20 C
+     - 5
+     - 21.87
+     - 954
+     - 0.00
+     - 11.9
+     - 47.6
+     - -1.5 (xrtail)
+   * - ff, bcs, 1.08 V, 85 C
+     - 5
+     - 20.83
+     - 991
+     - 0.00
+     - 13.6
+     - 49.0
+     - -35.9 (xrpair)
+   * - ss, bcs, 1.08 V, -20 C
+     - 6
+     - 21.45
+     - 983
+     - 0.14
+     - 10.1
+     - 46.2
+     - 6.8 (xrtail)
+   * - ss, bcs, 1.08 V, 85 C
+     - 6
+     - 20.21
+     - 1006
+     - 0.14
+     - 11.8
+     - 49.4
+     - -30.4 (vcmb driver pull-up)
+   * - ff, wcs, 1.32 V, -20 C
+     - 11
+     - 24.18
+     - 972
+     - 0.00
+     - 10.1
+     - 48.9
+     - 23.6 (xrtail)
+   * - ff, wcs, 1.32 V, 85 C
+     - 11
+     - 23.15
+     - 1005
+     - 0.05
+     - 11.3
+     - 48.8
+     - -63.9 (xrpair)
+
+Every block works at every crossing, and each part meets the gain, bandwidth
+and peaking rows at its held code. The headroom misses are those of the
+headroom row. At ff, wcs, 1.32 V and 85 C the replica pair keeps -63.9 mV at
+code 11 against -58.0 mV at code 8 (same netlist, bench headroom's operating
+point), so the freed code costs that crossing 6 mV. The headroom row itself,
+judged at the four corners, is unchanged, because their parts keep their
+codes.
+
 11 Model
 ========
 

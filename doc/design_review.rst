@@ -308,10 +308,10 @@ schematic decks of the whole macro.
 
 In the CI run of this release (extracted core; the typical part at code 6,
 the slow part at code 11 and the fast parts at code 5) the least gain over
-the corners and temperatures is 20.49 dB, the gain spans 2.85 dB over all
-four corners and 1.68 dB at 1.08 and 1.2 V (W1), the worst peaking of 10
-samples is 1.10 dB at ss_1v08_m20c (W2), the typical part draws 1.858 mW
-(W3), the least bandwidth is 928 MHz at tt_1v20_27c, so the bandwidth row is
+the corners and temperatures is 20.71 dB, the gain spans 2.93 dB over all
+four corners and 1.71 dB at 1.08 and 1.2 V (W1), the worst peaking of 10
+samples is 0.68 dB at ss_1v08_m20c (W2), the typical part draws 1.858 mW
+(W3), the least bandwidth is 917 MHz at tt_1v20_27c, so the bandwidth row is
 met at every corner (W4), and bench headroom gives 3.7 mV at tt_1v20_27c and
 -53.4 mV at ff_1v32_85c (W5). W1 stays partly open, because the spread at
 1.08 and 1.2 V is over 1.5 dB, W3 because the typical part does not reach the
@@ -343,3 +343,9 @@ Findings from runs after the corner work, in the same form.
      - medium
      - vbn diode and its copy as chains of two units.
      - Project row peaking_3sigma (100 samples, ss_1v08_m20c).
+   * - L3
+     - ff with wcs passives, held at code 8 by the 1.9 mW bound, keeps
+       873.7 MHz; ss with bcs passives keeps 19.93 dB (extracted, 1.08 V).
+     - low
+     - Power bound dropped below the 900 MHz row; 2.2 pF input capacitors.
+     - Rows of signoff/rxamp_crossings.toml.

@@ -43,7 +43,9 @@ Every block is a hand-written SPICE subcircuit in `circuits/`. The gain core is
 drawn by `layout/gain_core.py` (gdstk, the kit's PCells) and signed off on its
 own in `signoff/gain_core.toml` (DRC, LVS, extraction and a block row); the
 macro's rows in `signoff/rxamp.toml` simulate that extracted core (capacitance
-only) with the other blocks as schematics ("extracted" below). The Verilog-A
+only) with the other blocks as schematics ("extracted" below), and
+`signoff/rxamp_crossings.toml` holds the trimmed rows at the two crossings of
+process and passives that the corners leave out. The Verilog-A
 model `model/rxamp.va` is compiled by `make model` and fitted at each corner by
 bench model ("model").
 
@@ -56,31 +58,31 @@ notes (section 9) record the attempts at them.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_m20c | ff_1v32_85c | ff_1v08_85c | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| gain, lowest over -20 to 85 C | at least 20 dB | 21.34 | 20.49 | 22.38 | 20.54 | extracted | met |
-| bandwidth, lowest over -20 to 85 C | at least 900 MHz | 919 | 945 | 973 | 957 | extracted | met |
-| bandwidth drift, -20 to 85 C | at most 12 % | 1.09 | 1.54 | 3.63 | 3.76 | extracted | met |
-| peaking, worst of 10 mismatch samples | at most 1.5 dB | 0.18 | 0.68 | 0.00 | 0.03 | extracted | met |
+| gain, lowest over -20 to 85 C | at least 20 dB | 21.58 | 20.71 | 22.67 | 20.83 | extracted | met |
+| bandwidth, lowest over -20 to 85 C | at least 900 MHz | 917 | 944 | 969 | 954 | extracted | met |
+| bandwidth drift, -20 to 85 C | at most 12 % | 1.10 | 1.56 | 3.68 | 3.76 | extracted | met |
+| peaking, worst of 10 mismatch samples | at most 1.5 dB | 0.17 | 0.68 | 0.00 | 0.03 | extracted | met |
 | peaking, mean + 3 sd of 100 mismatch samples (project row) | at most 1.5 dB | | 1.17 | | | extracted | met |
-| settle time after enable, codes 0, 8, 15 from power-up and the trimmed code after 30 and 2 ns of power-down | at most 150 ns | 112.75 | 119.75 | 102.0 | 95.0 | extracted | met |
-| enabled power, code 6 | at most 2 mW | 1.859 | | | | extracted | met |
+| settle time after enable, codes 0, 8, 15 from power-up and the trimmed code after 30 and 2 ns of power-down | at most 150 ns | 112.5 | 120.0 | 102.0 | 95.0 | extracted | met |
+| enabled power, code 6 | at most 2 mW | 1.858 | | | | extracted | met |
 | power-down current | at most 1 uA | | | 0.72 | | extracted | met |
-| input noise at 100 MHz (stretch) | at most 6 nV/rtHz | 4.13 | | | | extracted | met |
-| tone gain from power-up | at least 20 dB | 21.97 | 21.64 | 22.25 | 20.45 | extracted | met |
+| input noise at 100 MHz (stretch) | at most 6 nV/rtHz | 3.98 | | | | extracted | met |
+| tone gain from power-up | at least 20 dB | 22.23 | 21.86 | 22.55 | 20.74 | extracted | met |
 | bias current after a 10 us ramp | at least 5 uA | 10.77 | 7.55 | 14.92 | 13.55 | extracted | met |
-| phase margin of the level drivers and gain holds | at least 45 deg | 50.3 | 49.2 | 46.0 | 49.0 | extracted | met |
+| phase margin of the level drivers and gain holds | at least 45 deg | 50.3 | 49.2 | 47.3 | 49.0 | extracted | met |
 | least VDS - VDsat (project row) | at least 50 mV | 3.7 | 11.8 | -53.4 | -35.9 | extracted | open |
-| model bandwidth error | at most 10 % | 2.73 | 2.54 | 3.52 | 4.27 | model against extracted | met |
+| model bandwidth error | at most 10 % | 2.93 | 2.64 | 3.80 | 4.55 | model against extracted | met |
 | model resistor law error (project row) | at most 10 % | 5.41 | 5.29 | 6.40 | 6.34 | model against extracted | met |
 
 The chain gain at each part's code over the four corners and -20, 27 and
-85 C spans 20.49 dB (ss_1v08_m20c, 85 C) to 23.34 dB (ff_1v32_85c, -20 C),
-2.85 dB; at 1.08 and 1.2 V it spans 20.49 to 22.16 dB, 1.67 dB (CI prints
+85 C spans 20.71 dB (ss_1v08_m20c, 85 C) to 23.64 dB (ff_1v32_85c, -20 C),
+2.93 dB; at 1.08 and 1.2 V it spans 20.71 to 22.42 dB, 1.71 dB (CI prints
 the table after the sign-off run, and then the worst peaking samples of each
 corner). The gain hold's share falls as the supply
 rises, so the 1.32 V corner carries the top of the spread (design notes,
 section 12.3). The drawn core keeps 0.903 of the schematic's bandwidth at
-tt, code 6 and 27 C (925.6 against 1025.2 MHz, `make wiring`), against the
-aim of 0.90. The typical part draws 1.859 mW at code 6 (bench supply). At
+tt, code 6 and 27 C (923.6 against 1022.4 MHz, `make wiring`), against the
+aim of 0.90. The typical part draws 1.858 mW at code 6 (bench supply). At
 1.32 V the fast part draws the most of any corner's part at its own code,
 2.861 mW at code 5 and 85 C (datasheet, section 9), where the power row does
 not apply.
@@ -89,18 +91,25 @@ The trim target is 975 MHz at 27 C and 1.2 V, the least that covers what
 the trimmed parts of bench trimmed lost to drift, supply and the table's
 error, mismatch included (datasheet, section 12). The slow part qualifies at
 code 11 and both fast parts at code 5. The typical part is stopped by the
-1.9 mW bound at code 6 (predicted 922 MHz); code 7 would need 39 uA less
-supply current (design notes, section 9.1, attempt 12).
+1.9 mW bound at code 6 (predicted 920 MHz); code 7 would need 39 uA less
+supply current (design notes, section 9.1, attempt 12). The bound gives way
+for a part that every code within it leaves predicted under the 900 MHz
+row, because the power row judges the typical part only (design notes,
+section 10.4).
 
-The transistor input 1 dB compression point at typical is 74.3 mV peak
+The transistor input 1 dB compression point at typical is 72.2 mV peak
 differential, after up to 3.1 dB of gain expansion near 32 mV (`make
-compression`, extracted, code 6, run on the previous release, before the
-vbn diode and its copy became chains).
+compression`, extracted, code 6).
+
 The crossings of process, passives, supply and temperature that the corners
-leave out were run outside CI on the schematic (`python3 -m rxamp.crossings`),
-last on the previous release, before the vbn diode and its copy became
-chains; their figures are in the design notes, sections 10 to 10.3. Every crossing meets the gain row; the least is 20.06 dB at ss with bcs
-passives, 1.08 V and 85 C.
+leave out were run outside CI on the extracted core (`python3 -m
+rxamp.crossings --cells CELLS`, design notes, section 10.4), and every part
+meets the gain, bandwidth and peaking rows at its held code there. The two
+parts whose passives cross their process are also rows of
+`signoff/rxamp_crossings.toml`, which CI runs at 1.08, 1.2 and 1.32 V over
+-20 to 85 C, extracted. The ff part with wcs passives gets code 11 and keeps
+at least 947 MHz (1.08 V, -20 C), and the ss part with bcs passives gets
+code 6 and keeps at least 20.21 dB (1.08 V, 85 C).
 
 ## Layout of the gain core
 
