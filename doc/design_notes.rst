@@ -2313,14 +2313,13 @@ the project.
    power bound and keeps the peaking bound. The typical part is predicted at
    920 MHz at code 6 (CI run) and keeps that code. The ff part with wcs
    passives gets code 11, at 2.118 mW at 27 C and 1.2 V. Under mismatch the
-   rule trades power for bandwidth on the typical process. Of 100 samples of
-   bench trimmed at tt_1v20_27c (``signoff sim signoff/rxamp.toml trimmed
-   --corner tt_1v20_27c --samples 100``, outside CI), the bound gave way for
-   22, 27 draw more than 2 mW at their code (up to 2.28 mW) and 9 keep less
-   than 900 MHz (down to 879.6 MHz). The same run on the design before these
-   changes gave 5 over 2 mW (up to 2.06 mW) and 30 under 900 MHz (down to
-   817.4 MHz). The power row judges the nominal typical part, whose code does
-   not change.
+   rule trades power for bandwidth on the typical process (datasheet, section
+   12). In 100 samples of bench trimmed at tt_1v20_27c (``signoff sim
+   signoff/rxamp.toml trimmed --corner tt_1v20_27c --samples 100``, outside
+   CI) the parts over 2 mW at their code went from 5 to 27 and those under
+   900 MHz from 30 (down to 817.4 MHz) to 9 (down to 879.6 MHz), against the
+   same run on the design before these changes. The power row judges the
+   nominal typical part, whose code does not change.
 3. Input capacitors from 31.6 to 38.7 um, 2.2 pF (kept). Their bottom plate
    faces the source, so the core's bandwidth does not carry it. The ss part
    with bcs passives then keeps 20.21 dB at 1.08 V and 85 C, the typical part

@@ -14,10 +14,6 @@ less than the typical part may also take the codes that its own draw allows,
 which is its supply current at code 8 (read in the same set-up as the
 bandwidth) scaled by the table. A slow part, which needs the higher code, then
 gets it, and a fast part is never held below the typical part's codes.
-
-The bandwidth row holds at every corner and the power row at typical only, so
-the power bound gives way for a part that it would leave predicted below the
-bandwidth row. The typical part is predicted above the row within the bound.
 """
 
 import argparse
@@ -35,7 +31,7 @@ CENTRE_CODE = 8
 # the predicted one at worst (drift, supply and table error, datasheet,
 # section 12)
 TARGET_HZ = 0.975e9
-ROW_HZ = 0.9e9
+ROW_HZ = 0.9e9              # the bandwidth row
 PEAKING_BOUND_DB = 1.0
 POWER_BOUND_W = 1.9e-3
 SUPPLY_VOLTS = 1.2
@@ -158,7 +154,8 @@ def choose(measured_hz, table, target_hz=None, peaking_bound_db=PEAKING_BOUND_DB
     bounded = [code for code in powered if table[code].peaking_cold_db <= peaking_bound_db]
     bounds = f"{peaking_bound_db} dB of cold peaking and {power_bound_w * 1e3:.2f} mW of power"
 
-    # power bound gives way below the bandwidth row
+    # The power row judges the typical part only, so the bound gives way for
+    # a part that it would leave predicted below the bandwidth row.
     if bounded and max(predicted[code] for code in bounded) < ROW_HZ:
         bounded = [code for code in table if table[code].peaking_cold_db <= peaking_bound_db]
         bounds = (f"{peaking_bound_db} dB of cold peaking (the {power_bound_w * 1e3:.2f} mW bound gives way, "
