@@ -674,7 +674,7 @@ diode and its copy became chains, which changed the enabled power at tt by
 
 The part with ff transistors and wcs passives, which the trim gives code 11
 (section 12), draws 2.312 mW at -20 C and 2.771 mW at 85 C there (same deck,
-on this design's netlist).
+run outside CI on this design's netlist).
 
 The bias block's current at tt, 1.2 V and 27 C is split below. The figures
 are the mean over the last 0.2 us of a 3 us transient of the supply bench's
