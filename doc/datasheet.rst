@@ -757,15 +757,17 @@ value up to about 11 mV peak.
 =================
 
 The part is trimmed once on the tester, at 27 C and 1.2 V. The bandwidth and
-the supply current are measured at code 8, and ``python3 -m rxamp.trim
-BANDWIDTH_HZ --supply-ma CURRENT`` picks the lowest code whose predicted
-bandwidth reaches 975 MHz within a cold peaking of 1 dB and a supply power of
-1.9 mW. When every code within both bounds is predicted under the 900 MHz of
-the bandwidth row, the power bound is dropped. When no code qualifies it
-returns the code of most bandwidth within the bounds and says so. The code
-is then held over temperature. The trim table (rxamp/trim_table.csv) is
-generated from the model fitted at typical by ``make trim-table``, which also
-records the typical part's supply current at code 8 on the transistors.
+the supply current are measured at code 8 with the 100 ohm differential source
+and 100 fF per output of section 3, the set-up of the trim table, and
+``python3 -m rxamp.trim BANDWIDTH_HZ --supply-ma CURRENT`` picks the lowest
+code whose predicted bandwidth reaches 975 MHz within a cold peaking of 1 dB
+and a supply power of 1.9 mW. When every code within both bounds is
+predicted under the 900 MHz of the bandwidth row, the power bound is dropped.
+When no code qualifies it returns the code of most bandwidth within the
+bounds and says so. The code is then held over temperature. The trim table
+(rxamp/trim_table.csv) is generated from the model fitted at typical by
+``make trim-table``, which also records the typical part's supply current at
+code 8 on the transistors.
 
 The target is the least that covers what a part loses between its trim and
 its worst temperature at its corner's supply: drift, the step from 1.2 to
