@@ -23,8 +23,10 @@ xrn       gn      vcm     vss         rppd      w=0.5u    l=78.5u
 * ------------------------------------------------------------------------------
 * Settle switches
 * ------------------------------------------------------------------------------
-* About 16 ns to 1 % of vcm at ss (estimate). Near vcm the NMOS is almost off
-* at ss, so the PMOS is made twice as wide.
+* Settling to 1 % of vcm scales with the capacitor: about 16 ns at ss, the
+* 11 ns sized for 1.5 pF times 2.2/1.5, not run on its own; the enable row
+* judges the whole macro. Near vcm the NMOS is almost off at ss, so the PMOS is
+* made twice as wide.
 xsnp      gp      settle  vcm     vss     sg13_lv_nmos    w=6u    l=0.13u   ng=2
 xspp      gp      settleb vcm     vdd     sg13_lv_pmos    w=12u   l=0.13u   ng=2
 xsnn      gn      settle  vcm     vss     sg13_lv_nmos    w=6u    l=0.13u   ng=2

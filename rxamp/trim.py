@@ -135,12 +135,12 @@ def choose(measured_hz, table, target_hz=None, peaking_bound_db=PEAKING_BOUND_DB
     """Lowest code that meets the target within the cold peaking and power bounds.
 
     supply_ma is the part's own supply current at code 8; without it the part
-    draws the table's currents. The lowest qualifying code also draws the least
-    power. When no code qualifies, the code with the most bandwidth within both
-    bounds is returned, or among the codes within the power bound the
-    least-peaked one, or else the code of least supply current, and the choice
-    says so. When every code within both bounds is predicted below the
-    bandwidth row, the power bound is dropped.
+    draws the table's currents. When every code within both bounds is
+    predicted below the bandwidth row, the power bound is dropped. The lowest
+    qualifying code also draws the least power. When no code qualifies, the
+    code with the most bandwidth within the bounds is returned, or among the
+    codes within the power bound the least-peaked one, or else the code of
+    least supply current, and the choice says so.
     """
     target_hz = TARGET_HZ if target_hz is None else target_hz
     if not _positive(measured_hz):
@@ -154,8 +154,7 @@ def choose(measured_hz, table, target_hz=None, peaking_bound_db=PEAKING_BOUND_DB
     bounded = [code for code in powered if table[code].peaking_cold_db <= peaking_bound_db]
     bounds = f"{peaking_bound_db} dB of cold peaking and {power_bound_w * 1e3:.2f} mW of power"
 
-    # The power row judges the typical part only, so the bound gives way for
-    # a part that it would leave predicted below the bandwidth row.
+    # the power row judges the typical part only
     if bounded and max(predicted[code] for code in bounded) < ROW_HZ:
         bounded = [code for code in table if table[code].peaking_cold_db <= peaking_bound_db]
         bounds = (f"{peaking_bound_db} dB of cold peaking (the {power_bound_w * 1e3:.2f} mW bound gives way, "

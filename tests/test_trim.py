@@ -4,6 +4,7 @@
 
 import math
 import pathlib
+import tomllib
 
 import pytest
 
@@ -227,6 +228,12 @@ def test_part_below_the_row_keeps_the_peaking_bound(top_peaked):
     # codes 13 to 15 peak above 1 dB, so code 12 is the most that remains
     choice = trim.choose(0.80e9, top_peaked)
     assert choice.code == 12 and not choice.qualified
+
+
+def test_row_is_the_locked_bandwidth_row():
+    limits = tomllib.loads((CASES.parents[1] / "signoff" / "rxamp.limits.toml").read_text())
+    (row,) = [spec for spec in limits["spec"] if spec["name"] == "bandwidth"]
+    assert row["unit"] == "MHz" and trim.ROW_HZ == pytest.approx(row["min"] * 1e6)
 
 
 def test_row_below_the_target_is_the_module_row(power_bounded, monkeypatch):
